@@ -1,0 +1,19 @@
+* Bench fixture: supply, reference, 50 ohm source per side and the CDR load.
+* The differential open-circuit source voltage is v(drive), set by each deck.
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IREF 100u
+
+* SOURCE
+vcm cm 0 {vicm}
+esp sp cm drive 0 0.5
+esn sn cm drive 0 -0.5
+rsp sp INP 50
+rsn sn INN 50
+
+* CDR INPUT
+cop OUTP 0 50f
+con OUTN 0 50f
+
+xdut VDD 0 INP INN OUTP OUTN IREF CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LATCH_CLK COMP dasla

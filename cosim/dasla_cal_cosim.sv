@@ -1,0 +1,21 @@
+// Single-vector wrapper of dasla_cal for ngspice d_cosim.
+module dasla_cal_cosim (
+  input  logic [3:0] din,    // {comp, cal_en, rst_n, clk}
+  output logic [8:0] dout    // {cal_done, latch_clk, cal_short, code[5:0]}
+);
+
+  // The vlnggen build lists ports in the order Verilator chooses, so the cell
+  // takes one input vector and one output vector. d_cosim maps the first node
+  // of each list to the most significant bit.
+  dasla_cal logic_core (
+    .clk       (din[0]),
+    .rst_n     (din[1]),
+    .cal_en    (din[2]),
+    .comp      (din[3]),
+    .code      (dout[5:0]),
+    .cal_short (dout[6]),
+    .latch_clk (dout[7]),
+    .cal_done  (dout[8])
+  );
+
+endmodule

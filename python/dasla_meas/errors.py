@@ -1,0 +1,2 @@
+class DataError(ValueError):
+    """Simulation data that is missing, garbled or too short for a measurement."""

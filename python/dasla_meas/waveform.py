@@ -1,0 +1,60 @@
+import numpy as np
+
+from .errors import DataError
+
+
+def window(time, values, start, stop):
+    """Samples from start to stop, with interpolated end points."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not start < stop:
+        raise ValueError(f"empty window {start:g} to {stop:g} s")
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        span = f"{time[0]:g} to {time[-1]:g} s" if time.size else "nothing"
+        raise DataError(f"data covers {span}, the window needs {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def swing_pp(time, values, start, stop):
+    """Peak-to-peak of the waveform between start and stop, overshoot included."""
+    _, values = window(time, values, start, stop)
+    return values.max() - values.min()
+
+
+def crossings(time, values, start, stop):
+    """Zero-crossing times between start and stop, by linear interpolation."""
+    time, values = window(time, values, start, stop)
+    positive = values > 0
+    index = np.flatnonzero(positive[:-1] != positive[1:])
+    before, after = values[index], values[index + 1]
+    return time[index] - before * (time[index + 1] - time[index]) / (after - before)
+
+
+# FOLDING ONTO THE BIT GRID
+
+def crossing_phase(times, origin, ui):
+    """Circular mean of the crossing times on the bit grid, from 0 to ui."""
+    if np.size(times) == 0:
+        raise DataError("no zero crossing, the output never changes sign")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * _fold(times, origin, ui) / ui)))
+    return (angle / (2 * np.pi) % 1.0) * ui
+
+
+def jitter_pp(times, origin, ui):
+    """Peak-to-peak spread of the crossings against the bit grid.
+
+    Each crossing is measured from the circular mean, so a cluster that
+    straddles a bit boundary is not counted as a full UI of spread.
+    """
+    times = np.asarray(times, float)
+    if times.size < 2:
+        raise DataError(f"{times.size} zero crossing(s), at least two are needed for jitter")
+    centre = crossing_phase(times, origin, ui)
+    offset = (_fold(times, origin, ui) - centre + ui / 2) % ui - ui / 2
+    return offset.max() - offset.min()
+
+
+def _fold(times, origin, ui):
+    return (np.asarray(times, float) - origin) % ui

@@ -1,0 +1,177 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from dasla_meas import DataError, bit_errors, eye_opening, plot_eye, prbs, write_bits  # noqa: E402
+
+UI = 400e-12
+ORIGIN = 20e-9
+SENT = np.concatenate([prbs(7), prbs(7)])
+STOP = ORIGIN + (SENT.size + 8) * UI
+
+
+def nrz(bits, delay=0.0, shifts=None, levels=None, ramp=50e-12, step=2e-12):
+    """Linear-edged NRZ, holding the last bit before the first, as the bench stimulus does."""
+    levels = np.where(np.asarray(bits) == 1, 0.2, -0.2) if levels is None else np.asarray(levels, float)
+    shifts = np.zeros(levels.size) if shifts is None else np.asarray(shifts, float)
+    corners, previous = [(0.0, levels[-1])], levels[-1]
+    for index, level in enumerate(levels):
+        if level != previous:
+            centre = ORIGIN + index * UI + delay + shifts[index]
+            corners += [(centre - ramp / 2, previous), (centre + ramp / 2, level)]
+        previous = level
+    time = np.arange(0.0, STOP, step)
+    corners = np.array(corners)
+    return time, np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def every(count, value):
+    return np.where(np.arange(SENT.size) % count == 0, value, 0.0)
+
+
+# EYE
+
+def test_eye_of_a_clean_signal():
+    time, values = nrz(SENT, delay=100e-12)
+    eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
+    assert eye.height == pytest.approx(0.4, rel=1e-3)
+    assert eye.width > 0.98
+    assert eye.phase == pytest.approx(300e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("weak_one, weak_zero, height", [(0.22, -0.3, 0.52), (0.3, -0.18, 0.48)])
+def test_eye_height_takes_the_weakest_level(weak_one, weak_zero, height):
+    weak = np.arange(SENT.size) % 5 == 0
+    levels = np.where(SENT == 1, np.where(weak, weak_one, 0.3), np.where(weak, weak_zero, -0.3))
+    time, values = nrz(SENT, levels=levels)
+    eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
+    assert eye.height == pytest.approx(height, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift, width", [(41e-12, 0.8975), (-61e-12, 0.8475)])
+def test_eye_width_loses_the_edge_spread(shift, width):
+    time, values = nrz(SENT, shifts=every(3, shift))
+    eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
+    assert eye.width == pytest.approx(width, abs=0.001)
+    assert eye.height == pytest.approx(0.4, rel=1e-3)
+
+
+def test_eye_plot(tmp_path):
+    time, values = nrz(SENT, delay=100e-12)
+    plot_eye(tmp_path / "eye.png", time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
+    assert (tmp_path / "eye.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# BIT ERRORS
+
+@pytest.mark.parametrize("delay", [0.3, 2.0, 2.98, 3.3])
+def test_clean_delayed_copy(delay):
+    time, values = nrz(SENT, delay=delay * UI)
+    result = bit_errors(time, values, SENT, ORIGIN, UI, ORIGIN + 5 * UI, ORIGIN + 250 * UI)
+    assert result.errors == 0
+    assert result.latency == pytest.approx(delay, abs=0.01)
+    assert result.compared >= 244
+
+
+@pytest.mark.parametrize("flipped", [[150], [60, 61, 200], [20, 90, 91, 92, 230]])
+def test_flipped_bits_are_counted(flipped):
+    received = SENT.copy()
+    received[flipped] ^= 1
+    time, values = nrz(received, delay=3.3 * UI)
+    result = bit_errors(time, values, SENT, ORIGIN, UI, ORIGIN + 5 * UI, ORIGIN + 250 * UI)
+    assert result.errors == len(flipped)
+    assert result.latency == pytest.approx(3.3, abs=0.01)
+
+
+def test_window_from_the_first_bit_sees_the_held_level():
+    time, values = nrz(SENT, delay=6.3 * UI)
+    result = bit_errors(time, values, SENT, ORIGIN, UI, ORIGIN, ORIGIN + 250 * UI)
+    assert result.errors == 0
+    assert result.latency == pytest.approx(6.3, abs=0.01)
+
+
+def test_inverted_output_fails():
+    time, values = nrz(SENT, delay=1.5 * UI)
+    result = bit_errors(time, -values, SENT, ORIGIN, UI, ORIGIN + 5 * UI, ORIGIN + 250 * UI)
+    assert result.errors > 0.3 * result.compared
+
+
+def test_flat_output_has_no_eye():
+    time = np.arange(0.0, STOP, 2e-12)
+    with pytest.raises(DataError, match="zero crossing"):
+        bit_errors(time, np.full(time.size, 0.2), SENT, ORIGIN, UI, ORIGIN + 5 * UI, ORIGIN + 250 * UI)
+
+
+# POST SCRIPTS
+
+def run_post(script, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments],
+                          cwd=folder, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(output):
+    lines = output.splitlines()
+    assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line) for line in lines), output
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def save(path, time, values):
+    np.savetxt(path, np.column_stack([time, values]), fmt=" %.10e")
+
+
+def test_prbs_post_prints_swing_and_jitter(tmp_path):
+    settling = np.arange(SENT.size) < 120
+    levels = np.where(SENT == 1, 0.2, -0.2) * np.where(settling, 1.5, 1.0)
+    shifts = every(4, 6e-12) + np.where(settling, 30e-12, 0.0)
+    time, values = nrz(SENT, delay=300e-12, shifts=shifts, levels=levels)
+    save(tmp_path / "prbs.dat", time, values)
+    run = run_post("prbs_post.py", tmp_path, "--start", "20n", "--ui", "400p", "--patterns", "2")
+    assert run.returncode == 0, run.stderr
+    result = figures(run.stdout)
+    assert result["swing_mvpp"] == pytest.approx(400.0, abs=0.01)
+    assert result["dj_pp_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "cannot read"),
+    ("", "no data"),
+    (" 0.0 0.1\n 1e-9 0.x2\n", "not a number"),
+    (" 0.0 0.1\n 1e-9 -0.1\n", "data covers"),
+])
+def test_prbs_post_fails_on_bad_data(tmp_path, content, message):
+    if content is not None:
+        (tmp_path / "prbs.dat").write_text(content)
+    run = run_post("prbs_post.py", tmp_path, "--start", "20n", "--patterns", "2")
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert run.stdout == ""
+
+
+def test_link_post_counts_errors_and_writes_the_eye(tmp_path):
+    received = SENT.copy()
+    received[[100, 101]] ^= 1
+    time, values = nrz(received, delay=1.7 * UI)
+    save(tmp_path / "link.dat", time, values)
+    write_bits(tmp_path / "prbs7.bits", SENT, ORIGIN, UI, "test")
+    run = run_post("link_post.py", tmp_path, "--bits", "prbs7.bits", "--start", "22n", "--stop", "120n", "--eye", "eye.png")
+    assert run.returncode == 0, run.stderr
+    result = figures(run.stdout)
+    assert result == {"bit_errors": 2, "latency_ui": pytest.approx(1.7, abs=0.01)}
+    assert (tmp_path / "eye.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_link_post_fails_without_the_sent_bits(tmp_path):
+    time, values = nrz(SENT)
+    save(tmp_path / "link.dat", time, values)
+    run = run_post("link_post.py", tmp_path, "--bits", "none.bits", "--start", "22n", "--stop", "120n")
+    assert run.returncode != 0
+    assert "cannot read sent bits" in run.stderr
