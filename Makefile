@@ -6,9 +6,12 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all netlists stimuli clean
+.PHONY: all setup netlists stimuli headers test link clean
 
-all: netlists stimuli cosim
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
+
+all: netlists stimuli cosim headers
 
 # NETLISTS FROM XSCHEM
 # xschem exits 1 with no netlist when HOME has no .xschem, and undo files collide when many runs start together.
@@ -26,8 +29,31 @@ clean:
 # PRBS STIMULI
 stimuli: $(BUILD)/stim/prbs7_2x.sp $(BUILD)/stim/prbs7_link.sp
 
-$(BUILD)/stim/prbs7_2x.sp: benches/make_stimulus.py
+$(BUILD)/stim/prbs7_2x.sp: benches/make_stimulus.py Makefile
 	python3 $< $@ --settle 20n --patterns 2
 
-$(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py
-	python3 $< $@ --settle 1600n --patterns 2
+$(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py Makefile
+	python3 $< $@ --settle 1800n --patterns 2
+
+# CORNER HEADERS FOR PLAIN NGSPICE
+headers: $(HEADERS)
+
+$(BUILD)/hdr/%.sp: benches/corner_header.py signoff/dasla.limits.toml
+	@mkdir -p $(@D)
+	python3 $< $* $@
+
+# SET-UP, TESTS AND THE MAIN JOB
+setup:
+	python3 -m pip install -q --disable-pip-version-check "./python[test]"
+
+test: setup all
+	python3 -m pytest -q tests
+	$(MAKE) logic-check cosim-check
+
+LINK_RUN := $(BUILD)/signoff/dasla.sim.link/spec/link/tt
+
+link: setup all
+	signoff sim signoff/dasla.toml link --corner tt
+	python3 benches/link_post.py --data $(LINK_RUN)/link.dat --start 1800n --stop 1900n \
+	  --bits $(BUILD)/stim/prbs7_link.bits --eye $(BUILD)/link_eye.png
+	@echo "eye diagram: $(BUILD)/link_eye.png"

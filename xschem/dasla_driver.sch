@@ -50,14 +50,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=CB model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 720 170 0 1 {name=l23 lab=vcas}
 C {lab_pin.sym} 720 230 0 1 {name=l24 lab=vss}
 T {cascode gate decoupling} 780 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1080 200 0 0 {name=RLP W=4 L=8.5 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 1080 200 0 0 {name=RLP W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 170 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1080 230 0 1 {name=l26 lab=outp}
-T {105 ohm: 2 I R is 390 mVpp} 1140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 400 0 0 {name=RLN W=4 L=8.5 model=res_generic_po spiceprefix=X mult=1}
+T {99 ohm: 2 I R is 390 mVpp at tt, 500 mVpp at ss_hot} 1140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 0 400 0 0 {name=RLN W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 0 430 0 1 {name=l28 lab=outn}
-T {105 ohm, no peaking} 60 440 0 0 0.2 0.2 {}
+T {99 ohm, no peaking} 60 440 0 0 0.2 0.2 {}
 C {capa.sym} 360 400 0 0 {name=COP m=1 value=10f}
 C {lab_pin.sym} 360 370 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 360 430 0 1 {name=l30 lab=vss}

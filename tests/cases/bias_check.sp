@@ -1,5 +1,5 @@
 * dasla_bias: vbn line and an 80-finger tail copy
-.include /tmp/dasla_hdr/tt.sp
+.include ../../build/hdr/tt.sp
 * corner: change tt above to ss_cold, ss_hot, ff_cold or ff_hot
 .include ../../build/netlist/dasla_bias.spice
 

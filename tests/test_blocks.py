@@ -1,0 +1,39 @@
+"""Block decks in tests/cases, run with plain ngspice after `make all`."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+BUILD = CASES.parents[1] / "build"
+
+
+def run_deck(name):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    for needed in ("hdr/tt.sp", "netlist/dasla_bias.spice", "netlist/dasla_latch.spice"):
+        if not (BUILD / needed).exists():
+            pytest.fail(f"build/{needed} is missing; run `make all` first")
+    result = subprocess.run(["ngspice", "-b", name], cwd=CASES, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert "Error" not in log, log[-2000:]
+    figures = {}
+    for match in re.finditer(r"^(\w+)\s*=?\s*([-+0-9.eE]+)\s*$", log, re.M):
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def test_bias_tail_copy():
+    figures = run_deck("bias_check.sp")
+    assert 0.6 < figures["vbn_v"] < 1.1
+    assert abs(figures["tail_error_pct"]) < 10
+
+
+def test_latch_decisions_and_hold():
+    figures = run_deck("latch_check.sp")
+    assert figures["pass"] == 1
+    assert figures["comp_held"] == 1
+    assert figures["resolve_ns"] < 20
