@@ -23,6 +23,9 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# The core netlist carries its Cherry-Hooper stage inline.
+$(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
+
 clean:
 	rm -rf $(BUILD)
 
@@ -55,5 +58,5 @@ LINK_RUN := $(BUILD)/signoff/dasla.sim.link/spec/link/tt
 link: setup all
 	signoff sim signoff/dasla.toml link --corner tt
 	python3 benches/link_post.py --data $(LINK_RUN)/link.dat --start 1800n --stop 1900n \
-	  --bits $(BUILD)/stim/prbs7_link.bits --eye $(BUILD)/link_eye.png
-	@echo "eye diagram: $(BUILD)/link_eye.png"
+	  --bits $(BUILD)/stim/prbs7_link.bits --eye doc/link_eye.png
+	@echo "eye diagram: doc/link_eye.png"

@@ -1,19 +1,33 @@
-* DASLA input-referred offset at code 32, DC sweep
+* DASLA input-referred offset at code 32, slow input ramp
 .include $ROOT/spice/dasla.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/code32.sp
-vdrive drive 0 dc 0
+
+* SOURCE DRIVE
+* A DC sweep would restart the latch's SR pair at its metastable point at every
+* step and take minutes, so the input is ramped slowly in a transient instead.
+* At 20 mV/us the chain delay of under 1 ns shifts the crossing by under 0.02 mV.
+vac drive drive_level dc 0 ac 1
+edrive drive_level 0 level 0 1
+vlevel level 0 pwl(0 -30m 100n -30m 3100n 30m)
 
 .control
+* PIN AMPLITUDE
+ac lin 1 1e6 1e6
+let pin_ratio = mag(v(INP) - v(INN))
+let level_gain = 1 / pin_ratio
+alter edrive gain = $&level_gain
+echo "pin_ratio = $&pin_ratio"
+
 save OUTP OUTN INP INN
-dc vdrive -60m 60m 0.05m
+tran 1n 3100n 0 2n
 let out = v(OUTP) - v(OUTN)
 let pins = v(INP) - v(INN)
-meas dc zero_drive when out=0 cross=1
-let pin_ratio = (pins[length(pins) - 1] - pins[0]) / 120m
+meas tran zero_at when out=0 cross=1 from=100n
+meas tran zero_pins find pins at=zero_at
 
 * The offset is the pin voltage that must be added to the input to null the output.
-let offset_mv = -zero_drive * pin_ratio * 1000
+let offset_mv = -zero_pins * 1000
 echo "offset_mv = $&offset_mv"
 .endc
 .end

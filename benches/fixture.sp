@@ -17,3 +17,8 @@ cop OUTP 0 50f
 con OUTN 0 50f
 
 xdut VDD 0 INP INN OUTP OUTN IREF CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LATCH_CLK COMP dasla
+
+* LATCH START
+* The SR pair of the latch has a metastable DC solution, so the operating point
+* is steered to comp = 0.
+.nodeset v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
