@@ -38,6 +38,10 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 LSB | dac |
 | Area | | not drawn yet | |
 
+![Eye at the output after calibration, PRBS7 at 10 mVpp, tt](doc/link_eye.png)
+
+The eye above is written by `make link` (benches/link_post.py) from the tt run of the link bench on the schematic. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
+
 The rows of the behavioural model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
 
 ## Sign-off
