@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all setup netlists stimuli headers test link clean
+.PHONY: all setup netlists stimuli headers test link check clean
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
@@ -60,3 +60,7 @@ link: setup all
 	python3 benches/link_post.py --data $(LINK_RUN)/link.dat --start 1800n --stop 1900n \
 	  --bits $(BUILD)/stim/prbs7_link.bits --eye doc/link_eye.png
 	@echo "eye diagram: doc/link_eye.png"
+
+# SIGN-OFF
+check: all
+	signoff run signoff/dasla.toml -j $(shell nproc)

@@ -29,7 +29,7 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 316 (ff_cold) to 489 (ss_hot) mVpp | prbs |
 | Deterministic jitter at 10 mVpp | 60 ps max | 0.9 ps (ss_hot) | prbs |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | link |
-| Untrimmed offset, sigma of 20 draws | stretch | 2.19 mV | dc_offset |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.13 to 2.19 mV | dc_offset |
 | Trimmed offset, 20 draws | 1.5 mV max | 0.54 mV (ff_hot) | cal |
 | Final trim code, 20 draws | 1 to 62 | 25 to 40 | cal |
 | Calibration time | 2 us max | 1.39 us | cal |
@@ -37,6 +37,8 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | Input-referred noise to 2 GHz, tt | 400 uVrms max | 116 uVrms | noise |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 LSB | dac |
 | Area | | not drawn yet | |
+
+The power and noise rows hold at tt alone. `signoff sim` runs of both benches at the other four corners gave 19.9 to 22.9 mW and 92 to 139 uVrms.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt](doc/link_eye.png)
 
@@ -64,7 +66,7 @@ The tests (the measurement package, the block decks, the Verilator bench of the 
 make test
 ```
 
-`.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
+`make check` runs the sign-off alone. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
 
 ## Blocks
 
