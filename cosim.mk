@@ -40,7 +40,7 @@ logic-check: $(LOGIC_BUILD)/Vtb_dasla_cal
 	$< +verilator+quiet
 
 # SEARCH IN NGSPICE
-cosim-check: $(COSIM_BUILD)/dasla_cal_cosim.so $(COSIM_BUILD)/dasla_logic.sp
+cosim-check: $(COSIM_BUILD)/dasla_cal_cosim.so $(COSIM_BUILD)/dasla_logic.sp $(or $(BUILD),build)/hdr/tt.sp
 	cd $(COSIM_BUILD) && ROOT=$(CURDIR) ngspice -n -b $(CURDIR)/tests/cases/logic_cosim.sp \
 	  >logic_cosim.log 2>&1; status=$$?; \
 	  grep -E '^(final_code =|cal_done at|cal_short high|FAIL|PASS)' logic_cosim.log; exit $$status

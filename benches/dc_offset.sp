@@ -6,19 +6,11 @@
 * SOURCE DRIVE
 * A DC sweep would restart the latch's SR pair at its metastable point at every
 * step and take minutes, so the input is ramped slowly in a transient instead.
-* At 20 mV/us the chain delay of under 1 ns shifts the crossing by under 0.02 mV.
-vac drive drive_level dc 0 ac 1
-edrive drive_level 0 level 0 1
-vlevel level 0 pwl(0 -30m 100n -30m 3100n 30m)
+* The offset is read at the pins, so the source needs no scaling. At about 20 mV/us
+* at the pins the chain delay of under 1 ns shifts the crossing by under 0.02 mV.
+vdrive drive 0 pwl(0 -60m 100n -60m 3100n 60m)
 
 .control
-* PIN AMPLITUDE
-ac lin 1 1e6 1e6
-let pin_ratio = mag(v(INP) - v(INN))
-let level_gain = 1 / pin_ratio
-alter edrive gain = $&level_gain
-echo "pin_ratio = $&pin_ratio"
-
 save OUTP OUTN INP INN
 tran 1n 3100n 0 2n
 let out = v(OUTP) - v(OUTN)
