@@ -11,9 +11,6 @@ vac drive drive_level dc 0 ac 1
 edrive drive_level 0 level 0 1
 vlevel level 0 pwl(0 2m 1700n 2m 1710n -4m 2110n 4m)
 
-* The default reltol lets the step control collapse at a latch clock edge, as in the link bench.
-.option reltol=1e-4
-
 .control
 * PIN AMPLITUDE
 ac lin 1 1e6 1e6

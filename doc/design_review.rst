@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of DASLA was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan followed. This table keeps each finding with the case that fails, how severe it is, the fix that is built, and the test or run in this repository that covers it. Figures are from ``signoff sim`` runs on the schematic (every leaf block a transistor-level xschem schematic with estimated wire loads) unless a row says otherwise.
+The plan of DASLA was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan followed. This table keeps each finding with the case that fails, how severe it is, the fix that is built, and the test or run in this repository that covers it. Every figure is from the schematic (every leaf block a transistor-level xschem schematic with estimated wire loads). Worst values are those of ``signoff run signoff/dasla.toml -v`` in ``.ci/run`` on a clean clone. Per-corner values are from ``signoff sim`` of the named bench at the five corners on the same decks, with 20 draws for cal and dc_offset.
 
 First review
 ------------

@@ -19,30 +19,33 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names one corner. All come from `signoff run signoff/dasla.toml` (or `signoff sim` of the named bench with the same decks) on the schematic: every leaf block is a transistor-level xschem schematic with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. Nothing is drawn or extracted yet.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names one corner. Every figure comes from the schematic: each leaf block is a transistor-level xschem schematic with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. Nothing is drawn or extracted yet, and there is no model yet. Two runs made the figures:
 
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| Small-signal gain | 32 dB min | 34.4 dB (ff_hot), 42.2 dB at tt | ac |
-| -3 dB bandwidth | 1.7 GHz min | 1.83 GHz (ss_hot), 2.26 GHz at tt | ac |
-| Cherry-Hooper peaking, CH1 and CH2 | 1 dB max | 0.0 dB | ac |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 316 (ff_cold) to 489 (ss_hot) mVpp | prbs |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.9 ps (ss_hot) | prbs |
-| Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | link |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.13 to 2.19 mV | dc_offset |
-| Trimmed offset, 20 draws | 1.5 mV max | 0.54 mV (ff_hot) | cal |
-| Final trim code, 20 draws | 1 to 62 | 25 to 40 | cal |
-| Calibration time | 2 us max | 1.39 us | cal |
-| Supply power, tt | 30 mW max | 21.5 mW | power |
-| Input-referred noise to 2 GHz, tt | 400 uVrms max | 116 uVrms | noise |
-| Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 LSB | dac |
-| Area | | not drawn yet | |
+- **CI**: `signoff run signoff/dasla.toml -v` inside `.ci/run` on a clean clone, which prints the worst value of each row.
+- **sim**: `signoff sim signoff/dasla.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (with `--samples 20` for dc_offset and cal) on the same decks, which prints every corner. It gave the same worst values as CI and the per-corner figures quoted here and in the design review table.
 
-The power and noise rows hold at tt alone. `signoff sim` runs of both benches at the other four corners gave 19.9 to 22.9 mW and 92 to 139 uVrms.
+| Figure | Limit | Result | Bench | Run, source |
+|---|---|---|---|---|
+| Small-signal gain | 32 dB min | 34.4 dB (ff_hot), 42.2 dB at tt | ac | CI, sim; schematic |
+| -3 dB bandwidth | 1.7 GHz min | 1.83 GHz (ss_hot), 2.26 GHz at tt | ac | CI, sim; schematic |
+| Cherry-Hooper peaking, CH1 and CH2 | 1 dB max | 0.0 dB | ac | CI; schematic |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 316 (ff_cold) to 489 (ss_hot) mVpp | prbs | CI, sim; schematic |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.9 ps (ss_hot) | prbs | CI; schematic |
+| Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | link | CI; schematic |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.13 to 2.19 mV | dc_offset | CI, sim; schematic |
+| Trimmed offset, 20 draws | 1.5 mV max | 0.54 mV (ff_hot) | cal | CI; schematic |
+| Final trim code, 20 draws | 1 to 62 | 25 to 40 | cal | sim; schematic |
+| Calibration time | 2 us max | 1.39 us | cal | CI; schematic |
+| Supply power, tt | 30 mW max | 21.5 mW | power | CI; schematic |
+| Input-referred noise to 2 GHz, tt | 400 uVrms max | 116 uVrms | noise | CI; schematic |
+| Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 LSB | dac | CI; schematic |
+| Area | | not drawn yet | | |
+
+The power and noise rows hold at tt alone. The sim runs of both benches at the other four corners gave 19.9 to 22.9 mW and 92 to 139 uVrms.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt](doc/link_eye.png)
 
-The eye above is written by `make link` (benches/link_post.py) from the tt run of the link bench on the schematic. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
+The eye above is written by `make link` (benches/link_post.py) from its `signoff sim` run of the link bench at tt, on the schematic. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
 
 The rows of the behavioural model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
 

@@ -1,10 +1,10 @@
 # Design failures
 
-Each entry is a failure met while building the first complete chain, with its cause and the fix that went in. Figures come from schematic simulations in ngspice.
+Each entry is a failure met while building the first complete chain, with its cause and the fix that went in. Every figure here comes from ngspice on the schematic, and each entry names the run that gave it.
 
 ## Input series switch off at ss_cold
 
-The first series switch from the pins to the input pair was an nfet_01v8_lvt. At ss_cold with vicm 1.1 V its gate drive was too small, so the switch was nearly off and the chain lost its input.
+These two entries come from plain ngspice ac runs of the chain in an earlier working session, whose figures were not kept. The first series switch from the pins to the input pair was an nfet_01v8_lvt. At ss_cold with vicm 1.1 V its gate drive was too small, so the switch was nearly off and the chain lost its input.
 Fix: the series switch is a pfet_01v8_lvt (W 100 um, L 0.35 um, 10 fingers) with its gate on cal_short and its well at VDD, sized for about 100 ohm at ss_cold. The shunt switch to the termination centre is a small pfet_01v8_lvt.
 
 ## Cherry-Hooper gain short at ss_hot
@@ -15,34 +15,45 @@ Fix: nfet_01v8_lvt devices in both pairs of each stage, which need less gate vol
 ## Output swing over 500 mVpp at ss_hot
 
 With 105 ohm driver loads the PRBS swing was 416 mVpp at tt and 519 mVpp at ss_hot with 10 mVpp in, over the 500 mVpp limit, while ff_cold gave 336 mVpp.
-Fix: 99 ohm loads (W 4 um, L 8 um), which put the swing at 393 mVpp at tt, 490 mVpp at ss_hot and 317 mVpp at ff_cold (plain ngspice runs of the prbs bench with a stand-in latch).
+Both sets of figures come from plain ngspice runs of the prbs bench with a behavioural stand-in for the latch, which was not drawn yet.
+Fix: 99 ohm loads (W 4 um, L 8 um), which put the swing at 393 mVpp at tt, 490 mVpp at ss_hot and 317 mVpp at ff_cold in the same runs.
 
 ## PRBS transient stopped with a 1 ps step
 
-`tran 1p 122n 0 4p` of the prbs bench stopped with "timestep too small" at 32.4 ns.
+`tran 1p 122n 0 4p` of the prbs bench stopped with "timestep too small" at 32.4 ns (plain ngspice at tt, in an earlier working session).
 Fix: `tran 2p 122n 0 5p`, which runs at every corner.
 
 ## Search stalled the transient at the first latch clock
 
-The cal and link benches stopped with "timestep too small" (trouble at the vcm source branch) at the first latch clock edge after cal_short rose, with the real latch and with a behavioural stand-in alike. Tightening reltol to 1e-4 let the runs finish at every corner. The cause inside the step control is not understood.
-Fix: `.option reltol=1e-4` in both decks.
+The link bench stopped with "timestep too small" (trouble at the vcm source branch) at 500 ns, the first latch clock edge after cal_short rose. It did so in plain ngspice at tt with a behavioural latch and with a resistor in place of the latch, and in `signoff sim` at tt with the real latch. Tightening reltol to 1e-4 let the runs finish, and `signoff sim` then ran the link bench at all five corners. The cause inside the step control is not understood. The cal bench runs the same search with a 1 ns step limit instead of 10 ps, and `signoff sim` ran its 100 draws at the default reltol with the same figures.
+Fix: `.option reltol=1e-4` in the link deck.
 
 ## Calibration logic never reset in the bench
 
-In the first link runs every logic output stayed at 0, so the code was 0 and the search never ran. The bench released rst_n before the first clock edge. The Verilator model only sees a reset that starts at time zero when an edge reaches it, so the asynchronous reset never took effect.
-Fix: the bench fixture holds rst_n low across the first rising clock edge (release at 120 ns, enable at 160 ns).
+In the first plain-ngspice runs of the link bench every logic output stayed at 0, so the code was 0 and the search never ran. The bench released rst_n before the first clock edge. The Verilator model acts on the reset only at an edge of rst_n or clk, and rst_n low from time zero has no edge, so the asynchronous reset never took effect. The RTL itself is correct, so the fix is in the bench.
+Fix: the bench fixture holds rst_n low across the first rising clock edge (release at 120 ns, enable at 160 ns), as a power-on reset would.
 
 ## Latch decision memory with a NAND SR latch
 
-Driving the NAND SR latch straight from the StrongARM outputs made −1 mV after +1 mV read as 1. The NAND input capacitance depends on the held state and loads the two StrongARM outputs unequally.
+In the latch_check deck at tt, driving the NAND SR latch straight from the StrongARM outputs made −1 mV after +1 mV read as 1. The NAND input capacitance depends on the held state and loads the two StrongARM outputs unequally.
 Fix: minimum inverters between the StrongARM outputs and a NOR SR latch.
 
 ## Latch offset with a strong clock tail
 
-With a 4 um clock tail one mismatch draw gave a 37.7 mV latch offset. The input pair ran at high overdrive with about unity gain, so the mismatch of the cross-coupled pairs reached the input nearly unchanged.
+The figures in this entry come from mismatch runs of the latch alone (plain ngspice, seeds 1 to 10, binary search of the input that flips the decision). That search deck was a scratch file and is not in the repository. With a 4 um clock tail one mismatch draw gave a 37.7 mV latch offset. The input pair ran at high overdrive with about unity gain, so the mismatch of the cross-coupled pairs reached the input nearly unchanged.
 Fix: a weak tail (W 0.42 um, L 2 um). The same draw gives 1.1 mV, and ten draws give a sigma of 4.6 mV at tt.
 
 ## Mismatch seed ignored after the corner header
 
-A `.option seed=N` placed after a header that already set the seed was ignored, so every draw gave the same offset.
+In the latch mismatch runs above, a `.option seed=N` placed after a header that already set the seed was ignored, so every draw gave the same offset.
 Fix: the corner headers that benches/corner_header.py writes carry no seed; signoff sets the seed of each sample itself.
+
+## DC sweep of the offset took minutes per draw
+
+With the real latch in the chain, the dc_offset bench's DC sweep needed gmin stepping at 2283 of its 2401 points and took 195 s at tt, against 1.3 s with a behavioural latch (plain ngspice runs). The NOR SR pair of the latch holds no input in the reset phase, so each sweep point restarted it at its metastable solution (q and qb at 0.86 V). A `.nodeset` steers the operating point but not the sweep points.
+Fix: dc_offset reads the offset from a slow 3 us transient ramp, which gives the same offsets within 3 uV for the draws compared and runs in about 3 s. The bench fixture keeps the `.nodeset`, so every operating point starts the latch at comp = 0.
+
+## Planted Cherry-Hooper fault not caught
+
+The first `signoff run` reported that the patch returning a Cherry-Hooper feedback resistor to the wrong side changed no gain item. The patch edits dasla_ch.sch, but the netlist that the benches read is dasla_core.spice, which carries the stage inline and was not rebuilt because make only knew its dependence on dasla_core.sch.
+Fix: the Makefile makes dasla_core.spice depend on dasla_ch.sch and dasla_ch.sym. The next `signoff run --only faults` caught both planted faults.
