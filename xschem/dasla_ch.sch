@@ -4,87 +4,106 @@ K {}
 V {}
 S {}
 E {}
-
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -360 0 0 {name=p3 lab=vbn}
-C {ipin.sym} -600 -340 0 0 {name=p4 lab=inp}
-C {ipin.sym} -600 -320 0 0 {name=p5 lab=inn}
-C {opin.sym} -600 -300 0 0 {name=p6 lab=outp}
-C {opin.sym} -600 -280 0 0 {name=p7 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=xn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {transconductor, gm 14 mS at 1 mA} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=xp}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=s1}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {matched to M1} 420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT1 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=s1}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=vbn}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {80 mirror units, 2 mA} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1080 0 0 0 {name=RDP W=2 L=24 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1080 30 0 1 {name=l14 lab=xp}
-T {600 ohm, sets the X node near 1.25 V} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 200 0 0 {name=RDN W=2 L=24 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 0 230 0 1 {name=l16 lab=xn}
-T {600 ohm} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 200 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 170 0 1 {name=l17 lab=outp}
-C {lab_pin.sym} 340 200 0 0 {name=l18 lab=xn}
-C {lab_pin.sym} 380 230 0 1 {name=l19 lab=s2}
-C {lab_pin.sym} 380 200 0 1 {name=l20 lab=vss}
-T {transimpedance pair, lvt for headroom at ss_hot} 420 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 200 0 0 {name=M4 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 170 0 1 {name=l21 lab=outn}
-C {lab_pin.sym} 700 200 0 0 {name=l22 lab=xp}
-C {lab_pin.sym} 740 230 0 1 {name=l23 lab=s2}
-C {lab_pin.sym} 740 200 0 1 {name=l24 lab=vss}
-T {matched to M3} 780 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=MT2 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 1 {name=l25 lab=s2}
-C {lab_pin.sym} 1060 200 0 0 {name=l26 lab=vbn}
-C {lab_pin.sym} 1100 230 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1100 200 0 1 {name=l28 lab=vss}
-T {80 mirror units, 2 mA} 1140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 400 0 0 {name=RFP W=2 L=60 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 370 0 1 {name=l29 lab=outp}
-C {lab_pin.sym} 0 430 0 1 {name=l30 lab=xn}
-T {1.5 kohm feedback, sets gain and damping} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 360 400 0 0 {name=RFN W=2 L=60 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 370 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 360 430 0 1 {name=l32 lab=xp}
-T {1.5 kohm feedback} 420 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 720 400 0 0 {name=RLP W=2 L=16 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 370 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 720 430 0 1 {name=l34 lab=outp}
-T {400 ohm load} 780 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1080 400 0 0 {name=RLN W=2 L=16 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 370 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1080 430 0 1 {name=l36 lab=outn}
-T {400 ohm load} 1140 440 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=CXP m=1 value=5f}
-C {lab_pin.sym} 0 570 0 1 {name=l37 lab=xp}
-C {lab_pin.sym} 0 630 0 1 {name=l38 lab=vss}
-T {wire estimate} 60 640 0 0 0.2 0.2 {}
-C {capa.sym} 360 600 0 0 {name=CXN m=1 value=5f}
-C {lab_pin.sym} 360 570 0 1 {name=l39 lab=xn}
-C {lab_pin.sym} 360 630 0 1 {name=l40 lab=vss}
-T {wire estimate} 420 640 0 0 0.2 0.2 {}
-C {capa.sym} 720 600 0 0 {name=COP m=1 value=10f}
-C {lab_pin.sym} 720 570 0 1 {name=l41 lab=outp}
-C {lab_pin.sym} 720 630 0 1 {name=l42 lab=vss}
-T {wire estimate, route to next stage} 780 640 0 0 0.2 0.2 {}
-C {capa.sym} 1080 600 0 0 {name=CON m=1 value=10f}
-C {lab_pin.sym} 1080 570 0 1 {name=l43 lab=outn}
-C {lab_pin.sym} 1080 630 0 1 {name=l44 lab=vss}
-T {wire estimate} 1140 640 0 0 0.2 0.2 {}
+N -420 95 250 95 {lab=inn}
+N 250 0 190 0 {lab=inn}
+N 250 95 250 0 {lab=inn}
+N -420 0 -190 0 {lab=inp}
+N 1050 -200 1050 -120 {lab=outn}
+N 1050 -120 1050 -30 {lab=outn}
+N 1130 -120 1050 -120 {lab=outn}
+N 1130 -120 1290 -120 {lab=outn}
+N 1130 -90 1130 -120 {lab=outn}
+N 670 -120 750 -120 {lab=outp}
+N 670 -90 670 -120 {lab=outp}
+N 750 -200 750 -170 {lab=outp}
+N 750 -170 750 -120 {lab=outp}
+N 750 -170 1290 -170 {lab=outp}
+N 750 -120 750 -30 {lab=outp}
+N -150 30 -150 70 {lab=s1}
+N -150 70 0 70 {lab=s1}
+N 0 70 0 120 {lab=s1}
+N 0 70 150 70 {lab=s1}
+N 150 70 150 30 {lab=s1}
+N 750 30 750 70 {lab=s2}
+N 750 70 900 70 {lab=s2}
+N 900 70 900 120 {lab=s2}
+N 900 70 1050 70 {lab=s2}
+N 1050 70 1050 30 {lab=s2}
+N -420 150 -40 150 {lab=vbn}
+N 860 150 840 150 {lab=vbn}
+N -420 -300 -150 -300 {lab=vdd}
+N -150 -300 150 -300 {lab=vdd}
+N -150 -260 -150 -300 {lab=vdd}
+N 150 -300 750 -300 {lab=vdd}
+N 150 -260 150 -300 {lab=vdd}
+N 750 -300 1050 -300 {lab=vdd}
+N 750 -260 750 -300 {lab=vdd}
+N 1050 -260 1050 -300 {lab=vdd}
+N -420 240 0 240 {lab=vss}
+N -150 0 -50 0 {lab=vss}
+N 0 150 100 150 {lab=vss}
+N 0 180 0 240 {lab=vss}
+N 0 240 900 240 {lab=vss}
+N 150 0 50 0 {lab=vss}
+N 750 0 850 0 {lab=vss}
+N 900 150 1000 150 {lab=vss}
+N 900 180 900 240 {lab=vss}
+N 1050 0 950 0 {lab=vss}
+N -150 -200 -150 -140 {lab=xn}
+N -150 -140 -150 -30 {lab=xn}
+N -150 -140 410 -140 {lab=xn}
+N 410 -140 410 0 {lab=xn}
+N 410 0 670 0 {lab=xn}
+N 670 -30 670 0 {lab=xn}
+N 670 0 710 0 {lab=xn}
+N 150 -200 150 -90 {lab=xp}
+N 150 -90 150 -30 {lab=xp}
+N 150 -90 330 -90 {lab=xp}
+N 330 -90 330 210 {lab=xp}
+N 330 210 1190 210 {lab=xp}
+N 1130 -30 1130 0 {lab=xp}
+N 1130 0 1090 0 {lab=xp}
+N 1190 0 1130 0 {lab=xp}
+N 1190 210 1190 0 {lab=xp}
+C {iopin.sym} -420 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -420 240 0 1 {name=p2 lab=vss}
+C {ipin.sym} -420 150 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -420 0 0 0 {name=p4 lab=inp}
+C {ipin.sym} -420 95 0 0 {name=p5 lab=inn}
+C {opin.sym} 1290 -170 0 0 {name=p6 lab=outp}
+C {opin.sym} 1290 -120 0 0 {name=p7 lab=outn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -170 0 0 0 {name=M1 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -50 0 0 1 {name=l1 lab=vss}
+T {transconductor, gm 14 mS at 1 mA} -160 35 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 170 0 0 1 {name=M2 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 50 0 0 0 {name=l2 lab=vss}
+T {matched to M1} 160 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 150 0 0 {name=MT1 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 150 0 1 {name=l3 lab=vss}
+T {80 mirror units, 2 mA} -50 160 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 150 -230 0 0 {name=RDP W=2 L=24 model=res_generic_po spiceprefix=X mult=1}
+T {600 ohm, sets the X node near 1.25 V} 165 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} -150 -230 0 1 {name=RDN W=2 L=24 model=res_generic_po spiceprefix=X mult=1}
+T {600 ohm} -165 -195 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 730 0 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 850 0 0 1 {name=l4 lab=vss}
+T {transimpedance pair, lvt for headroom at ss_hot} 740 35 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1070 0 0 1 {name=M4 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 950 0 0 0 {name=l5 lab=vss}
+T {matched to M3} 1060 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 150 0 0 {name=MT2 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 150 0 1 {name=l6 lab=vss}
+T {80 mirror units, 2 mA} 830 160 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 670 -60 0 1 {name=RFP W=2 L=60 model=res_generic_po spiceprefix=X mult=1}
+T {1.5 kohm feedback, sets gain and damping} 655 -30 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1130 -60 0 0 {name=RFN W=2 L=60 model=res_generic_po spiceprefix=X mult=1}
+T {1.5 kohm feedback} 1145 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 750 -230 0 1 {name=RLP W=2 L=16 model=res_generic_po spiceprefix=X mult=1}
+T {400 ohm load} 735 -195 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1050 -230 0 0 {name=RLN W=2 L=16 model=res_generic_po spiceprefix=X mult=1}
+T {400 ohm load} 1065 -195 0 0 0.2 0.2 {}
+C {lab_wire.sym} -80 70 0 0 {name=l7 lab=s1}
+C {lab_wire.sym} 0 -140 0 0 {name=l8 lab=xn}
+C {lab_wire.sym} 270 -90 0 0 {name=l9 lab=xp}
+C {lab_wire.sym} 820 70 0 0 {name=l10 lab=s2}
+C {lab_pin.sym} 840 150 0 0 {name=l11 lab=vbn}
