@@ -4,69 +4,92 @@ K {}
 V {}
 S {}
 E {}
-
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -360 0 0 {name=p3 lab=vbn}
-C {ipin.sym} -600 -340 0 0 {name=p4 lab=inp}
-C {ipin.sym} -600 -320 0 0 {name=p5 lab=inn}
-C {opin.sym} -600 -300 0 0 {name=p6 lab=outp}
-C {opin.sym} -600 -280 0 0 {name=p7 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {switches fully on the limited CH2 output} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=outp}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=s}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {matched to M1} 420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MC L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=s}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=vcas}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=t}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {cascode, holds the tail copy within 1%} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MT L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=t}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
-T {80 mirror units, about 1.86 mA} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 200 0 0 {name=RB W=1 L=400 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 0 230 0 1 {name=l18 lab=vcas}
-T {about 25 uA into the cascode diode} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MB L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 170 0 1 {name=l19 lab=vcas}
-C {lab_pin.sym} 340 200 0 0 {name=l20 lab=vcas}
-C {lab_pin.sym} 380 230 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 380 200 0 1 {name=l22 lab=vss}
-T {cascode gate near 1.2 V, tail Vds above 0.2 V at ss_cold} 420 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 1 {name=l23 lab=vcas}
-C {lab_pin.sym} 720 230 0 1 {name=l24 lab=vss}
-T {cascode gate decoupling} 780 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1080 200 0 0 {name=RLP W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 170 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1080 230 0 1 {name=l26 lab=outp}
-T {99 ohm: 2 I R is 390 mVpp at tt, 500 mVpp at ss_hot} 1140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 400 0 0 {name=RLN W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 370 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 0 430 0 1 {name=l28 lab=outn}
-T {99 ohm, no peaking} 60 440 0 0 0.2 0.2 {}
-C {capa.sym} 360 400 0 0 {name=COP m=1 value=10f}
-C {lab_pin.sym} 360 370 0 1 {name=l29 lab=outp}
-C {lab_pin.sym} 360 430 0 1 {name=l30 lab=vss}
-T {wire estimate, route to the pad and latch} 420 440 0 0 0.2 0.2 {}
-C {capa.sym} 720 400 0 0 {name=CON m=1 value=10f}
-C {lab_pin.sym} 720 370 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 720 430 0 1 {name=l32 lab=vss}
-T {wire estimate} 780 440 0 0 0.2 0.2 {}
-C {capa.sym} 1080 400 0 0 {name=CS m=1 value=5f}
-C {lab_pin.sym} 1080 370 0 1 {name=l33 lab=s}
-C {lab_pin.sym} 1080 430 0 1 {name=l34 lab=vss}
-T {wire estimate} 1140 440 0 0 0.2 0.2 {}
+N -400 210 350 210 {lab=inn}
+N 350 0 190 0 {lab=inn}
+N 350 210 350 0 {lab=inn}
+N -400 0 -190 0 {lab=inp}
+N -150 -180 -150 -150 {lab=outn}
+N -150 -150 -150 -30 {lab=outn}
+N -150 -150 480 -150 {lab=outn}
+N 480 -150 680 -150 {lab=outn}
+N 150 -180 150 -70 {lab=outp}
+N 150 -70 150 -30 {lab=outp}
+N 150 -70 560 -70 {lab=outp}
+N 560 -70 680 -70 {lab=outp}
+N -150 30 -150 70 {lab=s}
+N -150 70 0 70 {lab=s}
+N 0 70 0 120 {lab=s}
+N 0 70 150 70 {lab=s}
+N 150 70 150 30 {lab=s}
+N 150 70 250 70 {lab=s}
+N 0 180 0 240 {lab=t}
+N -400 270 -40 270 {lab=vbn}
+N -840 150 -760 150 {lab=vcas}
+N -760 150 -700 150 {lab=vcas}
+N -760 240 -760 150 {lab=vcas}
+N -740 240 -760 240 {lab=vcas}
+N -700 30 -700 150 {lab=vcas}
+N -700 150 -700 210 {lab=vcas}
+N -700 150 -40 150 {lab=vcas}
+N -1000 -300 -700 -300 {lab=vdd}
+N -700 -300 -150 -300 {lab=vdd}
+N -700 -30 -700 -300 {lab=vdd}
+N -150 -300 150 -300 {lab=vdd}
+N -150 -240 -150 -300 {lab=vdd}
+N 150 -240 150 -300 {lab=vdd}
+N -1000 380 -840 380 {lab=vss}
+N -840 210 -840 380 {lab=vss}
+N -840 380 -700 380 {lab=vss}
+N -700 240 -600 240 {lab=vss}
+N -700 270 -700 380 {lab=vss}
+N -700 380 0 380 {lab=vss}
+N -150 0 -50 0 {lab=vss}
+N 0 150 100 150 {lab=vss}
+N 0 270 100 270 {lab=vss}
+N 0 300 0 380 {lab=vss}
+N 0 380 250 380 {lab=vss}
+N 150 0 50 0 {lab=vss}
+N 250 130 250 380 {lab=vss}
+N 250 380 480 380 {lab=vss}
+N 480 -90 480 380 {lab=vss}
+N 480 380 560 380 {lab=vss}
+N 560 -10 560 380 {lab=vss}
+C {iopin.sym} -1000 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1000 380 0 1 {name=p2 lab=vss}
+C {ipin.sym} -400 270 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -400 0 0 0 {name=p4 lab=inp}
+C {ipin.sym} -400 210 0 0 {name=p5 lab=inn}
+C {opin.sym} 680 -70 0 0 {name=p6 lab=outp}
+C {opin.sym} 680 -150 0 0 {name=p7 lab=outn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -170 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -50 0 0 1 {name=l1 lab=vss}
+T {switches fully on the limited CH2 output} -160 35 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 170 0 0 1 {name=M2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 50 0 0 0 {name=l2 lab=vss}
+T {matched to M1} 160 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 150 0 0 {name=MC L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 150 0 1 {name=l3 lab=vss}
+T {cascode, holds the tail copy within 1%} -50 160 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 270 0 0 {name=MT L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 270 0 1 {name=l4 lab=vss}
+T {80 mirror units, about 1.86 mA} -50 280 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} -700 0 0 0 {name=RB W=1 L=400 model=res_generic_po spiceprefix=X mult=1}
+T {about 25 uA into the cascode diode} -685 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -720 240 0 0 {name=MB L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -600 240 0 1 {name=l5 lab=vss}
+T {cascode gate near 1.2 V, tail Vds above 0.2 V at ss_cold} -690 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -840 180 0 1 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {cascode gate decoupling} -855 225 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 150 -210 0 0 {name=RLP W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
+T {99 ohm: 2 I R is 390 mVpp at tt, 500 mVpp at ss_hot} 165 -178 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} -150 -210 0 1 {name=RLN W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
+T {99 ohm, no peaking} -165 -178 0 1 0.2 0.2 {}
+C {capa.sym} 560 -40 0 0 {name=COP m=1 value=10f}
+T {wire estimate, route to the pad and latch} 575 0 0 0 0.2 0.2 {}
+C {capa.sym} 480 -120 0 0 {name=CON m=1 value=10f}
+T {wire estimate} 495 -100 0 0 0.2 0.2 {}
+C {capa.sym} 250 100 0 0 {name=CS m=1 value=5f}
+T {wire estimate} 265 118 0 0 0.2 0.2 {}
+C {lab_wire.sym} -250 150 0 0 {name=l6 lab=vcas}
+C {lab_wire.sym} -80 70 0 0 {name=l7 lab=s}
+C {lab_wire.sym} 0 195 0 1 {name=l8 lab=t}
