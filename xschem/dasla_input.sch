@@ -115,19 +115,19 @@ T {local inverter for the shunt gates} -1390 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1420 -80 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1300 -80 0 1 {name=l6 lab=vdd}
 T {local inverter} -1390 -125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 130 -130 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 130 -130 0 0 {name=M1 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l7 lab=vss}
-T {lvt: source stays above 0.3 V at ss_cold, gm 15 mS} 110 -160 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 -130 0 1 {name=M2 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt: source stays above 0.3 V at ss_cold, drain area kept small for the x1 pole} 110 -160 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 -130 0 1 {name=M2 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 350 -130 0 0 {name=l8 lab=vss}
 T {matched to M1} 460 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 10 0 0 {name=MT L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 10 0 0 {name=MT L=0.5 W=220 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 10 0 1 {name=l9 lab=vss}
-T {80 mirror units, 2 mA} 310 55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 450 -370 0 0 {name=RLP W=8 L=40 model=res_generic_po spiceprefix=X mult=1}
-T {250 ohm load, area for under 1% sigma} 465 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 150 -370 0 1 {name=RLN W=8 L=40 model=res_generic_po spiceprefix=X mult=1}
-T {250 ohm load} 135 -335 0 1 0.2 0.2 {}
+T {110 mirror units, about 3 mA} 310 55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 450 -370 0 0 {name=RLP W=8 L=32 model=res_generic_po spiceprefix=X mult=1}
+T {200 ohm load, x1 pole above 3 GHz at ss_hot} 465 -335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 150 -370 0 1 {name=RLN W=8 L=32 model=res_generic_po spiceprefix=X mult=1}
+T {200 ohm load} 135 -335 0 1 0.2 0.2 {}
 C {capa.sym} 720 -190 0 0 {name=CWP m=1 value=15f}
 T {wire estimate, load resistor and DAC route} 735 -150 0 0 0.2 0.2 {}
 C {capa.sym} 650 -280 0 1 {name=CWN m=1 value=15f}
