@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all setup netlists stimuli headers test link check clean
+.PHONY: all setup netlists stimuli headers test link check clean crossings
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
@@ -64,3 +64,7 @@ link: setup all
 # SIGN-OFF
 check: all
 	signoff run signoff/dasla.toml -j $(shell nproc)
+
+# CROSSINGS OUTSIDE CI
+crossings: all
+	python3 benches/crossings.py -j $(shell nproc)
