@@ -72,19 +72,3 @@ C {sky130_fd_pr/res_generic_po.sym} 1080 400 0 0 {name=RLN W=2 L=16 model=res_ge
 C {lab_pin.sym} 1080 370 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1080 430 0 1 {name=l36 lab=outn}
 T {400 ohm load} 1140 440 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=CXP m=1 value=5f}
-C {lab_pin.sym} 0 570 0 1 {name=l37 lab=xp}
-C {lab_pin.sym} 0 630 0 1 {name=l38 lab=vss}
-T {wire estimate} 60 640 0 0 0.2 0.2 {}
-C {capa.sym} 360 600 0 0 {name=CXN m=1 value=5f}
-C {lab_pin.sym} 360 570 0 1 {name=l39 lab=xn}
-C {lab_pin.sym} 360 630 0 1 {name=l40 lab=vss}
-T {wire estimate} 420 640 0 0 0.2 0.2 {}
-C {capa.sym} 720 600 0 0 {name=COP m=1 value=10f}
-C {lab_pin.sym} 720 570 0 1 {name=l41 lab=outp}
-C {lab_pin.sym} 720 630 0 1 {name=l42 lab=vss}
-T {wire estimate, route to next stage} 780 640 0 0 0.2 0.2 {}
-C {capa.sym} 1080 600 0 0 {name=CON m=1 value=10f}
-C {lab_pin.sym} 1080 570 0 1 {name=l43 lab=outn}
-C {lab_pin.sym} 1080 630 0 1 {name=l44 lab=vss}
-T {wire estimate} 1140 640 0 0 0.2 0.2 {}
