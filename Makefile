@@ -6,12 +6,12 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all setup netlists stimuli headers test link check clean
+.PHONY: all setup netlists stimuli headers layout layout-png test link check clean
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
 
-all: netlists stimuli cosim headers
+all: netlists stimuli cosim headers layout
 
 # NETLISTS FROM XSCHEM
 # xschem exits 1 with no netlist when HOME has no .xschem, and undo files collide when many runs start together.
@@ -28,6 +28,24 @@ $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT OF THE GAIN CORE
+# Magic runs the script in the build folder, where it writes every .mag and the GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/dasla_core.gds
+
+$(BUILD)/layout/dasla_core.gds: layout/dasla_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dasla_core.tcl </dev/null >dasla_core.log 2>&1
+	@test -s $@ || { cat $(@D)/dasla_core.log; exit 1; }
+	@tail -1 $(@D)/dasla_core.log
+
+layout-png: doc/dasla_core_layout.png
+
+doc/dasla_core_layout.png: $(BUILD)/layout/dasla_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=900
 
 # PRBS STIMULI
 stimuli: $(BUILD)/stim/prbs7_2x.sp $(BUILD)/stim/prbs7_link.sp
