@@ -264,8 +264,8 @@ proc half {s x_net out_net} {
     # Drain columns sit over their own fingers. P2's middle units (B) span unit2 either
     # side of the axis and its outer units (A) the next unit2. P1's outer drains rise
     # beyond P2's, and its middle drains share the axis with P2's middle gates. Every
-    # column lies over a source contact (an even number of pitches from the axis),
-    # because one along a drain adds about 1 fF from that drain to the column's net.
+    # column lies over a source contact (an even number of pitches from the axis), so
+    # that none runs along a drain.
     set unit1 [expr {$m12_fingers / 2 * $row(p1,pitch)}]
     set unit2 [expr {$m34_fingers / 2 * $row(p2,pitch)}]
     inner_gate p1 inn [expr {$s * 2 * $row(p1,pitch) * round($m12_fingers / 8.0)}]
