@@ -57,3 +57,20 @@ Fix: dc_offset reads the offset from a slow 3 us transient ramp, which gives the
 
 The first `signoff run` reported that the patch returning a Cherry-Hooper feedback resistor to the wrong side changed no gain item. The patch edits dasla_ch.sch, but the netlist that the benches read is dasla_core.spice, which carries the stage inline and was not rebuilt because make only knew its dependence on dasla_core.sch.
 Fix: the Makefile makes dasla_core.spice depend on dasla_ch.sch and dasla_ch.sym. The next `signoff run --only faults` caught both planted faults.
+
+## Gain and bandwidth margins held apart by the resistor corner
+
+The figures in this entry and the next come from plain ngspice AC and transient runs of the whole chain at single corner points, with scratch netlists that differ from the committed schematics only in the sizes named, and with the first circuit's wire estimates in the core. With every tail a plain copy of the 100 uA reference, the chain gain ran from 33.9 dB (ff_hot, 1.71 V, vicm 1.1 V) to 51.1 dB (ss_cold, 1.89 V), while the least bandwidth, 1.76 GHz, fell at ss_hot with 45.6 dB. The resistor corner moves every gm R product the same way, so the corner that is short of bandwidth carries over 11 dB of gain that the least-gain corner needs. The slowest pole was the input stage output x1 (232 fF at ss_hot), of which 144 fF was the gate and Miller load of the first Cherry-Hooper transconductor (W 60 um).
+- More feedback resistance or transimpedance current moved gain and bandwidth along the same line: RF 2 kohm gave 36.8 dB at ff_hot but 1.60 GHz at ss_hot.
+- A 40 um transconductor gave 2.04 GHz at ss_hot but 31.4 dB at ff_hot.
+- Fix: the bias cell became a degenerated mirror (Mdeg four times Mref over a 1.6 kohm res_generic_po), whose output rises where the load resistors fall and where the devices run hot. At the same ss_hot bandwidth ff_hot gained 2.4 dB. With it, a 40 um transconductor, a 60 um input pair on 110 tail units and 200 ohm input loads, the scratch runs gave 36.2 dB at ff_hot and 2.10 GHz at ss_hot, with no Cherry-Hooper peaking at any corner and 26 mW at tt.
+
+## Output swing window with margin not reached
+
+The specification's window is 300 to 500 mVpp, and we aimed for 320 to 480 mVpp for both the peak-to-peak swing and the settled eye-centre levels. The driver load (res_generic_po, W 4 um, L 8 um) measures 80.2 ohm at ff_cold and 119.6 ohm at ss_hot in an operating-point run, a spread of 1.49 to 1, which is already as wide as the 1.5 to 1 of that target. On top of it, the swing carries 4% (ff_cold) to 12% (ss_hot) of overshoot at every edge. The driver's common-source node follows the larger of its gates, so it drops by about 0.15 V at each crossing of the limited CH2 output, and the charge of that node adds to the tail current for about 50 ps.
+- Cross-coupled neutralising capacitors of 8 and 16 fF on the driver, and of 10 and 20 fF on the Cherry-Hooper transimpedance pairs, left the overshoot unchanged within 1%.
+- 500 ohm in series with each driver gate halved the overshoot but cut the chain bandwidth at ss_hot from 2.12 to 1.71 GHz.
+- The degenerated bias left the settled spread as it was (1.52 to 1), because its degeneration voltage rises in the same corners as the resistors.
+- A local tail reference of Vgs over a poly resistor needed two stacked diodes, whose 1.67 V left the PMOS mirror feeding them in triode at 1.71 V.
+- The cascode gate now comes from the reference through a PMOS mirror, as every bias must. Against the first circuit's resistor from VDD this lowered the cascode gate at ff_cold, where the tail then loses 2% of current, and raised it at ss_hot, where the cascode nears triode and the overshoot grows. A 60 um driver pair lifts the common-source node and keeps the cascode in saturation.
+- Fix as far as it goes: 6 x 6 um MIM capacitors at the outputs filter the overshoot to 8% at ss_hot. The scratch runs gave 305.8 to 498.1 mVpp peak to peak and 288.4 to 452.5 mV settled over the five corners, both supplies and both amplitudes. The peak-to-peak swing meets the specification's window with 5.8 and 1.9 mV to spare, and the 320 to 480 mVpp target stays unmet. A swing that holds that target needs a tail current that follows the load resistor, for example a replica-bias loop, which is not built.
