@@ -6,11 +6,11 @@ iref vdd iref 100u
 xbias vdd 0 iref vbn dasla_bias
 
 * FIRST-STAGE LOADS
-* The 1 mA sinks stand in for the input pair, so outp and outn sit near their real level.
-xloadp vdd loadp sky130_fd_pr__res_generic_po W=8 L=40 m=1
-xloadn vdd loadn sky130_fd_pr__res_generic_po W=8 L=40 m=1
-ipairp loadp 0 1m
-ipairn loadn 0 1m
+* The 1.5 mA sinks stand in for the input pair, so outp and outn sit near their real level.
+xloadp vdd loadp sky130_fd_pr__res_generic_po W=8 L=32 m=1
+xloadn vdd loadn sky130_fd_pr__res_generic_po W=8 L=32 m=1
+ipairp loadp 0 1.5m
+ipairn loadn 0 1.5m
 vmeterp loadp outp 0
 vmetern loadn outn 0
 
