@@ -33,7 +33,7 @@ clean:
 stimuli: $(BUILD)/stim/prbs7_2x.sp $(BUILD)/stim/prbs7_link.sp
 
 $(BUILD)/stim/prbs7_2x.sp: benches/make_stimulus.py Makefile
-	python3 $< $@ --settle 20n --patterns 2
+	python3 $< $@ --settle 2n --patterns 2
 
 $(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py Makefile
 	python3 $< $@ --settle 1800n --patterns 2

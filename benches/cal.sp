@@ -1,46 +1,91 @@
-* DASLA start-up calibration with +2 mV at the pins, then the residual offset
+* DASLA start-up calibration with +2 mV at the pins, then the residual offset by DC at the held code
 .include $ROOT/spice/dasla.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/logic_fixture.sp
 
 * SOURCE DRIVE
-* The pins hold +2 mV while the search runs, which the open series switches must
-* keep out of the chain. After the search the drive ramps through zero so the
-* residual offset is read from the output crossing.
+* The pins hold +2 mV, the TIA's own offset, while the search runs, which the
+* open series switches must keep out of the chain. edrive scales the level to
+* the pins during the search; the DC searches after it drive vlevel 1:1.
 vac drive drive_level dc 0 ac 1
 edrive drive_level 0 level 0 1
-vlevel level 0 pwl(0 2m 1700n 2m 1710n -4m 2110n 4m)
+vlevel level 0 dc 2m
+
+* HELD CODE
+* After the search the residual is read by DC at the code the logic holds, with
+* the input connected and the latch clock low. These sources then take the code,
+* cal_short and latch clock lines over from the logic's buf_2 outputs through
+* 1 mohm, which leaves the lines within microvolts of the held levels. During
+* the search they hang on 1 Tohm.
+vheld5 held5 0 0
+vheld4 held4 0 0
+vheld3 held3 0 0
+vheld2 held2 0 0
+vheld1 held1 0 0
+vheld0 held0 0 0
+rheld5 held5 CODE5 1e12
+rheld4 held4 CODE4 1e12
+rheld3 held3 CODE3 1e12
+rheld2 held2 CODE2 1e12
+rheld1 held1 CODE1 1e12
+rheld0 held0 CODE0 1e12
+rheld_short CAL_SHORT 0 1e12
+rheld_clock LATCH_CLK 0 1e12
+
+* DC POINTS
+* The DC searches (benches/control/dc_null.ngs) take each point from the
+* operating point of a transient, where .ic holds the latch at comp = 0.
+.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+.csparam half={vdd/2}
+.csparam supply={vdd}
+.option noinit
 
 .control
 * PIN AMPLITUDE
-ac lin 1 1e6 1e6
-let pin_ratio = mag(v(INP) - v(INN))
-let level_gain = 1 / pin_ratio
-alter edrive gain = $&level_gain
-echo "pin_ratio = $&pin_ratio"
+let pin_target = 1
+source $ROOT/benches/control/pin_ratio.ngs
 
-save OUTP OUTN INP INN CAL_EN CAL_DONE CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-tran 100p 2110n 0 1n
+* SEARCH
+save OUTP OUTN INP INN CAL_EN CAL_DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 xdut.xlatch.q xdut.xlatch.qb
+tran 100p 1710n 0 1n
 let pins = v(INP) - v(INN)
-let out = v(OUTP) - v(OUTN)
 meas tran pins_during_search find pins at=1000n
 meas tran enable_at when v(CAL_EN)=0.9 rise=1
 meas tran done_at when v(CAL_DONE)=0.9 rise=1
-meas tran zero_at when out=0 cross=last from=1710n
-meas tran residual find pins at=zero_at
-
-* FIGURES
-let code = 0
-foreach bit 5 4 3 2 1 0
-  meas tran code_bit find v(CODE$bit) at=1700n
-  let code = code + 2^$bit * (code_bit gt 0.9)
-end
+let code_at = 1700n
+source $ROOT/benches/control/trim_code.ngs
 let vin_pins_mv = pins_during_search * 1000
 let cal_time_us = (done_at - enable_at) * 1e6
-let residual_mv = abs(residual) * 1000
 echo "vin_pins_mv = $&vin_pins_mv"
 echo "final_code = $&code"
 echo "cal_time_us = $&cal_time_us"
+
+* RESIDUAL AT THE HELD CODE
+* The hold sources take over, and edrive passes the level 1:1, so that vlevel
+* is the open-circuit source voltage; the search starts from zero.
+foreach bit 5 4 3 2 1 0
+  let held = supply * (floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1)))
+  alter vheld$bit dc = $&held
+  alter rheld$bit = 1m
+end
+alter rheld_short = 1m
+alter rheld_clock = 1m
+alter edrive gain = 1
+option noopiter
+set null_source = vlevel
+source $ROOT/benches/control/dc_null.ngs
+let residual_mv = abs(null_pins) * 1000
+echo "residual_points = $&null_points"
 echo "residual_mv = $&residual_mv"
+
+* OFFSET AT CODE 32
+* The untrimmed offset of the same draw, as dc_offset reads it, as a check.
+alter vheld5 dc = $&supply
+foreach bit 4 3 2 1 0
+  alter vheld$bit dc = 0
+end
+source $ROOT/benches/control/dc_null.ngs
+let offset_mv = -null_pins * 1000
+echo "offset_mv = $&offset_mv"
 .endc
 .end

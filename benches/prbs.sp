@@ -12,17 +12,18 @@ edrive drive_pattern 0 pattern 0 1
 
 .control
 * PIN AMPLITUDE
-ac lin 1 1e6 1e6
-let pin_ratio = mag(v(INP) - v(INN))
-let pattern_gain = vinpp_target / pin_ratio
-alter edrive gain = $&pattern_gain
-echo "pin_ratio = $&pin_ratio"
+let pin_target = vinpp_target
+source $ROOT/benches/control/pin_ratio.ngs
 
+* PATTERNS
+* The first bit is at 2 ns (make stimuli): the operating point already holds
+* the chain at the level sent before it, and a 20 ns wait gave the same
+* waveform to the microvolt. The second pattern, from 52.8 ns, is measured.
 save OUTP OUTN INP INN
-tran 2p 122n 0 5p
+tran 2p 104n 0 5p
 let pins = v(INP) - v(INN)
-meas tran pin_max max pins from=71.2n to=122n
-meas tran pin_min min pins from=71.2n to=122n
+meas tran pin_max max pins from=53.2n to=104n
+meas tran pin_min min pins from=53.2n to=104n
 let vin_pins_mvpp = (pin_max - pin_min) * 1000
 echo "vin_pins_mvpp = $&vin_pins_mvpp"
 let out = v(OUTP) - v(OUTN)

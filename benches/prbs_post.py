@@ -6,11 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from dasla_meas import DataError, crossings, jitter_pp, parse_quantity, read_waveform, swing_pp  # noqa: E402
+from dasla_meas import DataError, crossings, jitter_pp, parse_quantity, read_waveform, settled_pp, swing_pp  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Swing and zero-crossing jitter of the last PRBS pattern in $SIGNOFF_DIR/prbs.dat.")
+    parser = argparse.ArgumentParser(description="Swing, settled level and zero-crossing jitter of the last PRBS pattern in $SIGNOFF_DIR/prbs.dat.")
     parser.add_argument("--start", type=parse_quantity, required=True, help="time of the first bit (s)")
     parser.add_argument("--ui", type=parse_quantity, default=400e-12, help="unit interval (s)")
     parser.add_argument("--patterns", type=int, required=True, help="patterns sent")
@@ -27,11 +27,13 @@ def main():
     try:
         time, volts = read_waveform(data)
         swing = swing_pp(time, volts, stop - pattern, stop)
+        settled = settled_pp(time, volts, args.start, args.ui, stop - pattern, stop)
         jitter = jitter_pp(crossings(time, volts, stop - pattern, stop), args.start, args.ui)
     except DataError as error:
         sys.exit(f"prbs_post: {error}")
 
     print(f"swing_mvpp = {swing * 1e3:.3f}")
+    print(f"settled_mvpp = {settled * 1e3:.3f}")
     print(f"dj_pp_ps = {jitter * 1e12:.3f}")
 
 

@@ -53,7 +53,7 @@ First review
    * - 8
      - The CI estimate missed half of the runs, and faults rerun their row at every corner.
      - misses the 30-minute aim
-     - The two planted faults are aimed at the short ac and dac benches, and the dc_offset bench uses a 3 us transient ramp in place of a DC sweep.
+     - The two planted faults are aimed at the short ac and dac benches, and the dc_offset bench searches the null with 5 to 10 DC points (benches/control/dc_null.ngs) in place of a 2401-point DC sweep.
      - CI time printed by ``.ci/run``
    * - 9
      - A source set to twice vinpp gives vinpp at the pins only with 50 ohm terminations, which flatters jitter at ss_hot.

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from dasla_meas import DataError, bit_errors, eye_opening, plot_eye, prbs, write_bits  # noqa: E402
+from dasla_meas import DataError, bit_errors, eye_opening, eye_title, jitter_pp, crossings, plot_eye, prbs, settled_pp, swing_pp, write_bits  # noqa: E402
 
 UI = 400e-12
 ORIGIN = 20e-9
@@ -43,7 +43,7 @@ def test_eye_of_a_clean_signal():
     time, values = nrz(SENT, delay=100e-12)
     eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
     assert eye.height == pytest.approx(0.4, rel=1e-3)
-    assert eye.width > 0.98
+    assert eye.width == pytest.approx(1.0, abs=1e-9)
     assert eye.phase == pytest.approx(300e-12, abs=2e-12)
 
 
@@ -58,16 +58,74 @@ def test_eye_height_takes_the_weakest_level(weak_one, weak_zero, height):
 
 @pytest.mark.parametrize("shift, width", [(41e-12, 0.8975), (-61e-12, 0.8475)])
 def test_eye_width_loses_the_edge_spread(shift, width):
+    """Every third edge moved by the shift: the crossings spread by |shift|, width = 1 - |shift| / UI."""
     time, values = nrz(SENT, shifts=every(3, shift))
     eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
-    assert eye.width == pytest.approx(width, abs=0.001)
+    assert eye.width == pytest.approx(width, abs=1e-6)
     assert eye.height == pytest.approx(0.4, rel=1e-3)
+
+
+def test_eye_width_ignores_slow_edges():
+    """Slow edges that all cross at one phase leave the zero-threshold width at a full UI."""
+    time, values = nrz(SENT, ramp=300e-12)
+    eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
+    assert eye.width == pytest.approx(1.0, abs=1e-9)
+
+
+def test_eye_title_states_the_width_and_the_spread():
+    time, values = nrz(SENT, shifts=every(3, 40e-12))
+    eye = eye_opening(time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
+    spread = jitter_pp(crossings(time, values, ORIGIN + 2e-9, ORIGIN + 100e-9), ORIGIN, UI)
+    title = eye_title("link", eye, spread, UI)
+    assert "height 400.0 mV, width 0.900 UI" in title
+    assert "400 ps UI less 40.0 ps p-p of zero crossings" in title
 
 
 def test_eye_plot(tmp_path):
     time, values = nrz(SENT, delay=100e-12)
     plot_eye(tmp_path / "eye.png", time, values, ORIGIN, UI, ORIGIN + 2e-9, ORIGIN + 100e-9)
     assert (tmp_path / "eye.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# SETTLED LEVEL
+
+LAST = (ORIGIN + 127 * UI, ORIGIN + 254 * UI)  # the second pattern
+
+
+def test_settled_level_of_asymmetric_levels():
+    """Ones at +0.25 V and zeros at -0.15 V settle 0.40 V apart, wherever zero lies."""
+    levels = np.where(SENT == 1, 0.25, -0.15)
+    time, values = nrz(SENT, delay=120e-12, levels=levels)
+    assert settled_pp(time, values, ORIGIN, UI, *LAST) == pytest.approx(0.40, abs=1e-9)
+
+
+def test_settled_level_averages_the_weak_bits_and_ignores_the_peaks():
+    """Every fifth bit is weak (0.2 V against 0.3 V). The swing keeps the peaks, 0.6 V;
+    the settled level is the mean one less the mean zero over the 127 eye centres."""
+    weak = np.arange(SENT.size) % 5 == 0
+    levels = np.where(SENT == 1, 1.0, -1.0) * np.where(weak, 0.2, 0.3)
+    time, values = nrz(SENT, delay=120e-12, levels=levels)
+    sampled = slice(127, 254)
+    ones, weak_ones = SENT[sampled] == 1, weak[sampled] & (SENT[sampled] == 1)
+    zeros, weak_zeros = SENT[sampled] == 0, weak[sampled] & (SENT[sampled] == 0)
+    expected = (0.3 - 0.1 * weak_ones.sum() / ones.sum()) + (0.3 - 0.1 * weak_zeros.sum() / zeros.sum())
+    assert 0.55 < expected < 0.59
+    assert settled_pp(time, values, ORIGIN, UI, *LAST) == pytest.approx(expected, abs=1e-9)
+    assert swing_pp(time, values, *LAST) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_settled_level_needs_ones_and_zeros():
+    """A signal that crosses zero only in short dips has every eye centre on one side."""
+    time = np.arange(0.0, STOP, 2e-12)
+    dips = (time % UI) < 20e-12
+    with pytest.raises(DataError, match="same sign"):
+        settled_pp(time, np.where(dips, -0.1, 0.2), ORIGIN, UI, *LAST)
+
+
+def test_settled_level_of_a_flat_output_fails():
+    time = np.arange(0.0, STOP, 2e-12)
+    with pytest.raises(DataError, match="zero crossing"):
+        settled_pp(time, np.full(time.size, 0.2), ORIGIN, UI, *LAST)
 
 
 # BIT ERRORS
@@ -138,7 +196,25 @@ def test_prbs_post_prints_swing_and_jitter(tmp_path):
     assert run.returncode == 0, run.stderr
     result = figures(run.stdout)
     assert result["swing_mvpp"] == pytest.approx(400.0, abs=0.01)
+    assert result["settled_mvpp"] == pytest.approx(400.0, abs=0.01)
     assert result["dj_pp_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_prbs_post_settled_level_leaves_out_the_peaks(tmp_path):
+    """Ones at +0.25 V with every fifth at +0.35 V, zeros at -0.15 V: the swing takes the
+    peak, 500 mV, and the settled level the means, 400 mV plus a fifth-weighted share."""
+    strong = np.arange(SENT.size) % 5 == 0
+    levels = np.where(SENT == 1, np.where(strong, 0.35, 0.25), -0.15)
+    time, values = nrz(SENT, delay=300e-12, levels=levels)
+    save(tmp_path / "prbs.dat", time, values)
+    run = run_post("prbs_post.py", tmp_path, "--start", "20n", "--ui", "400p", "--patterns", "2")
+    assert run.returncode == 0, run.stderr
+    result = figures(run.stdout)
+    ones = SENT[127:254] == 1
+    share = (strong[127:254] & ones).sum() / ones.sum()
+    assert result["swing_mvpp"] == pytest.approx(500.0, abs=0.01)
+    assert result["settled_mvpp"] == pytest.approx(400.0 + 100.0 * share, abs=0.01)
+    assert 410.0 < result["settled_mvpp"] < 430.0
 
 
 @pytest.mark.parametrize("content, message", [

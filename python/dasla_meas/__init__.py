@@ -1,9 +1,9 @@
 from .errors import DataError
-from .eye import Eye, eye_opening, plot_eye
+from .eye import Eye, eye_opening, eye_title, plot_eye
 from .link import LinkResult, bit_errors, sample_bits
 from .prbs import prbs
 from .scaling import source_amplitude
 from .stimulus import pwl_points, read_bits, source_line, write_bits, write_stimulus
 from .units import parse_quantity
-from .waveform import crossing_phase, crossings, jitter_pp, swing_pp, window
+from .waveform import centre_samples, crossing_phase, crossings, jitter_pp, settled_pp, swing_pp, window
 from .wrdata import read_waveform, read_wrdata

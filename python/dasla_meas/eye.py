@@ -3,7 +3,7 @@ from collections import namedtuple
 import numpy as np
 
 from .errors import DataError
-from .waveform import crossing_phase, crossings, window
+from .waveform import crossing_phase, crossings, jitter_pp, window
 
 Eye = namedtuple("Eye", "height width phase")  # V, UI, s after the grid
 
@@ -31,8 +31,10 @@ def eye_opening(time, values, origin, ui, start, stop, steps=200):
 
     Each UI is classed as a one or a zero by its sign at the eye centre,
     half a UI after the mean crossing. The height at a phase is the lowest
-    one minus the highest zero, the best phase is where that is largest,
-    and the width is the open span around it.
+    one minus the highest zero, and the best phase is where that is largest.
+    The width is taken at the zero threshold: the unit interval less the
+    peak-to-peak spread of the zero crossings between start and stop
+    (jitter_pp), in UI, and 0 if they spread over a whole UI.
     """
     phases = (np.arange(steps) + 0.5) / steps * ui
     samples, times = traces(time, values, origin, ui, start, stop, phases)
@@ -42,8 +44,9 @@ def eye_opening(time, values, origin, ui, start, stop, steps=200):
 
     height = samples[ones].min(axis=0) - samples[~ones].max(axis=0)
     best = _best_step(height)
-    width = _open_span(height, best) / steps if height[best] > 0 else 0.0
-    return Eye(float(height[best]), width, float((times[best] - origin) % ui))
+    spread = jitter_pp(crossings(time, values, start, stop), origin, ui)
+    width = max(0.0, 1.0 - spread / ui)
+    return Eye(float(height[best]), float(width), float((times[best] - origin) % ui))
 
 
 def _best_step(height):
@@ -53,24 +56,13 @@ def _best_step(height):
     return int(candidates[np.argmin(np.abs(candidates - height.size // 2))])
 
 
-def _open_span(height, best):
-    """Open length in steps around best, with the edges interpolated."""
-    left = best
-    while left > 0 and height[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < height.size - 1 and height[right + 1] > 0:
-        right += 1
-
-    span = right - left + 1.0
-    if left > 0:
-        span += height[left] / (height[left] - height[left - 1]) - 0.5
-    if right < height.size - 1:
-        span += height[right] / (height[right] - height[right + 1]) - 0.5
-    return span
-
-
 # PLOT
+
+def eye_title(title, eye, spread, ui):
+    """Title of the eye plot: height, width in UI and the crossing spread it leaves out."""
+    return (f"{title} height {eye.height * 1e3:.1f} mV, width {eye.width:.3f} UI\n"
+            f"width: {ui * 1e12:.0f} ps UI less {spread * 1e12:.1f} ps p-p of zero crossings").strip()
+
 
 def plot_eye(path, time, values, origin, ui, start, stop, title=""):
     """Two-UI eye diagram as a PNG, in mV against ps."""
@@ -81,12 +73,13 @@ def plot_eye(path, time, values, origin, ui, start, stop, title=""):
     phases = np.linspace(-0.5 * ui, 1.5 * ui, 201)
     samples, _ = traces(time, values, origin, ui, start, stop, phases)
     eye = eye_opening(time, values, origin, ui, start, stop)
+    spread = jitter_pp(crossings(time, values, start, stop), origin, ui)
 
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.plot((phases - phases[0]) * 1e12, samples.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.3)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("differential output (mV)")
-    axes.set_title(f"{title} height {eye.height * 1e3:.1f} mV, width {eye.width:.2f} UI".strip())
+    axes.set_title(eye_title(title, eye, spread, ui), fontsize=10)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=120)

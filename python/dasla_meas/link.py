@@ -2,8 +2,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from .errors import DataError
-from .waveform import crossing_phase, crossings, window
+from .waveform import centre_samples
 
 LinkResult = namedtuple("LinkResult", "errors latency compared")  # latency in UI
 
@@ -14,14 +13,8 @@ def sample_bits(time, values, origin, ui, start, stop):
     Returns the decisions, the index of the sending bit slot of each sample
     and the phase of the mean crossing (s, from 0 to ui).
     """
-    time, values = window(time, values, start, stop)
-    phase = crossing_phase(crossings(time, values, start, stop), origin, ui)
-    centre = origin + phase + ui / 2
-    slots = np.arange(np.ceil((start - centre) / ui), np.floor((stop - centre) / ui) + 1).astype(int)
-    if slots.size == 0:
-        raise DataError(f"no eye centre between {start:g} and {stop:g} s")
-    decisions = np.interp(centre + slots * ui, time, values) > 0
-    return decisions.astype(np.uint8), slots, phase
+    samples, slots, phase = centre_samples(time, values, origin, ui, start, stop)
+    return (samples > 0).astype(np.uint8), slots, phase
 
 
 def sent_levels(sent, slots):

@@ -56,5 +56,38 @@ def jitter_pp(times, origin, ui):
     return offset.max() - offset.min()
 
 
+# EYE CENTRE
+
+def centre_samples(time, values, origin, ui, start, stop):
+    """One sample per UI at the eye centre, half a UI after the mean crossing.
+
+    The mean crossing phase is taken from the zero crossings between start
+    and stop. Returns the samples, the index of the bit slot of each (slot k
+    is the UI that starts k UIs after origin plus the phase) and the phase
+    (s, from 0 to ui).
+    """
+    time, values = window(time, values, start, stop)
+    phase = crossing_phase(crossings(time, values, start, stop), origin, ui)
+    centre = origin + phase + ui / 2
+    slots = np.arange(np.ceil((start - centre) / ui), np.floor((stop - centre) / ui) + 1).astype(int)
+    if slots.size == 0:
+        raise DataError(f"no eye centre between {start:g} and {stop:g} s")
+    return np.interp(centre + slots * ui, time, values), slots, phase
+
+
+def settled_pp(time, values, origin, ui, start, stop):
+    """Settled amplitude: mean eye-centre level of the ones less that of the zeros.
+
+    Every UI between start and stop is sampled once at its eye centre (see
+    centre_samples) and counts as a one when positive, a zero otherwise.
+    Unlike swing_pp, overshoot and the edges do not count.
+    """
+    samples, _, _ = centre_samples(time, values, origin, ui, start, stop)
+    ones = samples > 0
+    if ones.all() or not ones.any():
+        raise DataError(f"every eye centre between {start:g} and {stop:g} s has the same sign")
+    return samples[ones].mean() - samples[~ones].mean()
+
+
 def _fold(times, origin, ui):
     return (np.asarray(times, float) - origin) % ui

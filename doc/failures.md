@@ -26,7 +26,7 @@ Fix: `tran 2p 122n 0 5p`, which runs at every corner.
 ## Search stalled the transient at the first latch clock
 
 The link bench stopped with "timestep too small" (trouble at the vcm source branch) at 500 ns, the first latch clock edge after cal_short rose. It did so in plain ngspice at tt with a behavioural latch and with a resistor in place of the latch, and in `signoff sim` at tt with the real latch. Tightening reltol to 1e-4 let the runs finish, and `signoff sim` then ran the link bench at all five corners. The cause inside the step control is not understood. The cal bench runs the same search with a 1 ns step limit instead of 10 ps, and `signoff sim` ran its 100 draws at the default reltol with the same figures.
-Fix: `.option reltol=1e-4` in the link deck.
+Fix: `.option reltol=1e-4` in the link deck. (The cause was found later: see "Link stalled at a clock edge under the 10 ps step cap" below.)
 
 ## Calibration logic never reset in the bench
 
@@ -51,9 +51,29 @@ Fix: the corner headers that benches/corner_header.py writes carry no seed; sign
 ## DC sweep of the offset took minutes per draw
 
 With the real latch in the chain, the dc_offset bench's DC sweep needed gmin stepping at 2283 of its 2401 points and took 195 s at tt, against 1.3 s with a behavioural latch (plain ngspice runs). The NOR SR pair of the latch holds no input in the reset phase, so each sweep point restarted it at its metastable solution (q and qb at 0.86 V). A `.nodeset` steers the operating point but not the sweep points.
-Fix: dc_offset reads the offset from a slow 3 us transient ramp, which gives the same offsets within 3 uV for the draws compared and runs in about 3 s. The bench fixture keeps the `.nodeset`, so every operating point starts the latch at comp = 0.
+Fix: dc_offset reads the offset from a slow 3 us transient ramp, which gives the same offsets within 3 uV for the draws compared and runs in about 3 s. The bench fixture keeps the `.nodeset`, so every operating point starts the latch at comp = 0. (Superseded: the latch was not the whole cause and the `.nodeset` did not hold; see the two entries on the DC search below.)
 
 ## Planted Cherry-Hooper fault not caught
 
 The first `signoff run` reported that the patch returning a Cherry-Hooper feedback resistor to the wrong side changed no gain item. The patch edits dasla_ch.sch, but the netlist that the benches read is dasla_core.spice, which carries the stage inline and was not rebuilt because make only knew its dependence on dasla_core.sch.
 Fix: the Makefile makes dasla_core.spice depend on dasla_ch.sch and dasla_ch.sym. The next `signoff run --only faults` caught both planted faults.
+
+## Every DC point of the chain needs source stepping
+
+Found while making dc_offset a DC search (plain ngspice on copies of the `signoff sim signoff/dasla.toml dc_offset --corner tt --samples 3` run decks, sample 1). Newton never converges again from a neighbouring DC solution of the chain, not even after a 1 nV step of the source, and not with the latch taken out either: every point of a `dc` sweep falls back on source stepping, about 400 iterations and 80 ms a point. With reltol up to 5e-2 and itl2 up to 2000 it still fails, so the iterations cycle rather than creep. The input stage alone converges; the input stage with the DAC does not, unless its native cascodes are swapped for nfet_01v8, and one Cherry-Hooper stage between ideal sources fails at some input common modes and not at others. The cause inside the models or ngspice is not found. This, more than the latch, is what made the 2401-point sweep take minutes.
+Fix: dc_offset searches the null with 5 to 10 points (benches/control/dc_null.ngs): 20 mV steps of the source from zero, then 2 mV and 0.2 mV steps from the linear estimate, and linear interpolation of the last pair. It takes about 0.7 s a draw against 1.2 to 1.4 s for the ramp, and gives offsets 2.2 to 4.2 uV above the ramp's at every corner (3 draws each), the same shift in every draw of a corner: the chain delay times the ramp rate.
+
+## Fixture .nodeset did not set the latch
+
+In the ramp bench's run at tt (sample 1) the initial operating point went through gmin stepping and left the SR pair at its metastable point (q 0.86 V, qb 0.83 V), not at comp = 0 as the fixture said. In the first DC search (`dc` sweeps with gmin stepping off), source stepping put the latch at q = vdd at every point of sample 2, and the search's check quit with exit code 1 (`signoff sim signoff/dasla.toml dc_offset --corner tt --samples 3`). Neither gmin stepping (dynamic or spice3) nor source stepping keeps a `.nodeset`: it steers only the first Newton pass, which never converges here, and ngspice's last fallback, the transient operating point, set the latch at random and was not settled (1.7 mV off at the output).
+Fix: each DC point is the operating point that opens a one-picosecond transient, with `.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}`, which that solution holds through every iteration; the search checks q and qb at every point. The fixture comment now says what the `.nodeset` does and does not do.
+
+## New vectors are not made in the const plot by name
+
+The first version of the DC search kept its results by `let const.out = ...` after each point's transient, and all 3 runs of `signoff sim signoff/dasla.toml dc_offset --corner tt --samples 3` gave no value. `let const.NAME` assigns only to a vector that already exists in the const plot.
+Fix: dc_null.ngs makes its vectors with `setplot const` first, and only then assigns to them from each point's plot before `destroy all`.
+
+## Link stalled at a clock edge under the 10 ps step cap
+
+Plain ngspice on the link run deck of `signoff sim signoff/dasla.toml link --corner tt`, without the reltol option: "Timestep too small; time = 5e-07, timestep = 1.25e-23: trouble with node vcm#branch", at the start of a falling edge of the 10 MHz logic clock. At every breakpoint ngspice restarts with a backward-Euler step of a tenth of the step before, so 1 ps under the 10 ps cap. There the branch current of an ideal source that only feeds capacitance did not settle within abstol (1 pA): with vcm split into one source per side the trouble moved to the branch of a dac_bridge output of the logic, and abstol 1e-10 or reltol 1e-4 let the run pass. With a 100 ps cap the run passed the same edge, and with the 1 ns cap of the cal bench the whole link ran at the default tolerances (step after the breakpoint 10 to 20 ps).
+Fix: the link deck caps the step at 1 ns, as cal does. It ran in 14 s at tt against 160 s, with the same code, no bit errors, the eye height within 0.01 mV and the latency within 0.001 UI, and no errors at all five corners. reltol stays at 1e-4, now for accuracy: it keeps the steps through the output transitions of the data window under 10 ps and the eye within 2 mV of the old run's; at the default reltol they are 19 ps and the eye is drawn in visible straight pieces.
