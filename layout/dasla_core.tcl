@@ -2,10 +2,12 @@
 # Finger widths and counts follow the dasla_ch schematic. Resistor segments are equal
 # within a resistor, and each half's resistors run as one snake from vdd to vdd, so
 # rd_segments and rl_segments must be odd and rf_segments even to land xn and outp
-# on the bottom ends.
+# on the bottom ends. Pair finger counts are multiples of 4, the pair columns need
+# m12_fingers of at least m34_fingers, and past 28 the input pair runs into the
+# ground columns.
 set pair_l        0.15
 set pair_finger_w 5
-set m12_fingers   12      ;# per device, a multiple of 4
+set m12_fingers   8       ;# per device
 set m34_fingers   8
 set tail_l        0.5
 set tail_finger_w 2
@@ -31,6 +33,9 @@ foreach {count name} [list $rd_segments rd $rl_segments rl] {
     if {$count % 2 == 0} {error "${name}_segments must be odd"}
 }
 if {$rf_segments % 2} {error "rf_segments must be even"}
+if {$m12_fingers % 4 || $m34_fingers % 4 || $m34_fingers < 8 || $m12_fingers < $m34_fingers || $m12_fingers > 28} {
+    error "pair fingers must be multiples of 4 with 8 <= m34_fingers <= m12_fingers <= 28"
+}
 
 # HELPERS
 proc um {value} {format %.3fum $value}
@@ -106,6 +111,7 @@ proc mos_row {name device l w owners gates drains source lanes y {options {}}} {
     }
     set count [llength $lanes]
     set height [expr {min(1.0, double($w) / $count - $lane_gap)}]
+    set row($name,lane_h) $height
     foreach slot $lanes index [lsearch -all $lanes *] {
         set ly [expr {$y + ($index - ($count - 1) / 2.0) * $w / $count}]
         set pairs {}
@@ -261,18 +267,21 @@ proc half {s x_net out_net} {
     end_gate p1 inp $s
     end_gate p2 xn $s
 
-    # Drain columns sit over their own fingers. P2's middle units (B) span unit2 either
-    # side of the axis and its outer units (A) the next unit2. P1's outer drains rise
-    # beyond P2's, and its middle drains share the axis with P2's middle gates. Every
-    # column lies over a source contact (an even number of pitches from the axis), so
-    # that none runs along a drain.
-    set unit1 [expr {$m12_fingers / 2 * $row(p1,pitch)}]
-    set unit2 [expr {$m34_fingers / 2 * $row(p2,pitch)}]
-    inner_gate p1 inn [expr {$s * 2 * $row(p1,pitch) * round($m12_fingers / 8.0)}]
-    foreach {net x name} [list outn [expr {$unit2 / 2}] p2 outp [expr {1.5 * $unit2}] p2 \
-            xn [expr {$unit1 + $unit2}] p1] {
-        drop [expr {$s * $x}] [list $row($name,$net) $bus($net)]
-        lappend reach($net) [expr {$s * $x}]
+    # Columns are placed a whole number of contact pitches from the axis, and each lies
+    # over a source contact (an even number), so that none runs along a drain. P1's inn
+    # gates rise two pitches out and its tail column two pitches into its outer units.
+    # P2's outn column stands two pitches out, its outp column two pitches inside its
+    # end and its tail column between them. P1's xn drains rise at its end source
+    # contact, beyond every column of P2, on their lane carried one pitch out.
+    set pitch $row(p1,pitch)
+    inner_gate p1 inn [expr {$s * 2 * $pitch}]
+    set x [expr {$s * $m12_fingers * $pitch}]
+    rect m2 [expr {min($x, $x - $s * $pitch) - 0.2}] [expr {$row(p1,xn) - $row(p1,lane_h) / 2}] \
+        [expr {max($x, $x - $s * $pitch) + 0.2}] [expr {$row(p1,xn) + $row(p1,lane_h) / 2}]
+    foreach {name net count} [list p2 outn 2 p2 outp [expr {$m34_fingers - 2}] p1 xn $m12_fingers] {
+        set x [expr {$s * $count * $pitch}]
+        drop $x [list $row($name,$net) $bus($net)]
+        lappend reach($net) $x
     }
 
     # tail currents to the pair sources
@@ -284,14 +293,16 @@ proc half {s x_net out_net} {
         lappend s2 $row($name,s2)
         lappend ground $row($name,vss)
     }
-    drop [expr {$s * 2 * $unit1}] $s1
-    drop [expr {$s * 2 * $unit2}] $s2
+    drop [expr {$s * ($m12_fingers / 2 + 2) * $pitch}] $s1
+    drop [expr {$s * $m34_fingers / 2 * $pitch}] $s2
 
-    # ground columns through every tail row and tap strip
-    foreach x [list [expr {$s * $tail_edge / 2}] [expr {$s * ($tail_edge - 2.2)}]] {
-        foreach y [concat [expr {$rail_h / 2}] [lmap t $taps {expr {$t + 0.085}}]] {stack $x $y}
+    # Ground columns tie the rail, the tail rows and the tap strips. The inner one stops
+    # below the pairs, because a wide input pair brings its end gate column over it.
+    set tail_taps [lrange $taps 0 [llength $tails]-1]
+    foreach x [list [expr {$s * $tail_edge / 2}] [expr {$s * ($tail_edge - 2.2)}]] strips [list $tail_taps $taps] {
+        foreach y [concat [expr {$rail_h / 2}] [lmap t $strips {expr {$t + 0.085}}]] {stack $x $y}
         drop $x $ground
-        column $x [expr {$rail_h / 2}] [expr {[lindex $taps end] + 0.3}]
+        column $x [expr {$rail_h / 2}] [expr {[lindex $strips end] + 0.3}]
     }
 
     # tail gates to the vbn column and out to the cell edge
