@@ -1,24 +1,29 @@
 * DASLA gain core alone, small-signal AC into the driver's input capacitance
 
 * SUPPLY AND TAIL BIAS
-* The reference device matches the one in dasla_bias, four mirror units at 100 uA.
+* The reference device matches the four 2/0.5 mirror units in dasla_bias. Its degenerated mirror
+* gives them about 110 uA at tt, so 110 uA is fed here, because 100 uA would set every tail 10% low.
+* The mirror's spread over corners is not modelled.
 vdd vdd 0 {vdd}
-iref vdd vbn 100u
+iref vdd vbn 110u
 xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036
 
 * SOURCE
-* dasla_input drives the core through its 250 ohm loads, about 0.25 V below the supply.
-vcm cm 0 {vdd - 0.25}
+* dasla_input drives the core through its 200 ohm loads at 1.5 mA a side, about 0.3 V below the supply.
+vcm cm 0 {vdd - 0.3}
 vdrive drive 0 dc 0 ac 1
 esp sp cm drive 0 0.5
 esn sn cm drive 0 -0.5
-rsp sp inp 250
-rsn sn inn 250
+rsp sp inp 200
+rsn sn inn 200
 
 * LOAD
-* 55 fF per side is the driver's differential input capacitance, from an AC run of its schematic at tt.
-cop outp 0 55f
-con outn 0 55f
+* 84 fF per side is the driver's differential input capacitance at tt with its W 60 nf 12 pair.
+* An AC run of its schematic netlist, which still has the W 40 nf 8 pair, gave 55.9 fF with this
+* bias at 1.35 V, the output common mode this bench gives the schematic core at tt, and that
+* figure is scaled by width.
+cop outp 0 84f
+con outn 0 84f
 
 xdut vdd 0 vbn inp inn outp outn dasla_core
 
