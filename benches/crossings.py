@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 RESISTOR_CROSSINGS = "ss_lowres_cold,ss_lowres_hot,ff_highres_cold,ff_highres_hot"
 PROCESS_CROSSINGS = "sf_cold,sf_hot,fs_cold,fs_hot"
-RUN = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e]+)*): (.*)$")
+RUN = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e]+)*)(?: mismatch)?: (.*)$")
 
 COLUMNS = {
     "ac": ["gain_db", "bw_ghz", "ch1_peaking_db", "ch2_peaking_db", "pair_source_v"],
@@ -30,7 +30,8 @@ def simulate(bench, corners, jobs, samples=None):
     for line in result.stdout.splitlines():
         match = RUN.match(line)
         if match and match.group(1) == bench:
-            figures = dict(item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)
+            figures = {name: re.sub(r"\(sigma [^)]*\)", "", value) for name, value in
+                       (item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)}
             runs.append((match.group(2), match.group(3).strip(), figures))
         elif line.startswith("row "):
             rows.append(line)
@@ -49,10 +50,10 @@ def misses(bench, figures, bounds):
     for name, value in figures.items():
         low, high = bounds.get(f"{bench}.{name}", (None, None))
         try:
-            number = float(value)
+            numbers = [float(end) for end in value.split("..")]
         except ValueError:
             continue
-        if (low is not None and number < low) or (high is not None and number > high):
+        if any((low is not None and number < low) or (high is not None and number > high) for number in numbers):
             out.append(name)
     return out
 
@@ -77,7 +78,7 @@ def main():
     bounds = limits()
     sections = []
     for bench, corners, samples in (("ac", RESISTOR_CROSSINGS, None), ("prbs", RESISTOR_CROSSINGS, None),
-                                    ("cal", PROCESS_CROSSINGS, 1)):
+                                    ("cal", PROCESS_CROSSINGS, 2)):
         command, runs, rows = simulate(bench, corners, args.j, samples)
         body = table(bench, runs, bounds)
         summary = "\n".join(f"- {row}" for row in rows)
@@ -86,7 +87,7 @@ def main():
     text = ("# Crossings\n\nWritten by `make crossings` (benches/crossings.py) from `signoff sim` runs of the "
             "project's own benches at the corners of benches/crossings.toml, which the locked corners do not hold: "
             "each process against the other resistor corner at -40 and 85 C, and the skewed processes sf and fs "
-            "for the calibration, one mismatch draw each. The netlists are those that signoff/dasla.toml "
+            "for the calibration with two mismatch draws (signoff runs no fewer). The netlists are those that signoff/dasla.toml "
             "simulates, so the core is extracted where it has a layout. A figure outside a limit of the "
             "specification is named in the last column.\n\n" + "\n".join(sections))
     args.output.write_text(text)

@@ -1,7 +1,9 @@
 Design review findings
 ======================
 
-The plan of DASLA was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan followed. This table keeps each finding with the case that fails, how severe it is, the fix that is built, and the test or run in this repository that covers it. Every figure is from the schematic (every leaf block a transistor-level xschem schematic with estimated wire loads). Worst values are those of ``signoff run signoff/dasla.toml -v`` in ``.ci/run`` on a clean clone. Per-corner values are from ``signoff sim`` of the named bench at the five corners on the same decks, with 20 draws for cal and dc_offset.
+The plan of DASLA was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan followed. The first circuit was then run at crossings of the corners, and the work that closes the corners and draws the core was reviewed against it. These tables keep each finding with the case that fails, how severe it is, the fix that is built, and the test or run in this repository that covers it.
+
+The figures in the first two tables belong to the first circuit, whose leaf blocks were all schematics with estimated wire loads (``signoff run signoff/dasla.toml -v`` in ``.ci/run`` on a clean clone, and ``signoff sim`` of the named bench at the five corners). The tables from "Crossings of the first circuit" on give the present design, in which every whole-chain bench simulates the core from its extracted layout. Their figures come from ``signoff sim signoff/dasla.toml BENCH`` at every corner and ``at`` point (20 draws for cal and dc_offset), and say "schematic" where the same run was made with ``--schematic``.
 
 First review
 ------------
@@ -88,8 +90,90 @@ Second review
      - Severity
      - Fix as built
      - Covered by
-   * - 1
+   * - 13
      - A set bit sinks from outp and lowers the output, so the half-LSB unit on outn raises V(OUTP) - V(OUTN). A unit placed on outp by the opposite reading leaves the residual between +0.5 and +1.5 LSB.
      - risks offset_trimmed
      - The unit stays on outn and raises V(OUTP) - V(OUTN) by half an LSB during the search.
      - cal_half_lsb row of the dac bench (+0.499 to +0.500 LSB at the five corners); planted fault ``tests/faults/half_lsb_unit_on_outp.patch``
+
+Crossings of the first circuit
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 14
+     - The largest swing is at 1.89 V (503 mVpp at ss with high resistors, 85 C, vicm 1.3 V) and the smallest at 1.71 V (310.7 mVpp at ff with low resistors, -40 C).
+     - fails swing
+     - The locked corners put ff_cold and ff_hot at 1.71 V and run the swing row at both supplies. The driver's cascode gate now comes from the reference, a 60 um pair keeps that cascode in saturation at ss_hot, and 6 x 6 um MIM capacitors filter the edge overshoot.
+     - swing row at both supplies: 306.5 to 493.1 mVpp (ext); the 320 to 480 mVpp target is missed and listed in ``signoff/pending``
+   * - 15
+     - The least bandwidth and gain are at 1.71 V with vicm 1.1 V, with under 4% and 2 dB of margin before extraction.
+     - risks gain and bandwidth
+     - The degenerated bias narrows the gain spread, the first transconductor is 40 um to unload the input stage, and the input stage runs 200 ohm loads on a 110-unit tail.
+     - gain, bandwidth, ch1_stability and ch2_stability rows at both supplies and both common modes: 36.16 dB and 2.161 GHz (sch), 36.97 dB and 1.913 GHz (ext), no peaking
+
+Review of the work that closes the corners and draws the core
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 16
+     - A planted slip in dasla_ch's schematic reaches no simulated netlist once the chain simulates the extracted core.
+     - fails the faults check
+     - The feedback slip is now a layout fault (``tests/faults/feedback_resistor_wrong_node.patch``, RFP landed on outn), and the second circuit fault returns an input-stage load to the wrong side (``tests/faults/input_load_wrong_side.patch``).
+     - faults check of ``signoff/dasla_core.toml`` (lvs) and of ``signoff/dasla.toml`` (gain row)
+   * - 17
+     - Offsets read from ramps leave the specification's "measured by DC" unmet.
+     - risks offset rows
+     - dc_offset searches the null with 6 to 10 DC points, coarse then fine, with the latch held at comp = 0. cal measures the residual by the same DC search in its own deck once the search has ended, with the code held by bench sources.
+     - offset_untrimmed (3.99 to 4.28 mV sigma) and offset_trimmed (0.53 mV worst) rows, 20 draws a corner (ext)
+   * - 18
+     - A 1.95 GHz schematic floor with a 15% extraction loss leaves 1.66 GHz.
+     - fails bandwidth after drawing
+     - Floor of 2.1 GHz on the schematic. The first extraction of the core cost the chain 11.5% (2.161 to 1.913 GHz), so the floor stands.
+     - bandwidth row: 2.161 GHz (sch), 1.913 GHz (ext); core_bandwidth row of ``signoff/dasla_core.toml`` (2.80 GHz)
+   * - 19
+     - The supply-end ``at`` points raise prbs to 25 runs and ac to 20, on top of extraction and faults.
+     - risks the 30-minute aim
+     - link steps at up to 1 ns through the search and is held to the data edges by the pattern's breakpoints, prbs starts its pattern at 2 ns instead of 20 ns, and runs and CPU time are counted per bench in the README.
+     - CI time printed by ``.ci/run``; link 41 s and prbs 67 s a run (ext)
+
+Repairs of the first circuit
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case
+     - Repair
+     - Covered by
+   * - The xschem leaves were grids of devices joined by net labels.
+     - Every leaf is drawn with wires, supply at the top, signal left to right and mirrored halves.
+     - ``make netlists`` and every bench that reads the netlists
+   * - The driver's cascode gate came from VDD through a resistor.
+     - A unit mirrored from vbn feeds a PMOS mirror into the cascode diode, so every bias comes from the reference.
+     - swing row at both supplies
+   * - The eye plot's title said "width 1.00 UI".
+     - The width is the unit interval less the peak-to-peak spread of the zero crossings.
+     - ``tests/test_meas_link.py``
+   * - prbs, link and cal repeated their pin-ratio and code-readout lines.
+     - The shared lines are ngspice scripts in ``benches/control/`` that the decks source.
+     - every run of prbs, link and cal
+   * - The swing figure hid the settled amplitude under the overshoot.
+     - prbs prints settled_mvpp, the eye-centre levels of the last pattern, beside swing_mvpp.
+     - ``tests/test_meas_waveform.py``; README results

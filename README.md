@@ -19,35 +19,61 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names one corner. Every figure comes from the schematic: each leaf block is a transistor-level xschem schematic with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. Nothing is drawn or extracted yet, and there is no model yet. Two runs made the figures:
+The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. There is no behavioural model yet. Three runs made the figures:
 
-- **CI**: `signoff run signoff/dasla.toml -v` inside `.ci/run` on a clean clone, which prints the worst value of each row.
-- **sim**: `signoff sim signoff/dasla.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (with `--samples 20` for dc_offset and cal) on the same decks, which prints every corner. It gave the same worst values as CI and the per-corner figures quoted here and in the design review table.
+- **ext**: `signoff sim signoff/dasla.toml BENCH` at every corner and `at` point, 20 mismatch draws a corner for cal and dc_offset. This is what `signoff run` in CI judges.
+- **sch**: the same runs of ac and prbs with `--schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
+- **core**: `signoff run signoff/dasla_core.toml`, the drawn core alone (DRC, LVS, extraction and its own AC row).
 
-| Figure | Limit | Result | Bench | Run, source |
+| Figure | Limit | Extracted core (ext) | Schematic (sch) | Target on the schematic |
 |---|---|---|---|---|
-| Small-signal gain | 32 dB min | 34.4 dB (ff_hot), 42.2 dB at tt | ac | CI, sim; schematic |
-| -3 dB bandwidth | 1.7 GHz min | 1.83 GHz (ss_hot), 2.26 GHz at tt | ac | CI, sim; schematic |
-| Cherry-Hooper peaking, CH1 and CH2 | 1 dB max | 0.0 dB | ac | CI; schematic |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 316 (ff_cold) to 489 (ss_hot) mVpp | prbs | CI, sim; schematic |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.9 ps (ss_hot) | prbs | CI; schematic |
-| Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | link | CI; schematic |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.13 to 2.19 mV | dc_offset | CI, sim; schematic |
-| Trimmed offset, 20 draws | 1.5 mV max | 0.54 mV (ff_hot) | cal | CI; schematic |
-| Final trim code, 20 draws | 1 to 62 | 25 to 40 | cal | sim; schematic |
-| Calibration time | 2 us max | 1.39 us | cal | CI; schematic |
-| Supply power, tt | 30 mW max | 21.5 mW | power | CI; schematic |
-| Input-referred noise to 2 GHz, tt | 400 uVrms max | 116 uVrms | noise | CI; schematic |
-| Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 LSB | dac | CI; schematic |
-| Area | | not drawn yet | | |
+| Small-signal gain | 32 dB min | 36.97 dB (ff_hot, 1.71 V, vicm 1.3 V) to 47.7 dB | 36.16 to 47.3 dB | 35 dB min, met |
+| -3 dB bandwidth | 1.7 GHz min | 1.913 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.14 GHz | 2.161 to 3.59 GHz | 2.1 GHz min, met |
+| Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 306.5 (ff_cold, 1.71 V, 10 mVpp) to 493.1 mVpp (ss_hot, 1.89 V) | 302.4 to 501.5 mVpp | 320 to 480 mVpp, missed |
+| Settled amplitude at the eye centre | | 288.5 to 454.0 mV | 288.2 to 453.2 mV | 320 to 480 mV, missed |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.7 ps (ss_cold) | | |
+| Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.99 to 4.28 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.53 mV (ff_hot) | | |
+| Final trim code, 20 draws a corner | 1 to 62 | 16 to 48 | | |
+| Calibration time | 2 us max | 1.39 us | | |
+| Supply power, tt | 30 mW max | 26.2 mW | 26.0 mW | 27 mW max, met |
+| Input-referred noise to 2 GHz, tt | 400 uVrms max | 114 uVrms | | |
+| Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
+| Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.80 GHz (ss_hot) | 3.46 GHz | |
+| Core area (core) | | 7005 um2, 81.96 x 85.47 um | | |
 
-The power and noise rows hold at tt alone. The sim runs of both benches at the other four corners gave 19.9 to 22.9 mW and 92 to 139 uVrms.
+The swing and settled-amplitude targets are missed on both sides. The driver load spreads 1.49 to 1 over the corners, as wide as the target window, and each edge overshoots by up to 8%. The attempts are in `doc/failures.md`, and the miss stands in `signoff/pending`. The specification's own swing row is met after extraction with 6.5 and 6.9 mV to spare. The untrimmed offset rose from about 2.2 mV in the first circuit to about 4.1 mV, because the input pair and the first transconductor were made smaller for bandwidth. The trim range still covers every draw with at least 14 codes to spare.
 
-![Eye at the output after calibration, PRBS7 at 10 mVpp, tt](doc/link_eye.png)
+The crossings outside CI are in `doc/crossings.md`, written by `make crossings`.
 
-The eye above is written by `make link` (benches/link_post.py) from its `signoff sim` run of the link bench at tt, on the schematic. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
+![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
+
+The eye above is written by `make link` (benches/link_post.py) from its `signoff sim` run of the link bench at tt, with the core extracted. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
+
+![Layout of dasla_core](doc/dasla_core_layout.png)
+
+The core layout is written by `make layout` (layout/dasla_core.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as matched segments with dummies, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
 
 The rows of the behavioural model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
+
+## CI
+
+`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. The runs and their cost below come from the ext runs above on this machine with 8 ngspice runs at a time, from the file times of each run folder (one thread a run).
+
+| Bench | Runs | Mean per run | CPU time |
+|---|---|---|---|
+| ac | 20 (5 corners, 2 supplies, 2 common modes) | 1.8 s | 0.6 min |
+| prbs | 25 (20 swing points and 5 jitter points) | 67 s | 28 min |
+| link | 5 | 41 s | 3.4 min |
+| dc_offset | 100 (20 draws, 5 corners) | 3.3 s | 5.5 min |
+| cal | 100 (20 draws, 5 corners) | 16 s | 27 min |
+| power, noise, dac | 7 | 2 to 6 s | 0.3 min |
+| faults | the gain row (20 ac runs) and the calibration-step row (5 dac runs) again | | 1 min |
+| dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
+
+That is about 66 CPU minutes, or about 9 minutes on 8 cores.
 
 ## Sign-off
 
@@ -75,12 +101,12 @@ make test
 
 | Cell | Ports | Contents |
 |---|---|---|
-| dasla_bias | vdd vss iref vbn | diode-connected NMOS reference for IREF, one gate line for every tail |
-| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 250 ohm loads, 2 mA tail |
+| dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
+| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads, 110-unit tail (3 mA at tt) |
 | dasla_dac | vss vbn cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high |
 | dasla_ch | vdd vss vbn inp inn outp outn | modified Cherry-Hooper stage: lvt transconductance pair into an lvt transimpedance pair with 1.5 kohm feedback |
-| dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them |
-| dasla_driver | vdd vss vbn inp inn outp outn | CML pair, 99 ohm loads, cascoded 1.86 mA tail |
+| dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
+| dasla_driver | vdd vss vbn inp inn outp outn | CML pair, 99 ohm loads, cascoded 71-unit tail with its cascode gate mirrored from the reference, 6 x 6 um MIM filter capacitors at the outputs |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
@@ -94,10 +120,11 @@ The logic loads code 100000 at every start, holds the input shorted for three cy
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `layout/` | Magic script of the drawn core and its plot script |
 | `spice/` | analog top and the d_cosim wrapper cell of the logic |
 | `rtl/`, `cosim/` | calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, their post-processing scripts and the stimulus and corner-header generators |
 | `python/dasla_meas/` | PRBS, pin scaling, eye, swing, jitter and bit-error measurements |
 | `tests/` | pytest suites, block decks in `tests/cases/`, the logic bench, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | design review findings, design failures, plots |
+| `signoff/` | the sign-off configurations (the whole chain, and the drawn core), the specification's limits and the pending list |
+| `doc/` | design review findings, design failures, crossings, plots |
