@@ -176,4 +176,4 @@ Repairs of the first circuit
      - every run of prbs, link and cal
    * - The swing figure hid the settled amplitude under the overshoot.
      - prbs prints settled_mvpp, the eye-centre levels of the last pattern, beside swing_mvpp.
-     - ``tests/test_meas_waveform.py``; README results
+     - ``tests/test_meas_link.py``; README results
