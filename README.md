@@ -46,7 +46,9 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 
 The swing and settled-amplitude targets are missed on both sides. The driver load spreads 1.49 to 1 over the corners, as wide as the target window, and each edge overshoots by up to 8%. The attempts are in `doc/failures.md`, and the miss stands in `signoff/pending`. The specification's own swing row is met after extraction with 6.5 and 6.9 mV to spare. The untrimmed offset rose from about 2.2 mV in the first circuit to about 4.1 mV, because the input pair and the first transconductor were made smaller for bandwidth. The trim range still covers every draw with at least 14 codes to spare.
 
-The crossings outside CI are in `doc/crossings.md`, written by `make crossings`.
+The input pair's source sits at 0.298 V at ss_cold (1.71 V, vicm 1.1 V, ext), 2 mV under the 0.3 V that the plan asks for, because its tail now carries 3 mA. That tail still keeps 147 mV above its saturation voltage there, in a plain ngspice operating point of the same netlists with the core's schematic.
+
+The crossings outside CI are in `doc/crossings.md`, written by `make crossings`. Every figure there is within the specification's limits.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
 

@@ -83,7 +83,7 @@ Fix: the link deck caps the step at 1 ns, as cal does. It ran in 14 s at tt agai
 The figures in this entry and the next come from plain ngspice AC and transient runs of the whole chain at single corner points, with scratch netlists that differ from the committed schematics only in the sizes named, and with the first circuit's wire estimates in the core. With every tail a plain copy of the 100 uA reference, the chain gain ran from 33.9 dB (ff_hot, 1.71 V, vicm 1.1 V) to 51.1 dB (ss_cold, 1.89 V), while the least bandwidth, 1.76 GHz, fell at ss_hot with 45.6 dB. The resistor corner moves every gm R product the same way, so the corner that is short of bandwidth carries over 11 dB of gain that the least-gain corner needs. The slowest pole was the input stage output x1 (232 fF at ss_hot), of which 144 fF was the gate and Miller load of the first Cherry-Hooper transconductor (W 60 um).
 - More feedback resistance or transimpedance current moved gain and bandwidth along the same line: RF 2 kohm gave 36.8 dB at ff_hot but 1.60 GHz at ss_hot.
 - A 40 um transconductor gave 2.04 GHz at ss_hot but 31.4 dB at ff_hot.
-- Fix: the bias cell became a degenerated mirror (Mdeg four times Mref over a 1.6 kohm res_generic_po), whose output rises where the load resistors fall and where the devices run hot. At the same ss_hot bandwidth ff_hot gained 2.4 dB. With it, a 40 um transconductor, a 60 um input pair on 110 tail units and 200 ohm input loads, the scratch runs gave 36.2 dB at ff_hot and 2.10 GHz at ss_hot, with no Cherry-Hooper peaking at any corner and 26 mW at tt.
+- Fix: the bias cell became a degenerated mirror (Mdeg four times Mref over a 1.6 kohm res_generic_po), whose output rises where the load resistors fall and where the devices run hot. At the same ss_hot bandwidth ff_hot gained 2.4 dB. With it, a 40 um transconductor, a 60 um input pair on 110 tail units and 200 ohm input loads, the scratch runs gave 36.2 dB at ff_hot and 2.10 GHz at ss_hot, with no Cherry-Hooper peaking at any corner and 26 mW at tt. In `signoff sim` of the ac bench at every corner and `at` point the committed circuit gives 36.16 dB and 2.161 GHz with the core's schematic and 36.97 dB and 1.913 GHz with the core extracted. The smaller input pair and transconductor raised the untrimmed offset sigma from about 2.2 to 4.1 mV (dc_offset, 20 draws a corner), which the trim range still covers.
 
 ## Output swing window with margin not reached
 
@@ -93,4 +93,4 @@ The specification's window is 300 to 500 mVpp, and we aimed for 320 to 480 mVpp 
 - The degenerated bias left the settled spread as it was (1.52 to 1), because its degeneration voltage rises in the same corners as the resistors.
 - A local tail reference of Vgs over a poly resistor needed two stacked diodes, whose 1.67 V left the PMOS mirror feeding them in triode at 1.71 V.
 - The cascode gate now comes from the reference through a PMOS mirror, as every bias must. Against the first circuit's resistor from VDD this lowered the cascode gate at ff_cold, where the tail then loses 2% of current, and raised it at ss_hot, where the cascode nears triode and the overshoot grows. A 60 um driver pair lifts the common-source node and keeps the cascode in saturation.
-- Fix as far as it goes: 6 x 6 um MIM capacitors at the outputs filter the overshoot to 8% at ss_hot. The scratch runs gave 305.8 to 498.1 mVpp peak to peak and 288.4 to 452.5 mV settled over the five corners, both supplies and both amplitudes. The peak-to-peak swing meets the specification's window with 5.8 and 1.9 mV to spare, and the 320 to 480 mVpp target stays unmet. A swing that holds that target needs a tail current that follows the load resistor, for example a replica-bias loop, which is not built.
+- Fix as far as it goes: 6 x 6 um MIM capacitors at the outputs filter the overshoot to 8% at ss_hot. The scratch runs gave 305.8 to 498.1 mVpp peak to peak and 288.4 to 452.5 mV settled over the five corners, both supplies and both amplitudes. In `signoff sim` of the prbs bench at every corner and `at` point the committed circuit gave 302.4 to 501.5 mVpp with the core's schematic, which has no wire loads, and 306.5 to 493.1 mVpp with the core extracted, which is what the swing row judges. Settled, it gave 288.5 to 454.0 mV with the core extracted. The 320 to 480 mVpp target stays unmet and is listed in signoff/pending. A swing that holds that target needs a tail current that follows the load resistor, for example a replica-bias loop, which is not built.
