@@ -18,12 +18,10 @@ rsp sp inp 200
 rsn sn inn 200
 
 * LOAD
-* 84 fF per side is the driver's differential input capacitance at tt with its W 60 nf 12 pair.
-* An AC run of its schematic netlist, which still has the W 40 nf 8 pair, gave 55.9 fF with this
-* bias at 1.35 V, the output common mode this bench gives the schematic core at tt, and that
-* figure is scaled by width.
-cop outp 0 84f
-con outn 0 84f
+* 85 fF per side is the differential input capacitance of dasla_driver (W 60 nf 12 pair), from a
+* plain ngspice AC run of its schematic netlist at 1 GHz, tt, 1.35 V common mode, 50 fF at its outputs.
+cop outp 0 85f
+con outn 0 85f
 
 xdut vdd 0 vbn inp inn outp outn dasla_core
 
