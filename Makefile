@@ -6,12 +6,12 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all setup netlists stimuli headers layout layout-png test link check clean crossings
+.PHONY: all setup netlists stimuli headers layout layout-png model test link check clean crossings
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
 
-all: netlists stimuli cosim headers layout
+all: netlists stimuli cosim headers layout model
 
 # NETLISTS FROM XSCHEM
 # xschem exits 1 with no netlist when HOME has no .xschem, and undo files collide when many runs start together.
@@ -46,6 +46,13 @@ layout-png: doc/dasla_core_layout.png
 
 doc/dasla_core_layout.png: $(BUILD)/layout/dasla_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=900
+
+# VERILOG-A MODEL
+model: $(BUILD)/model/dasla_la.osdi
+
+$(BUILD)/model/dasla_la.osdi: model/dasla_la.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 
 # PRBS STIMULI
 stimuli: $(BUILD)/stim/prbs7_2x.sp $(BUILD)/stim/prbs7_link.sp
