@@ -23,6 +23,7 @@ meas ac ch2_mid find ch2 at=1e7
 meas ac ch2_max max ch2
 let drop = chain - gain
 meas ac f3db when drop=-3 fall=1
+wrdata ac.dat chain
 
 * FIGURES
 let bw_ghz = f3db / 1e9

@@ -46,7 +46,7 @@ let pin_target = 1
 source $ROOT/benches/control/pin_ratio.ngs
 
 * SEARCH
-save OUTP OUTN INP INN CAL_EN CAL_DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 xdut.xlatch.q xdut.xlatch.qb
+save OUTP OUTN INP INN CAL_EN CAL_DONE CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 xdut.xlatch.q xdut.xlatch.qb
 tran 100p 1710n 0 1n
 let pins = v(INP) - v(INN)
 meas tran pins_during_search find pins at=1000n
@@ -54,6 +54,11 @@ meas tran enable_at when v(CAL_EN)=0.9 rise=1
 meas tran done_at when v(CAL_DONE)=0.9 rise=1
 let code_at = 1700n
 source $ROOT/benches/control/trim_code.ngs
+let code_trace = 0 * v(CODE0)
+foreach bit 5 4 3 2 1 0
+  let code_trace = code_trace + 2^$bit * (v(CODE$bit) gt half)
+end
+wrdata cal_trace.dat code_trace v(CAL_SHORT) v(CAL_EN) v(CAL_DONE)
 let vin_pins_mv = pins_during_search * 1000
 let cal_time_us = (done_at - enable_at) * 1e6
 echo "vin_pins_mv = $&vin_pins_mv"
