@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the run folders of `make datasheet-runs`."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from dasla_meas import DataError, plot_eye, read_waveform, read_wrdata  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+UI = 400e-12
+PATTERN = 127 * UI
+PRBS_START = 2e-9
+
+
+def frequency_response(run, output):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        frequency, gain = read_waveform(run / "ac" / f"{corner}_vdd_1.71_vicm_1.1" / "ac.dat")
+        axes.semilogx(frequency, gain, label=corner)
+    axes.set_xlim(1e7, 2e10)
+    axes.set_ylim(0, 55)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_title("Whole chain, code 32, 1.71 V, vicm 1.1 V, core extracted", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
+
+def eye(run, amplitude, output):
+    time, volts = read_waveform(run / "prbs" / f"tt_vdd_1.71_vinpp_{amplitude}" / "prbs.dat")
+    stop = PRBS_START + 2 * PATTERN
+    plot_eye(output, time, volts, PRBS_START, UI, stop - PATTERN, stop,
+             title=f"tt, 1.71 V, {float(amplitude) * 1e3:.0f} mVpp in,")
+
+
+def calibration(run, output):
+    time, traces = read_wrdata(run / "cal" / "tt_sample_1" / "cal_trace.dat", 4)
+    code, short, enable, done = traces
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=(2, 1))
+    top.step(time * 1e6, code, where="post", color="tab:blue")
+    top.set_ylabel("trim code")
+    top.set_ylim(-2, 65)
+    top.grid(True, alpha=0.3)
+    top.set_title("Calibration at tt, first mismatch draw, +2 mV at the pins", fontsize=10)
+    bottom.plot(time * 1e6, enable, label="cal_en")
+    bottom.plot(time * 1e6, short, label="cal_short")
+    bottom.plot(time * 1e6, done, label="cal_done")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("volts")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend(fontsize=7, loc="center left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="spec folder of the signoff sim run")
+    parser.add_argument("output", type=Path, help="folder for the PNG files")
+    arguments = parser.parse_args()
+
+    try:
+        frequency_response(arguments.run, arguments.output / "datasheet_ac.png")
+        eye(arguments.run, "0.01", arguments.output / "datasheet_eye_10mv.png")
+        eye(arguments.run, "0.5", arguments.output / "datasheet_eye_500mv.png")
+        calibration(arguments.run, arguments.output / "datasheet_cal.png")
+    except DataError as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()

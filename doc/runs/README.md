@@ -1,0 +1,10 @@
+# Run tables
+
+Each folder holds `table.md` and `values.csv` of one run, copied unchanged from the run's `spec/` folder by `make datasheet-runs`, which also draws the datasheet plots. `make datasheet` reads these copies and writes `doc/datasheet.md`.
+
+| Folder | Command | Netlists |
+|---|---|---|
+| extracted | `signoff sim signoff/dasla.toml ac prbs link dc_offset cal power noise dac model model_eye logic flow` | the core extracted (capacitance only), the other leaves schematic |
+| schematic | `signoff sim signoff/dasla.toml ac prbs --schematic` | every leaf schematic, the core without wire loads |
+| core | `signoff run signoff/dasla_core.toml` | the drawn core alone, extracted |
+| model_spread | `make model-spread` | the model with the calibration logic |
