@@ -1,0 +1,14 @@
+#!/bin/bash
+# Run as: flow/run.sh RUN_FOLDER
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "${1:?run folder}"
+work=$(cd "$1" && pwd)
+
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log"
+  echo "flow failed, log in $work/flow.log" >&2
+  exit 1
+fi
