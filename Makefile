@@ -93,3 +93,6 @@ check: all
 # CROSSINGS OUTSIDE CI
 crossings: all
 	python3 benches/crossings.py -j $(shell nproc)
+
+# ROUTED CALIBRATION LOGIC
+include flow.mk
