@@ -58,7 +58,23 @@ The eye above is written by `make link` (benches/link_post.py) from its `signoff
 
 The core layout is written by `make layout` (layout/dasla_core.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as matched segments with dummies, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
 
-The rows of the behavioural model, the logic bench and the logic flow are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
+The calibration logic is taken from `rtl/dasla_cal.sv` to a routed GDS by the stock OpenROAD flow on sky130hd (`flow/`, `make flow`), at a 10 MHz clock with 5% early and late derates. The flow repairs and reports the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together. The signoff bench `flow` runs the same script in its own folder and prints the routing violations of the detailed router and the worst slack of the two corners. The figures below are from `make flow`, which took about one minute on two cores.
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| Routing violations | 0 | 0 | |
+| Setup slack | 0 ns min | 27.035 ns | 28.789 ns |
+| Hold slack | 0 ns min | 0.648 ns | 0.164 ns |
+| Standard cells, without fill and taps | | 150 | |
+| Die | | 58.63 x 58.63 um | |
+
+The setup slack is set by latch_clk, which is launched at the falling clock edge and so has half a period less the 20 ns output delay. The worst hold path is the enable synchroniser at the fast corner. The flow's own `make lvs` fails as installed on sky130hd, so the flow stops at its final report and the GDS has no LVS.
+
+![Routed calibration logic](doc/dasla_cal_routed.png)
+
+The plot above is written by `make flow-png` (layout/plot.py) from the flow's GDS. It shows the layers up to met3, so the met4 and met5 power straps are left out.
+
+The rows of the behavioural model and the logic bench are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
 
 ## CI
 
@@ -73,9 +89,10 @@ The rows of the behavioural model, the logic bench and the logic flow are not bu
 | cal | 100 (20 draws, 5 corners) | 16 s | 27 min |
 | power, noise, dac | 7 | 2 to 6 s | 0.3 min |
 | faults | the gain row (20 ac runs) and the calibration-step row (5 dac runs) again | | 1 min |
+| flow | 1, on two cores | 59 s | 1.1 min |
 | dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
 
-That is about 66 CPU minutes, or about 9 minutes on 8 cores.
+That is about 67 CPU minutes, or about 9 minutes on 8 cores.
 
 ## Sign-off
 
@@ -97,7 +114,7 @@ The tests (the measurement package, the block decks, the Verilator bench of the 
 make test
 ```
 
-`make check` runs the sign-off alone. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
+`make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
 
 ## Blocks
 
@@ -125,6 +142,7 @@ The logic loads code 100000 at every start, holds the input shorted for three cy
 | `layout/` | Magic script of the drawn core and its plot script |
 | `spice/` | analog top and the d_cosim wrapper cell of the logic |
 | `rtl/`, `cosim/` | calibration logic and its d_cosim wrapper |
+| `flow/` | configuration, constraints and run script of the OpenROAD flow of the calibration logic, and its report reader |
 | `benches/` | ngspice decks, their post-processing scripts and the stimulus and corner-header generators |
 | `python/dasla_meas/` | PRBS, pin scaling, eye, swing, jitter and bit-error measurements |
 | `tests/` | pytest suites, block decks in `tests/cases/`, the logic bench, planted faults in `tests/faults/` |
