@@ -94,4 +94,8 @@ check: all
 crossings: all
 	python3 benches/crossings.py -j $(shell nproc)
 
+# ROUTED CALIBRATION LOGIC
+include flow.mk
+
+# DATASHEET
 include datasheet.mk
