@@ -6,7 +6,7 @@ COSIM_WRAPPER := cosim/dasla_cal_cosim.sv
 # Leave the default goal to the including Makefile, wherever this file is included.
 COSIM_DEFAULT_GOAL := $(.DEFAULT_GOAL)
 
-.PHONY: cosim logic-check cosim-check
+.PHONY: cosim logic-check cosim-check logic-bench
 
 # D_COSIM LIBRARY
 # vlnggen names the library after the first source that ends in .v, so the
@@ -44,5 +44,10 @@ cosim-check: $(COSIM_BUILD)/dasla_cal_cosim.so $(COSIM_BUILD)/dasla_logic.sp $(o
 	cd $(COSIM_BUILD) && ROOT=$(CURDIR) ngspice -n -b $(CURDIR)/tests/cases/logic_cosim.sp \
 	  >logic_cosim.log 2>&1; status=$$?; \
 	  grep -E '^(final_code =|cal_done at|cal_short high|FAIL|PASS)' logic_cosim.log; exit $$status
+
+# LOGIC BENCH AROUND THE MODEL AND RESET TEST
+# The command of the signoff logic bench, run in a folder of its own.
+logic-bench: $(COSIM_BUILD)/dasla_cal_cosim.so $(or $(BUILD),build)/model/dasla_la.osdi $(or $(BUILD),build)/hdr/tt.sp
+	python3 benches/logic.py --dir $(LOGIC_BUILD)/bench
 
 .DEFAULT_GOAL := $(COSIM_DEFAULT_GOAL)
