@@ -2,6 +2,8 @@ from .errors import DataError
 from .eye import Eye, eye_opening, eye_title, plot_eye
 from .link import LinkResult, bit_errors, sample_bits
 from .prbs import prbs
+from .response import (bandwidth, fit_two_poles, gain_at, limit_amplitude, two_pole_bandwidth,
+                       two_pole_response, white_equivalent)
 from .scaling import source_amplitude
 from .stimulus import pwl_points, read_bits, source_line, write_bits, write_stimulus
 from .units import parse_quantity
