@@ -93,3 +93,5 @@ check: all
 # CROSSINGS OUTSIDE CI
 crossings: all
 	python3 benches/crossings.py -j $(shell nproc)
+
+include model.mk

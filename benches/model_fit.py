@@ -305,9 +305,12 @@ def read_card(path):
     parameters = {}
     for item in match.group(1).split():
         key, equals, value = item.partition("=")
-        if not equals:
-            raise DataError(f"{path}: expected key=value, got {item!r}")
-        parameters[key] = float(value)
+        try:
+            if not equals:
+                raise ValueError
+            parameters[key] = float(value)
+        except ValueError:
+            raise DataError(f"{path}: expected key=value with a number, got {item!r}") from None
     missing = {"gain", "fp1", "fp2", "vlim", "lsb", "vn", "vth", "vcm"} - set(parameters)
     if missing:
         raise DataError(f"{path}: missing {', '.join(sorted(missing))}")
