@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Fit the model from block benches, then compare its -3 dB bandwidth with the whole chain's."""
 import math
 import sys
 from pathlib import Path

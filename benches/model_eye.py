@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Fit the model at the corner, then run its eye with a 2^15-1 PRBS at 10 mVpp and seeded input noise."""
 import math
 import sys
 from pathlib import Path
@@ -25,8 +24,10 @@ def eye_deck(corner, card, stimulus, sigma, stop):
 .include {stimulus}
 
 * PINS
-* trrandom holds each Gaussian sample for one step, so its one-sided density
-* is 2 sigma^2 step below the step rate, and the seed fixes every draw.
+* trrandom holds each Gaussian sample for one step, so its one-sided density is
+* 2 sigma^2 step well below the step rate. Every step is a breakpoint, so it is
+* 40 ps, where the hold loses under 0.2 dB of density up to 2.5 GHz. The seed
+* fixes every sample.
 vnoise noise 0 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.6g} 0)
 bp inp 0 v = {{vicm}} + 0.5 * ({AMPLITUDE:g} * v(pattern) + v(noise))
 bn inn 0 v = {{vicm}} - 0.5 * ({AMPLITUDE:g} * v(pattern) + v(noise))

@@ -1,4 +1,3 @@
-"""Parameters of the Verilog-A model from block simulations at one corner, shared by the model benches."""
 import os
 import re
 import subprocess
@@ -51,9 +50,8 @@ def run_deck(folder, name, text):
     deck.write_text(text)
     log = folder / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise SimulationError(f"{deck}: ngspice did not run: {error}") from error
     output = result.stdout + result.stderr
     log.write_text(output)
@@ -228,7 +226,9 @@ def fit(corner):
     """Fit the model at the corner. Returns its parameters, the figures of the fit and the product response."""
     folder = corner.folder / "fit"
 
-    figures, _ = run_deck(folder, "fit_input", input_deck(corner))
+    figures, log = run_deck(folder, "fit_input", input_deck(corner))
+    if "Using KLU" in log:
+        raise SimulationError("fit_input: .noise ran with KLU, whose results are wrong")
     x1_cm, code0, code63 = needed(figures, ["x1_cm", "x1_code0", "x1_code63"], "fit_input")
     freq, input_response = read_response(folder / "input.dat")
     noise_freq, (output_noise,) = read_wrdata(folder / "input_noise.dat", 1)
