@@ -94,6 +94,9 @@ check: all
 crossings: all
 	python3 benches/crossings.py -j $(shell nproc)
 
+# MODEL RESIDUAL SPREAD
+include model.mk
+
 # ROUTED CALIBRATION LOGIC
 include flow.mk
 
