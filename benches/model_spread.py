@@ -27,6 +27,7 @@ CODE_AT = 2.6e-6
 WORK = ROOT / "build/model_spread"
 DOC = ROOT / "doc/model_spread.md"
 PLOT = ROOT / "doc/model_spread.png"
+TABLE = ROOT / "doc/runs/model_spread/values.csv"
 
 
 class SpreadError(RuntimeError):
@@ -163,6 +164,19 @@ def run_draw(index, card, vos):
 
 # DOCUMENT
 
+def run_table(results, path):
+    """Per-draw figures in the layout of signoff's values.csv, for the datasheet."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for result in results:
+            where = f"{CORNER} draw {result['draw']}"
+            writer.writerow(["residual", where, f"{abs(result['residual_mv']):.6g}", "mV", "model"])
+            writer.writerow(["final_code", where, result["code"], "", "model"])
+            writer.writerow(["cal_time", where, f"{result['cal_time_us']:.6g}", "us", "model"])
+
+
 def histogram(results, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -284,10 +298,11 @@ def main():
 
     document(results, sigma, sigma_where, commands, card_path, card)
     histogram(results, PLOT)
+    run_table(results, TABLE)
     worst = max(results, key=lambda result: abs(result["residual_mv"]))
     print(f"untrimmed_sigma_mv = {sigma * 1e3:.4f}")
     print(f"worst_residual_mv = {worst['residual_mv']:.4f} (draw {worst['draw']})")
-    print(f"written: {DOC.relative_to(ROOT)}, {PLOT.relative_to(ROOT)}")
+    print(f"written: {DOC.relative_to(ROOT)}, {PLOT.relative_to(ROOT)}, {TABLE.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -35,8 +35,8 @@ First review
    * - 4
      - The model's poles would come from schematics while the chain it is compared with uses the extracted core, which alone makes the model 17.6 % off.
      - blocks model_bandwidth
-     - The model takes its parameters from the leaf cells through the signoff netlist.
-     - not built yet: the model and the drawn core are on the pending list
+     - The model bench fits its gain, poles, limit, trim step and noise density at each corner from block benches of the leaf cells through the signoff netlist, which holds the drawn core's extraction. The whole-chain AC runs after the fit and only for the comparison.
+     - model_bandwidth row at five corners: 1.87 to 2.12 % against 10 % (``signoff sim`` of the model bench, model against ext)
    * - 5
      - A short switch with its well at VDD barely conducts at ss_cold with vicm 1.1 V, a shunt short passes a share of any source differential, and with the source at zero a switch stuck open passes every row.
      - risks offset_trimmed in use
@@ -151,6 +151,46 @@ Review of the work that closes the corners and draws the core
      - risks the 30-minute aim
      - link steps at up to 1 ns through the search and is held to the data edges by the pattern's breakpoints, prbs starts its pattern at 2 ns instead of 20 ns, and runs and CPU time are counted per bench in the README.
      - CI time printed by ``.ci/run``; link 41 s and prbs 67 s a run (ext)
+   * - 20
+     - A model fault that takes the tanh limit from the wrong block leaves the small-signal bandwidth as it was, so model_bandwidth cannot catch it.
+     - fails the faults check
+     - The model fault drops the first pole (``tests/faults/model_drops_pole.patch``).
+     - faults check of the model_bandwidth row: 52.0 to 52.5 % error at every corner with the patch on a copy (``signoff sim`` of the model bench)
+
+Model, logic and flow as built
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Part
+     - As built
+     - Covered by
+   * - Verilog-A model (``model/dasla_la.va``)
+     - Offset and trim steps at the input, the calibration short and its half-LSB step, gain into the first pole, tanh limit, second pole, white input noise. Continuous-time only.
+     - model bench at five corners; ``tests/test_model_card.py``
+   * - Model fit (``benches/model_fit.py``)
+     - Input stage with bias and DAC loaded by the core, core loaded by the driver, driver loaded by 50 fF and the latch. Two poles fitted to the product of the block responses, limit from a DC sweep of the driver, trim step from codes 0 and 63, noise from ``.noise`` on the Sparse solver.
+     - model_bandwidth row (1.87 to 2.12 %); project row model_gain (36.98 dB least, at ff_hot) and its planted input-stage slip, which carries the fitted gain to 26.89 dB at tt
+   * - Model eye (``benches/model_eye.py``)
+     - 2^15-1 PRBS at 10 mVpp with a seeded trrandom source sized from the fitted noise density over the model's bandwidth.
+     - model_eye stretch row at tt: 0.965 UI
+   * - Residual spread of the model (``make model-spread``)
+     - 200 fixed-seed offsets from the untrimmed sigma of dc_offset at tt, each calibrated by the RTL in d_cosim around the model.
+     - ``doc/model_spread.md``: no draw over 1.5 mV or on an end code, greatest residual 0.29 mV
+   * - Logic bench (``benches/logic.py``)
+     - 201 cases around the model in one d_cosim transient: every half-LSB boundary and 0.05 LSB either side, beyond both end codes, restarts, cal_en falling and resets mid-search. The bench computes each expected code from the offset it applied.
+     - logic_bench row (0 failures); planted fault ``tests/faults/restart_keeps_code.patch`` (2 failures)
+   * - Reset test (Icarus)
+     - The RTL and its Yosys netlist on sky130_fd_sc_hd with the kit's cell models, once clocked from time zero and once with no clock until reset ends, with cal_en, comp and rst_n unknown at the start.
+     - logic_reset row (0 unknown outputs)
+   * - Level reset in the cosim wrapper
+     - rst_n reaches the Verilated core as a level, so a reset low from time zero holds every flop without a clock edge.
+     - first case of the logic bench; cal and link figures unchanged at tt
+   * - OpenROAD flow (``flow/``)
+     - The stock flow on sky130hd at 10 MHz with 5% early and late derates, repairing and reporting the slow and fast corners together.
+     - flow_routing (0), flow_setup (27.0 ns) and flow_hold (0.164 ns) rows
 
 Repairs of the first circuit
 ----------------------------

@@ -1,6 +1,6 @@
 # Run tables
 
-Each folder holds `table.md` and `values.csv` of one run, copied unchanged from the run's `spec/` folder by `make datasheet-runs`, which also draws the datasheet plots. `make datasheet` reads these copies and writes `doc/datasheet.md`.
+The folders extracted, schematic and core hold `table.md` and `values.csv` of one signoff run each, copied unchanged from the run's `spec/` folder by `make datasheet-runs`, which also draws the datasheet plots. The folder model_spread holds only `values.csv`, written in the same layout by `benches/model_spread.py`. `make datasheet` reads these copies and writes `doc/datasheet.md`.
 
 | Folder | Command | Netlists |
 |---|---|---|
