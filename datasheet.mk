@@ -8,10 +8,12 @@ DATASHEET_CORE_RUN := $(BUILD)/signoff/dasla_core
 # DATASHEET RUNS
 # Every bench at every corner again, about as long as the sign-off itself. The
 # run tables are copied into doc/runs and the plots drawn from the run folders.
+# signoff exits 1 on a missed row, which the tables record (the schematic run
+# misses the swing row), so only a missing table stops the target.
 datasheet-runs: all
-	signoff sim signoff/dasla.toml $(DATASHEET_BENCHES) -j $(shell nproc) --out $(DATASHEET_RUN)
-	signoff sim signoff/dasla.toml ac prbs --schematic -j $(shell nproc) --out $(DATASHEET_SCHEMATIC_RUN)
-	signoff run signoff/dasla_core.toml -j $(shell nproc)
+	-signoff sim signoff/dasla.toml $(DATASHEET_BENCHES) -j $(shell nproc) --out $(DATASHEET_RUN)
+	-signoff sim signoff/dasla.toml ac prbs --schematic -j $(shell nproc) --out $(DATASHEET_SCHEMATIC_RUN)
+	-signoff run signoff/dasla_core.toml -j $(shell nproc)
 	for run in extracted:$(DATASHEET_RUN) schematic:$(DATASHEET_SCHEMATIC_RUN) core:$(DATASHEET_CORE_RUN); do \
 	  mkdir -p doc/runs/$${run%%:*} && cp $${run#*:}/spec/table.md $${run#*:}/spec/values.csv doc/runs/$${run%%:*}/ || exit 1; \
 	done

@@ -149,22 +149,24 @@ echo "x1_code63 = $&x1_code63"
 """
 
 
-def core_deck(corner, x1_cm):
-    return f"""DASLA model fit, core fed at the input stage's output common mode, loaded by the driver
+def driven_deck(title, corner, common_mode, inputs, blocks, control):
+    """A block fed differentially at a given common mode, with the driver, latch and CDR input after it."""
+    positive, negative = inputs
+    return f"""{title}
 .include {corner.header}
 .include {corner.netlist}
 
 * SUPPLY, REFERENCE AND DRIVE
 vdd VDD 0 {{vdd}}
 iref VDD IREF 100u
-vcm cm 0 {x1_cm:.6f}
+vcm cm 0 {common_mode:.6f}
 vdrive drive 0 dc 0 ac 1
-ep x1p cm drive 0 0.5
-en x1n cm drive 0 -0.5
+ep {positive} cm drive 0 0.5
+en {negative} cm drive 0 -0.5
 
 * BLOCKS AND THE CDR INPUT
 xbias VDD 0 IREF vbn dasla_bias
-xcore VDD 0 vbn x1p x1n x3p x3n dasla_core
+{blocks}
 xdriver VDD 0 vbn x3p x3n OUTP OUTN dasla_driver
 xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
 vlatch LATCH_CLK 0 0
@@ -173,40 +175,24 @@ con OUTN 0 50f
 .nodeset v(xlatch.q)=0 v(xlatch.qb)={{vdd}}
 
 .control
-{CONTROL_START}op
-let x3_cm = (v(x3p) + v(x3n)) / 2
-echo "x3_cm = $&x3_cm"
-
-ac {SWEEP}
-{write_response("core", "(v(x3p) - v(x3n)) / (v(x1p) - v(x1n))")}.endc
+{CONTROL_START}{control}.endc
 .end
 """
 
 
+def core_deck(corner, x1_cm):
+    control = f"""op
+let x3_cm = (v(x3p) + v(x3n)) / 2
+echo "x3_cm = $&x3_cm"
+
+ac {SWEEP}
+{write_response("core", "(v(x3p) - v(x3n)) / (v(x1p) - v(x1n))")}"""
+    return driven_deck("DASLA model fit, core fed at the input stage's output common mode, loaded by the driver",
+                       corner, x1_cm, ("x1p", "x1n"), "xcore VDD 0 vbn x1p x1n x3p x3n dasla_core", control)
+
+
 def driver_deck(corner, x3_cm):
-    return f"""DASLA model fit, driver fed at the core's output common mode, loaded by 50 fF per side and the latch
-.include {corner.header}
-.include {corner.netlist}
-
-* SUPPLY, REFERENCE AND DRIVE
-vdd VDD 0 {{vdd}}
-iref VDD IREF 100u
-vcm cm 0 {x3_cm:.6f}
-vdrive drive 0 dc 0 ac 1
-ep x3p cm drive 0 0.5
-en x3n cm drive 0 -0.5
-
-* BLOCKS AND THE CDR INPUT
-xbias VDD 0 IREF vbn dasla_bias
-xdriver VDD 0 vbn x3p x3n OUTP OUTN dasla_driver
-xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
-vlatch LATCH_CLK 0 0
-cop OUTP 0 50f
-con OUTN 0 50f
-.nodeset v(xlatch.q)=0 v(xlatch.qb)={{vdd}}
-
-.control
-{CONTROL_START}op
+    control = f"""op
 let out_cm = (v(OUTP) + v(OUTN)) / 2
 echo "out_cm = $&out_cm"
 
@@ -215,9 +201,9 @@ ac {SWEEP}
 dc vdrive -0.6 0.6 0.01
 let out = v(OUTP) - v(OUTN)
 wrdata driver_dc.dat out
-.endc
-.end
 """
+    return driven_deck("DASLA model fit, driver fed at the core's output common mode, loaded by 50 fF per side and the latch",
+                       corner, x3_cm, ("x3p", "x3n"), "", control)
 
 
 # FIT

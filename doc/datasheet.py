@@ -22,7 +22,8 @@ RUNS = {
 SOURCES = {
     "model": "model",
     "model_eye": "model",
-    "logic": "RTL and gate netlist",
+    "logic.failures": "RTL around the model (d_cosim)",
+    "logic.unknown_outputs": "RTL and gate netlist (Icarus)",
     "flow": "routed logic (OpenROAD)",
     "core_ac": "extraction (core alone)",
     "dasla_core": "layout",
@@ -64,16 +65,14 @@ def read_specs():
 def number(value):
     if value is None:
         return ""
-    if value == 0:
-        return "0"
-    magnitude = abs(value)
-    if magnitude >= 100:
-        return f"{value:.1f}"
-    if magnitude >= 10:
-        return f"{value:.2f}"
-    if magnitude >= 0.01:
-        return f"{value:.3g}" if magnitude < 1 else f"{value:.3f}"
-    return f"{value:.2g}"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def span(values, unit):
+    low, high = number(min(values)), number(max(values))
+    return f"{low} {unit}" if low == high else f"{low} to {high} {unit}"
 
 
 def limit_text(spec):
@@ -84,7 +83,7 @@ def limit_text(spec):
         return f"{number(low)} min"
     if high is not None:
         return f"{number(high)} max"
-    return "none"
+    return "no limit"
 
 
 def corner_of(where):
@@ -106,9 +105,10 @@ def status(spec, low, high):
 
 
 def source_of(spec):
-    bench = spec["figure"].split(".")[0]
-    if bench in SOURCES:
-        return SOURCES[bench]
+    figure = spec["figure"]
+    for key in (figure, figure.split(".")[0]):
+        if key in SOURCES:
+            return SOURCES[key]
     return "transistors, core extracted"
 
 
@@ -158,22 +158,25 @@ def summary_table(runs):
     sigma = values("extracted", "offset_untrimmed")
     residual = values("extracted", "offset_trimmed")
     model_residual = values("model_spread", "residual")
+    model_codes = values("model_spread", "final_code")
     cal_time = values("extracted", "cal_time")
     power = values("extracted", "power")
     noise = values("extracted", "noise")
     over = sum(1 for value in model_residual if value > 1.5)
+    ends = sum(1 for code in model_codes if code in (0, 63))
     return "\n".join([
         "| Figure | Value | Run | Source |",
         "|---|---|---|---|",
         f"| Area of the drawn core | {area:.0f} um2 | core | layout |",
-        f"| Untrimmed input-referred offset, sigma of 20 draws a corner | {number(min(sigma))} to {number(max(sigma))} mV "
+        f"| Untrimmed input-referred offset, sigma of 20 draws a corner | {span(sigma, 'mV')} "
         f"| extracted | transistors, core extracted |",
-        f"| Residual offset after calibration, {len(residual)} draws (20 a corner) | mean {number(statistics.mean(residual))} mV, "
-        f"largest {number(max(residual))} mV | extracted | transistors with the logic, core extracted |",
-        f"| Residual offset after calibration, {len(model_residual)} draws | mean {number(statistics.mean(model_residual))} mV, "
-        f"sigma {number(statistics.pstdev(model_residual))} mV, largest {number(max(model_residual))} mV, "
-        f"{over} over 1.5 mV | model_spread | model with the logic |",
-        f"| Calibration time after enable | {number(min(cal_time))} to {number(max(cal_time))} us | extracted "
+        f"| Residual offset after calibration, {len(residual)} draws (20 a corner) | mean magnitude "
+        f"{number(statistics.mean(residual))} mV, largest {number(max(residual))} mV | extracted "
+        f"| transistors with the logic, core extracted |",
+        f"| Residual offset after calibration, {len(model_residual)} draws at tt | mean magnitude "
+        f"{number(statistics.mean(model_residual))} mV, largest {number(max(model_residual))} mV, "
+        f"{over} over 1.5 mV, {ends} on an end code | model_spread | model with the logic |",
+        f"| Calibration time after enable | {span(cal_time, 'us')} | extracted "
         f"| transistors with the logic, core extracted |",
         f"| Supply power, tt | {number(power[0])} mW | extracted | transistors, core extracted |",
         f"| Input-referred noise to 2 GHz, tt, estimated from .noise | {number(noise[0])} uVrms | extracted "

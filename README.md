@@ -19,7 +19,7 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. There is no behavioural model yet. Three runs made the figures:
+The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
 - **ext**: `signoff sim signoff/dasla.toml BENCH` at every corner and `at` point, 20 mismatch draws a corner for cal and dc_offset. This is what `signoff run` in CI judges.
 - **sch**: the same runs of ac and prbs with `--schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
@@ -74,7 +74,41 @@ The setup slack is set by latch_clk, which is launched at the falling clock edge
 
 The plot above is written by `make flow-png` (layout/plot.py) from the flow's GDS. It shows the layers up to met3, so the met4 and met5 power straps are left out.
 
-The rows of the behavioural model and the logic bench are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
+## Model
+
+`model/dasla_la.va` is a continuous-time Verilog-A model of the chain, compiled by OpenVAF (`make model`). The pin difference, shorted while cal_short is high, is summed with the input-referred offset, the trim step of each code away from 32 and the half-LSB step of the calibration unit. A gain stage with the first pole drives a tanh limit, which drives the second pole and the outputs. A white noise density sits at the input for `.noise`. Transient noise comes from a seeded source in the testbench.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| gain | small-signal differential gain | product of the block gains at 10 MHz |
+| fp1, fp2 | the two poles | the product of the three block responses down to -6 dB |
+| vlim | differential peak of the limited output | DC sweep of the driver |
+| lsb | input-referred trim step | first-stage loads at codes 0 and 63 over the input stage's gain |
+| vn | input noise density | `.noise` of the input stage and core, referred to the pins |
+| vcm | output common mode | operating point of the driver |
+| vos | input-referred offset | zero in the fit; set by the residual spread |
+
+The model bench (`benches/model.py`) fits these at each corner from three block decks on the signoff netlist, each block loaded by its next stage, so the core's extraction is what it characterises. It writes the model card into its run folder, runs the model's AC, and only then the whole chain's transistor AC for the comparison. The figures below are from `signoff sim signoff/dasla.toml model` at each corner (model against ext).
+
+| Corner | Model gain | Chain gain | Model bandwidth | Chain bandwidth | Error | Poles | Limit | LSB | Noise |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 42.44 dB | 42.44 dB | 2.411 GHz | 2.461 GHz | 2.03 % | 3.75 GHz twice | 184.8 mV | 0.578 mV | 2.75 nV/rtHz |
+| ss_cold | 46.62 dB | 46.62 dB | 2.112 GHz | 2.154 GHz | 1.98 % | 3.29 GHz twice | 159.8 mV | 0.536 mV | 2.48 nV/rtHz |
+| ss_hot | 44.87 dB | 44.87 dB | 1.937 GHz | 1.974 GHz | 1.87 % | 3.02 GHz twice | 218.7 mV | 0.615 mV | 3.26 nV/rtHz |
+| ff_cold | 39.07 dB | 39.07 dB | 3.032 GHz | 3.095 GHz | 2.02 % | 4.72 GHz twice | 144.5 mV | 0.539 mV | 2.14 nV/rtHz |
+| ff_hot | 36.98 dB | 36.98 dB | 2.585 GHz | 2.641 GHz | 2.12 % | 4.03 GHz twice | 193.4 mV | 0.625 mV | 3.14 nV/rtHz |
+
+The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block (the planted input-stage load on the wrong side) shows in the model.
+
+The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (135 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (signoff sim, model).
+
+`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (4.12 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.29 mV, half the model's LSB. The table and histogram are in `doc/model_spread.md`.
+
+## Logic bench
+
+The logic bench (`benches/logic.py`) has two parts that share no results. The first runs dasla_cal through d_cosim around the model with a typical parameter set, in one transient of 201 cases: an offset on every half-LSB boundary and 0.05 LSB to either side, offsets beyond both end codes, restarts and a fall of cal_en during a search, and resets during a search. The bench computes each expected code from the offset it applied, and accepts either neighbour exactly on a boundary. It counts a case as failed when its code or cal_done is wrong, when cal_short or latch_clk is still high when it reads them, or when a reset leaves an output wrong. The second part is a reset test in Icarus Verilog, run once on the RTL and once on a netlist that the bench maps to sky130_fd_sc_hd with Yosys, simulated with the kit's cell models. It counts every output bit still unknown after reset, with rst_n, cal_en and comp unknown at the start and the clock stopped or running. `signoff sim signoff/dasla.toml logic` gives 0 failures and 0 unknown outputs in about 80 s.
+
+The d_cosim wrapper passes rst_n to the Verilated core as a level, so a reset held low from time zero sets every flop before the first clock edge.
 
 ## CI
 
@@ -89,10 +123,14 @@ The rows of the behavioural model and the logic bench are not built yet. They st
 | cal | 100 (20 draws, 5 corners) | 16 s | 27 min |
 | power, noise, dac | 7 | 2 to 6 s | 0.3 min |
 | faults | the gain row (20 ac runs) and the calibration-step row (5 dac runs) again | | 1 min |
+| model | 5 | 10 s | 0.8 min |
+| model_eye | 1 | 42 s | 0.7 min |
+| logic | 1 | 80 s | 1.3 min |
 | flow | 1, on two cores | 59 s | 1.1 min |
+| faults | the model bandwidth row and the model gain row (5 model runs each) and the logic bench again | | 3 min |
 | dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
 
-That is about 67 CPU minutes, or about 9 minutes on 8 cores.
+That is about 72 CPU minutes, or about 10 minutes on 8 cores.
 
 ## Sign-off
 
@@ -114,7 +152,7 @@ The tests (the measurement package, the block decks, the Verilator bench of the 
 make test
 ```
 
-`make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
+`make model-spread` repeats the model's residual spread, and `make datasheet-runs` followed by `make datasheet` repeats the datasheet's runs and writes `doc/datasheet.md` from their tables in `doc/runs/`. `make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
 
 ## Blocks
 
@@ -142,9 +180,10 @@ The logic loads code 100000 at every start, holds the input shorted for three cy
 | `layout/` | Magic script of the drawn core and its plot script |
 | `spice/` | analog top and the d_cosim wrapper cell of the logic |
 | `rtl/`, `cosim/` | calibration logic and its d_cosim wrapper |
+| `model/` | Verilog-A model of the chain |
 | `flow/` | configuration, constraints and run script of the OpenROAD flow of the calibration logic, and its report reader |
 | `benches/` | ngspice decks, their post-processing scripts and the stimulus and corner-header generators |
 | `python/dasla_meas/` | PRBS, pin scaling, eye, swing, jitter and bit-error measurements |
 | `tests/` | pytest suites, block decks in `tests/cases/`, the logic bench, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the whole chain, and the drawn core), the specification's limits and the pending list |
-| `doc/` | design review findings, design failures, crossings, plots |
+| `doc/` | datasheet with its generator, template and run tables, design review findings, design failures, crossings, model spread, plots |

@@ -94,3 +94,22 @@ The specification's window is 300 to 500 mVpp, and we aimed for 320 to 480 mVpp 
 - A local tail reference of Vgs over a poly resistor needed two stacked diodes, whose 1.67 V left the PMOS mirror feeding them in triode at 1.71 V.
 - The cascode gate now comes from the reference through a PMOS mirror, as every bias must. Against the first circuit's resistor from VDD this lowered the cascode gate at ff_cold, where the tail then loses 2% of current, and raised it at ss_hot, where the cascode nears triode and the overshoot grows. A 60 um driver pair lifts the common-source node and keeps the cascode in saturation.
 - Fix as far as it goes: 6 x 6 um MIM capacitors at the outputs filter the overshoot to 8% at ss_hot. The scratch runs gave 305.8 to 498.1 mVpp peak to peak and 288.4 to 452.5 mV settled over the five corners, both supplies and both amplitudes. In `signoff sim` of the prbs bench at every corner and `at` point the committed circuit gave 302.4 to 501.5 mVpp with the core's schematic, which has no wire loads, and 306.5 to 493.1 mVpp with the core extracted, which is what the swing row judges. Settled, it gave 288.5 to 454.0 mV with the core extracted. The 320 to 480 mVpp target stays unmet and is listed in signoff/pending. A swing that holds that target needs a tail current that follows the load resistor, for example a replica-bias loop, which is not built.
+
+## Verilated logic missed a reset held from time zero
+
+A reset that is low from the first time point gives the Verilated core no falling edge of rst_n, so its flops kept their power-up zeros and the code sat at 0 instead of 32 until the first clock edge. Benches held rst_n low over a clock edge to hide it.
+- Fix: the d_cosim wrapper starts the core's rst_n high and follows din[1] from the first evaluation, so the reset acts as a level. The first case of the logic bench holds reset from time zero with no clock edge and checks code 32. `signoff sim` of cal (two draws) and link at tt gave the same figures before and after the change.
+
+## A second transient in one ngspice session gave wrong logic outputs
+
+The logic bench first ran one transient a case. From the second `tran` on, the d_cosim outputs were wrong, because the Verilator shim keeps the last outputs in a static table across analyses.
+- Fix: every case runs in one transient. The bench stops at each case's start (`stop when time = T`), sets the model's offset with `altermod` and resumes. With a print step much above 1 ns d_cosim also scheduled its first outputs before its first call and warned, so the step stays at 1 ns and the bench fails on any ngspice warning.
+
+## Seeded noise made the model eye slow
+
+trrandom makes every noise step a breakpoint. With a 20 ps step the 13.1 us eye run took about 60 s and 3 million points.
+- Fix: a 40 ps step, which keeps the density within 0.2 dB of the fitted value up to 2.5 GHz. The run takes about 42 s at tt.
+
+## Model gain fault gives no figure at ff_cold
+
+With the planted input-stage slip the fitted model gain falls to 22.7 to 29.1 dB at four corners, but at ff_cold the slipped chain's response never falls 3 dB below its 10 MHz level, so the model bench finds no bandwidth for the comparison and exits with an error there. The row then has no value at that corner, which signoff counts as a failure of the row, so the fault is still caught. Nothing is changed, because the bench must fail when a measure is missing.
