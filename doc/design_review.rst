@@ -172,7 +172,7 @@ Model, logic and flow as built
      - model bench at five corners; ``tests/test_model_card.py``
    * - Model fit (``benches/model_fit.py``)
      - Input stage with bias and DAC loaded by the core, core loaded by the driver, driver loaded by 50 fF and the latch. Two poles fitted to the product of the block responses, limit from a DC sweep of the driver, trim step from codes 0 and 63, noise from ``.noise`` on the Sparse solver.
-     - model_bandwidth row (1.87 to 2.12 %); project row model_gain (36.98 dB least, at ff_hot) and its planted input-stage slip, which carries the fitted gain to 26.89 dB at tt
+     - model_bandwidth row (1.87 to 2.12 %); project row model_gain (36.98 dB least, at ff_hot) and its planted slip ``tests/faults/input_loads_short.patch`` (input loads 8 um long), which carries the fitted gain to 30.74 dB at tt and 23.63 dB at ff_hot
    * - Model eye (``benches/model_eye.py``)
      - 2^15-1 PRBS at 10 mVpp with a seeded trrandom source sized from the fitted noise density over the model's bandwidth.
      - model_eye stretch row at tt: 0.965 UI

@@ -98,7 +98,7 @@ The model bench (`benches/model.py`) fits these at each corner from three block 
 | ff_cold | 39.07 dB | 39.07 dB | 3.032 GHz | 3.095 GHz | 2.02 % | 4.72 GHz twice | 144.5 mV | 0.539 mV | 2.14 nV/rtHz |
 | ff_hot | 36.98 dB | 36.98 dB | 2.585 GHz | 2.641 GHz | 2.12 % | 4.03 GHz twice | 193.4 mV | 0.625 mV | 3.14 nV/rtHz |
 
-The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block (the planted input-stage load on the wrong side) shows in the model.
+The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws both input-stage loads 8 um long instead of 32 um, and the fit then gives 23.6 to 35.5 dB, under 32 dB at tt, ff_cold and ff_hot.
 
 The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (135 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (signoff sim, model).
 

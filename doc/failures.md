@@ -110,6 +110,7 @@ The logic bench first ran one transient a case. From the second `tran` on, the d
 trrandom makes every noise step a breakpoint. With a 20 ps step the 13.1 us eye run took about 60 s and 3 million points.
 - Fix: a 40 ps step, which keeps the density within 0.2 dB of the fitted value up to 2.5 GHz. The run takes about 42 s at tt.
 
-## Model gain fault gives no figure at ff_cold
+## Model gain fault gave no figure at ff_cold
 
-With the planted input-stage slip the fitted model gain falls to 22.7 to 29.1 dB at four corners, but at ff_cold the slipped chain's response never falls 3 dB below its 10 MHz level, so the model bench finds no bandwidth for the comparison and exits with an error there. The row then has no value at that corner, which signoff counts as a failure of the row, so the fault is still caught. Nothing is changed, because the bench must fail when a measure is missing.
+The first slip planted for the model gain row returned one input-stage load to the wrong side. The fit carried the model gain to 22.7 to 29.1 dB at four corners, but at ff_cold the slipped chain's response never falls 3 dB below its 10 MHz level. The model bench then found no bandwidth for the comparison and exited with an error, and signoff's faults check counted that run as an error, not as a caught fault (clean-clone CI of commit e97a397).
+- Fix: the model gain row has its own slip, both input-stage loads drawn 8 um long instead of 32 um. The chain stays linear, and `signoff sim` of the model bench with the patch on a copy gave 23.6 to 35.5 dB of model gain, under 32 dB at tt, ff_cold and ff_hot, with no failed run. The wrong-side load stays the planted fault of the gain row.
