@@ -69,21 +69,11 @@ def draw_deck(card, vos):
 .include {ROOT}/build/hdr/{CORNER}.sp
 .include {ROOT}/build/cosim/dasla_logic.sp
 {model_fit.model_card(parameters)}
-* SUPPLY
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
+.include {ROOT}/benches/logic_harness.sp
 
-* CLOCK, RESET AND ENABLE FROM 50 OHM SOURCES
-vclock clock_source 0 pulse(0 {{vdd}} 50n 200p 200p 49.8n 100n)
-rclock clock_source clk 50
+* RESET, ENABLE AND MODEL
 vreset reset_source 0 pwl(0 0 250n 0 250.2n {{vdd}})
-rreset reset_source rst_n 50
 venable enable_source 0 pwl(0 0 1.06u 0 1.0602u {{vdd}})
-renable enable_source cal_en 50
-
-* LOGIC AND MODEL
-xlogic vdd vss clk rst_n cal_en comp code5 code4 code3 code2 code1 code0
-+ cal_short latch_clk cal_done dasla_logic
 nchain inp inn outp outn cal_short code5 code4 code3 code2 code1 code0 {model_fit.MODEL}
 
 * PINS
@@ -93,23 +83,7 @@ vramp ramp 0 pwl(0 0 {RAMP_START:.6g} 0 {RAMP_START + 1e-9:.6g} {-RAMP_MV * 1e-3
 bpins_p inp 0 v = {{vicm}} + 0.5 * v(ramp)
 bpins_n inn 0 v = {{vicm}} - 0.5 * v(ramp)
 
-* LOADS
-cload5 code5 0 20f
-cload4 code4 0 20f
-cload3 code3 0 20f
-cload2 code2 0 20f
-cload1 code1 0 20f
-cload0 code0 0 20f
-cload_short cal_short 0 50f
-cload_latch latch_clk 0 20f
-cload_done cal_done 0 10f
-
-* COMPARATOR
-* Reads the model's output while latch_clk is high and holds its decision otherwise.
-bdecide decision 0 v = v(outp) - v(outn) > 0 ? {{vdd}} : 0
-bhold 0 comp i = v(latch_clk) > {{vdd/2}} ? 1m*(v(decision) - v(comp)) : 0
-chold comp 0 1p
-rhold comp 0 1G
+* CODE
 bcode code_value 0 v = 32*(v(code5) > {{vdd/2}}) + 16*(v(code4) > {{vdd/2}}) + 8*(v(code3) > {{vdd/2}})
 + + 4*(v(code2) > {{vdd/2}}) + 2*(v(code1) > {{vdd/2}}) + (v(code0) > {{vdd/2}})
 

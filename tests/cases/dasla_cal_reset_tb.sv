@@ -8,58 +8,47 @@ module dasla_cal_reset_tb;
   logic       rst_n;
   logic       cal_en;
   logic       comp;
-  logic       clk_running = 1'b0;
-  logic       clk_stopped = 1'b0;
+  logic [1:0] clocks = '0;   // {stopped, running}
   logic       run_stopped = 1'b0;
 
-  logic [8:0] out_running;   // {cal_done, latch_clk, cal_short, code}
-  logic [8:0] out_stopped;
+  logic [8:0] outputs [2];   // {cal_done, latch_clk, cal_short, code}
 
   int checks  = 0;
   int unknown = 0;
 
   // DESIGNS
-  // One copy is clocked from time zero, the other sees no clock edge until
-  // after reset is released, so its reset must act as a level.
-  dasla_cal running (
-    .clk       (clk_running),
-    .rst_n     (rst_n),
-    .cal_en    (cal_en),
-    .comp      (comp),
-    .code      (out_running[5:0]),
-    .cal_short (out_running[6]),
-    .latch_clk (out_running[7]),
-    .cal_done  (out_running[8])
-  );
+  // Copy 0 is clocked from time zero, copy 1 sees no clock edge until after
+  // reset is released, so its reset must act as a level.
+  for (genvar copy = 0; copy < 2; copy++) begin : copies
+    dasla_cal dut (
+      .clk       (clocks[copy]),
+      .rst_n     (rst_n),
+      .cal_en    (cal_en),
+      .comp      (comp),
+      .code      (outputs[copy][5:0]),
+      .cal_short (outputs[copy][6]),
+      .latch_clk (outputs[copy][7]),
+      .cal_done  (outputs[copy][8])
+    );
+  end
 
-  dasla_cal stopped (
-    .clk       (clk_stopped),
-    .rst_n     (rst_n),
-    .cal_en    (cal_en),
-    .comp      (comp),
-    .code      (out_stopped[5:0]),
-    .cal_short (out_stopped[6]),
-    .latch_clk (out_stopped[7]),
-    .cal_done  (out_stopped[8])
-  );
-
-  always #(PERIOD_NS / 2) clk_running = ~clk_running;
-  always #(PERIOD_NS / 2) if (run_stopped) clk_stopped = ~clk_stopped;
+  always #(PERIOD_NS / 2) clocks[0] = ~clocks[0];
+  always #(PERIOD_NS / 2) if (run_stopped) clocks[1] = ~clocks[1];
 
   // UNKNOWN OUTPUT BITS
-  task automatic count_unknown(input string copy, input logic [8:0] outputs, input string when);
+  task automatic count_unknown(input string copy, input logic [8:0] bits, input string when);
     int found = 0;
     for (int bit_index = 0; bit_index < 9; bit_index++) begin
-      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) found++;
+      if (bits[bit_index] !== 1'b0 && bits[bit_index] !== 1'b1) found++;
     end
     checks++;
     unknown += found;
-    $display("check %0d at %0t: %s, %s: outputs %b, %0d unknown", checks, $time, copy, when, outputs, found);
+    $display("check %0d at %0t: %s, %s: outputs %b, %0d unknown", checks, $time, copy, when, bits, found);
   endtask
 
   task automatic check_both(input string when);
-    count_unknown("clock running", out_running, when);
-    count_unknown("clock stopped", out_stopped, when);
+    count_unknown("clock running", outputs[0], when);
+    count_unknown("clock stopped", outputs[1], when);
   endtask
 
   // SEQUENCE

@@ -3,7 +3,8 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * CLOCK, RESET AND ENABLE FROM 50 OHM SOURCES
-* benches/logic.py writes vreset and venable with the schedule of every case.
+* The including deck writes vreset and venable, and instances the model between
+* inp, inn and outp, outn.
 vclock clock_source 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclock clock_source clk 50
 rreset reset_source rst_n 50
@@ -23,15 +24,6 @@ cload0 code0 0 20f
 cload_short cal_short 0 50f
 cload_latch latch_clk 0 20f
 cload_done cal_done 0 10f
-
-* MODEL
-* The model shorts its own input while cal_short is high, so the pins only
-* sit at the common mode. Its .model line, dasla_typical, comes from the bench.
-vcommon inp 0 1.2
-rinput inp inn 1
-nchain inp inn outp outn cal_short code5 code4 code3 code2 code1 code0 dasla_typical
-cop outp 0 50f
-con outn 0 50f
 
 * COMPARATOR
 * comp follows the sign of the model's output while latch_clk is high and
