@@ -112,7 +112,7 @@ Crossings of the first circuit
      - The largest swing is at 1.89 V (503 mVpp at ss with high resistors, 85 C, vicm 1.3 V) and the smallest at 1.71 V (310.7 mVpp at ff with low resistors, -40 C).
      - fails swing
      - The locked corners put ff_cold and ff_hot at 1.71 V and run the swing row at both supplies. The driver's cascode gate now comes from the reference, a 60 um pair keeps that cascode in saturation at ss_hot, and 6 x 6 um MIM capacitors filter the edge overshoot.
-     - swing row at both supplies: 306.5 to 493.1 mVpp (ext); the 320 to 480 mVpp target is missed and listed in ``signoff/pending``
+     - swing row at both supplies: 306.5 to 493.1 mVpp (ext); the 320 to 480 mVpp design window is missed, and the project rows swing_margin and settled_margin that hold it are listed in ``signoff/pending``
    * - 15
      - The least bandwidth and gain are at 1.71 V with vicm 1.1 V, with under 4% and 2 dB of margin before extraction.
      - risks gain and bandwidth

@@ -44,7 +44,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.80 GHz (ss_hot) | 3.46 GHz | |
 | Core area (core) | | 7005 um2, 81.96 x 85.47 um | | |
 
-The swing and settled-amplitude targets are missed on both sides. The driver load spreads 1.49 to 1 over the corners, as wide as the target window, and each edge overshoots by up to 8%. The attempts are in `doc/failures.md`, and the miss stands in `signoff/pending`. The specification's own swing row is met after extraction with 6.5 and 6.9 mV to spare. The untrimmed offset rose from about 2.2 mV in the first circuit to about 4.1 mV, because the input pair and the first transconductor were made smaller for bandwidth. The trim range still covers every draw with at least 14 codes to spare.
+The swing and settled-amplitude targets are missed on both sides. The driver load spreads 1.49 to 1 over the corners, as wide as the target window, and each edge overshoots by up to 8%. The attempts are in `doc/failures.md`. The window is held by the project rows swing_margin and settled_margin of `signoff/dasla.toml`, which fail and stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN. The specification's own swing row is met after extraction with 6.5 and 6.9 mV to spare. The untrimmed offset rose from about 2.2 mV in the first circuit to about 4.1 mV, because the input pair and the first transconductor were made smaller for bandwidth. The trim range still covers every draw with at least 14 codes to spare.
 
 The input pair's source sits at 0.298 V at ss_cold (1.71 V, vicm 1.1 V, ext), 2 mV under the 0.3 V that the plan asks for, because its tail now carries 3 mA. That tail still keeps 147 mV above its saturation voltage there, in a plain ngspice operating point of the same netlists with the core's schematic.
 
