@@ -84,6 +84,8 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | Worst setup slack, slow and fast corners, 5% derate | 0 min | 27.04 | 27.04 | 27.04 | ns | met | extracted | routed logic (OpenROAD) |
 | Worst hold slack, slow and fast corners, 5% derate | 0 min | 0.164 | 0.164 | 0.164 | ns | met | extracted | routed logic (OpenROAD) |
 | Output step of the calibration unit at code 32, in LSB, sign included | 0.4 to 0.6 | 0.4992 | 0.4996 | 0.4998 | LSB | met | extracted | transistors, core extracted |
+| Differential output swing inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 306.5 | 402.6 | 493.1 | mV | missed | extracted | transistors, core extracted |
+| Settled eye-centre amplitude inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 288.5 | 369.5 | 454 | mV | missed | extracted | transistors, core extracted |
 | Small-signal gain of the fitted model, from the block benches | 32 min | 36.98 | 42.44 | 46.62 | dB | met | extracted | model |
 | -3 dB bandwidth of the core alone, 200 ohm source, 85 fF load per side | 2.5 min | 2.798 | 3.46 | 4.228 | GHz | met | core | extraction (core alone) |
 | Area of the drawn core | no limit | 7005 |  | 7005 | um2 | measured | core | layout |

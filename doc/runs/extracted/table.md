@@ -22,4 +22,6 @@
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 27.035 | ns | tt | 27.035 | 27.035 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.164 | ns | tt | 0.164 | 0.164 | met |
 | Output step of the calibration unit at code 32, in LSB, sign included | at least 0.4, at most 0.6 | 0.49916 | LSB | ss_hot | 0.49916 | 0.49982 | met on the schematic |
+| Differential output swing inside the design window, inputs of 10 and 500 mVpp | at least 320, at most 480 | 306.45 | mV | ff_cold vdd=1.71 vinpp=0.01 | 306.45 | 493.11 | missed on the schematic |
+| Settled eye-centre amplitude inside the design window, inputs of 10 and 500 mVpp | at least 320, at most 480 | 288.48 | mV | ff_cold vdd=1.71 vinpp=0.01 | 288.48 | 454.03 | missed on the schematic |
 | Small-signal gain of the fitted model, from the block benches | at least 32 | 36.985 | dB | ff_hot | 36.985 | 46.623 | met on the schematic |
