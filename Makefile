@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -6,22 +7,62 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all setup netlists stimuli headers layout layout-png model test link check clean crossings
+.PHONY: all help kit bodies setup netlists stimuli headers layout layout-png model test link check clean crossings
+
+# A recipe that fails leaves no half-written target for the next make to trust.
+.DELETE_ON_ERROR:
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
 
 all: netlists stimuli cosim headers layout model
 
+# TARGETS
+# Times were measured on this machine with 8 cores. Where none was, the cost is the runs made.
+help:
+	@printf '%-15s %-34s %s\n' \
+	  target cost writes \
+	  all '20 s' 'build/: netlists, core layout, stimuli, corner headers, d_cosim library, model' \
+	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
+	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, doc/link_eye.png' \
+	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
+	  bodies '2 runs at ss_hot, 20 s' 'build/bodies, the chain AC with the core resistor bodies' \
+	  layout '5 s' 'build/layout/dasla_core.gds' \
+	  layout-png '5 s' 'doc/dasla_core_layout.png' \
+	  model '2 s' 'build/model/dasla_la.osdi' \
+	  model-spread '200 model draws, 5.5 min' 'doc/model_spread.md and its histogram' \
+	  flow '1 flow run on 2 cores, 1 to 2 min' 'build/flow, the routed calibration logic' \
+	  flow-png '5 s' 'doc/dasla_cal_routed.png' \
+	  crossings 'ac, prbs and cal at 8 crossings, 9 min' 'doc/crossings.md' \
+	  datasheet-runs 'every bench and corner, as check' 'doc/runs and the datasheet plots in doc/' \
+	  datasheet '2 s' 'doc/datasheet.md from doc/runs' \
+	  clean '1 s' 'removes build/'
+
+# KIT
+# Every build step reads the kit, so a wrong PDK_ROOT stops here with the path it looked for.
+KIT_FILES := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+  $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
+
+kit:
+	@for file in $(KIT_FILES); do \
+	  test -f $$file || { echo "no sky130A kit under PDK_ROOT=$(PDK_ROOT): $$file is missing" >&2; exit 1; }; \
+	done
+
 # NETLISTS FROM XSCHEM
 # xschem exits 1 with no netlist when HOME has no .xschem, and undo files collide when many runs start together.
+# xschem still writes a netlist when it cannot find a symbol, with the device marked IS MISSING, so that is an error too.
 netlists: $(NETLISTS)
 
-$(BUILD)/netlist/%.spice: xschem/%.sch
+$(BUILD)/netlist/%.spice: xschem/%.sch | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
-	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+	  -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1; echo $$? >$(@D)/$*.status
+	@if grep -q 'IS MISSING' $@ 2>/dev/null; then \
+	  grep 'IS MISSING' $@ | head -3; \
+	  echo "$@: symbols not found in the xschem library of PDK_ROOT=$(PDK_ROOT)" >&2; rm -f $@; exit 1; \
+	fi
+	@test "$$(cat $(@D)/$*.status)" -eq 0 -a -s $@ || \
+	  { cat $(@D)/$*.log; echo "$@: xschem exit $$(cat $(@D)/$*.status)" >&2; rm -f $@; exit 1; }
 
 # The core netlist carries its Cherry-Hooper stage inline.
 $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
@@ -35,7 +76,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/dasla_core.gds
 
-$(BUILD)/layout/dasla_core.gds: layout/dasla_core.tcl
+$(BUILD)/layout/dasla_core.gds: layout/dasla_core.tcl | kit
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dasla_core.tcl </dev/null >dasla_core.log 2>&1
@@ -66,7 +107,7 @@ $(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py Makefile
 # CORNER HEADERS FOR PLAIN NGSPICE
 headers: $(HEADERS)
 
-$(BUILD)/hdr/%.sp: benches/corner_header.py signoff/dasla.limits.toml
+$(BUILD)/hdr/%.sp: benches/corner_header.py signoff/dasla.limits.toml | kit
 	@mkdir -p $(@D)
 	python3 $< $* $@
 
@@ -102,3 +143,15 @@ include flow.mk
 
 # DATASHEET
 include datasheet.mk
+
+# RESISTOR BODIES OF THE DRAWN BLOCKS
+# Extraction gives no resistor body, so the least-bandwidth point is rerun with
+# half of each body of the extracted core at each end. The schematic leaves carry their own.
+BODIES_RUN := $(BUILD)/bodies
+BODIES_POINT := ss_hot_vdd_1.71_vicm_1.1
+
+bodies: all
+	signoff sim signoff/dasla.toml ac node_caps --corner ss_hot --at vdd=1.71 --at vicm=1.1 --out $(BODIES_RUN)/signoff
+	python3 benches/bodies.py $(BODIES_RUN)/signoff/spec/ac/$(BODIES_POINT) $(BODIES_RUN)/ac --cells dasla_core
+	python3 benches/bodies.py $(BODIES_RUN)/signoff/spec/node_caps/$(BODIES_POINT) $(BODIES_RUN)/node_caps \
+	  --cells dasla_core --figures x1_cap_ff mid_cap_ff x3_cap_ff out_cap_ff

@@ -1,5 +1,7 @@
-DATASHEET_BENCHES := ac prbs link dc_offset cal power noise dac model model_eye logic flow
+DATASHEET_BENCHES := ac prbs link dc_offset cal power noise dac model model_eye
 DATASHEET_RUN := $(BUILD)/signoff/datasheet
+DATASHEET_LOGIC_RUN := $(BUILD)/signoff/datasheet_logic
+DATASHEET_FLOW_RUN := $(BUILD)/signoff/datasheet_flow
 DATASHEET_SCHEMATIC_RUN := $(BUILD)/signoff/datasheet_schematic
 DATASHEET_CORE_RUN := $(BUILD)/signoff/dasla_core
 
@@ -14,7 +16,10 @@ datasheet-runs: all
 	-signoff sim signoff/dasla.toml $(DATASHEET_BENCHES) -j $(shell nproc) --out $(DATASHEET_RUN)
 	-signoff sim signoff/dasla.toml ac prbs --schematic -j $(shell nproc) --out $(DATASHEET_SCHEMATIC_RUN)
 	-signoff run signoff/dasla_core.toml -j $(shell nproc)
-	for run in extracted:$(DATASHEET_RUN) schematic:$(DATASHEET_SCHEMATIC_RUN) core:$(DATASHEET_CORE_RUN); do \
+	-signoff sim signoff/dasla.toml logic --out $(DATASHEET_LOGIC_RUN)
+	-signoff sim signoff/dasla.toml flow --out $(DATASHEET_FLOW_RUN)
+	for run in extracted:$(DATASHEET_RUN) schematic:$(DATASHEET_SCHEMATIC_RUN) core:$(DATASHEET_CORE_RUN) \
+	  logic:$(DATASHEET_LOGIC_RUN) flow:$(DATASHEET_FLOW_RUN); do \
 	  mkdir -p doc/runs/$${run%%:*} && cp $${run#*:}/spec/table.md $${run#*:}/spec/values.csv doc/runs/$${run%%:*}/ || exit 1; \
 	done
 	python3 doc/plots.py $(DATASHEET_RUN)/spec doc

@@ -1,4 +1,4 @@
-* DASLA start-up calibration with +2 mV at the pins, then the residual offset by DC at the held code
+* DASLA start-up calibration with +2 mV at the pins, then the residual offset by DC at the held code, at the corner's temperature and at the other end of the range
 .include $ROOT/spice/dasla.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/logic_fixture.sp
@@ -82,6 +82,25 @@ source $ROOT/benches/control/dc_null.ngs
 let residual_mv = abs(null_pins) * 1000
 echo "residual_points = $&null_points"
 echo "residual_mv = $&residual_mv"
+
+* RESIDUAL AT THE OTHER END OF THE TEMPERATURE RANGE
+* The draw and the held code stay, and the models are evaluated again at the
+* new temperature. The corner's own temperature is read from a bench resistor,
+* because the header's .temp reaches the deck as no parameter. tt and the cold
+* corners move to 85 C, the hot corners to -40 C.
+let corner_temp = @rsp[temp]
+let other_temp = 85
+if corner_temp gt 56
+  let other_temp = -40
+end
+option temp=$&other_temp
+source $ROOT/benches/control/dc_null.ngs
+let drift_residual_mv = abs(null_pins) * 1000
+let drift_temp = @rsp[temp]
+echo "drift_temp = $&drift_temp"
+echo "drift_points = $&null_points"
+echo "drift_residual_mv = $&drift_residual_mv"
+option temp=$&corner_temp
 
 * OFFSET AT CODE 32
 * The untrimmed offset of the same draw, as dc_offset reads it, as a check.

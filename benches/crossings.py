@@ -35,7 +35,11 @@ def simulate(bench, corners, jobs, samples=None):
             runs.append((match.group(2), match.group(3).strip(), figures))
         elif line.startswith("row "):
             rows.append(line)
-    if result.returncode != 0 or not runs:
+    # signoff exits 1 on a missed row as on a failed run. A miss is a result to record;
+    # a run with no value, or an exit that no missed row explains, stops the target.
+    unmeasured = [row for row in rows if "not measured" in row]
+    explained = any(" missed" in row for row in rows)
+    if not runs or unmeasured or (result.returncode != 0 and not explained):
         sys.exit(f"crossings: {' '.join(command)} failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return " ".join(command), runs, rows
 

@@ -6,7 +6,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model_fit  # noqa: E402
-from dasla_meas import DataError  # noqa: E402
 from dasla_meas.response import bandwidth, gain_at  # noqa: E402
 from model_fit import REFERENCE  # noqa: E402
 
@@ -33,7 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (model_fit.SimulationError, DataError, ValueError) as error:
-        sys.exit(f"model: {error}")
+    model_fit.run_bench("model", main)

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from dasla_meas import DataError, read_wrdata  # noqa: E402
-from dasla_meas.response import (bandwidth, fit_two_poles, gain_at, limit_amplitude,  # noqa: E402
+from dasla_meas.response import (bandwidth, fit_two_poles, gain_at, limit_amplitude, phase_margin,  # noqa: E402
                                  two_pole_bandwidth, white_equivalent)
 
 OSDI = ROOT / "build/model/dasla_la.osdi"
@@ -76,6 +76,51 @@ def read_response(path):
     return freq, real + 1j * imag
 
 
+def simulated_netlist(corner):
+    """The netlist that signoff simulates at this corner, as text."""
+    try:
+        return corner.netlist.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {corner.netlist}: {error.strerror}") from error
+
+
+def subckt_text(netlist, cell):
+    """One .subckt of a netlist, continuation lines joined, ending with its .ends line."""
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
+    if len(start) != 1:
+        raise DataError(f"expected one .subckt {cell} in the netlist, found {len(start)}")
+    body = []
+    for line in lines[start[0]:]:
+        body.append(line)
+        if re.match(r"\.ends\b", line, re.I):
+            return "\n".join(body) + "\n"
+    raise DataError(f"no .ends after .subckt {cell}")
+
+
+def loop_gain(corner, name, deck):
+    """Run a deck that writes the loop gain as loop.dat; return its figures, the response and the phase margin."""
+    figures, _ = run_deck(corner.folder, name, deck)
+    freq, loop = read_response(corner.folder / "loop.dat")
+    margin, unity = phase_margin(freq, loop)
+    return figures, loop, margin, unity
+
+
+def loop_bench(name, open_loop_cell, loop_deck):
+    """A loop bench run by signoff: cut the loop in the simulated netlist's cell, run its deck, read the loop gain."""
+    corner = corner_from_environment()
+    cell = open_loop_cell(simulated_netlist(corner))
+    return loop_gain(corner, name, loop_deck(corner, cell))
+
+
+def run_bench(name, main):
+    """Run a bench's main, turning a failed simulation or unreadable output into a named exit."""
+    try:
+        main()
+    except (SimulationError, DataError, ValueError) as error:
+        sys.exit(f"{name}: {error}")
+
+
 def write_response(name, vector):
     return (f"let {name}_re = real({vector})\nlet {name}_im = imag({vector})\n"
             f"wrdata {name}.dat {name}_re {name}_im\n")
@@ -106,7 +151,7 @@ rsn sn INN 50
 * BLOCKS
 xbias VDD 0 IREF vbn dasla_bias
 xinput VDD 0 INP INN CAL_SHORT vbn x1p x1n dasla_input
-xdac 0 vbn CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
+xdac VDD 0 vbn CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
 xcore VDD 0 vbn x1p x1n x3p x3n dasla_core
 
 * TRIM AT CODE 32, INPUT CONNECTED
@@ -167,7 +212,8 @@ en {negative} cm drive 0 -0.5
 * BLOCKS AND THE CDR INPUT
 xbias VDD 0 IREF vbn dasla_bias
 {blocks}
-xdriver VDD 0 vbn x3p x3n OUTP OUTN dasla_driver
+xswing VDD 0 vbn vtail dasla_swing
+xdriver VDD 0 vbn vtail x3p x3n OUTP OUTN dasla_driver
 xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
 vlatch LATCH_CLK 0 0
 cop OUTP 0 50f

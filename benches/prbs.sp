@@ -5,15 +5,24 @@
 .include $ROOT/build/stim/prbs7_2x.sp
 
 * SOURCE DRIVE
-* vac only serves the pin-to-source AC below; edrive scales the normalised pattern.
+* vac serves the pin-to-source AC below and then carries the DC offset.
+* edrive scales the normalised pattern.
 vac drive drive_pattern dc 0 ac 1
 edrive drive_pattern 0 pattern 0 1
 .csparam vinpp_target = {vinpp}
+
+* DC OFFSET AT THE PINS
+* Only the jitter_offset row sets vos_pins. signoff repeats a row's parameters
+* after the deck, so this default holds for the other rows.
+.param vos_pins=0
+.csparam offset_target = {vos_pins}
 
 .control
 * PIN AMPLITUDE
 let pin_target = vinpp_target
 source $ROOT/benches/control/pin_ratio.ngs
+let offset_source = offset_target / pin_ratio
+alter vac dc = $&offset_source
 
 * PATTERNS
 * The first bit is at 2 ns (make stimuli): the operating point already holds
@@ -25,7 +34,9 @@ let pins = v(INP) - v(INN)
 meas tran pin_max max pins from=53.2n to=104n
 meas tran pin_min min pins from=53.2n to=104n
 let vin_pins_mvpp = (pin_max - pin_min) * 1000
+let vin_offset_mv = (pin_max + pin_min) / 2 * 1000
 echo "vin_pins_mvpp = $&vin_pins_mvpp"
+echo "vin_offset_mv = $&vin_offset_mv"
 let out = v(OUTP) - v(OUTN)
 wrdata prbs.dat out
 .endc

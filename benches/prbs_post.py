@@ -34,6 +34,7 @@ def main():
 
     print(f"swing_mvpp = {swing * 1e3:.3f}")
     print(f"settled_mvpp = {settled * 1e3:.3f}")
+    print(f"overshoot_pct = {(swing / settled - 1) * 100:.3f}")
     print(f"dj_pp_ps = {jitter * 1e12:.3f}")
 
 

@@ -16,6 +16,8 @@ RUNS = {
     "extracted": "signoff sim of every bench and corner, the core extracted (capacitance only), the other leaves schematic",
     "schematic": "signoff sim --schematic of ac and prbs, every leaf schematic, the core without wire loads",
     "core": "signoff run of signoff/dasla_core.toml, the drawn core alone",
+    "logic": "signoff sim of the logic bench, the RTL around the model and the Icarus reset test, no transistor corner",
+    "flow": "signoff sim of the flow bench, the stock OpenROAD flow at its own slow and fast corners",
     "model_spread": "make model-spread, 200 offsets through the model and the logic at tt",
 }
 
@@ -112,13 +114,20 @@ def source_of(spec):
     return "transistors, core extracted"
 
 
+def run_of(spec):
+    if spec["config"] == "signoff/dasla_core.toml":
+        return "core"
+    bench = spec["figure"].split(".")[0]
+    return bench if bench in ("logic", "flow") else "extracted"
+
+
 def spec_table(specs, runs):
     lines = [
         "| Row | Limit | Min | Typ | Max | Unit | Status | Run | Source |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for spec in specs:
-        run = "core" if spec["config"] == "signoff/dasla_core.toml" else "extracted"
+        run = run_of(spec)
         values = runs[run].get(spec["name"])
         if not values:
             fail(f"row {spec['name']} has no value in doc/runs/{run}/values.csv")

@@ -134,7 +134,7 @@ Review of the work that closes the corners and draws the core
    * - 16
      - A planted slip in dasla_ch's schematic reaches no simulated netlist once the chain simulates the extracted core.
      - fails the faults check
-     - The feedback slip is now a layout fault (``tests/faults/feedback_resistor_wrong_node.patch``, RFP landed on outn), and the second circuit fault returns an input-stage load to the wrong side (``tests/faults/input_load_wrong_side.patch``).
+     - The feedback slip is now a layout fault (``tests/faults/feedback_resistor_wrong_node.patch``, RFP landed on outn), and the second circuit fault returned an input-stage load to the wrong side; it is now the input tail drawn with 11 units (``tests/faults/input_tail_units_dropped.patch``, finding 26).
      - faults check of ``signoff/dasla_core.toml`` (lvs) and of ``signoff/dasla.toml`` (gain row)
    * - 17
      - Offsets read from ramps leave the specification's "measured by DC" unmet.
@@ -156,6 +156,76 @@ Review of the work that closes the corners and draws the core
      - fails the faults check
      - The model fault drops the first pole (``tests/faults/model_drops_pole.patch``).
      - faults check of the model_bandwidth row: 52.0 to 52.5 % error at every corner with the patch on a copy (``signoff sim`` of the model bench)
+
+Review of the built design and of the work beyond the specification
+-------------------------------------------------------------------
+
+The findings from 21 on were made on the landed design and its plan for margins over process, supply and temperature, loss of signal and a 5 Gb/s range. Findings 27 to 31 bear on parts that are not built yet, and stay open until those parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 21
+     - With a driver tail that is a fixed copy of the reference, the settled output follows the load resistor: 288.5 mV at ff_cold and 1.71 V, and the swing row met only through edge overshoot.
+     - the CDR sees under 300 mV
+     - dasla_swing sets the driver tail by a replica-bias loop: a 1/4 replica half-circuit at the driver's current density, a loop amplifier on the common tail gate, and V_sw = 2/19 of VDD from matched poly segments. The VDD ratio was chosen over a bandgap because it needs no start-up and is flat over process and temperature, and both supply ends sit inside the window.
+     - swing_margin and settled_margin rows (prbs: 352.7 to 449.0 mVpp, 352.3 to 403.6 mV settled), settled_dc row (settled bench, 20 draws at every corner and both supplies: 329.2 to 418.5 mV), swing_loop_stability row (68.3 degrees least), clean-clone CI
+   * - 22
+     - The driver cascode is in triode at ss_hot and 1.71 V, and every tail runs 7 to 12% under its ratio because the reference diode sits at 0.88 V against the tails' 0.2 to 0.3 V.
+     - moves swing and gain with the corner
+     - The vbn reference is cascoded, its drain held at 0.33 to 0.49 V among the tails' drains by an lvt cascode on a weak diode. The Cherry-Hooper first-stage loads are 21 um (525 ohm) so the second tails keep their margin at ss_hot. The driver tail has 192 units under the loop, and its cascode gate comes from a narrow diode fed by a copy of the tail current, so the cascode and the tail share the stack's headroom alike at every corner.
+     - headroom row (least Vds - Vdsat over the tails, sinks, cascodes and bias copies, every corner, both supplies and both common-mode ends: 65.8 mV) and driver_headroom row (the driver and replica stacks fully switched: 78.7 mV), clean-clone CI
+   * - 23
+     - A code found at one end of the temperature range leaves up to 1.6 mV at the other, because the trim step 2 I_u / gm rises 16% from cold to hot.
+     - breaks the 1.5 mV residual in use
+     - The DAC units take their gate from a gm replica of the input pair (its own device at its current density) driven by a ratio of VDD, so the input-referred step follows 72 mV / 104 and moves 0.3 to 1.4% over the range. Its loop has its own phase-margin row.
+     - trim_step_drift row (dac bench, within 3.5%: -1.19 to +1.32%), dac_loop_stability row (75.7 degrees least). The trim_drift row (cal bench, the residual read again by DC at the other end of the range, 20 draws a corner) is missed at 1.394 mV on 8 of 100 draws, because the chain's own offset behind the input stage moves with temperature, and stands in ``signoff/pending``.
+   * - 24
+     - The jitter at 10 mVpp grows with a DC offset at the pins (60.3 ps at 1.59 mV at ss_hot), while the jitter row runs with none.
+     - the offset and jitter limits cannot both be used
+     - The prbs deck takes a DC offset at the pins, scaled like the signal, and a second jitter row runs with the 1.0 mV that trim_drift allows.
+     - jitter_offset row (prbs, every corner: 36.2 ps at most, at ss_hot), clean-clone CI
+   * - 25
+     - res_generic_po carries no body capacitance, in the kit's model or in Magic's extraction.
+     - hides bandwidth
+     - Every schematic leaf carries half of each resistor body at each end. For the drawn core, ``make bodies`` reruns the least-bandwidth point with the bodies added to the extraction, and a 'tool:' row stands in ``signoff/pending``.
+     - bandwidth row; ``make bodies``; node_caps stretch rows (per-node budget in the README)
+   * - 26
+     - The gain row's planted fault was caught only because one ac run gave no bandwidth value.
+     - a catch that rests on a failed measure
+     - The gain row's slip is now the input tail drawn with 11 units instead of 110, under which every ac run measures.
+     - faults check: caught by spec:gain with 21.0 to 34.8 dB, under 32 dB at 16 of 20 points
+   * - 27
+     - A full-wave LOS rectifier reads the TIA's +2 mV and the trimmed residual like a signal, so LOS would never assert.
+     - LOS never asserts
+     - Not built yet: the loss-of-signal detector is later work, with AC coupling or a slow servo ahead of the rectifier.
+     - open, with the loss-of-signal work
+   * - 28
+     - Every addition to the gain path (LOS tap, rate devices, trim pairs) loads nodes whose bandwidth is already spent.
+     - breaks the locked bandwidth row
+     - A per-node capacitance budget is kept in the README from the node_caps bench, and the trim replica was chosen because it adds nothing on x1. The LOS tap and the rate devices are not built yet.
+     - node_caps stretch rows; bandwidth row at ss_hot, 1.71 V, vicm 1.1 V; ``make bodies``
+   * - 29
+     - Switched loads alone do not reach 3.5 GHz in a 5 Gb/s mode.
+     - the 5 Gb/s targets do not close as planned
+     - Not built yet: the 5 Gb/s range is later work, to start from a per-stage table.
+     - open, with the 5 Gb/s work
+   * - 30
+     - A rate change moves the offset at the pins, so one code cannot serve both modes.
+     - 5 Gb/s jitter over 0.15 UI
+     - Not built yet: a new search on a RATE edge, or one code per mode.
+     - open, with the 5 Gb/s work
+   * - 31
+     - A 1/8 replica tail mismatches the driver tail by 3.5% at 3 sigma, and dropping the cascode pushes ss_hot at 1.89 V to the top of the window.
+     - risks the top of the swing window
+     - The replica is 1/4 of the driver and keeps the cascode, with its cascode gate made exactly as the driver's. The edge overshoot is printed.
+     - swing_margin row at ss_hot, 1.89 V, 500 mVpp; overshoot stretch row
 
 Model, logic and flow as built
 ------------------------------

@@ -14,7 +14,7 @@ set tail_finger_w 2
 set tail_fingers  80      ;# per tail
 set tail_rows     4
 set res_w         2
-set rd_l 24 ; set rd_segments 3
+set rd_l 21 ; set rd_segments 3
 set rf_l 60 ; set rf_segments 2
 set rl_l 16 ; set rl_segments 1
 set res_dummies   1       ;# per end of the bank
@@ -427,6 +427,19 @@ pin outp m2 [expr {$right - 0.5}] [expr {$bus(outp) - 0.25}] $right [expr {$bus(
 pin outn m2 [expr {$right - 0.5}] [expr {$bus(outn) - 0.25}] $right [expr {$bus(outn) + 0.25}]
 pin midp m3 [expr {$joint - 1.2}] [expr {$bus(inp) + 0.5}] [expr {$joint - 0.8}] [expr {$bus(inp) + 0.9}]
 pin midn m3 [expr {$joint + 0.8}] [expr {$bus(inn) + 0.5}] [expr {$joint + 1.2}] [expr {$bus(inn) + 0.9}]
+
+# TAIL SOURCES
+# A patch of each lane in the top cell carries the label of the schematic's net (ch1_s1 and
+# so on), so that benches probe the tails by name even where the extraction is not matched
+# to the schematic.
+foreach stage {1 2} x [list 0 [expr {2 * $half_w}]] {
+    foreach net {s1 s2} {
+        set y $row(tail0,$net)
+        set h [expr {$row(tail0,lane_h) / 2}]
+        rect m2 [expr {$x - 0.2}] [expr {$y - $h}] [expr {$x + 0.2}] [expr {$y + $h}]
+        label ch${stage}_$net center m2
+    }
+}
 
 # OUTPUT
 writeall force

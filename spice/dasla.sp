@@ -7,13 +7,14 @@ xbias VDD VSS IREF vbn dasla_bias
 
 * INPUT STAGE AND TRIM
 xinput VDD VSS INP INN CAL_SHORT vbn x1p x1n dasla_input
-xdac VSS vbn CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
+xdac VDD VSS vbn CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
 
 * GAIN CORE
 xcore VDD VSS vbn x1p x1n x3p x3n dasla_core
 
 * OUTPUT
-xdriver VDD VSS vbn x3p x3n OUTP OUTN dasla_driver
+xswing VDD VSS vbn vtail dasla_swing
+xdriver VDD VSS vbn vtail x3p x3n OUTP OUTN dasla_driver
 xlatch VDD VSS LATCH_CLK OUTP OUTN COMP dasla_latch
 
 .ends dasla

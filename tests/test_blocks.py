@@ -29,7 +29,9 @@ def run_deck(name):
 def test_bias_tail_copy():
     figures = run_deck("bias_check.sp")
     assert 0.6 < figures["vbn_v"] < 1.1
-    assert abs(figures["tail_error_pct"]) < 10
+    assert 0.3 < figures["reference_drain_v"] < 0.55
+    assert 24 < figures["unit_ua"] < 31
+    assert abs(figures["tail_error_pct"]) < 2
 
 
 def test_latch_decisions_and_hold():

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from dasla_meas import DataError  # noqa: E402
 from dasla_meas.response import (bandwidth, fit_two_poles, gain_at, limit_amplitude,  # noqa: E402
-                                 two_pole_bandwidth, two_pole_response, white_equivalent)
+                                 phase_margin, two_pole_bandwidth, two_pole_response, white_equivalent)
 
 FREQ = np.geomspace(1e6, 20e9, 600)
 
@@ -117,3 +117,33 @@ def test_white_equivalent_adds_power_not_density():
 def test_white_equivalent_band_inside_the_sweep():
     with pytest.raises(DataError, match="outside the sweep"):
         white_equivalent(FREQ, np.full(FREQ.size, 3e-9), 1e6, 40e9)
+
+
+# PHASE MARGIN
+
+def test_phase_margin_of_one_pole():
+    loop = 1000 / (1 + 1j * FREQ / 1e6)
+    margin, unity = phase_margin(FREQ, loop)
+    assert margin == pytest.approx(90.06, abs=0.1)
+    assert unity == pytest.approx(1e9, rel=0.01)
+
+
+def test_phase_margin_of_two_poles():
+    # Poles at 1 MHz and 1 GHz with a DC gain of 1000: unity near 786 MHz, margin 51.8 degrees.
+    loop = 1000 / ((1 + 1j * FREQ / 1e6) * (1 + 1j * FREQ / 1e9))
+    margin, unity = phase_margin(FREQ, loop)
+    assert margin == pytest.approx(51.8, abs=0.3)
+    assert unity == pytest.approx(786e6, rel=0.01)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    loop = -1000 / (1 + 1j * FREQ / 1e6)
+    with pytest.raises(DataError):
+        phase_margin(FREQ, loop)
+
+
+def test_phase_margin_needs_a_crossing():
+    with pytest.raises(DataError):
+        phase_margin(FREQ, 1e6 / (1 + 1j * FREQ / 1e6))
+    with pytest.raises(DataError):
+        phase_margin(FREQ[:2], np.ones(2))

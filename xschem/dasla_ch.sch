@@ -24,11 +24,13 @@ N -150 70 0 70 {lab=s1}
 N 0 70 0 120 {lab=s1}
 N 0 70 150 70 {lab=s1}
 N 150 70 150 30 {lab=s1}
+N 150 70 230 70 {lab=s1}
 N 750 30 750 70 {lab=s2}
 N 750 70 900 70 {lab=s2}
 N 900 70 900 120 {lab=s2}
 N 900 70 1050 70 {lab=s2}
 N 1050 70 1050 30 {lab=s2}
+N 1050 70 1130 70 {lab=s2}
 N -420 150 -40 150 {lab=vbn}
 N 860 150 840 150 {lab=vbn}
 N -420 -300 -150 -300 {lab=vdd}
@@ -72,6 +74,8 @@ C {ipin.sym} -420 0 0 0 {name=p4 lab=inp}
 C {ipin.sym} -420 95 0 0 {name=p5 lab=inn}
 C {opin.sym} 1290 -170 0 0 {name=p6 lab=outp}
 C {opin.sym} 1290 -120 0 0 {name=p7 lab=outn}
+C {iopin.sym} 230 70 0 0 {name=p8 lab=s1}
+C {iopin.sym} 1130 70 0 0 {name=p9 lab=s2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -170 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -50 0 0 1 {name=l1 lab=vss}
 T {transconductor, 40 um keeps the Miller load on the stage before small} -160 35 0 1 0.2 0.2 {}
@@ -81,10 +85,11 @@ T {matched to M1} 160 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 150 0 0 {name=MT1 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 150 0 1 {name=l3 lab=vss}
 T {80 mirror units, 2 mA} -50 160 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 150 -230 0 0 {name=RDP W=2 L=24 model=res_generic_po spiceprefix=X mult=1}
-T {600 ohm, sets the X node near 1.25 V} 165 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} -150 -230 0 1 {name=RDN W=2 L=24 model=res_generic_po spiceprefix=X mult=1}
-T {600 ohm} -165 -195 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 150 -230 0 0 {name=RDP W=2 L=21 model=res_generic_po spiceprefix=X mult=1}
+T {525 ohm, sets the X node near 1.3 V, so the
+second tail keeps 50 mV over Vdsat at ss_hot 1.71 V} 165 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} -150 -230 0 1 {name=RDN W=2 L=21 model=res_generic_po spiceprefix=X mult=1}
+T {525 ohm} -165 -195 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 730 0 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 850 0 0 1 {name=l4 lab=vss}
 T {transimpedance pair, lvt for headroom at ss_hot} 740 35 0 1 0.2 0.2 {}

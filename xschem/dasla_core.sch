@@ -22,6 +22,10 @@ N -300 170 0 170 {lab=vss}
 N 0 80 0 170 {lab=vss}
 N 0 170 360 170 {lab=vss}
 N 360 80 360 170 {lab=vss}
+N 20 80 20 100 {lab=ch1_s1}
+N 40 80 40 100 {lab=ch1_s2}
+N 380 80 380 100 {lab=ch2_s1}
+N 400 80 400 100 {lab=ch2_s2}
 C {iopin.sym} -300 -160 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 170 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 120 0 0 {name=p3 lab=vbn}
@@ -35,3 +39,8 @@ C {dasla_ch.sym} 360 0 0 0 {name=XCH2}
 T {second Cherry-Hooper stage} 370 -130 0 0 0.2 0.2 {}
 C {lab_wire.sym} 200 -20 0 0 {name=l1 lab=midp}
 C {lab_wire.sym} 200 20 0 0 {name=l2 lab=midn}
+C {lab_pin.sym} 20 100 3 0 {name=l3 lab=ch1_s1}
+C {lab_pin.sym} 40 100 3 0 {name=l4 lab=ch1_s2}
+C {lab_pin.sym} 380 100 3 0 {name=l5 lab=ch2_s1}
+C {lab_pin.sym} 400 100 3 0 {name=l6 lab=ch2_s2}
+T {tail sources, named for the headroom bench} 60 135 0 0 0.2 0.2 {}

@@ -83,6 +83,22 @@ N 450 -130 350 -130 {lab=vss}
 N 650 -250 650 400 {lab=vss}
 N 650 400 720 400 {lab=vss}
 N 720 -160 720 400 {lab=vss}
+N 1100 -380 1100 -410 {lab=outp}
+N 1100 -320 1100 -290 {lab=vss}
+N 1250 -380 1250 -410 {lab=vdd}
+N 1250 -320 1250 -290 {lab=vss}
+N 1100 -180 1100 -210 {lab=outn}
+N 1100 -120 1100 -90 {lab=vss}
+N 1250 -180 1250 -210 {lab=vdd}
+N 1250 -120 1250 -90 {lab=vss}
+N 1100 120 1100 90 {lab=inp}
+N 1100 180 1100 210 {lab=vss}
+N 1250 120 1250 90 {lab=cm}
+N 1250 180 1250 210 {lab=vss}
+N 1100 320 1100 290 {lab=inn}
+N 1100 380 1100 410 {lab=vss}
+N 1250 320 1250 290 {lab=cm}
+N 1250 380 1250 410 {lab=vss}
 C {iopin.sym} -1600 -450 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1600 400 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1000 -250 0 0 {name=p3 lab=inp}
@@ -145,3 +161,30 @@ C {lab_pin.sym} -580 190 0 0 {name=l15 lab=cal_short}
 C {lab_wire.sym} -250 -130 0 0 {name=l16 lab=gp}
 C {lab_wire.sym} -250 130 0 0 {name=l17 lab=gn}
 C {lab_wire.sym} 220 -60 0 0 {name=l18 lab=src}
+C {capa.sym} 1100 -350 0 0 {name=CBLP_out m=1 value=14.2f}
+C {lab_pin.sym} 1100 -410 0 1 {name=l301 lab=outp}
+C {lab_pin.sym} 1100 -290 0 1 {name=l302 lab=vss}
+C {capa.sym} 1250 -350 0 0 {name=CBLP_vdd m=1 value=14.2f}
+C {lab_pin.sym} 1250 -410 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 1250 -290 0 1 {name=l304 lab=vss}
+C {capa.sym} 1100 -150 0 0 {name=CBLN_out m=1 value=14.2f}
+C {lab_pin.sym} 1100 -210 0 1 {name=l305 lab=outn}
+C {lab_pin.sym} 1100 -90 0 1 {name=l306 lab=vss}
+C {capa.sym} 1250 -150 0 0 {name=CBLN_vdd m=1 value=14.2f}
+C {lab_pin.sym} 1250 -210 0 1 {name=l307 lab=vdd}
+C {lab_pin.sym} 1250 -90 0 1 {name=l308 lab=vss}
+T {load bodies, 8 x 32 um: half of 28.4 fF at each end} 1080 -460 0 0 0.2 0.2 {}
+C {capa.sym} 1100 150 0 0 {name=CBTP_pin m=1 value=5.6f}
+C {lab_pin.sym} 1100 90 0 1 {name=l309 lab=inp}
+C {lab_pin.sym} 1100 210 0 1 {name=l310 lab=vss}
+C {capa.sym} 1250 150 0 0 {name=CBTP_cm m=1 value=5.6f}
+C {lab_pin.sym} 1250 90 0 1 {name=l311 lab=cm}
+C {lab_pin.sym} 1250 210 0 1 {name=l312 lab=vss}
+C {capa.sym} 1100 350 0 0 {name=CBTN_pin m=1 value=5.6f}
+C {lab_pin.sym} 1100 290 0 1 {name=l313 lab=inn}
+C {lab_pin.sym} 1100 410 0 1 {name=l314 lab=vss}
+C {capa.sym} 1250 350 0 0 {name=CBTN_cm m=1 value=5.6f}
+C {lab_pin.sym} 1250 290 0 1 {name=l315 lab=cm}
+C {lab_pin.sym} 1250 410 0 1 {name=l316 lab=vss}
+T {termination bodies, 10 x 10 um: half of 11.2 fF at each end} 1080 40 0 0 0.2 0.2 {}
+T {Poly resistor bodies at 106 aF/um2 and 16 aF/um of edge, which the kit's res_generic_po leaves out} 1080 480 0 0 0.2 0.2 {}

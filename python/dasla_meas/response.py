@@ -124,3 +124,27 @@ def white_equivalent(freq, density, start, stop):
     power = np.interp(np.log(grid), np.log(freq), np.abs(density) ** 2)
     area = np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2
     return float(np.sqrt(area / (stop - start)))
+
+
+def phase_margin(freq, loop):
+    """Phase margin (degrees) and unity-gain frequency (Hz) of a loop gain T.
+
+    T is the return ratio of a negative-feedback loop, positive at low
+    frequency. The phase is unwrapped from the first point, and the margin is
+    180 degrees plus the phase where |T| first falls through 1.
+    """
+    freq, loop = _checked(freq, loop)
+    if loop[0].real <= 0:
+        raise DataError(f"the loop gain is not positive at {freq[0]:g} Hz, so the feedback is not negative")
+    magnitude = np.log(np.abs(loop))
+    if magnitude[0] <= 0:
+        raise DataError(f"the loop gain is below 1 at {freq[0]:g} Hz")
+    index = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
+    if index.size == 0:
+        raise DataError("the loop gain never falls through 1 in the sweep")
+    k = index[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_freq = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(180.0 + crossing), float(np.exp(log_freq))

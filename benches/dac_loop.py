@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model_fit  # noqa: E402
+from dasla_meas import DataError  # noqa: E402
+
+CELL = "dasla_dac"
+OPEN = "dasla_dac_open"
+UNITS = 13                           # reference units on vbt in the replica's difference branch
+REFERENCE = re.compile(r"^(XMref_\d+ rep_out) vbt ", re.M)
+SWEEP = "dec 40 1e3 1e10"
+
+
+def open_loop_cell(netlist):
+    """dasla_dac with its reference units' gates on vbt_loop, fed from vbt through 1 MH and from an AC source through 1 F.
+
+    As many dummy units keep the reference gates' load on vbt, with their
+    drains on a source near rep_out.
+    """
+    text = model_fit.subckt_text(netlist, CELL)
+    broken, count = REFERENCE.subn(r"\1 vbt_loop ", text)
+    if count != UNITS:
+        raise DataError(f"expected {UNITS} reference units on vbt in {CELL}, found {count}")
+    dummies = "".join(
+        f"XMdummy_{k} dummy_drain vbt vss vss sky130_fd_pr__nfet_01v8 L=4.2 W=1.7 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98\n"
+        for k in range(UNITS))
+    loop = ("Lbreak vbt vbt_loop 1e6\nCinject vbt_loop inject 1\nvinject inject vss dc 0 ac 1\n"
+            "vdummy dummy_drain vss 0.9\n" + dummies)
+    header, rest = broken.split("\n", 1)
+    header = header.replace(CELL, OPEN, 1)
+    return header + "\n" + re.sub(r"^\.ends\b.*$", loop + ".ends", rest, count=1, flags=re.M)
+
+
+def loop_deck(corner, cell):
+    return f"""DASLA trim DAC replica loop gain, opened at the reference units' gates
+.include {corner.header}
+.include {corner.netlist}
+{cell}
+vdd VDD 0 {{vdd}}
+iref VDD IREF 100u
+xbias VDD 0 IREF vbn dasla_bias
+
+* DAC AT CODE 32 INTO THE INPUT STAGE'S OUTPUT LEVEL
+vloadp outp 0 {{vdd - 0.3}}
+vloadn outn 0 {{vdd - 0.3}}
+vcode5 code5 0 {{vdd}}
+xdac VDD 0 vbn 0 code5 0 0 0 0 0 outp outn {OPEN}
+
+.control
+{model_fit.CONTROL_START}op
+ac {SWEEP}
+{model_fit.write_response("loop", "-v(xdac.vbt) / v(xdac.vbt_loop)")}.endc
+.end
+"""
+
+
+def main():
+    _, loop, margin, unity = model_fit.loop_bench("dac_loop", open_loop_cell, loop_deck)
+    model_fit.report({
+        "dac_loop_gain_db": 20 * math.log10(abs(loop[0])),
+        "dac_loop_ugf_mhz": unity / 1e6,
+        "dac_loop_pm_deg": margin,
+    })
+
+
+if __name__ == "__main__":
+    model_fit.run_bench("dac_loop", main)

@@ -1,0 +1,121 @@
+* DASLA headroom of the current sources and cascodes at code 32
+.include $ROOT/spice/dasla.sp
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/code32.sp
+vdrive drive 0 dc 0
+
+* DEVICES MEANT TO BE SATURATED
+* Kit devices of schematic blocks, as pairs of instance path under xdut and model.
+* Each is read from its own vds and vdsat. One DAC sink serves for all, since they
+* are one size, and one cascode of each size. The calibration unit carries no
+* current at code 32 and is left out.
+.control
+set saturated = ( xinput.xmt nfet_01v8 )
+set saturated = ( $saturated xdriver.xmt nfet_01v8 xdriver.xmc nfet_01v8 )
+set saturated = ( $saturated xswing.xmrt nfet_01v8 xswing.xmrc nfet_01v8 xswing.xmta nfet_01v8 )
+set saturated = ( $saturated xdac.xmsink0_0 nfet_01v8 xdac.xmsink5_0 nfet_01v8 )
+set saturated = ( $saturated xdac.xmcascode0 nfet_03v3_nvt xdac.xmcascode1 nfet_03v3_nvt )
+set saturated = ( $saturated xdac.xmcascode2 nfet_03v3_nvt xdac.xmcascode3 nfet_03v3_nvt )
+set saturated = ( $saturated xdac.xmcascode4 nfet_03v3_nvt xdac.xmcascode5 nfet_03v3_nvt )
+set saturated = ( $saturated xbias.xmdeg nfet_01v8 xbias.xmvbn nfet_01v8 xbias.xmcas nfet_01v8_lvt )
+set saturated = ( $saturated xbias.xmpout pfet_01v8 xbias.xmpcas pfet_01v8 )
+.endc
+
+* Tails of the drawn core, by the name of their source net. Extraction renumbers the
+* devices, so each tail's vdsat comes from one tail unit here, outside the chain,
+* whose gate and drain the controlled sources hold at vbn and at that net.
+.control
+set core_tails = ( ch1_s1 ch1_s2 ch2_s1 ch2_s2 )
+.endc
+egate replica_gate 0 xdut.vbn 0 1
+ech1_s1 replica_ch1_s1 0 xdut.xcore.ch1_s1 0 1
+ech1_s2 replica_ch1_s2 0 xdut.xcore.ch1_s2 0 1
+ech2_s1 replica_ch2_s1 0 xdut.xcore.ch2_s1 0 1
+ech2_s2 replica_ch2_s2 0 xdut.xcore.ch2_s2 0 1
+xreplica_ch1_s1 replica_ch1_s1 replica_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreplica_ch1_s2 replica_ch1_s2 replica_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreplica_ch2_s1 replica_ch2_s1 replica_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xreplica_ch2_s2 replica_ch2_s2 replica_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* OPERATING POINT
+* Taken from the opening of a transient, where .ic holds the latch (doc/failures.md).
+.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+.option noinit
+
+.control
+option noopiter
+* ngspice reads a dot after a variable as part of its name, so the parts of each
+* device parameter are joined from variables.
+set kit = .msky130_fd_pr__
+set vds_field = [vds]
+set vdsat_field = [vdsat]
+save all
+let is_model = 0
+foreach word $saturated
+  if is_model
+    set name = @m.xdut.$device$kit$word
+    save $name$vds_field $name$vdsat_field
+  else
+    set device = $word
+  end
+  let is_model = not is_model
+end
+set replica_model = nfet_01v8
+foreach tail $core_tails
+  set name = @m.xreplica_$tail$kit$replica_model
+  save $name$vdsat_field
+end
+tran 1p 1p 0 1p
+
+* MARGINS
+let least = 10
+set least_device = none
+let count = 0
+let is_model = 0
+foreach word $saturated
+  if is_model
+    set name = @m.xdut.$device$kit$word
+    let vds = abs($name$vds_field)
+    let vds = vds[0]
+    let vdsat = abs($name$vdsat_field)
+    let vdsat = vdsat[0]
+    let margin = vds - vdsat
+    let margin_mv = margin * 1000
+    echo "margin of $device is $&margin_mv mV (vds $&vds V, vdsat $&vdsat V)"
+    if margin lt least
+      let least = margin
+      set least_device = $device
+    end
+    let count = count + 1
+  else
+    set device = $word
+  end
+  let is_model = not is_model
+end
+foreach tail $core_tails
+  set name = @m.xreplica_$tail$kit$replica_model
+  let vdsat = $name$vdsat_field
+  let vdsat = vdsat[0]
+  let vds = v(xdut.xcore.$tail)
+  let vds = vds[0]
+  let margin = vds - vdsat
+  let margin_mv = margin * 1000
+  echo "margin of the core tail at $tail is $&margin_mv mV (vds $&vds V, vdsat $&vdsat V)"
+  if margin lt least
+    let least = margin
+    set least_device = xcore.$tail
+  end
+  let count = count + 1
+end
+
+* FIGURES
+let headroom_mv = least * 1000
+echo "least margin at $least_device"
+echo "headroom_devices = $&count"
+echo "headroom_mv = $&headroom_mv"
+.endc
+.end

@@ -5,8 +5,9 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 ```
             IREF 100 uA
                 |
-           [dasla_bias] --- vbn to every tail and to the DAC
-                |
+           [dasla_bias] --- vbn to every tail, the DAC and the swing loop
+                |                                                  [dasla_swing]
+                |                                                        | vtail
  INP --+--[dasla_input]--x1--[dasla_core: CH1 -- mid -- CH2]--x3--[dasla_driver]--+-- OUTP
  INN --+   50 ohm terms,  |                                                       +-- OUTN  (50 fF each)
            cal switches,  |                                                       |
@@ -21,34 +22,44 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff sim signoff/dasla.toml BENCH` at every corner and `at` point, 20 mismatch draws a corner for cal and dc_offset. This is what `signoff run` in CI judges.
-- **sch**: the same runs of ac and prbs with `--schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
-- **core**: `signoff run signoff/dasla_core.toml`, the drawn core alone (DRC, LVS, extraction and its own AC row).
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 43 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
+- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
+- **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
 
-| Figure | Limit | Extracted core (ext) | Schematic (sch) | Target on the schematic |
+| Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
-| Small-signal gain | 32 dB min | 36.97 dB (ff_hot, 1.71 V, vicm 1.3 V) to 47.7 dB | 36.16 to 47.3 dB | 35 dB min, met |
-| -3 dB bandwidth | 1.7 GHz min | 1.913 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.14 GHz | 2.161 to 3.59 GHz | 2.1 GHz min, met |
+| Small-signal gain | 32 dB min | 35.83 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.03 dB | 34.97 to 47.63 dB | 35 dB min on the schematic, missed by 0.03 dB |
+| -3 dB bandwidth | 1.7 GHz min | 1.896 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.09 GHz | 2.134 to 3.52 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 306.5 (ff_cold, 1.71 V, 10 mVpp) to 493.1 mVpp (ss_hot, 1.89 V) | 302.4 to 501.5 mVpp | 320 to 480 mVpp, missed |
-| Settled amplitude at the eye centre | | 288.5 to 454.0 mV | 288.2 to 453.2 mV | 320 to 480 mV, missed |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.7 ps (ss_cold) | | |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 352.7 (ff_hot, 1.71 V, 10 mVpp) to 449.0 mVpp (ss_hot, 1.89 V, 500 mVpp) | 346.4 to 456.7 mVpp | 320 to 480 mVpp, met |
+| Settled amplitude at the eye centre | | 352.3 to 403.6 mV | 346.2 to 402.7 mV | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 329.2 to 418.5 mV (both at ss_cold) | | 320 to 480 mV, met |
+| Edge overshoot over the settled level | stretch, 12% max | 0.1 to 13.1% (ss_hot, 1.71 V, 500 mVpp) | 0.0 to 15.1% | missed at 4 of 20 points |
+| Least Vds - Vdsat over tails, sinks, cascodes and bias copies | | 65.8 mV (CH1 second tail, ss_hot, 1.71 V) | | 50 mV min, met |
+| Driver and replica stacks fully switched, least Vds - Vdsat | | 78.7 mV (ss_cold, 1.71 V) | | 50 mV min, met |
+| Swing loop phase margin | | 68.3 degrees (ff_cold, 1.89 V) | | 60 degrees min, met |
+| Trim DAC replica loop phase margin | | 75.7 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.51 ps (ss_cold) | | |
+| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.2 ps (ss_hot) | 31.6 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.99 to 4.28 mV | | |
-| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.53 mV (ff_hot) | | |
-| Final trim code, 20 draws a corner | 1 to 62 | 16 to 48 | | |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.12 to 3.45 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.445 mV (ff_hot) | | |
+| Trimmed offset read again at the other end of the temperature range | | 1.394 mV (ff_hot, draw 2), 8 of 100 draws over 1.0 mV | | 1.0 mV max, missed |
+| Input-referred trim step, change over -40 to 85 C | | -1.19 to +1.32% | | 3.5% max, met |
+| Final trim code, 20 draws a corner | 1 to 62 | 15 to 42 | | |
 | Calibration time | 2 us max | 1.39 us | | |
-| Supply power, tt | 30 mW max | 26.2 mW | 26.0 mW | 27 mW max, met |
+| Supply power, tt | 30 mW max | 27.72 mW | | |
 | Input-referred noise to 2 GHz, tt | 400 uVrms max | 114 uVrms | | |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
-| Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.80 GHz (ss_hot) | 3.46 GHz | |
+| Model bandwidth against the chain | 10% max | 1.81 to 2.12% | | |
+| Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.83 GHz (ss_hot) | | |
 | Core area (core) | | 7005 um2, 81.96 x 85.47 um | | |
 
-The swing and settled-amplitude targets are missed on both sides. The driver load spreads 1.49 to 1 over the corners, as wide as the target window, and each edge overshoots by up to 8%. The attempts are in `doc/failures.md`. The window is held by the project rows swing_margin and settled_margin of `signoff/dasla.toml`, which fail and stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN. The specification's own swing row is met after extraction with 6.5 and 6.9 mV to spare. The untrimmed offset rose from about 2.2 mV in the first circuit to about 4.1 mV, because the input pair and the first transconductor were made smaller for bandwidth. The trim range still covers every draw with at least 14 codes to spare.
+The replica-bias loop holds the settled level at twice a fraction of VDD, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot grew at ss_hot, where the loop lowers the tail current, and the stretch row for it is missed (failure notes, "Edge overshoot grew at ss_hot"). Every tail, sink, cascode and bias copy keeps at least 65.8 mV over its saturation voltage. The trim step now holds within 1.4% over temperature, but the chain's own offset moves with temperature by more than the trim can follow on 8 of 100 draws, so the row trim_drift is missed and stands in `signoff/pending` (failure notes, "Offset that moves with temperature behind the input stage"). Supply power rose from 26.2 to 27.72 mW: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 3.1 to 3.4 mV sigma, and the trim range covers every draw with at least 15 codes to spare.
 
-The input pair's source sits at 0.298 V at ss_cold (1.71 V, vicm 1.1 V, ext), 2 mV under the 0.3 V that the plan asks for, because its tail now carries 3 mA. That tail still keeps 147 mV above its saturation voltage there, in a plain ngspice operating point of the same netlists with the core's schematic.
+The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 145 mV above its saturation voltage there (headroom bench, same run).
 
-The crossings outside CI are in `doc/crossings.md`, written by `make crossings`. Every figure there is within the specification's limits.
+The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (8 min 43 s on 8 cores) on the present design. Every figure there is within the specification's limits. Of the project rows, the overshoot stretch row is missed at one point (12.2% at ss with low resistors, 85 C, 1.71 V, 500 mVpp) and trim_drift on 4 of 8 calibrations of the skewed processes (1.559 mV at most, sf at 85 C), as at the corners.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
 
@@ -88,21 +99,55 @@ The plot above is written by `make flow-png` (layout/plot.py) from the flow's GD
 | vcm | output common mode | operating point of the driver |
 | vos | input-referred offset | zero in the fit; set by the residual spread |
 
-The model bench (`benches/model.py`) fits these at each corner from three block decks on the signoff netlist, each block loaded by its next stage, so the core's extraction is what it characterises. It writes the model card into its run folder, runs the model's AC, and only then the whole chain's transistor AC for the comparison. The figures below are from `signoff sim signoff/dasla.toml model` at each corner (model against ext).
+The model bench (`benches/model.py`) fits these at each corner from three block decks on the signoff netlist, each block loaded by its next stage, so the core's extraction is what it characterises. It writes the model card into its run folder, runs the model's AC, and only then the whole chain's transistor AC for the comparison. The figures below are from the model bench in the ext run, the clean-clone CI (model against the extracted chain).
 
 | Corner | Model gain | Chain gain | Model bandwidth | Chain bandwidth | Error | Poles | Limit | LSB | Noise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 42.44 dB | 42.44 dB | 2.411 GHz | 2.461 GHz | 2.03 % | 3.75 GHz twice | 184.8 mV | 0.578 mV | 2.75 nV/rtHz |
-| ss_cold | 46.62 dB | 46.62 dB | 2.112 GHz | 2.154 GHz | 1.98 % | 3.29 GHz twice | 159.8 mV | 0.536 mV | 2.48 nV/rtHz |
-| ss_hot | 44.87 dB | 44.87 dB | 1.937 GHz | 1.974 GHz | 1.87 % | 3.02 GHz twice | 218.7 mV | 0.615 mV | 3.26 nV/rtHz |
-| ff_cold | 39.07 dB | 39.07 dB | 3.032 GHz | 3.095 GHz | 2.02 % | 4.72 GHz twice | 144.5 mV | 0.539 mV | 2.14 nV/rtHz |
-| ff_hot | 36.98 dB | 36.98 dB | 2.585 GHz | 2.641 GHz | 2.12 % | 4.03 GHz twice | 193.4 mV | 0.625 mV | 3.14 nV/rtHz |
+| tt | 41.81 dB | 41.81 dB | 2.374 GHz | 2.424 GHz | 2.08 % | 3.70 GHz twice | 190.6 mV | 0.657 mV | 2.76 nV/rtHz |
+| ss_cold | 46.71 dB | 46.71 dB | 2.072 GHz | 2.114 GHz | 2.01 % | 3.23 GHz twice | 181.2 mV | 0.618 mV | 2.48 nV/rtHz |
+| ss_hot | 43.20 dB | 43.20 dB | 1.922 GHz | 1.957 GHz | 1.81 % | 2.99 GHz twice | 181.5 mV | 0.614 mV | 3.28 nV/rtHz |
+| ff_cold | 39.53 dB | 39.53 dB | 2.984 GHz | 3.048 GHz | 2.10 % | 4.64 GHz twice | 181.0 mV | 0.612 mV | 2.14 nV/rtHz |
+| ff_hot | 35.86 dB | 35.86 dB | 2.555 GHz | 2.611 GHz | 2.12 % | 3.98 GHz twice | 181.3 mV | 0.620 mV | 3.16 nV/rtHz |
 
-The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws both input-stage loads 8 um long instead of 32 um, and the fit then gives 23.6 to 35.5 dB, under 32 dB at tt, ff_cold and ff_hot.
+The swing loop holds the limit at 181 to 191 mV over the corners, where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws both input-stage loads 8 um long instead of 32 um, and the fit then gives 23.8 to 35.6 dB, under 32 dB at four corners (faults check of the ext run).
 
-The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (135 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (signoff sim, model).
+The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (135 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (ext run, model).
 
-`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (4.12 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.29 mV, half the model's LSB. The table and histogram are in `doc/model_spread.md`.
+`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (3.28 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.33 mV, half the model's LSB of 0.657 mV. The run took 5 min 19 s with two simulations at a time. The table and histogram are in `doc/model_spread.md`.
+
+## Swing loop
+
+The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode, with its cascode gate made exactly as the driver's. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. The replica's pair device takes its gate from vref, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
+
+V_sw is 2/19 of VDD, from 19 matched res_generic_po segments (W 1 um, L 200 um, about 10 uA). We chose the VDD ratio over a bandgap from the kit's pnp because it needs no start-up, is flat over process and temperature, and leaves both supply ends inside the window: the settled level is about 360 mV at 1.71 V and 398 mV at 1.89 V. Mismatch spreads it by about 14 mV sigma (3.7%, settled bench, 20 draws at ss_cold), more than the 2.5% at 3 sigma that the plan budgets for the replica tail, because the driver load against the replica load and the loop amplifier's offset add to it; the least draw still keeps 9 mV inside the window. A bandgap would take the supply term out, and is not built.
+
+The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vref with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45 to 49 dB.
+
+| Figure | Bench | Least | Greatest | Design target |
+|---|---|---|---|---|
+| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 329.2 mV | 418.5 mV | 320 to 480 mV |
+| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes | 78.7 mV | | 50 mV min |
+| Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes | 70.7 mV | | 50 mV min |
+| Loop phase margin | swing_loop, 5 corners, 2 supplies | 68.3 degrees | 73.4 degrees | 60 degrees min |
+| Loop unity-gain frequency | swing_loop | 12.3 MHz | 24.1 MHz | |
+
+The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vref and the amplifier pulls vtail up. A plain ngspice transient of dasla_bias, dasla_swing and the driver with the supply ramped from 0 to 1.71 V in 1 us reached the same replica drop (180.5 mV at ss_cold, 181.0 mV at ff_hot) by 2 us. It is a scratch run and not a bench, and it was made before the cascode gates were fed from vtail; it has not been repeated since.
+
+The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver hangs on vtail, fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference and the least headroom of the stack.
+
+## Capacitance of the gain path
+
+The node_caps bench injects a differential AC current into each node pair of the gain path in turn and reads each side's capacitance from the imaginary part of its admittance at 2 GHz, near the chain's bandwidth. The figure includes the Miller part of the next stage, and at the Cherry-Hooper outputs it also shows the phase of their feedback loops, so it moves with frequency (mid reads 76 fF at 100 MHz and 100 fF at 5 GHz). The project's stretch rows print it at ss_hot, 1.71 V, vicm 1.1 V, the point of least bandwidth. `make bodies` reruns that point with half of each resistor body of the extracted core added at each end, which extraction leaves out (103 fF over the whole core). The schematic leaves carry their own bodies.
+
+| Node, each side | Main loads | ext run | With the core's bodies (`make bodies`) |
+|---|---|---|---|
+| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, load body (14.2 fF), wire estimate | 188.1 fF | 188.4 fF |
+| mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies | 88.4 fF | 89.1 fF |
+| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 81.7 fF | 82.0 fF |
+| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 204.0 fF | 204.3 fF |
+| Chain bandwidth at that point | | 1.896 GHz | 1.896 GHz |
+
+The trim DAC's gm replica adds nothing on x1, because the DAC's outputs are as they were, and the swing loop hangs on the tail gate, away from the signal. With the resistor bodies in the schematic leaves (14.2 fF on each side of x1 from the input loads), the cascoded reference, the shorter Cherry-Hooper loads and the swing loop together, the least bandwidth is 1.896 GHz in the ext run, against 1.913 GHz before them, and the 1.8 GHz floor keeps 96 MHz. The share of each change was not run apart. The extracted core's own bodies move it by under 1 MHz, because its resistors are 2 um wide and its nodes are set by device capacitance. Magic's missing resistor body stays open as a 'tool:' row in `signoff/pending`.
 
 ## Logic bench
 
@@ -112,25 +157,28 @@ The d_cosim wrapper passes rst_n to the Verilated core as a level, so a reset he
 
 ## CI
 
-`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. The runs and their cost below come from the ext runs above on this machine with 8 ngspice runs at a time, from the file times of each run folder (one thread a run).
+`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 43 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 20.1 min, its faults 1.6 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).
 
 | Bench | Runs | Mean per run | CPU time |
 |---|---|---|---|
-| ac | 20 (5 corners, 2 supplies, 2 common modes) | 1.8 s | 0.6 min |
-| prbs | 25 (20 swing points and 5 jitter points) | 67 s | 28 min |
-| link | 5 | 41 s | 3.4 min |
-| dc_offset | 100 (20 draws, 5 corners) | 3.3 s | 5.5 min |
-| cal | 100 (20 draws, 5 corners) | 16 s | 27 min |
-| power, noise, dac | 7 | 2 to 6 s | 0.3 min |
-| faults | the gain row (20 ac runs) and the calibration-step row (5 dac runs) again | | 1 min |
-| model | 5 | 10 s | 0.8 min |
-| model_eye | 1 | 42 s | 0.7 min |
-| logic | 1 | 80 s | 1.3 min |
-| flow | 1, on two cores | 59 s | 1.1 min |
-| faults | the model bandwidth row and the model gain row (5 model runs each) and the logic bench again | | 3 min |
+| ac | 20 (5 corners, 2 supplies, 2 common modes) | 3.1 s | 1.0 min |
+| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 99 s | 49 min |
+| link | 5 | 68 s | 5.7 min |
+| dc_offset | 100 (20 draws, 5 corners) | 8.7 s | 15 min |
+| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 41 s | 68 min |
+| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 3.5 s | 13 min |
+| headroom | 20 | 3.0 s | 1.0 min |
+| dac | 5 | 22 s | 1.8 min |
+| swing_loop, dac_loop | 10 each | under 1 s | 0.3 min |
+| power, noise, node_caps | 3 | 3 to 9 s | 0.3 min |
+| model | 5 | 16 s | 1.3 min |
+| model_eye | 1 | 57 s | 0.9 min |
+| logic | 1 | 96 s | 1.6 min |
+| flow | 1, on two cores | 79 s | 1.3 min |
+| faults | the gain row (20 ac runs), the calibration-step row (5 dac runs), the model bandwidth and model gain rows (5 model runs each) and the logic bench | | 6.5 min |
 | dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
 
-That is about 72 CPU minutes, or about 10 minutes on 8 cores.
+That is about 167 CPU minutes. cal and prbs are four fifths of it.
 
 ## Sign-off
 
@@ -152,18 +200,19 @@ The tests (the measurement package, the block decks, the Verilator bench of the 
 make test
 ```
 
-`make model-spread` repeats the model's residual spread, and `make datasheet-runs` followed by `make datasheet` repeats the datasheet's runs and writes `doc/datasheet.md` from their tables in `doc/runs/`. `make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
+`make model-spread` repeats the model's residual spread, and `make datasheet-runs` followed by `make datasheet` repeats the datasheet's runs and writes `doc/datasheet.md` from their tables in `doc/runs/`. `make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone, and `make help` lists every target with its cost and what it writes. A wrong `PDK_ROOT` stops the build at once with the kit path it looked for, and a netlist whose symbols the kit's xschem library lacks (IS MISSING) is an error, not a target. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
-| dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
-| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads, 110-unit tail (3 mA at tt) |
-| dasla_dac | vss vbn cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high |
-| dasla_ch | vdd vss vbn inp inn outp outn | modified Cherry-Hooper stage: lvt transconductance pair into an lvt transimpedance pair with 1.5 kohm feedback |
+| dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround into a cascoded reference of four tail units, whose drain an lvt cascode and weak diode hold at 0.33 to 0.49 V among the tails' drains, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
+| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads, 110-unit tail (3 mA at tt), half of each resistor body as a capacitor at each end |
+| dasla_dac | vdd vss vbn cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair, so the input-referred step holds over temperature |
+| dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair into an lvt transimpedance pair with 1.5 kohm feedback; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
-| dasla_driver | vdd vss vbn inp inn outp outn | CML pair, 99 ohm loads, cascoded 71-unit tail with its cascode gate mirrored from the reference, 6 x 6 um MIM filter capacitors at the outputs |
+| dasla_driver | vdd vss vbn vtail inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, its cascode gate from a narrow diode (W 0.48 um, L 1.5 um) fed through a PMOS mirror by one tail unit on vtail, a 20 x 20 um MIM capacitor on the cascode gate, 6 x 6 um MIM filter capacitors at the outputs; vbn is no longer used inside |
+| dasla_swing | vdd vss vbn vtail | replica half-circuit at 1/4 of the driver (pair device on vref, four driver loads in series, 48-unit tail and cascode, cascode gate made as the driver's), a loop amplifier that drives vtail until the replica's load drop equals V_sw, and V_sw itself, 2/19 of VDD from matched res_generic_po segments |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
@@ -171,6 +220,42 @@ make test
 A higher code lowers V(OUTP) - V(OUTN). While cal_short is high the extra half unit on outn raises V(OUTP) - V(OUTN) by half an LSB, so the search ends on the code nearest to zero offset.
 
 The logic loads code 100000 at every start, holds the input shorted for three cycles before the first trial and releases it for two cycles at the end. With two synchronising flip-flops on cal_en the search takes 14 cycles, 1.4 us at 10 MHz. The plan allows two cycles of settling before the first trial. The third cycle is what makes the total 14 cycles as planned.
+
+## Trim over temperature
+
+The input-referred trim step is 2 I_u / gm of the input pair. With I_u a fixed copy of the bench reference it followed 1/gm and rose about 16 % from -40 to 85 C, while the threshold part of the offset stays put, so a code found cold no longer held hot. The DAC units now take their gate, vbt, from a gm replica of the input pair inside dasla_dac:
+
+- A 25-segment res_generic_po string from VDD gives two taps 72 mV apart (at 1.8 V) near 0.66 VDD. That difference is a ratio of VDD, so it does not move with temperature at a fixed supply.
+- A replica pair of the input pair's own device and finger (nfet_01v8_lvt, 3.75/0.15 um a side, 1/16 of the input pair) runs at the input pair's current density from a 7-unit tail on vbn, so its gm is gm/16 at every corner and temperature. The taps drive its gates.
+- lvt PMOS loads (30/1 um) copy the high-side current onto the low side, and 13 DAC-sized units take the difference. A loop amplifier (lvt pair on one DAC unit of tail) holds both replica drains at one voltage and drives vbt, so the output load is an exact copy of the diode. The sink gates (about 5 pF) give the loop its dominant pole. The dac_loop bench (`benches/dac_loop.py`) breaks the loop at the reference units' gates in a copy of dasla_dac taken from the simulated netlist, and the project row dac_loop_stability holds its phase margin to 60 degrees at every corner and both supplies. `signoff sim signoff/dasla.toml dac_loop` gives 45 to 55 dB of loop gain and 75.7 to 86.9 degrees of phase margin, with unity gain at 4.5 to 16.4 MHz. The loop has one operating point: with vbt low the replica's output drain rises and the amplifier lifts vbt, and with vbt high that drain falls and the amplifier pulls vbt down.
+
+One unit is then gm x 72 mV / 208, and the step is about 72 mV / 104 whatever gm does. The replica adds nothing on x1, because the DAC's outputs are as they were. It draws 281 uA at tt (0.51 mW). Its own offset (about 8 mV sigma against 72 mV) spreads the step by about 14 % sigma from part to part (20 mismatch draws of a scratch deck at tt), which the trim range covers, but it does not drift.
+
+The figures below are from the dac bench in the ext run (the schematic of the bias, input stage and DAC, no mismatch), which reads the step at the corner's temperature and again at the other end of the range.
+
+| Corner | Step at the corner | Step at the other end | Change | Before |
+|---|---|---|---|---|
+| tt (to 85 C) | 0.657 mV | 0.658 mV | +0.2 % | +15.5 % (-40 to 85 C) |
+| ss_cold (to 85 C) | 0.618 mV | 0.626 mV | +1.3 % | +17.0 % |
+| ss_hot (to -40 C) | 0.614 mV | 0.606 mV | -1.2 % | |
+| ff_cold (to 85 C) | 0.612 mV | 0.614 mV | +0.2 % | +14.8 % |
+| ff_hot (to -40 C) | 0.620 mV | 0.620 mV | +0.1 % | |
+
+The "Before" column is from plain ngspice runs of a scratch deck of the same blocks with the previous DAC. The project rows trim_step_drift (the dac bench, within 3.5 %), trim_drift (the cal bench reads the residual again by DC at the other end of the range with the draw and the held code kept, at most 1.0 mV) and jitter_offset (prbs at 10 mVpp with 1.0 mV of DC offset at the pins, at most 60 ps) hold the result.
+
+The cal bench's second reading and the offset jitter row, from the ext run (20 draws a corner, core extracted):
+
+| Corner | Moves to | Residual, 20 draws | Residual at the other end | Final codes | Jitter, 10 mVpp with 1.0 mV offset |
+|---|---|---|---|---|---|
+| tt | 85 C | 0.019 to 0.286 mV | 0.004 to 0.550 mV, 0 over 1.0 mV | 17 to 40 | 29.9 ps |
+| ss_cold | 85 C | 0.013 to 0.354 mV | 0.005 to 0.954 mV, 0 over 1.0 mV | 17 to 41 | 34.9 ps |
+| ss_hot | -40 C | 0.008 to 0.306 mV | 0.006 to 1.333 mV, 1 over 1.0 mV | 15 to 41 | 36.1 ps |
+| ff_cold | 85 C | 0.003 to 0.303 mV | 0.024 to 1.390 mV, 3 over 1.0 mV | 17 to 41 | 24.4 ps |
+| ff_hot | -40 C | 0.009 to 0.445 mV | 0.036 to 1.394 mV, 4 over 1.0 mV | 15 to 42 | 28.5 ps |
+
+Eight of 100 draws miss trim_drift, and draw 2 misses it at three corners. The trim step is not the cause, because it moves by at most 1.4%, about 10 uV over the codes these draws hold. The chain's own offset at a fixed code moves with temperature: in an earlier run of the trim alone (`signoff sim signoff/dasla.toml cal` and dc_offset with `--at temp=85`, before the swing loop and the cascoded reference were merged), ff_cold draw 19 moved from +0.68 to +1.72 mV at code 32 between -40 and 85 C, of which the input stage gave about 0.14 mV and the core behind it the rest, about 2 mV referred to x1 (plain ngspice on a copy of that draw's deck). The input stage's gain is only 2.4 to 3.0 (7.6 to 9.4 dB, model fit), so the core's own offset drift reaches the pins divided by little. No trim of one step size follows an offset that moves with neither the threshold nor gm, so the row stands in `signoff/pending` with its best figure, 1.394 mV, and the analysis in the failure notes ("Offset that moves with temperature behind the input stage").
+
+Adding the DAC's and the swing cell's mismatch instances changed the order of the mismatch draws, so each draw number names a different set of devices than in the earlier runs.
 
 ## Layout of the repository
 

@@ -113,4 +113,118 @@ trrandom makes every noise step a breakpoint. With a 20 ps step the 13.1 us eye 
 ## Model gain fault gave no figure at ff_cold
 
 The first slip planted for the model gain row returned one input-stage load to the wrong side. The fit carried the model gain to 22.7 to 29.1 dB at four corners, but at ff_cold the slipped chain's response never falls 3 dB below its 10 MHz level. The model bench then found no bandwidth for the comparison and exited with an error, and signoff's faults check counted that run as an error, not as a caught fault (clean-clone CI of commit e97a397).
-- Fix: the model gain row has its own slip, both input-stage loads drawn 8 um long instead of 32 um. The chain stays linear, and `signoff sim` of the model bench with the patch on a copy gave 23.6 to 35.5 dB of model gain, under 32 dB at tt, ff_cold and ff_hot, with no failed run. The wrong-side load stays the planted fault of the gain row.
+- Fix: the model gain row has its own slip, both input-stage loads drawn 8 um long instead of 32 um. The chain stays linear, and `signoff sim` of the model bench with the patch on a copy gave 23.6 to 35.5 dB of model gain, under 32 dB at tt, ff_cold and ff_hot, with no failed run. The gain row has its own slip, the input tail drawn with 11 units instead of 110.
+
+## Tails under their mirror ratio with a diode reference
+
+The figures in this entry come from plain ngspice operating points of the whole chain (the opening of a transient, with the core's schematic, at each corner's own supply and common mode), from scratch decks that are not kept. The vbn reference was four tail units connected as a diode, so it sat at a Vds of 0.86 to 0.88 V while the tails ran at 0.20 to 0.66 V. Each tail carried less than its ratio of the reference, by an amount that followed its own Vds and the corner: the input tail 4.9% under at tt and 7.4% at ss_cold, the second tail of CH1 14.2% at ss_hot, the driver tail 12.1% at ss_cold.
+- A cascode on the reference with its gate from a weak nfet_01v8 diode (W 1 um, L 4 um) on a quarter of the current put the reference drain at 0.48 V cold and 0.62 V hot, and the cascode gate at 1.63 V, which leaves the PMOS that feeds the diode under 100 mV at 1.71 V. With L 2 um the drain fell to 0.27 V cold, under every tail but the driver's.
+- Fix: the cascode and the weak diode are nfet_01v8_lvt (diode W 1 um, L 2.5 um), which puts the reference drain at 0.33 V cold and 0.49 V hot with the cascode gate at 1.2 to 1.4 V. MPout is 15/16 of MPdiode, so that the tails at tt carry what they did (input tail 2.990 against 3.023 mA). The input tail and the four core tails are now within -2.2 to +4.9% of their ratio at every corner, except the second core tails at ss_hot (-5.1 and -4.6%), and the driver tail within -3.4 to -5.2%. `signoff sim signoff/dasla.toml power --corner tt` gives 26.05 mW against 26.2 mW before.
+
+## Headroom of the current sources at 1.71 V
+
+`signoff sim signoff/dasla.toml headroom` at every corner and `at` point, with the core extracted, first gave 14.5 and 24.9 mV over Vdsat for the second tails of CH1 and CH2 at ss_hot and 1.71 V, against the 50 mV of the headroom row. Their source is the first-stage load output less the Vgs of the lvt transimpedance pair, and both are at their worst at ss_hot with high resistors. Those tails also ran 8 to 9% under their ratio there.
+- In plain ngspice runs of the chain's AC with the core's schematic at ss_hot, 1.71 V, first-stage loads of 21 um gave 57 and 68 mV for 0.6 dB less gain at ff_hot, and 18 um gave 116 and 125 mV for 1.5 dB less.
+- Fix: first-stage loads of 21 um (525 ohm at tt) in the schematic and the layout. With the core extracted the two tails keep 65.8 and 75.9 mV at ss_hot, the least gain is 36.04 dB (ff_hot, 1.71 V, vicm 1.3 V, against 36.59 dB with 24 um) and the least bandwidth 1.929 GHz (ss_hot, 1.71 V, vicm 1.1 V), in `signoff sim` of the ac bench at every corner and `at` point. The core alone gives 2.83 GHz at ss_hot (`signoff run signoff/dasla_core.toml`).
+- Not fixed here: the driver cascode is 24.6 mV into triode at ss_hot and 1.71 V, and the driver tail keeps 47.4 mV at ss_cold and 1.71 V. See "Driver cascode in triode with the driver balanced" for the fix.
+
+## Core tails out of reach by name
+
+Extraction renumbers the core's devices, so their operating parameters can't be read from the extracted core. Their source nets can, but signoff names an extracted net after the schematic's hierarchical name (xch1_s1), while the schematic itself has it as xch1.s1, so no one probe served both. Labels placed in the layout's top cell over the stage's metal2 lanes were moved to space by Magic ("Moving label from metal2 to space") and left the GDS without them.
+- Fix: dasla_ch brings s1 and s2 out as ports, dasla_core names them ch1_s1, ch1_s2, ch2_s1 and ch2_s2, and the layout puts a short piece of metal2 in the top cell on each lane under its label. The headroom bench reads the same names with and without `--schematic`, and a tail unit in the bench held at vbn and at the tail's source gives its Vdsat: 0.199019 V at tt against 0.199019 V from the core's own device with `--schematic`.
+
+## Device names built in the control language
+
+The headroom bench's first loop built device parameters as `@m.xdut.$device.msky130_fd_pr__$model[vds]`, and every run failed with "device.msky130_fd_pr__: no such variable", because ngspice reads a dot after a variable as part of its name. `$$model`, tried for a list per model, is the process number.
+- Fix: the devices are one list of path and model pairs, and each parameter is joined from variables (`$name$vds_field`).
+
+## Swing loop amplifier with its inputs near VDD
+
+The loop amplifier of dasla_swing compares the replica's load output rp with vref, both 0.18 to 0.2 V under VDD. The first version shifted both down through nfet_01v8_lvt source followers into an NMOS pair with pfet_01v8 diode loads (W 4 um, L 2 um). In a plain ngspice transient operating point of the whole chain at tt, 1.71 V (scratch netlists), the diode loads took 1.39 V of Vsg, so the pair had 0.12 V of Vds and its 20 uA tail sink sat at its Vdsat (0.26 V). The followers also put the pair's gates under its own Vgs plus the sink's Vdsat at ss_cold.
+- Fix: no followers. A regular-threshold nfet_01v8 pair takes rp and vref directly, and pfet_01v8_lvt diode loads keep its drains high enough. In the same kind of run at ss_cold, 1.71 V, the pair's source sits at 0.67 V and its drains at 0.86 V.
+
+## Driver tail against cascode headroom
+
+With the loop in place, the cascode gate (the diode MB, fed from the reference through a PMOS mirror) sets the tail's Vds, and what it gives at one corner it takes from the cascode at another. The figures are the least Vds - Vdsat of the fully switched driver in plain ngspice transient operating points of the chain at every corner and both supplies (scratch netlists).
+- 72 tail units, MB L 1.5 um, as before the loop: the tail kept 40 mV at ss_cold, 1.71 V.
+- 72 units, MB L 2.5 um: the tail kept 159 mV at ss_cold, but the cascode was in triode at ss_hot, 1.71 V (-16 mV).
+- 96 units, MB L 2.0 um: 113 mV (tail, ss_cold) and 51 mV (cascode, ss_hot). With MB L 1.75 um, 86 and 93 mV, but the edge overshoot at ss_hot, 1.89 V, 10 mVpp grew to 11.1% (`signoff sim signoff/dasla.toml prbs --corner ss_hot --at vdd=1.89`, core extracted), against 8.6% before the loop.
+- Fix: 128 tail units (the replica 32) with MB back at L 1.5 um. The loop sets the current, so more units only lower the tail's Vdsat. The settled bench's row driver_headroom gives 73.2 mV at ss_cold, 1.71 V, vicm 1.1 V as the least over the tails and cascodes of the driver and the replica, at every corner, both supplies and both ends of the common-mode range. The input common mode does not move the fully switched stack, because the chain limits before the driver.
+
+## Settled level spread by mismatch in the loop
+
+The first 20-draw run of the settled bench at tt (`signoff sim signoff/dasla.toml settled --corner tt --samples 20`) gave a sigma of 9.3 mV and a least value of 338.9 mV at 1.71 V. Re-running the worst draws by hand showed three terms of similar size: the VDD ratio 1.6% low (divider segments W 0.5 um, L 100 um), the loop amplifier 4.8 mV (2.7%) below vref, and the driver load 1.6% under a quarter of the replica load.
+- Divider segments W 1 um, L 200 um (four times the area at a quarter of the current) and a loop pair of W 16 um, L 2 um with a 20 uA tail gave a sigma of 7.4 mV and a least value of 343.6 mV in the same run.
+- A larger NMOS mirror in the loop amplifier (W 4 um, L 4 um) put its pole near the loop's unity gain, and the phase margin fell to 58.9 degrees at ff_cold, 1.89 V (`signoff sim signoff/dasla.toml swing_loop --corner ff_cold`). It went back to W 2 um, L 2 um, and the compensation capacitor grew from 20 x 20 um to 30 x 30 um. The least margin is then 72.8 degrees.
+- The driver load against the replica load stays, because the driver's loads set its output pole and were not changed.
+
+## Edge overshoot grew at ss_hot
+
+The loop holds I_t R_L, so where the loads are high the tail current is lower than before (1.50 mA against 1.83 mA at ss_hot, 1.71 V). The charge of the common-source node at each crossing does not shrink with it, so the overshoot over the settled level grew at ss_hot, from 9.5% to 12.8% at 1.71 V and 10 mVpp, and from 8.6% to 10.7% at 1.89 V. Where the loads are low it fell, and the largest overshoot over every point fell from 14.2% (ss_cold, 1.71 V, 500 mVpp) to 13.2%. The figures before the loop are the swing and settled values of the extracted-core runs of the datasheet, and those after it come from `signoff sim signoff/dasla.toml prbs` at every corner and `at` point with the core extracted.
+The overshoot stretch row (at most 12%, the budget of the design window) is missed at three points. Both window rows keep at least 32 mV of margin with the overshoot included, so this is left open.
+
+## Trim step rose with temperature
+
+The DAC units were fixed copies of the bench reference, so the input-referred step, 2 I_u / gm of the input pair, followed 1/gm. In plain ngspice runs of a scratch deck (bias, input stage and DAC at code 0 and 63 over the stage's gain at 1 MHz, schematic) it rose from 0.538 to 0.621 mV at tt between -40 and 85 C (+15.5 %), +17.0 % at ss and +14.8 % at ff, while the threshold part of the offset does not move. A code found at one end of the range then leaves up to about 1.6 mV at the other.
+Fix: the units' gate (vbt) comes from a gm replica of the input pair, described in the README. The dac bench now prints the step at both ends, and the rows trim_step_drift and trim_drift hold it.
+
+## First gm replica drifted 9 to 16 %
+
+The first replica took its difference current from a PMOS diode on the low-current drain, with the other drain on a mirror of the high-current side. The two replica drains then sat at the Vsg of different PMOS currents, 15 to 20 mV apart with a sign that turned over the temperature range, and the 1/4 copy into the unit reference saw a Vsd that moved with the PMOS threshold. The step still moved +9 to +16 % (scratch deck above, pfet_01v8_lvt loads at L 1 um). With pfet_01v8 loads the replica drains fell to 0.42 V at ss_cold and the pair left saturation. Copying both drain currents through symmetric mirrors cut the drift to 3.0 to 3.5 % at L 4 um, too close to 3.5 %.
+Fix: lvt PMOS loads, with a loop amplifier that holds both replica drains at one voltage and drives the unit gates, so the output load is an exact copy of the diode and no copy stage remains. The step then moved 0.3 to 1.4 % from -40 to 85 C (dac bench, `signoff sim`, schematic).
+
+## Longer replica did not track the input pair
+
+A replica of L 1.5 um at the same W/L current density would have matched to 1 mV instead of 8 mV, but its gm/I fell 26 % from -40 to 85 C against 20 % for the input pair's 5 um fingers at L 0.15 um (plain ngspice DC sweeps of single devices at tt, ss and ff, scratch decks). L 0.2 and 0.3 um were 1.4 to 3.5 % off in the replica deck.
+Fix: the replica is the input pair's device at L 0.15 um with one 3.75 um finger per side, and its offset is taken as a spread of the step from part to part (14 % sigma in 20 mismatch draws at tt, scratch deck), not as a drift.
+
+## Replica bias over its power budget
+
+With 5 um replica fingers, 1/12 of the input pair, the new bias drew 368 uA at tt (0.66 mW), because the output load carries the high-side current and the reference units carry the difference on top of the replica tail (plain ngspice operating point, scratch deck).
+Fix: 3.75 um fingers, 1/16 of the input pair with 7 tail units, and a 25-segment divider at 19 uA, for 281 uA (0.51 mW at 1.8 V). The tracking was 0.3 to 1.4 % with both sizes.
+
+## Bench vectors lost between analyses
+
+In the dac bench, `option temp=$&other_temp` failed with "temp equals what?", because a vector made with `let` belongs to the plot of the last analysis and the next `dc` makes a new current plot.
+Fix: the bench keeps the temperature and the first step in shell variables (`set`) between analyses.
+
+## Offset that moves with temperature behind the input stage
+
+With 20 draws at ff_cold (`signoff sim signoff/dasla.toml cal --corner ff_cold --samples 20 -j 2`, core extracted), draw 19 read 1.010 mV at 85 C after calibrating at -40 C, against the 1.0 mV of trim_drift. It holds code 33, one step from mid-code, so the step's drift adds about 6 uV. The dc_offset bench on the same draw gave +0.68 mV at -40 C and +1.72 mV at 85 C at code 32. On a copy of that draw's deck in plain ngspice, the input stage's own share moved from -0.05 to -0.20 mV, and the core's offset referred to x1 moved by about 2 mV, which the input stage's gain of 2.4 brings to about 0.9 mV at the pins.
+- With the swing loop and the cascoded reference merged, the clean-clone CI run of `signoff run signoff/dasla.toml` drew other devices under the same draw numbers, and 8 of 100 draws missed the row: 1.333 mV at ss_hot, 1.390 mV at ff_cold and 1.394 mV at ff_hot, all three on draw 2, with the worst four at ff_hot. tt and ss_cold met it (0.550 and 0.954 mV at most). The trim step moved by at most 1.32% there (trim_step_drift), about 10 uV over these codes, so this attempt fixed what it aimed at, the step, and not the row.
+- Not fixed: the core's offset moves with neither the threshold nor gm, so neither a fixed nor a gm-tracked step follows it, and the input stage's gain of 2.4 to 3.0 refers it to the pins nearly whole. A smaller core offset (larger devices in CH1, a change to the drawn core) or more input-stage gain (a lower x1 pole, where the bandwidth floor keeps 96 MHz) would shrink it. Neither has been tried, so this is one recorded attempt, and the row stands in `signoff/pending` with its best figure, 1.394 mV.
+
+## Gain fault caught through a missing bandwidth
+
+The gain row's planted slip returned one input-stage load to the wrong side. The stage then has no differential load on one side, and at ff_cold with vicm 1.3 V the chain's response never fell 3 dB below its 10 MHz level, so the ac run gave no bandwidth and its other figures were voided with it (`signoff sim signoff/dasla.toml ac` with the patch on a copy: gain -48.6 to -50.9 dB at tt, no value at ff_cold, vicm 1.3 V). A fault caught through a measurement that fails says little about the row.
+- Fix: the gain row's slip is now the input tail drawn with 11 mirror units instead of 110. The chain stays linear and every run measures: the same run with this patch gave 21.0 to 34.8 dB, under 32 dB at 16 of 20 points, and a bandwidth at every point.
+
+## Driver cascode in triode with the driver balanced
+
+With the replica-bias loop in place, `signoff sim signoff/dasla.toml headroom` (core extracted, every corner and `at` point) still failed at ss_hot, 1.71 V: the driver cascode had Vds 0.133 V against Vdsat 0.153 V (-20.2 mV) with the driver balanced at code 32, while the tail kept 160 mV. Fully switched, the common-source node s sits about 0.2 V higher, so the settled bench did not see it. The tail's Vds is vcas less the cascode's Vgs. vcas came from a diode of L 1.5 um fed from the reference, and its Vgs falls less with temperature than that of the short cascode, so the tail's Vds rose from 0.19 V at ss_cold to 0.33 V at ss_hot and took the cascode's share of the headroom there. The sum of the two margins at ss_hot, 1.71 V was 140 mV.
+
+The attempts below are plain ngspice operating points of copies of the headroom deck's run folders with the driver and replica edited alike, at five corners and both supplies (vicm 1.1 V), balanced (no drive) and fully switched (200 mV at the source). They are scratch runs, not kept. The figures are the least margin of the driver tail and cascode over those points.
+- The diode fed from one tail unit on vtail instead of one on vbn, so that its current follows the tail current. The tail's Vds then spread only 0.12 to 0.21 V over the corners, but it sat in triode (-6.6 mV, ss_cold, 1.71 V).
+- The same with a diode of L 2.5 um: 53.3 mV (cascode, ss_hot, 1.71 V, balanced) and 68.5 mV (tail, ss_cold). A longer diode raises vcas but widens the spread with temperature again. An nfet_01v8_lvt diode of L 4 um was worse (2.6 mV, cascode at ss_hot), and a wider cascode (W 120 um) gave 42.8 mV.
+- 192 tail units, which lowers the tail's Vdsat by about 25 mV at ss_hot, with a narrow diode at L 1.5 um: W 0.5 um gave 63.8 mV (tail, ss_cold), W 0.47 um gave 68.5 mV (cascode, ss_hot, balanced) with 74.3 mV on the tail.
+- With 192 units and W 0.48 um, `signoff sim signoff/dasla.toml swing_loop` gave 64.9 degrees of phase margin at ff_cold, 1.89 V, against 72.8 before. The cascode gate now moves with vtail, which adds a second, slower path from vtail to the replica current through the diode and its 10 x 10 um capacitor, with its pole near the loop's unity gain.
+- Fix: 192 tail units in the driver and 48 in the replica, and in both the cascode gate diode MB is W 0.48 um, L 1.5 um, fed through the PMOS mirror from one tail unit (MR) on vtail, with a 20 x 20 um capacitor on vcas that puts the pole of that path well under the unity gain. The driver's vbn port is no longer used inside the block. The cascode (W 80 um, L 0.15 um) is unchanged.
+
+Figures of the fix, all from `signoff sim` with the core extracted:
+
+| Figure | Bench and corners | Before | After |
+|---|---|---|---|
+| Least headroom, balanced | headroom, every corner and `at` point | -20.2 mV (driver cascode, ss_hot, 1.71 V) | 65.8 mV (core tail ch1_s2, ss_hot, 1.71 V) |
+| Driver cascode, balanced | headroom, ss_hot, 1.71 V | -20.2 mV | 74.4 mV |
+| Driver tail, balanced | headroom, ss_cold, 1.71 V | 66.5 mV | 70.7 mV |
+| Stack margin, fully switched | settled `--samples 0`, every corner | 73.2 mV (ss_cold, 1.71 V) | 78.7 mV (ss_cold, 1.71 V) |
+| Settled level, 20 draws | settled `--samples 20 --corner ss_cold` | 339.2 to 426.0 mV | 340.5 to 427.4 mV |
+| Settled level, 20 draws | settled `--samples 20 --corner ss_hot` | | 341.8 to 425.8 mV |
+| Loop phase margin | swing_loop, every corner | 72.8 degrees (ff_cold, 1.89 V) | 68.3 degrees (ff_cold, 1.89 V) |
+| Bandwidth | ac `--corner ss_hot`, 1.71 V, vicm 1.1 V | 1.916 GHz (results table) | 1.931 GHz |
+| Supply power | power `--corner tt` | 27.37 mW | 27.15 mW |
+| Edge overshoot, 1.71 and 1.89 V, 10 mVpp | prbs `--corner ss_hot` | 11.48 and 9.41% | 9.06 and 8.62% |
+| Edge overshoot, 1.71 and 1.89 V, 500 mVpp | prbs `--corner ss_hot` | 13.62 and 12.40% | 13.18 and 12.06% |
+| Edge overshoot, greatest | prbs `--corner ff_cold` | | 10.53% (1.71 V, 500 mVpp) |
+
+The before column of the settled and prbs rows comes from the same commands on a copy of the committed design before the change. Headroom, settled, power and the first swing_loop run used the 10 x 10 um capacitor on vcas, which does not move an operating point; ac at ss_hot, headroom at ss_hot, swing_loop and prbs were run with the final 20 x 20 um. The sigma of the settled level at ss_cold is 14.2 mV after the change and 14.0 mV before it, so the fix adds no spread. The overshoot row (12% at most) is still missed at ss_hot, 500 mVpp, at both supplies. Supply power fell by 0.22 mW because a tail unit on vtail carries less than a unit on vbn.
