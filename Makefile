@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all help kit bodies setup netlists stimuli headers layout layout-png model test link check clean crossings
+.PHONY: all help kit setup netlists stimuli headers layout layout-png model test link check clean crossings
 
 # A recipe that fails leaves no half-written target for the next make to trust.
 .DELETE_ON_ERROR:
@@ -26,7 +26,6 @@ help:
 	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
 	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, doc/link_eye.png' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
-	  bodies '2 runs at ss_hot, 20 s' 'build/bodies, the chain AC with the core resistor bodies' \
 	  layout '5 s' 'build/layout/dasla_core.gds' \
 	  layout-png '5 s' 'doc/dasla_core_layout.png' \
 	  model '2 s' 'build/model/dasla_la.osdi' \
@@ -144,14 +143,3 @@ include flow.mk
 # DATASHEET
 include datasheet.mk
 
-# RESISTOR BODIES OF THE DRAWN BLOCKS
-# Extraction gives no resistor body, so the least-bandwidth point is rerun with
-# half of each body of the extracted core at each end. The schematic leaves carry their own.
-BODIES_RUN := $(BUILD)/bodies
-BODIES_POINT := ss_hot_vdd_1.71_vicm_1.1
-
-bodies: all
-	signoff sim signoff/dasla.toml ac node_caps --corner ss_hot --at vdd=1.71 --at vicm=1.1 --out $(BODIES_RUN)/signoff
-	python3 benches/bodies.py $(BODIES_RUN)/signoff/spec/ac/$(BODIES_POINT) $(BODIES_RUN)/ac --cells dasla_core
-	python3 benches/bodies.py $(BODIES_RUN)/signoff/spec/node_caps/$(BODIES_POINT) $(BODIES_RUN)/node_caps \
-	  --cells dasla_core --figures x1_cap_ff mid_cap_ff x3_cap_ff out_cap_ff

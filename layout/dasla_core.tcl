@@ -1,4 +1,6 @@
 # SIZES
+# Every resistor is res_high_po 5.73 um wide, the kit's best matched poly per area,
+# with lengths from the dasla_ch schematic.
 # Finger widths and counts follow the dasla_ch schematic. Resistor segments are equal
 # within a resistor, and each half's resistors run as one snake from vdd to vdd, so
 # rd_segments and rl_segments must be odd and rf_segments even to land xn and outp
@@ -13,10 +15,10 @@ set tail_l        0.5
 set tail_finger_w 2
 set tail_fingers  80      ;# per tail
 set tail_rows     4
-set res_w         2
-set rd_l 21 ; set rd_segments 3
-set rf_l 60 ; set rf_segments 2
-set rl_l 16 ; set rl_segments 1
+set res_w         5.73    ;# res_high_po's widest fixed width: least head and body mismatch per area
+set rd_l 7.9 ; set rd_segments 1
+set rf_l 23.7 ; set rf_segments 2
+set rl_l 5.72 ; set rl_segments 1
 set res_dummies   1       ;# per end of the bank
 
 # SPACING
@@ -26,7 +28,7 @@ set tap_h      0.17
 set bus_h      0.5
 set bus_pitch  2.0        ;# keeps the differential buses apart
 set rail_h     2.0
-set res_gap    0.5
+set res_gap    0.6        ;# leaves 0.14 um of metal1 each side of a bus tap between heads
 set edge_out   0.9        ;# row end to its gate column
 
 foreach {count name} [list $rd_segments rd $rl_segments rl] {
@@ -326,7 +328,7 @@ proc half {s x_net out_net} {
     foreach item $kinds {
         lassign $item kind l
         set x [expr {$s * ($res_pitch / 2.0 + $column * $res_pitch)}]
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $res_w l $l nx 1 guard 0]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w $res_w l $l nx 1 guard 0]
         getcell $cell child ll parent [um [expr {$x - $res_w / 2.0}]] [um $bank_y]
         set y2 [magic::i2u [lindex [box values] 3]]
         lappend columns [list $kind $x $y2]

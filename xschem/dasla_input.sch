@@ -83,14 +83,6 @@ N 450 -130 350 -130 {lab=vss}
 N 650 -250 650 400 {lab=vss}
 N 650 400 720 400 {lab=vss}
 N 720 -160 720 400 {lab=vss}
-N 1100 -380 1100 -410 {lab=outp}
-N 1100 -320 1100 -290 {lab=vss}
-N 1250 -380 1250 -410 {lab=vdd}
-N 1250 -320 1250 -290 {lab=vss}
-N 1100 -180 1100 -210 {lab=outn}
-N 1100 -120 1100 -90 {lab=vss}
-N 1250 -180 1250 -210 {lab=vdd}
-N 1250 -120 1250 -90 {lab=vss}
 N 1100 120 1100 90 {lab=inp}
 N 1100 180 1100 210 {lab=vss}
 N 1250 120 1250 90 {lab=cm}
@@ -99,6 +91,18 @@ N 1100 320 1100 290 {lab=inn}
 N 1100 380 1100 410 {lab=vss}
 N 1250 320 1250 290 {lab=cm}
 N 1250 380 1250 410 {lab=vss}
+N 450 -400 520 -400 {lab=vdd}
+N 450 -340 520 -340 {lab=outp}
+N 520 -400 590 -400 {lab=vdd}
+N 520 -340 590 -340 {lab=outp}
+N 590 -400 660 -400 {lab=vdd}
+N 590 -340 660 -340 {lab=outp}
+N 150 -400 80 -400 {lab=vdd}
+N 150 -340 80 -340 {lab=outn}
+N 80 -400 10 -400 {lab=vdd}
+N 80 -340 10 -340 {lab=outn}
+N 10 -400 -60 -400 {lab=vdd}
+N 10 -340 -60 -340 {lab=outn}
 C {iopin.sym} -1600 -450 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1600 400 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1000 -250 0 0 {name=p3 lab=inp}
@@ -140,9 +144,26 @@ T {matched to M1} 460 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 10 0 0 {name=MT L=0.5 W=220 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 10 0 1 {name=l9 lab=vss}
 T {110 mirror units, about 3 mA} 310 55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 450 -370 0 0 {name=RLP W=8 L=32 model=res_generic_po spiceprefix=X mult=1}
-T {200 ohm load, x1 pole above 3 GHz at ss_hot} 465 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 150 -370 0 1 {name=RLN W=8 L=32 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 450 -370 0 0 {name=RLP1 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 430 -370 0 1 {name=l900b lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 -370 0 0 {name=RLP2 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -370 0 1 {name=l901b lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 590 -370 0 0 {name=RLP3 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 570 -370 0 1 {name=l902b lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 660 -370 0 0 {name=RLP4 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 -370 0 1 {name=l903b lab=vss}
+T {200 ohm load, x1 pole above 3 GHz at ss_hot: four res_high_po
+5.73 x 12.43 um in parallel, 0.23 % pair mismatch against
+1.07 % for the 8 x 32 um res_generic_po before; the kit's
+model carries the body capacitance} 690 -385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 150 -370 0 1 {name=RLN1 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 170 -370 0 0 {name=l910b lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 80 -370 0 1 {name=RLN2 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -370 0 0 {name=l911b lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10 -370 0 1 {name=RLN3 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 30 -370 0 0 {name=l912b lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} -60 -370 0 1 {name=RLN4 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -40 -370 0 0 {name=l913b lab=vss}
 T {200 ohm load} 135 -335 0 1 0.2 0.2 {}
 C {capa.sym} 720 -190 0 0 {name=CWP m=1 value=15f}
 T {wire estimate, load resistor and DAC route} 735 -150 0 0 0.2 0.2 {}
@@ -161,19 +182,6 @@ C {lab_pin.sym} -580 190 0 0 {name=l15 lab=cal_short}
 C {lab_wire.sym} -250 -130 0 0 {name=l16 lab=gp}
 C {lab_wire.sym} -250 130 0 0 {name=l17 lab=gn}
 C {lab_wire.sym} 220 -60 0 0 {name=l18 lab=src}
-C {capa.sym} 1100 -350 0 0 {name=CBLP_out m=1 value=14.2f}
-C {lab_pin.sym} 1100 -410 0 1 {name=l301 lab=outp}
-C {lab_pin.sym} 1100 -290 0 1 {name=l302 lab=vss}
-C {capa.sym} 1250 -350 0 0 {name=CBLP_vdd m=1 value=14.2f}
-C {lab_pin.sym} 1250 -410 0 1 {name=l303 lab=vdd}
-C {lab_pin.sym} 1250 -290 0 1 {name=l304 lab=vss}
-C {capa.sym} 1100 -150 0 0 {name=CBLN_out m=1 value=14.2f}
-C {lab_pin.sym} 1100 -210 0 1 {name=l305 lab=outn}
-C {lab_pin.sym} 1100 -90 0 1 {name=l306 lab=vss}
-C {capa.sym} 1250 -150 0 0 {name=CBLN_vdd m=1 value=14.2f}
-C {lab_pin.sym} 1250 -210 0 1 {name=l307 lab=vdd}
-C {lab_pin.sym} 1250 -90 0 1 {name=l308 lab=vss}
-T {load bodies, 8 x 32 um: half of 28.4 fF at each end} 1080 -460 0 0 0.2 0.2 {}
 C {capa.sym} 1100 150 0 0 {name=CBTP_pin m=1 value=5.6f}
 C {lab_pin.sym} 1100 90 0 1 {name=l309 lab=inp}
 C {lab_pin.sym} 1100 210 0 1 {name=l310 lab=vss}
@@ -187,4 +195,4 @@ C {capa.sym} 1250 350 0 0 {name=CBTN_cm m=1 value=5.6f}
 C {lab_pin.sym} 1250 290 0 1 {name=l315 lab=cm}
 C {lab_pin.sym} 1250 410 0 1 {name=l316 lab=vss}
 T {termination bodies, 10 x 10 um: half of 11.2 fF at each end} 1080 40 0 0 0.2 0.2 {}
-T {Poly resistor bodies at 106 aF/um2 and 16 aF/um of edge, which the kit's res_generic_po leaves out} 1080 480 0 0 0.2 0.2 {}
+T {Termination bodies at 106 aF/um2 and 16 aF/um of edge, which the kit's res_generic_po leaves out} 1080 480 0 0 0.2 0.2 {}

@@ -192,7 +192,36 @@ Fix: the bench keeps the temperature and the first step in shell variables (`set
 
 With 20 draws at ff_cold (`signoff sim signoff/dasla.toml cal --corner ff_cold --samples 20 -j 2`, core extracted), draw 19 read 1.010 mV at 85 C after calibrating at -40 C, against the 1.0 mV of trim_drift. It holds code 33, one step from mid-code, so the step's drift adds about 6 uV. The dc_offset bench on the same draw gave +0.68 mV at -40 C and +1.72 mV at 85 C at code 32. On a copy of that draw's deck in plain ngspice, the input stage's own share moved from -0.05 to -0.20 mV, and the core's offset referred to x1 moved by about 2 mV, which the input stage's gain of 2.4 brings to about 0.9 mV at the pins.
 - With the swing loop and the cascoded reference merged, the clean-clone CI run of `signoff run signoff/dasla.toml` drew other devices under the same draw numbers, and 8 of 100 draws missed the row: 1.333 mV at ss_hot, 1.390 mV at ff_cold and 1.394 mV at ff_hot, all three on draw 2, with the worst four at ff_hot. tt and ss_cold met it (0.550 and 0.954 mV at most). The trim step moved by at most 1.32% there (trim_step_drift), about 10 uV over these codes, so this attempt fixed what it aimed at, the step, and not the row.
-- Not fixed: the core's offset moves with neither the threshold nor gm, so neither a fixed nor a gm-tracked step follows it, and the input stage's gain of 2.4 to 3.0 refers it to the pins nearly whole. A smaller core offset (larger devices in CH1, a change to the drawn core) or more input-stage gain (a lower x1 pole, where the bandwidth floor keeps 96 MHz) would shrink it. Neither has been tried, so this is one recorded attempt, and the row stands in `signoff/pending` with its best figure, 1.394 mV.
+- Not fixed: the core's offset moves with neither the threshold nor gm, so neither a fixed nor a gm-tracked step follows it, and the input stage's gain of 2.4 to 3.0 refers it to the pins nearly whole. A smaller core offset (larger devices in CH1, a change to the drawn core) or more input-stage gain (a lower x1 pole, where the bandwidth floor keeps 96 MHz) would shrink it. Neither was tried: the second attempt below found the cause elsewhere.
+
+## Load resistor mismatch behind the offset's drift
+
+The first attempt's account was wrong about where the drift comes from. The kit draws mismatch on a MOSFET only as a threshold shift (delvto), which moves a pair's offset by the same voltage at every temperature, and on a poly resistor as a change of its value, 12 %um for res_generic_po. A load mismatch dR/R gives an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so only the resistors' share moves. To see each block's share, a plain ngspice copy of a dc_offset run folder (`signoff sim signoff/dasla.toml dc_offset --corner ff_hot --samples 40`, core extracted) was rerun at 85 and -40 C with the mismatch of one group of instances taken out (their `mult` set to 1e12, which the kit's models use only in the mismatch term, so every other instance keeps its draw). Over the first 12 draws, the drift of the offset at code 32 from -40 to 85 C had a sigma of 0.672 mV, and the groups gave:
+
+| Mismatch taken out | Drift sigma left | Share (sigma of the difference) |
+|---|---|---|
+| CH1's first-stage loads (2 x 21 um, 3 segments) | 0.417 mV | 0.448 mV |
+| input stage loads (8 x 32 um) | 0.471 mV | 0.328 mV |
+| both of these | 0.196 mV | 0.634 mV |
+| every resistor | 0.103 mV | 0.709 mV |
+| CH1's transistors | 0.694 mV | 0.054 mV |
+| CH2, the DAC | 0.666, 0.672 mV | 0.068, 0.004 mV |
+
+On draw 2, the worst of the clean-clone CI run, the stage-by-stage split at the null (the differential level at x1, mid and x3 over each stage's gain) gave the input stage's own offset +1.97 mV at -40 C and +2.53 mV at 85 C, and CH1's own offset at its input 4.64 and 6.35 mV: both grew by about a third, as I/gm does.
+
+Fix: every load is res_high_po 5.73 um wide (2.06 %um body, 6.3 %um head mismatch). In the core, RD is one 7.9 um resistor (525 ohm), RL one 5.72 um (400 ohm) and RF two series 11.85 um segments (1.5 kohm), drawn in the same snake with 0.6 um between columns; the input stage's 200 ohm load is four 12.43 um resistors in parallel. The pair mismatch of the loads (40 seeds of a scratch deck at tt) fell from 2.0 to 0.56 % for RD and from 1.07 to 0.23 % for the input loads. The kit's model carries the high_po body capacitance (106 aF/um2 of w(l + 2.08)), so the core no longer lacks resistor bodies in its extraction. The core grew from 82 x 85 um to 143 x 67 um; `signoff run signoff/dasla_core.toml` passes DRC and LVS.
+
+| Figure | Command | Before | After |
+|---|---|---|---|
+| Drift of the offset at code 32, -40 to 85 C, sigma and worst of 40 draws | dc_offset `--corner ff_hot --samples 40`, and again `--at temp=-40`, core extracted | 0.472 and 1.512 mV | 0.227 and 0.555 mV |
+| The same, schematic core | the same with `--schematic` | 0.477 and 1.326 mV | 0.143 and 0.405 mV |
+| Untrimmed offset sigma at ff_hot, 40 draws | the same | 3.71 mV | 3.09 mV |
+| Least bandwidth | ac, every corner, core extracted | 1.896 GHz | 1.924 GHz (ss_hot, 1.71 V, vicm 1.1 V) |
+| Least gain | the same | 35.83 dB | 34.81 dB (ff_hot, 1.71 V, vicm 1.3 V) |
+| Least headroom | headroom, every corner | 65.8 mV | 70.6 mV (ss_cold, 1.71 V) |
+| x1, mid, x3 capacitance | node_caps | 188.1, 88.4, 81.7 fF | 196.3, 92.3, 84.2 fF |
+
+The "Before" drift figures come from the same commands on the tree before the change; the draws differ between the two, because the new resistors draw more random numbers.
 
 ## Gain fault caught through a missing bandwidth
 
