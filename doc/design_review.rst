@@ -175,27 +175,27 @@ The findings from 21 on were made on the landed design and its plan for margins 
      - With a driver tail that is a fixed copy of the reference, the settled output follows the load resistor: 288.5 mV at ff_cold and 1.71 V, and the swing row met only through edge overshoot.
      - the CDR sees under 300 mV
      - dasla_swing sets the driver tail by a replica-bias loop: a 1/4 replica half-circuit at the driver's current density, a loop amplifier on the common tail gate, and V_sw = 2/19 of VDD from matched poly segments. The VDD ratio was chosen over a bandgap because it needs no start-up and is flat over process and temperature, and both supply ends sit inside the window.
-     - swing_margin and settled_margin rows (prbs: 352.7 to 449.0 mVpp, 352.3 to 403.6 mV settled), settled_dc row (settled bench, 20 draws at every corner and both supplies: 329.2 to 418.5 mV), swing_loop_stability row (68.3 degrees least), clean-clone CI
+     - swing_margin and settled_margin rows (prbs: 345.0 to 439.5 mVpp, 344.8 to 403.2 mV settled), settled_dc row (settled bench, 20 draws at every corner and both supplies: 341.1 to 414.3 mV), swing_loop_stability row (68.3 degrees least), clean-clone CI
    * - 22
      - The driver cascode is in triode at ss_hot and 1.71 V, and every tail runs 7 to 12% under its ratio because the reference diode sits at 0.88 V against the tails' 0.2 to 0.3 V.
      - moves swing and gain with the corner
-     - The vbn reference is cascoded, its drain held at 0.33 to 0.49 V among the tails' drains by an lvt cascode on a weak diode. The Cherry-Hooper first-stage loads are 21 um (525 ohm) so the second tails keep their margin at ss_hot. The driver tail has 192 units under the loop, and its cascode gate comes from a narrow diode fed by a copy of the tail current, so the cascode and the tail share the stack's headroom alike at every corner.
-     - headroom row (least Vds - Vdsat over the tails, sinks, cascodes and bias copies, every corner, both supplies and both common-mode ends: 65.8 mV) and driver_headroom row (the driver and replica stacks fully switched: 78.7 mV), clean-clone CI
+     - The vbn reference is cascoded, its drain held at 0.33 to 0.49 V among the tails' drains by an lvt cascode on a weak diode. The Cherry-Hooper first-stage loads are 525 ohm so the second tails keep their margin at ss_hot. The driver tail has 192 units under the loop, and its cascode gate comes from a narrow diode fed by a copy of the tail current, so the cascode and the tail share the stack's headroom alike at every corner.
+     - headroom row (least Vds - Vdsat over the tails, sinks, cascodes and bias copies, every corner, both supplies and both common-mode ends: 70.6 mV) and driver_headroom row (the driver and replica stacks fully switched: 78.7 mV), clean-clone CI
    * - 23
      - A code found at one end of the temperature range leaves up to 1.6 mV at the other, because the trim step 2 I_u / gm rises 16% from cold to hot.
      - breaks the 1.5 mV residual in use
-     - The DAC units take their gate from a gm replica of the input pair (its own device at its current density) driven by a ratio of VDD, so the input-referred step follows 72 mV / 104 and moves 0.3 to 1.4% over the range. Its loop has its own phase-margin row.
-     - trim_step_drift row (dac bench, within 3.5%: -1.19 to +1.32%), dac_loop_stability row (75.7 degrees least). The trim_drift row (cal bench, the residual read again by DC at the other end of the range, 20 draws a corner) is missed at 1.394 mV on 8 of 100 draws, because the chain's own offset behind the input stage moves with temperature, and stands in ``signoff/pending``.
+     - The DAC units take their gate from a gm replica of the input pair (its own device at its current density) driven by a ratio of VDD, so the input-referred step follows 72 mV / 104 and moves 0.3 to 1.4% over the range. Its loop has its own phase-margin row. The offset's own drift came from load resistor mismatch, whose offset (dR/R)(I/gm) grows with temperature, so the loads of the input stage and of both Cherry-Hooper stages are res_high_po, 5.73 um wide, with a quarter of the pair mismatch or less.
+     - trim_step_drift row (dac bench, within 3.5%: -1.12 to +1.26%), dac_loop_stability row (75.7 degrees least), trim_drift row (cal bench, the residual read again by DC at the other end of the range, 20 draws a corner: 0.606 mV at most), clean-clone CI
    * - 24
      - The jitter at 10 mVpp grows with a DC offset at the pins (60.3 ps at 1.59 mV at ss_hot), while the jitter row runs with none.
      - the offset and jitter limits cannot both be used
      - The prbs deck takes a DC offset at the pins, scaled like the signal, and a second jitter row runs with the 1.0 mV that trim_drift allows.
-     - jitter_offset row (prbs, every corner: 36.2 ps at most, at ss_hot), clean-clone CI
+     - jitter_offset row (prbs, every corner: 36.2 ps at most, at ss_cold), clean-clone CI
    * - 25
      - res_generic_po carries no body capacitance, in the kit's model or in Magic's extraction.
      - hides bandwidth
-     - Every schematic leaf carries half of each resistor body at each end. For the drawn core, ``make bodies`` reruns the least-bandwidth point with the bodies added to the extraction, and a 'tool:' row stands in ``signoff/pending``.
-     - bandwidth row; ``make bodies``; node_caps stretch rows (per-node budget in the README)
+     - Every resistor of the drawn core and of the input stage is res_high_po, whose kit model carries its body capacitance, so the extraction counts it. The other schematic leaves carry half of each res_generic_po body at each end.
+     - bandwidth row (1.924 GHz least, core extracted); node_caps stretch rows (per-node budget in the README)
    * - 26
      - The gain row's planted fault was caught only because one ac run gave no bandwidth value.
      - a catch that rests on a failed measure
@@ -210,7 +210,7 @@ The findings from 21 on were made on the landed design and its plan for margins 
      - Every addition to the gain path (LOS tap, rate devices, trim pairs) loads nodes whose bandwidth is already spent.
      - breaks the locked bandwidth row
      - A per-node capacitance budget is kept in the README from the node_caps bench, and the trim replica was chosen because it adds nothing on x1. The LOS tap and the rate devices are not built yet.
-     - node_caps stretch rows; bandwidth row at ss_hot, 1.71 V, vicm 1.1 V; ``make bodies``
+     - node_caps stretch rows; bandwidth row at ss_hot, 1.71 V, vicm 1.1 V
    * - 29
      - Switched loads alone do not reach 3.5 GHz in a 5 Gb/s mode.
      - the 5 Gb/s targets do not close as planned

@@ -22,44 +22,44 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 43 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 24 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
 - **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
-| Small-signal gain | 32 dB min | 35.83 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.03 dB | 34.97 to 47.63 dB | 35 dB min on the schematic, missed by 0.03 dB |
-| -3 dB bandwidth | 1.7 GHz min | 1.896 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.09 GHz | 2.134 to 3.52 GHz | 1.8 GHz extracted, met |
+| Small-signal gain | 32 dB min | 34.81 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.22 dB | 33.93 to 47.81 dB | 35 dB min on the schematic, missed by 1.07 dB (ff_hot) |
+| -3 dB bandwidth | 1.7 GHz min | 1.924 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.01 GHz | 2.173 to 3.447 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 352.7 (ff_hot, 1.71 V, 10 mVpp) to 449.0 mVpp (ss_hot, 1.89 V, 500 mVpp) | 346.4 to 456.7 mVpp | 320 to 480 mVpp, met |
-| Settled amplitude at the eye centre | | 352.3 to 403.6 mV | 346.2 to 402.7 mV | 320 to 480 mV, met |
-| Settled level by DC, 20 draws a corner, both supplies | | 329.2 to 418.5 mV (both at ss_cold) | | 320 to 480 mV, met |
-| Edge overshoot over the settled level | stretch, 12% max | 0.1 to 13.1% (ss_hot, 1.71 V, 500 mVpp) | 0.0 to 15.1% | missed at 4 of 20 points |
-| Least Vds - Vdsat over tails, sinks, cascodes and bias copies | | 65.8 mV (CH1 second tail, ss_hot, 1.71 V) | | 50 mV min, met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 345.0 (ff_hot, 1.71 V, 10 mVpp) to 439.5 mVpp (ss_hot, 1.89 V, 500 mVpp) | 336.1 to 445.5 mVpp | 320 to 480 mVpp, met |
+| Settled amplitude at the eye centre | | 344.8 to 403.2 mV | 335.7 to 402.2 mV | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 341.1 (ss_cold) to 414.3 mV (ss_hot) | | 320 to 480 mV, met |
+| Edge overshoot over the settled level | stretch, 12% max | 0.0 to 10.3% (ss_hot, 1.71 V, 500 mVpp) | 0.1 to 11.9% | met |
+| Least Vds - Vdsat over tails, sinks, cascodes and bias copies | | 70.6 mV (ss_cold, 1.71 V, vicm 1.1 V) | | 50 mV min, met |
 | Driver and replica stacks fully switched, least Vds - Vdsat | | 78.7 mV (ss_cold, 1.71 V) | | 50 mV min, met |
 | Swing loop phase margin | | 68.3 degrees (ff_cold, 1.89 V) | | 60 degrees min, met |
 | Trim DAC replica loop phase margin | | 75.7 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
 | Deterministic jitter at 10 mVpp | 60 ps max | 0.51 ps (ss_cold) | | |
-| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.2 ps (ss_hot) | 31.6 ps | 60 ps max, met |
+| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.2 ps (ss_cold) | 31.5 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.12 to 3.45 mV | | |
-| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.445 mV (ff_hot) | | |
-| Trimmed offset read again at the other end of the temperature range | | 1.394 mV (ff_hot, draw 2), 8 of 100 draws over 1.0 mV | | 1.0 mV max, missed |
-| Input-referred trim step, change over -40 to 85 C | | -1.19 to +1.32% | | 3.5% max, met |
-| Final trim code, 20 draws a corner | 1 to 62 | 15 to 42 | | |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.94 to 3.08 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.515 mV (ff_hot) | | |
+| Trimmed offset read again at the other end of the temperature range | | 0.606 mV (ff_hot, draw 2), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
+| Input-referred trim step, change over -40 to 85 C | | -1.12 to +1.26% | | 3.5% max, met |
+| Final trim code, 20 draws a corner | 1 to 62 | 21 to 41 | | |
 | Calibration time | 2 us max | 1.39 us | | |
 | Supply power, tt | 30 mW max | 27.72 mW | | |
 | Input-referred noise to 2 GHz, tt | 400 uVrms max | 114 uVrms | | |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
-| Model bandwidth against the chain | 10% max | 1.81 to 2.12% | | |
-| Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.83 GHz (ss_hot) | | |
-| Core area (core) | | 7005 um2, 81.96 x 85.47 um | | |
+| Model bandwidth against the chain | 10% max | 2.06 to 2.38% | | |
+| Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
+| Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
 
-The replica-bias loop holds the settled level at twice a fraction of VDD, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot grew at ss_hot, where the loop lowers the tail current, and the stretch row for it is missed (failure notes, "Edge overshoot grew at ss_hot"). Every tail, sink, cascode and bias copy keeps at least 65.8 mV over its saturation voltage. The trim step now holds within 1.4% over temperature, but the chain's own offset moves with temperature by more than the trim can follow on 8 of 100 draws, so the row trim_drift is missed and stands in `signoff/pending` (failure notes, "Offset that moves with temperature behind the input stage"). Supply power rose from 26.2 to 27.72 mW: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 3.1 to 3.4 mV sigma, and the trim range covers every draw with at least 15 codes to spare.
+The replica-bias loop holds the settled level at twice a fraction of VDD, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot, which had grown to 13.1% at ss_hot where the loop lowers the tail current (failure notes, "Edge overshoot grew at ss_hot"), is 10.3% at most since the Cherry-Hooper loads became res_high_po; the share of that change in it was not run apart. Every tail, sink, cascode and bias copy keeps at least 70.6 mV over its saturation voltage. The trim step holds within 1.3% over temperature, and with the loads of the input stage and of both Cherry-Hooper stages drawn in res_high_po, the residual read again at the other end of the temperature range is 0.606 mV at most (trim_drift met; failure notes, "Load resistor mismatch behind the offset's drift"). Supply power rose from 26.2 to 27.72 mW with the swing loop and the trim replica: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 2.9 to 3.1 mV sigma, and the trim range covers every draw with at least 20 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
 
 The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 145 mV above its saturation voltage there (headroom bench, same run).
 
-The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (8 min 43 s on 8 cores) on the present design. Every figure there is within the specification's limits. Of the project rows, the overshoot stretch row is missed at one point (12.2% at ss with low resistors, 85 C, 1.71 V, 500 mVpp) and trim_drift on 4 of 8 calibrations of the skewed processes (1.559 mV at most, sf at 85 C), as at the corners.
+The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (5 min 28 s between the first and last file of its run folders, 8 cores) on the present design. Every figure there is within the specification's limits, and every project row is met: the least gain is 34.04 dB (ss with low resistors, 85 C, 1.71 V), the greatest overshoot 9.9%, and trim_drift 0.443 mV at most over the 8 calibrations of the skewed processes.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
 
@@ -67,7 +67,7 @@ The eye above is written by `make link` (benches/link_post.py) from its `signoff
 
 ![Layout of dasla_core](doc/dasla_core_layout.png)
 
-The core layout is written by `make layout` (layout/dasla_core.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as matched segments with dummies, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
+The core layout is written by `make layout` (layout/dasla_core.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as res_high_po columns 5.73 um wide, each half in one snake from vdd to vdd with a dummy at its outer end, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
 
 The calibration logic is taken from `rtl/dasla_cal.sv` to a routed GDS by the stock OpenROAD flow on sky130hd (`flow/`, `make flow`), at a 10 MHz clock with 5% early and late derates. The flow repairs and reports the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together. The signoff bench `flow` runs the same script in its own folder and prints the routing violations of the detailed router and the worst slack of the two corners. The figures below are from `make flow`, which took about one minute on two cores.
 
@@ -103,29 +103,29 @@ The model bench (`benches/model.py`) fits these at each corner from three block 
 
 | Corner | Model gain | Chain gain | Model bandwidth | Chain bandwidth | Error | Poles | Limit | LSB | Noise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 41.81 dB | 41.81 dB | 2.374 GHz | 2.424 GHz | 2.08 % | 3.70 GHz twice | 190.6 mV | 0.657 mV | 2.76 nV/rtHz |
-| ss_cold | 46.71 dB | 46.71 dB | 2.072 GHz | 2.114 GHz | 2.01 % | 3.23 GHz twice | 181.2 mV | 0.618 mV | 2.48 nV/rtHz |
-| ss_hot | 43.20 dB | 43.20 dB | 1.922 GHz | 1.957 GHz | 1.81 % | 2.99 GHz twice | 181.5 mV | 0.614 mV | 3.28 nV/rtHz |
-| ff_cold | 39.53 dB | 39.53 dB | 2.984 GHz | 3.048 GHz | 2.10 % | 4.64 GHz twice | 181.0 mV | 0.612 mV | 2.14 nV/rtHz |
-| ff_hot | 35.86 dB | 35.86 dB | 2.555 GHz | 2.611 GHz | 2.12 % | 3.98 GHz twice | 181.3 mV | 0.620 mV | 3.16 nV/rtHz |
+| tt | 41.81 dB | 41.81 dB | 2.338 GHz | 2.388 GHz | 2.06 % | 3.64 GHz twice | 190.6 mV | 0.657 mV | 2.76 nV/rtHz |
+| ss_cold | 46.89 dB | 46.89 dB | 2.036 GHz | 2.079 GHz | 2.08 % | 3.17 GHz twice | 181.2 mV | 0.618 mV | 2.48 nV/rtHz |
+| ss_hot | 41.75 dB | 41.75 dB | 1.945 GHz | 1.986 GHz | 2.09 % | 3.03 GHz twice | 181.6 mV | 0.613 mV | 3.30 nV/rtHz |
+| ff_cold | 40.17 dB | 40.17 dB | 2.903 GHz | 2.968 GHz | 2.18 % | 4.52 GHz twice | 180.9 mV | 0.613 mV | 2.14 nV/rtHz |
+| ff_hot | 34.83 dB | 34.83 dB | 2.570 GHz | 2.633 GHz | 2.38 % | 4.00 GHz twice | 181.3 mV | 0.620 mV | 3.18 nV/rtHz |
 
-The swing loop holds the limit at 181 to 191 mV over the corners, where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws both input-stage loads 8 um long instead of 32 um, and the fit then gives 23.8 to 35.6 dB, under 32 dB at four corners (faults check of the ext run).
+The swing loop holds the limit at 181 to 191 mV over the corners, where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws each of the four parallel loads on each side of the input stage at the length of a single 200 ohm load, and the fit then gives 22.9 to 35.8 dB, under 32 dB at four corners (faults check of the ext run).
 
-The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (135 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (ext run, model).
+The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (134 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (ext run, model).
 
-`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (3.28 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.33 mV, half the model's LSB of 0.657 mV. The run took 5 min 19 s with two simulations at a time. The table and histogram are in `doc/model_spread.md`.
+`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (2.98 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.325 mV, half the model's LSB of 0.657 mV. The run took about 5 min with two simulations at a time (file times of its run folders). The table and histogram are in `doc/model_spread.md`.
 
 ## Swing loop
 
 The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode, with its cascode gate made exactly as the driver's. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. The replica's pair device takes its gate from vref, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
 
-V_sw is 2/19 of VDD, from 19 matched res_generic_po segments (W 1 um, L 200 um, about 10 uA). We chose the VDD ratio over a bandgap from the kit's pnp because it needs no start-up, is flat over process and temperature, and leaves both supply ends inside the window: the settled level is about 360 mV at 1.71 V and 398 mV at 1.89 V. Mismatch spreads it by about 14 mV sigma (3.7%, settled bench, 20 draws at ss_cold), more than the 2.5% at 3 sigma that the plan budgets for the replica tail, because the driver load against the replica load and the loop amplifier's offset add to it; the least draw still keeps 9 mV inside the window. A bandgap would take the supply term out, and is not built.
+V_sw is 2/19 of VDD, from 19 matched res_generic_po segments (W 1 um, L 200 um, about 10 uA). We chose the VDD ratio over a bandgap from the kit's pnp because it needs no start-up, is flat over process and temperature, and leaves both supply ends inside the window: the settled level is about 360 mV at 1.71 V and 398 mV at 1.89 V. Mismatch spreads it by 9.7 mV sigma (2.7%, settled bench, 20 draws at ss_cold and 1.71 V; an earlier tree, whose draws fell on other devices, gave 14 mV), more than the 2.5% at 3 sigma that the plan budgets for the replica tail, because the driver load against the replica load and the loop amplifier's offset add to it; the least draw keeps 21 mV inside the window. A bandgap would take the supply term out, and is not built.
 
 The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vref with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45 to 49 dB.
 
 | Figure | Bench | Least | Greatest | Design target |
 |---|---|---|---|---|
-| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 329.2 mV | 418.5 mV | 320 to 480 mV |
+| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 341.1 mV | 414.3 mV | 320 to 480 mV |
 | Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes | 78.7 mV | | 50 mV min |
 | Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes | 70.7 mV | | 50 mV min |
 | Loop phase margin | swing_loop, 5 corners, 2 supplies | 68.3 degrees | 73.4 degrees | 60 degrees min |
@@ -137,17 +137,19 @@ The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simul
 
 ## Capacitance of the gain path
 
-The node_caps bench injects a differential AC current into each node pair of the gain path in turn and reads each side's capacitance from the imaginary part of its admittance at 2 GHz, near the chain's bandwidth. The figure includes the Miller part of the next stage, and at the Cherry-Hooper outputs it also shows the phase of their feedback loops, so it moves with frequency (mid reads 76 fF at 100 MHz and 100 fF at 5 GHz). The project's stretch rows print it at ss_hot, 1.71 V, vicm 1.1 V, the point of least bandwidth. `make bodies` reruns that point with half of each resistor body of the extracted core added at each end, which extraction leaves out (103 fF over the whole core). The schematic leaves carry their own bodies.
+The node_caps bench injects a differential AC current into each node pair of the gain path in turn and reads each side's capacitance from the imaginary part of its admittance at 2 GHz, near the chain's bandwidth. The figure includes the Miller part of the next stage, and at the Cherry-Hooper outputs it also shows the phase of their feedback loops, so it moves with frequency (mid reads 76 fF at 100 MHz and 100 fF at 5 GHz). The project's stretch rows print it at ss_hot, 1.71 V, vicm 1.1 V, the point of least bandwidth.
 
-| Node, each side | Main loads | ext run | With the core's bodies (`make bodies`) |
-|---|---|---|---|
-| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, load body (14.2 fF), wire estimate | 188.1 fF | 188.4 fF |
-| mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies | 88.4 fF | 89.1 fF |
-| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 81.7 fF | 82.0 fF |
-| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 204.0 fF | 204.3 fF |
-| Chain bandwidth at that point | | 1.896 GHz | 1.896 GHz |
+Every resistor of the input stage and of the drawn core is res_high_po, whose kit model carries its body capacitance to the substrate (106 aF/um2 over w(l + 2.08) um2, half at each end), so the extracted core and the input stage's schematic count their bodies without help; Magic adds the contact heads on top. The other schematic leaves (terminations, bias, DAC, swing cell and driver) use res_generic_po, which the kit models with no capacitance, and carry half of each body as a capacitor at each end (106 aF/um2 and 16 aF/um of edge, Magic's poly values).
 
-The trim DAC's gm replica adds nothing on x1, because the DAC's outputs are as they were, and the swing loop hangs on the tail gate, away from the signal. With the resistor bodies in the schematic leaves (14.2 fF on each side of x1 from the input loads), the cascoded reference, the shorter Cherry-Hooper loads and the swing loop together, the least bandwidth is 1.896 GHz in the ext run, against 1.913 GHz before them, and the 1.8 GHz floor keeps 96 MHz. The share of each change was not run apart. The extracted core's own bodies move it by under 1 MHz, because its resistors are 2 um wide and its nodes are set by device capacitance. Magic's missing resistor body stays open as a 'tool:' row in `signoff/pending`.
+| Node, each side | Main loads | ext run |
+|---|---|---|
+| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.3 fF |
+| mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies | 92.3 fF |
+| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 84.2 fF |
+| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 203.7 fF |
+| Chain bandwidth at that point | | 1.924 GHz |
+
+The trim DAC's gm replica adds nothing on x1, because the DAC's outputs are as they were, and the swing loop hangs on the tail gate, away from the signal. The res_high_po loads added 8.2 fF on x1, 3.9 fF on mid and 2.5 fF on x3 against the res_generic_po loads with their bodies counted, and the least bandwidth rose from 1.896 to 1.924 GHz in the ext run, so the 1.8 GHz floor keeps 124 MHz; the loads fall less with temperature than res_generic_po, which lowers the gain at the hot corners (failure notes, "Load resistor mismatch behind the offset's drift").
 
 ## Logic bench
 
@@ -157,28 +159,28 @@ The d_cosim wrapper passes rst_n to the Verilated core as a level, so a reset he
 
 ## CI
 
-`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 43 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 20.1 min, its faults 1.6 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).
+`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 24 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 19.8 min, its faults 1.6 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).
 
 | Bench | Runs | Mean per run | CPU time |
 |---|---|---|---|
-| ac | 20 (5 corners, 2 supplies, 2 common modes) | 3.1 s | 1.0 min |
-| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 99 s | 49 min |
-| link | 5 | 68 s | 5.7 min |
-| dc_offset | 100 (20 draws, 5 corners) | 8.7 s | 15 min |
-| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 41 s | 68 min |
-| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 3.5 s | 13 min |
-| headroom | 20 | 3.0 s | 1.0 min |
-| dac | 5 | 22 s | 1.8 min |
-| swing_loop, dac_loop | 10 each | under 1 s | 0.3 min |
-| power, noise, node_caps | 3 | 3 to 9 s | 0.3 min |
+| ac | 20 (5 corners, 2 supplies, 2 common modes) | 3.3 s | 1.1 min |
+| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 88 s | 44 min |
+| link | 5 | 60 s | 5.0 min |
+| dc_offset | 100 (20 draws, 5 corners) | 8.5 s | 14 min |
+| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 44 s | 73 min |
+| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 3.3 s | 12 min |
+| headroom | 20 | 2.4 s | 0.8 min |
+| dac | 5 | 20 s | 1.7 min |
+| swing_loop, dac_loop | 10 each | under 1 s | 0.2 min |
+| power, noise, node_caps | 3 | 2 to 9 s | 0.3 min |
 | model | 5 | 16 s | 1.3 min |
-| model_eye | 1 | 57 s | 0.9 min |
-| logic | 1 | 96 s | 1.6 min |
-| flow | 1, on two cores | 79 s | 1.3 min |
-| faults | the gain row (20 ac runs), the calibration-step row (5 dac runs), the model bandwidth and model gain rows (5 model runs each) and the logic bench | | 6.5 min |
+| model_eye | 1 | 59 s | 1.0 min |
+| logic | 1 | 91 s | 1.5 min |
+| flow | 1, on two cores | 72 s | 1.2 min |
+| faults | the gain row (20 ac runs), the calibration-step row (5 dac runs), the model bandwidth and model gain rows (5 model runs each) and the logic bench | | 6 min |
 | dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
 
-That is about 167 CPU minutes. cal and prbs are four fifths of it.
+That is about 163 CPU minutes. cal and prbs are nearly three quarters of it.
 
 ## Sign-off
 
@@ -207,9 +209,9 @@ make test
 | Cell | Ports | Contents |
 |---|---|---|
 | dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround into a cascoded reference of four tail units, whose drain an lvt cascode and weak diode hold at 0.33 to 0.49 V among the tails' drains, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
-| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads, 110-unit tail (3 mA at tt), half of each resistor body as a capacitor at each end |
+| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads of four res_high_po 5.73 x 12.43 um in parallel, 110-unit tail (3 mA at tt), half of each termination body as a capacitor at each end |
 | dasla_dac | vdd vss vbn cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair, so the input-referred step holds over temperature |
-| dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair into an lvt transimpedance pair with 1.5 kohm feedback; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
+| dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
 | dasla_driver | vdd vss vbn vtail inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, its cascode gate from a narrow diode (W 0.48 um, L 1.5 um) fed through a PMOS mirror by one tail unit on vtail, a 20 x 20 um MIM capacitor on the cascode gate, 6 x 6 um MIM filter capacitors at the outputs; vbn is no longer used inside |
 | dasla_swing | vdd vss vbn vtail | replica half-circuit at 1/4 of the driver (pair device on vref, four driver loads in series, 48-unit tail and cascode, cascode gate made as the driver's), a loop amplifier that drives vtail until the replica's load drop equals V_sw, and V_sw itself, 2/19 of VDD from matched res_generic_po segments |
@@ -247,13 +249,13 @@ The cal bench's second reading and the offset jitter row, from the ext run (20 d
 
 | Corner | Moves to | Residual, 20 draws | Residual at the other end | Final codes | Jitter, 10 mVpp with 1.0 mV offset |
 |---|---|---|---|---|---|
-| tt | 85 C | 0.019 to 0.286 mV | 0.004 to 0.550 mV, 0 over 1.0 mV | 17 to 40 | 29.9 ps |
-| ss_cold | 85 C | 0.013 to 0.354 mV | 0.005 to 0.954 mV, 0 over 1.0 mV | 17 to 41 | 34.9 ps |
-| ss_hot | -40 C | 0.008 to 0.306 mV | 0.006 to 1.333 mV, 1 over 1.0 mV | 15 to 41 | 36.1 ps |
-| ff_cold | 85 C | 0.003 to 0.303 mV | 0.024 to 1.390 mV, 3 over 1.0 mV | 17 to 41 | 24.4 ps |
-| ff_hot | -40 C | 0.009 to 0.445 mV | 0.036 to 1.394 mV, 4 over 1.0 mV | 15 to 42 | 28.5 ps |
+| tt | 85 C | 0.004 to 0.391 mV | 0.006 to 0.484 mV | 21 to 40 | 30.6 ps |
+| ss_cold | 85 C | 0.037 to 0.410 mV | 0.047 to 0.569 mV | 21 to 41 | 36.2 ps |
+| ss_hot | -40 C | 0.070 to 0.470 mV | 0.016 to 0.493 mV | 21 to 41 | 36.0 ps |
+| ff_cold | 85 C | 0.002 to 0.379 mV | 0.004 to 0.403 mV | 21 to 41 | 25.1 ps |
+| ff_hot | -40 C | 0.026 to 0.515 mV | 0.007 to 0.606 mV | 21 to 40 | 28.5 ps |
 
-Eight of 100 draws miss trim_drift, and draw 2 misses it at three corners. The trim step is not the cause, because it moves by at most 1.4%, about 10 uV over the codes these draws hold. The chain's own offset at a fixed code moves with temperature: in an earlier run of the trim alone (`signoff sim signoff/dasla.toml cal` and dc_offset with `--at temp=85`, before the swing loop and the cascoded reference were merged), ff_cold draw 19 moved from +0.68 to +1.72 mV at code 32 between -40 and 85 C, of which the input stage gave about 0.14 mV and the core behind it the rest, about 2 mV referred to x1 (plain ngspice on a copy of that draw's deck). The input stage's gain is only 2.4 to 3.0 (7.6 to 9.4 dB, model fit), so the core's own offset drift reaches the pins divided by little. No trim of one step size follows an offset that moves with neither the threshold nor gm, so the row stands in `signoff/pending` with its best figure, 1.394 mV, and the analysis in the failure notes ("Offset that moves with temperature behind the input stage").
+No draw misses trim_drift. With res_generic_po loads, 8 of 100 draws did (1.394 mV at most, ff_hot draw 2), although the trim step moved by at most 1.4%. The kit draws a transistor's mismatch only as a threshold shift, which moves a pair's offset by the same voltage at every temperature, and a resistor's as a change of its value. A load mismatch dR/R makes an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so the loads' share of the offset grew by about a third from -40 to 85 C. Rerunning copies of dc_offset runs with the mismatch of one group of devices taken out showed that the first-stage loads of CH1 and the input stage's loads gave nearly all of the drift (failure notes, "Load resistor mismatch behind the offset's drift"). Those loads, and the rest of the Cherry-Hooper loads, are now res_high_po 5.73 um wide, whose pair mismatch is 0.56% for the 525 ohm loads against 2.0% before and 0.23% for the input stage's four parallel loads against 1.07%. Over 40 draws at ff_hot, the drift of the offset at code 32 from -40 to 85 C fell from 0.472 to 0.227 mV sigma (1.512 to 0.555 mV at worst), and the untrimmed offset from 3.71 to 3.09 mV sigma.
 
 Adding the DAC's and the swing cell's mismatch instances changed the order of the mismatch draws, so each draw number names a different set of devices than in the earlier runs.
 

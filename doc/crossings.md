@@ -8,27 +8,27 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | gain_db | bw_ghz | ch1_peaking_db | ch2_peaking_db | pair_source_v | Outside a limit |
 |---|---|---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 vicm=1.1 | 39.42 | 2.637 | 1e-05 | 1e-05 | 0.28721 | none |
-| ss_lowres_cold | vdd=1.71 vicm=1.3 | 39.508 | 2.8084 | 1e-05 | 1e-05 | 0.45826 | none |
-| ss_lowres_cold | vdd=1.89 vicm=1.1 | 40.599 | 2.655 | 1e-05 | 1e-05 | 0.29256 | none |
-| ss_lowres_cold | vdd=1.89 vicm=1.3 | 40.696 | 2.8473 | 1e-05 | 1e-05 | 0.46402 | none |
-| ss_lowres_hot | vdd=1.71 vicm=1.1 | 35.841 | 2.3773 | 1e-05 | 2e-05 | 0.31089 | none |
-| ss_lowres_hot | vdd=1.71 vicm=1.3 | 35.946 | 2.4807 | 1e-05 | 1e-05 | 0.47997 | none |
-| ss_lowres_hot | vdd=1.89 vicm=1.1 | 37.093 | 2.4015 | 2e-05 | 1e-05 | 0.31617 | none |
-| ss_lowres_hot | vdd=1.89 vicm=1.3 | 37.218 | 2.5142 | 1e-05 | 1e-05 | 0.48577 | none |
-| ff_highres_cold | vdd=1.71 vicm=1.1 | 46.262 | 2.3375 | 2e-05 | 2e-05 | 0.38983 | none |
-| ff_highres_cold | vdd=1.71 vicm=1.3 | 46.263 | 2.3955 | 2e-05 | 2e-05 | 0.56353 | none |
-| ff_highres_cold | vdd=1.89 vicm=1.1 | 47.478 | 2.3651 | 1e-05 | 1e-05 | 0.3981 | none |
-| ff_highres_cold | vdd=1.89 vicm=1.3 | 47.5 | 2.4268 | 2e-05 | 1e-05 | 0.57238 | none |
-| ff_highres_hot | vdd=1.71 vicm=1.1 | 42.571 | 2.0707 | 2e-05 | 1e-05 | 0.41558 | none |
-| ff_highres_hot | vdd=1.71 vicm=1.3 | 42.525 | 2.1183 | 2e-05 | 2e-05 | 0.58864 | none |
-| ff_highres_hot | vdd=1.89 vicm=1.1 | 43.823 | 2.0962 | 2e-05 | 2e-05 | 0.42407 | none |
-| ff_highres_hot | vdd=1.89 vicm=1.3 | 43.822 | 2.1453 | 2e-05 | 2e-05 | 0.59789 | none |
+| ss_lowres_cold | vdd=1.71 vicm=1.1 | 39.373 | 2.6127 | 1e-05 | 1e-05 | 0.28716 | none |
+| ss_lowres_cold | vdd=1.71 vicm=1.3 | 39.46 | 2.7775 | 1e-05 | 1e-05 | 0.45821 | none |
+| ss_lowres_cold | vdd=1.89 vicm=1.1 | 40.552 | 2.6334 | 1e-05 | 1e-05 | 0.29251 | none |
+| ss_lowres_cold | vdd=1.89 vicm=1.3 | 40.648 | 2.8178 | 1e-05 | 1e-05 | 0.46397 | none |
+| ss_lowres_hot | vdd=1.71 vicm=1.1 | 34.042 | 2.4324 | 1e-05 | 1e-05 | 0.31155 | none |
+| ss_lowres_hot | vdd=1.71 vicm=1.3 | 34.151 | 2.5388 | 1e-05 | 1e-05 | 0.48074 | none |
+| ss_lowres_hot | vdd=1.89 vicm=1.1 | 35.279 | 2.4563 | 1e-05 | 1e-05 | 0.31684 | none |
+| ss_lowres_hot | vdd=1.89 vicm=1.3 | 35.406 | 2.5721 | 1e-05 | 1e-05 | 0.48654 | none |
+| ff_highres_cold | vdd=1.71 vicm=1.1 | 47.079 | 2.2604 | 2e-05 | 1e-05 | 0.38943 | none |
+| ff_highres_cold | vdd=1.71 vicm=1.3 | 47.078 | 2.3134 | 1e-05 | 2e-05 | 0.5631 | none |
+| ff_highres_cold | vdd=1.89 vicm=1.1 | 48.293 | 2.2894 | 1e-05 | 1e-05 | 0.39769 | none |
+| ff_highres_cold | vdd=1.89 vicm=1.3 | 48.312 | 2.3455 | 1e-05 | 1e-05 | 0.57194 | none |
+| ff_highres_hot | vdd=1.71 vicm=1.1 | 41.819 | 2.0665 | 1e-05 | 2e-05 | 0.4163 | none |
+| ff_highres_hot | vdd=1.71 vicm=1.3 | 41.78 | 2.1125 | 1e-05 | 2e-05 | 0.58944 | none |
+| ff_highres_hot | vdd=1.89 vicm=1.1 | 43.068 | 2.0928 | 2e-05 | 1e-05 | 0.42481 | none |
+| ff_highres_hot | vdd=1.89 vicm=1.3 | 43.07 | 2.1402 | 1e-05 | 2e-05 | 0.59869 | none |
 
-- row gain, met on the schematic: 35.8414 dB (at least 32) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 35.841 to 47.5
-- row bandwidth, met on the schematic: 2.07073 GHz (at least 1.7) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 2.0707 to 2.8473
-- row ch1_stability, met on the schematic: 2e-05 dB (at most 1) at ss_lowres_hot vdd=1.89 vicm=1.1; 16 values from 1e-05 to 2e-05
-- row ch2_stability, met on the schematic: 2e-05 dB (at most 1) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 1e-05 to 2e-05
+- row gain, met on the schematic: 34.0425 dB (at least 32) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 34.042 to 48.312
+- row bandwidth, met on the schematic: 2.06649 GHz (at least 1.7) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 2.0665 to 2.8178
+- row ch1_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_cold vdd=1.71 vicm=1.1; 16 values from 1e-05 to 2e-05
+- row ch2_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_cold vdd=1.71 vicm=1.3; 16 values from 1e-05 to 2e-05
 
 ## prbs
 
@@ -36,37 +36,37 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | vin_pins_mvpp | swing_mvpp | settled_mvpp | dj_pp_ps | Outside a limit |
 |---|---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 vinpp=0.01 | 10 | 375.09 | 362.32 | 0.196 | none |
-| ss_lowres_cold | vdd=1.71 vinpp=0.5 | 500 | 403.05 | 362.16 | 1.152 | none |
-| ss_lowres_cold | vdd=1.89 vinpp=0.01 | 10 | 414.65 | 400.32 | 0.238 | none |
-| ss_lowres_cold | vdd=1.89 vinpp=0.5 | 500 | 442.5 | 400.04 | 0.666 | none |
-| ss_lowres_hot | vdd=1.71 vinpp=0.01 | 10 | 356 | 354.35 | 0.241 | none |
-| ss_lowres_hot | vdd=1.71 vinpp=0.5 | 500 | 407.47 | 363.08 | 1.203 | none |
-| ss_lowres_hot | vdd=1.89 vinpp=0.01 | 10 | 396.38 | 394.42 | 0.261 | none |
-| ss_lowres_hot | vdd=1.89 vinpp=0.5 | 500 | 445.15 | 400.88 | 0.829 | none |
-| ff_highres_cold | vdd=1.71 vinpp=0.01 | 10 | 393.61 | 362.41 | 0.353 | none |
-| ff_highres_cold | vdd=1.71 vinpp=0.5 | 500 | 403.47 | 361.35 | 1.626 | none |
-| ff_highres_cold | vdd=1.89 vinpp=0.01 | 10 | 431.35 | 400.15 | 0.396 | none |
-| ff_highres_cold | vdd=1.89 vinpp=0.5 | 500 | 441.73 | 399.24 | 1.065 | none |
-| ff_highres_hot | vdd=1.71 vinpp=0.01 | 10 | 389.7 | 364.24 | 0.301 | none |
-| ff_highres_hot | vdd=1.71 vinpp=0.5 | 500 | 402.13 | 362 | 1.855 | none |
-| ff_highres_hot | vdd=1.89 vinpp=0.01 | 10 | 428.91 | 402.08 | 0.331 | none |
-| ff_highres_hot | vdd=1.89 vinpp=0.5 | 500 | 440.66 | 399.83 | 1.815 | none |
-| ss_lowres_cold | vinpp=0.01 | 10 | 375.09 | 362.32 | 0.196 | none |
-| ss_lowres_hot | vinpp=0.01 | 10 | 356 | 354.35 | 0.241 | none |
-| ff_highres_cold | vinpp=0.01 | 10 | 393.61 | 362.41 | 0.353 | none |
-| ff_highres_hot | vinpp=0.01 | 10 | 389.7 | 364.24 | 0.301 | none |
-| ss_lowres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 373.67 | 361.73 | 28.333 | none |
-| ss_lowres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 353.18 | 348.93 | 29.864 | none |
-| ff_highres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 392.31 | 362.28 | 29.895 | none |
-| ff_highres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 388.36 | 364.02 | 34.118 | none |
+| ss_lowres_cold | vdd=1.71 vinpp=0.01 | 10 | 375.1 | 362.27 | 0.185 | none |
+| ss_lowres_cold | vdd=1.71 vinpp=0.5 | 500 | 396.38 | 362.21 | 1.229 | none |
+| ss_lowres_cold | vdd=1.89 vinpp=0.01 | 10 | 414.7 | 400.27 | 0.226 | none |
+| ss_lowres_cold | vdd=1.89 vinpp=0.5 | 500 | 435.12 | 400.09 | 0.714 | none |
+| ss_lowres_hot | vdd=1.71 vinpp=0.01 | 10 | 339.57 | 339.17 | 0.22 | none |
+| ss_lowres_hot | vdd=1.71 vinpp=0.5 | 500 | 399.09 | 363.2 | 1.009 | none |
+| ss_lowres_hot | vdd=1.89 vinpp=0.01 | 10 | 381.02 | 380.69 | 0.246 | none |
+| ss_lowres_hot | vdd=1.89 vinpp=0.5 | 500 | 436.99 | 401 | 0.743 | none |
+| ff_highres_cold | vdd=1.71 vinpp=0.01 | 10 | 395.91 | 362.43 | 0.402 | none |
+| ff_highres_cold | vdd=1.71 vinpp=0.5 | 500 | 394.69 | 361.41 | 1.921 | none |
+| ff_highres_cold | vdd=1.89 vinpp=0.01 | 10 | 433.51 | 400.13 | 0.451 | none |
+| ff_highres_cold | vdd=1.89 vinpp=0.5 | 500 | 432.55 | 399.29 | 1.171 | none |
+| ff_highres_hot | vdd=1.71 vinpp=0.01 | 10 | 386.1 | 363.97 | 0.269 | none |
+| ff_highres_hot | vdd=1.71 vinpp=0.5 | 500 | 394.72 | 362.34 | 1.796 | none |
+| ff_highres_hot | vdd=1.89 vinpp=0.01 | 10 | 425.33 | 401.85 | 0.295 | none |
+| ff_highres_hot | vdd=1.89 vinpp=0.5 | 500 | 433.17 | 400.16 | 1.673 | none |
+| ss_lowres_cold | vinpp=0.01 | 10 | 375.1 | 362.27 | 0.185 | none |
+| ss_lowres_hot | vinpp=0.01 | 10 | 339.57 | 339.17 | 0.22 | none |
+| ff_highres_cold | vinpp=0.01 | 10 | 395.91 | 362.43 | 0.402 | none |
+| ff_highres_hot | vinpp=0.01 | 10 | 386.1 | 363.97 | 0.269 | none |
+| ss_lowres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 373.64 | 361.67 | 28.694 | none |
+| ss_lowres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 332.95 | 331.81 | 29.559 | none |
+| ff_highres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 394.64 | 362.36 | 31.652 | none |
+| ff_highres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 384.69 | 363.67 | 34.515 | none |
 
-- row swing, met on the schematic: 445.153 mV (at least 300, at most 500) at ss_lowres_hot vdd=1.89 vinpp=0.5; 16 values from 356 to 445.15
-- row jitter, met on the schematic: 0.353 ps (at most 60) at ff_highres_cold vinpp=0.01; 4 values from 0.196 to 0.353
-- row jitter_offset, met on the schematic: 34.118 ps (at most 60) at ff_highres_hot vinpp=0.01 vos_pins=0.001; 4 values from 28.333 to 34.118
-- row swing_margin, met on the schematic: 445.153 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.89 vinpp=0.5; 16 values from 356 to 445.15
-- row settled_margin, met on the schematic: 354.348 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 354.35 to 402.08
-- row overshoot, missed on the schematic: 12.224 % (at most 12) at ss_lowres_hot vdd=1.71 vinpp=0.5; 16 values from 0.468 to 12.224, 1 outside
+- row swing, met on the schematic: 339.571 mV (at least 300, at most 500) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 339.57 to 436.99
+- row jitter, met on the schematic: 0.402 ps (at most 60) at ff_highres_cold vinpp=0.01; 4 values from 0.185 to 0.402
+- row jitter_offset, met on the schematic: 34.515 ps (at most 60) at ff_highres_hot vinpp=0.01 vos_pins=0.001; 4 values from 28.694 to 34.515
+- row swing_margin, met on the schematic: 339.571 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 339.57 to 436.99
+- row settled_margin, met on the schematic: 339.17 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 339.17 to 401.85
+- row overshoot, met on the schematic: 9.882 % (at most 12) at ss_lowres_hot vdd=1.71 vinpp=0.5; 16 values from 0.087 to 9.882
 
 ## cal
 
@@ -74,12 +74,12 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | offset_mv | final_code | residual_mv | cal_time_us | Outside a limit |
 |---|---|---|---|---|---|---|
-| sf_cold |  | -1.228..4.1149 | 30..39 | 0.02457..0.1465 | 1.3904..1.3904 | none |
-| sf_hot |  | -0.59378..5.5696 | 31..42 | 0.027022..0.17042 | 1.3904 | none |
-| fs_cold |  | -1.2821..4.0303 | 30..39 | 0.0074863..0.04758 | 1.3904 | none |
-| fs_hot |  | -0.68588..5.4111 | 31..41 | 0.047759..0.18492 | 1.3904 | none |
+| sf_cold |  | -2.4108..-1.2187 | 28..30 | 0.10075..0.22449 | 1.3904..1.3904 | none |
+| sf_hot |  | -2.3975..-1.4482 | 28..29 | 0.067469..0.078602 | 1.3904..1.3904 | none |
+| fs_cold |  | -2.4691..-1.2165 | 28..30 | 0.094135..0.20798 | 1.3904..1.3904 | none |
+| fs_hot |  | -2.448..-1.4339 | 28..29 | 0.07158..0.096137 | 1.3904 | none |
 
-- row offset_trimmed, met on the schematic: 0.184921 mV (at most 1.5) at fs_hot sample 2; 8 values from 0.0074863 to 0.18492
-- row trim_code, met on the schematic: 42 (at least 1, at most 62) at sf_hot sample 2; 8 values from 30 to 42
-- row cal_time, met on the schematic: 1.3904 us (at most 2) at sf_cold sample 1; 8 values from 1.3904 to 1.3904
-- row trim_drift, missed on the schematic: 1.55914 mV (at most 1) at sf_hot sample 2; 8 values from 0.55399 to 1.5591, 4 outside
+- row offset_trimmed, met on the schematic: 0.224493 mV (at most 1.5) at sf_cold sample 2; 8 values from 0.067469 to 0.22449
+- row trim_code, met on the schematic: 28 (at least 1, at most 62) at sf_cold sample 1; 8 values from 28 to 30
+- row cal_time, met on the schematic: 1.3904 us (at most 2) at sf_cold sample 2; 8 values from 1.3904 to 1.3904
+- row trim_drift, met on the schematic: 0.443396 mV (at most 1) at sf_cold sample 2; 8 values from 0.07158 to 0.4434

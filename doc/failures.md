@@ -162,6 +162,7 @@ The first 20-draw run of the settled bench at tt (`signoff sim signoff/dasla.tom
 
 The loop holds I_t R_L, so where the loads are high the tail current is lower than before (1.50 mA against 1.83 mA at ss_hot, 1.71 V). The charge of the common-source node at each crossing does not shrink with it, so the overshoot over the settled level grew at ss_hot, from 9.5% to 12.8% at 1.71 V and 10 mVpp, and from 8.6% to 10.7% at 1.89 V. Where the loads are low it fell, and the largest overshoot over every point fell from 14.2% (ss_cold, 1.71 V, 500 mVpp) to 13.2%. The figures before the loop are the swing and settled values of the extracted-core runs of the datasheet, and those after it come from `signoff sim signoff/dasla.toml prbs` at every corner and `at` point with the core extracted.
 The overshoot stretch row (at most 12%, the budget of the design window) is missed at three points. Both window rows keep at least 32 mV of margin with the overshoot included, so this is left open.
+- With the Cherry-Hooper loads in res_high_po ("Load resistor mismatch behind the offset's drift"), the clean-clone CI run gave 10.3% at most (ss_hot, 1.71 V, 500 mVpp), and the stretch row is met at all 20 points. The driver was not changed; the edges it receives from CH2 are, and their share was not run apart.
 
 ## Trim step rose with temperature
 
@@ -223,6 +224,10 @@ Fix: every load is res_high_po 5.73 um wide (2.06 %um body, 6.3 %um head mismatc
 
 The "Before" drift figures come from the same commands on the tree before the change; the draws differ between the two, because the new resistors draw more random numbers.
 
+## Schematic gain under its 35 dB target at ff_hot
+
+With the loads in res_high_po, `signoff sim signoff/dasla.toml ac prbs --schematic` (the datasheet's schematic run) gave 33.93 dB at ff_hot, 1.71 V, vicm 1.3 V, against 34.97 dB before and the design's own 35 dB target for the schematic; with the core extracted the least gain is 34.81 dB (clean-clone CI), and the locked row asks for 32 dB. A plain ngspice operating point at tt gave a 525 ohm res_high_po 3.0% higher at 85 C than at 27 C, against 5.5% for the res_generic_po it replaced, so each load-set gain rises less with temperature while the tails stay fixed. Not fixed: longer loads would buy the gain back at every corner but lower the X nodes and the bandwidth, which the 1.8 GHz floor still has 124 MHz of; the target stays missed by 1.07 dB on the schematic.
+
 ## Gain fault caught through a missing bandwidth
 
 The gain row's planted slip returned one input-stage load to the wrong side. The stage then has no differential load on one side, and at ff_cold with vicm 1.3 V the chain's response never fell 3 dB below its 10 MHz level, so the ac run gave no bandwidth and its other figures were voided with it (`signoff sim signoff/dasla.toml ac` with the patch on a copy: gain -48.6 to -50.9 dB at tt, no value at ff_cold, vicm 1.3 V). A fault caught through a measurement that fails says little about the row.
@@ -257,3 +262,8 @@ Figures of the fix, all from `signoff sim` with the core extracted:
 | Edge overshoot, greatest | prbs `--corner ff_cold` | | 10.53% (1.71 V, 500 mVpp) |
 
 The before column of the settled and prbs rows comes from the same commands on a copy of the committed design before the change. Headroom, settled, power and the first swing_loop run used the 10 x 10 um capacitor on vcas, which does not move an operating point; ac at ss_hot, headroom at ss_hot, swing_loop and prbs were run with the final 20 x 20 um. The sigma of the settled level at ss_cold is 14.2 mV after the change and 14.0 mV before it, so the fix adds no spread. The overshoot row (12% at most) is still missed at ss_hot, 500 mVpp, at both supplies. Supply power fell by 0.22 mW because a tail unit on vtail carries less than a unit on vbn.
+
+## Datasheet runs without the newer benches
+
+`make datasheet` stopped with "row dac_loop_stability has no value in doc/runs/extracted/values.csv" after `make datasheet-runs`. The target still ran the benches of the first datasheet (ac, prbs, link, dc_offset, cal, power, noise, dac, model, model_eye), so the rows of the settled, headroom, node_caps, swing_loop and dac_loop benches had no run, and the committed table of the previous tree held them only because it had been copied from a CI run, not from the command that doc/runs/README.md names. Fix: the target's bench list holds every bench of the chain but logic and flow, which have runs of their own, and the table was made again by it.
+
