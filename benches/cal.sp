@@ -85,15 +85,9 @@ echo "residual_mv = $&residual_mv"
 
 * RESIDUAL AT THE OTHER END OF THE TEMPERATURE RANGE
 * The draw and the held code stay, and the models are evaluated again at the
-* new temperature. The corner's own temperature is read from a bench resistor,
-* because the header's .temp reaches the deck as no parameter. tt and the cold
-* corners move to 85 C, the hot corners to -40 C.
-let corner_temp = @rsp[temp]
-let other_temp = 85
-if corner_temp gt 56
-  let other_temp = -40
-end
-option temp=$&other_temp
+* new temperature.
+source $ROOT/benches/control/other_temp.ngs
+option temp=$other_temp
 source $ROOT/benches/control/dc_null.ngs
 let drift_residual_mv = abs(null_pins) * 1000
 let drift_temp = @rsp[temp]

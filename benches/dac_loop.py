@@ -12,23 +12,22 @@ from dasla_meas import DataError  # noqa: E402
 CELL = "dasla_dac"
 OPEN = "dasla_dac_open"
 UNITS = 13                           # reference units on vbt in the replica's difference branch
-REFERENCE = re.compile(r"^(XMref_\d+ rep_out) vbt ", re.M)
+REFERENCE = re.compile(r"^(XMref_\d+) rep_out vbt (.*)$", re.M)
 SWEEP = "dec 40 1e3 1e10"
 
 
 def open_loop_cell(netlist):
     """dasla_dac with its reference units' gates on vbt_loop, fed from vbt through 1 MH and from an AC source through 1 F.
 
-    As many dummy units keep the reference gates' load on vbt, with their
-    drains on a source near rep_out.
+    A copy of each reference unit, its drain on a source near rep_out, keeps
+    the reference gates' load on vbt.
     """
     text = model_fit.subckt_text(netlist, CELL)
-    broken, count = REFERENCE.subn(r"\1 vbt_loop ", text)
-    if count != UNITS:
-        raise DataError(f"expected {UNITS} reference units on vbt in {CELL}, found {count}")
-    dummies = "".join(
-        f"XMdummy_{k} dummy_drain vbt vss vss sky130_fd_pr__nfet_01v8 L=4.2 W=1.7 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98\n"
-        for k in range(UNITS))
+    units = REFERENCE.findall(text)
+    if len(units) != UNITS:
+        raise DataError(f"expected {UNITS} reference units on vbt in {CELL}, found {len(units)}")
+    broken = REFERENCE.sub(r"\1 rep_out vbt_loop \2", text)
+    dummies = "".join(f"{name}_dummy dummy_drain vbt {rest}\n" for name, rest in units)
     loop = ("Lbreak vbt vbt_loop 1e6\nCinject vbt_loop inject 1\nvinject inject vss dc 0 ac 1\n"
             "vdummy dummy_drain vss 0.9\n" + dummies)
     header, rest = broken.split("\n", 1)
@@ -37,14 +36,8 @@ def open_loop_cell(netlist):
 
 
 def loop_deck(corner, cell):
-    return f"""DASLA trim DAC replica loop gain, opened at the reference units' gates
-.include {corner.header}
-.include {corner.netlist}
-{cell}
-vdd VDD 0 {{vdd}}
-iref VDD IREF 100u
-xbias VDD 0 IREF vbn dasla_bias
-
+    head = model_fit.loop_deck_head(corner, "DASLA trim DAC replica loop gain, opened at the reference units' gates", cell)
+    return head + f"""
 * DAC AT CODE 32 INTO THE INPUT STAGE'S OUTPUT LEVEL
 vloadp outp 0 {{vdd - 0.3}}
 vloadn outn 0 {{vdd - 0.3}}

@@ -106,6 +106,12 @@ def loop_gain(corner, name, deck):
     return figures, loop, margin, unity
 
 
+def loop_deck_head(corner, title, cell):
+    """The opening of a loop bench's deck: title, models, netlist, the opened cell, supply and bias."""
+    return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{cell}\n"
+            "vdd VDD 0 {vdd}\niref VDD IREF 100u\nxbias VDD 0 IREF vbn dasla_bias\n")
+
+
 def loop_bench(name, open_loop_cell, loop_deck):
     """A loop bench run by signoff: cut the loop in the simulated netlist's cell, run its deck, read the loop gain."""
     corner = corner_from_environment()

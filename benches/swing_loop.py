@@ -40,14 +40,8 @@ def open_loop_cell(netlist):
 def loop_deck(corner, cell):
     # 1 kH closes the loop for the operating point and opens it above a few Hz;
     # 1 F carries the AC drive onto the gate.
-    return f"""DASLA swing loop gain, opened at the loop amplifier's input
-.include {corner.header}
-.include {corner.netlist}
-{cell}
-vdd VDD 0 {{vdd}}
-iref VDD IREF 100u
-xbias VDD 0 IREF vbn dasla_bias
-xswing VDD 0 vbn vtail rp loopin {OPEN}
+    head = model_fit.loop_deck_head(corner, "DASLA swing loop gain, opened at the loop amplifier's input", cell)
+    return head + f"""xswing VDD 0 vbn vtail rp loopin {OPEN}
 
 * DRIVER ON THE TAIL LINE, FULLY SWITCHED FROM CH2'S LEVELS
 xdriver VDD 0 vbn vtail x3p x3n OUTP OUTN dasla_driver

@@ -24,7 +24,8 @@ def test_every_reference_gate_moves_and_the_sinks_stay():
     assert cell.startswith(".subckt dasla_dac_open vdd vss vbn ")
     assert len(re.findall(r"^XMref_\d+ rep_out vbt_loop ", cell, re.M)) == 13
     assert re.search(r"^XMsink0_0 sink0 vbt vss ", cell, re.M)
-    assert len(re.findall(r"^XMdummy_\d+ dummy_drain vbt ", cell, re.M)) == 13
+    # each dummy is a copy of a reference unit, its size included
+    assert len(re.findall(r"^XMref_\d+_dummy dummy_drain vbt vss vss sky130_fd_pr__nfet_01v8 L=4.2 W=1.7 ", cell, re.M)) == 13
     assert "dasla_bias" not in cell
     assert cell.index("Lbreak vbt vbt_loop") < cell.index(".ends")
 
