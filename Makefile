@@ -29,10 +29,10 @@ help:
 	  layout '5 s' 'build/layout/dasla_core.gds' \
 	  layout-png '5 s' 'doc/dasla_core_layout.png' \
 	  model '2 s' 'build/model/dasla_la.osdi' \
-	  model-spread '200 model draws, 5.5 min' 'doc/model_spread.md and its histogram' \
+	  model-spread '200 model draws, 5 min' 'doc/model_spread.md and its histogram' \
 	  flow '1 flow run on 2 cores, 1 to 2 min' 'build/flow, the routed calibration logic' \
 	  flow-png '5 s' 'doc/dasla_cal_routed.png' \
-	  crossings 'ac, prbs and cal at 8 crossings, 9 min' 'doc/crossings.md' \
+	  crossings 'ac, prbs and cal at 8 crossings, 6 min' 'doc/crossings.md' \
 	  datasheet-runs 'every bench and corner, as check' 'doc/runs and the datasheet plots in doc/' \
 	  datasheet '2 s' 'doc/datasheet.md from doc/runs' \
 	  clean '1 s' 'removes build/'

@@ -86,9 +86,9 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | Routing violations of the calibration logic, stock OpenROAD flow | 0 max | 0 | 0 | 0 |  | met | flow | routed logic (OpenROAD) |
 | Worst setup slack, slow and fast corners, 5% derate | 0 min | 27.04 | 27.04 | 27.04 | ns | met | flow | routed logic (OpenROAD) |
 | Worst hold slack, slow and fast corners, 5% derate | 0 min | 0.164 | 0.164 | 0.164 | ns | met | flow | routed logic (OpenROAD) |
-| Output step of the calibration unit at code 32, in LSB, sign included | 0.4 to 0.6 | 0.4992 | 0.4996 | 0.4998 | LSB | met | extracted | transistors, core extracted |
-| Input-referred trim step, change from one end of the temperature range to the other | -3.5 to 3.5 | -1.121 | 0.1621 | 1.261 | % | met | extracted | transistors, core extracted |
-| Phase margin of the trim DAC's gm-replica loop | 60 min | 75.73 | 80.99 | 86.88 | deg | met | extracted | transistors, core extracted |
+| Output step of the calibration unit at code 32, in LSB, sign included | 0.4 to 0.6 | 0.4991 | 0.4996 | 0.4998 | LSB | met | extracted | transistors, core extracted |
+| Input-referred trim step, change from one end of the temperature range to the other | -3.5 to 3.5 | -1.121 | 0.162 | 1.261 | % | met | extracted | transistors, core extracted |
+| Phase margin of the trim DAC's gm-replica loop | 60 min | 75.72 | 80.99 | 86.88 | deg | met | extracted | transistors, core extracted |
 | Input-referred offset after calibration, read again at the other end of the temperature range | 1 max | 0.003891 | 0.08776 | 0.6059 | mV | met | extracted | transistors, core extracted |
 | Peak-to-peak deterministic jitter at 10 mVpp with 1.0 mV of DC offset at the pins | 60 max | 25.06 | 30.57 | 36.24 | ps | met | extracted | transistors, core extracted |
 | Differential output swing inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 345 | 411 | 439.5 | mV | met | extracted | transistors, core extracted |

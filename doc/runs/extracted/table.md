@@ -16,9 +16,9 @@
 | Output noise to 2 GHz over midband gain, estimated from .noise | at most 400 | 113.97 | uV | tt | 113.97 | 113.97 | met on the schematic (stretch) |
 | Model -3 dB bandwidth against the transistors, magnitude of the error | at most 10 | 2.3826 | % | ff_hot | 2.06 | 2.3826 | met on the schematic |
 | Model eye opening at 10 mVpp, 2^15-1 pattern | at least 0.7 | 0.96478 | UI | tt | 0.96478 | 0.96478 | met on the schematic (stretch) |
-| Output step of the calibration unit at code 32, in LSB, sign included | at least 0.4, at most 0.6 | 0.49916 | LSB | ss_hot | 0.49916 | 0.49981 | met on the schematic |
+| Output step of the calibration unit at code 32, in LSB, sign included | at least 0.4, at most 0.6 | 0.49914 | LSB | ss_hot | 0.49914 | 0.4998 | met on the schematic |
 | Input-referred trim step, change from one end of the temperature range to the other | at least -3.5, at most 3.5 | 1.2609 | % | ss_cold | -1.1215 | 1.2609 | met on the schematic |
-| Phase margin of the trim DAC's gm-replica loop | at least 60 | 75.727 | deg | ss_cold vdd=1.89 | 75.727 | 86.884 | met on the schematic |
+| Phase margin of the trim DAC's gm-replica loop | at least 60 | 75.725 | deg | ss_cold vdd=1.89 | 75.725 | 86.883 | met on the schematic |
 | Input-referred offset after calibration, read again at the other end of the temperature range | at most 1 | 0.6059 | mV | ff_hot sample 2 | 0.0038905 | 0.6059 | met on the schematic |
 | Peak-to-peak deterministic jitter at 10 mVpp with 1.0 mV of DC offset at the pins | at most 60 | 36.236 | ps | ss_cold vinpp=0.01 vos_pins=0.001 | 25.056 | 36.236 | met on the schematic |
 | Differential output swing inside the design window, inputs of 10 and 500 mVpp | at least 320, at most 480 | 345 | mV | ff_hot vdd=1.71 vinpp=0.01 | 345 | 439.45 | met on the schematic |
