@@ -22,7 +22,7 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 24 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 59 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
 - **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
 
@@ -159,28 +159,28 @@ The d_cosim wrapper passes rst_n to the Verilated core as a level, so a reset he
 
 ## CI
 
-`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 24 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 19.8 min, its faults 1.6 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).
+`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 59 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 20.2 min, its faults 1.8 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).
 
 | Bench | Runs | Mean per run | CPU time |
 |---|---|---|---|
-| ac | 20 (5 corners, 2 supplies, 2 common modes) | 3.3 s | 1.1 min |
-| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 88 s | 44 min |
-| link | 5 | 60 s | 5.0 min |
-| dc_offset | 100 (20 draws, 5 corners) | 8.5 s | 14 min |
-| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 44 s | 73 min |
-| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 3.3 s | 12 min |
+| ac | 20 (5 corners, 2 supplies, 2 common modes) | 3.6 s | 1.2 min |
+| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 107 s | 53 min |
+| link | 5 | 67 s | 5.6 min |
+| dc_offset | 100 (20 draws, 5 corners) | 7.7 s | 13 min |
+| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 40 s | 67 min |
+| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 3.7 s | 14 min |
 | headroom | 20 | 2.4 s | 0.8 min |
-| dac | 5 | 20 s | 1.7 min |
-| swing_loop, dac_loop | 10 each | under 1 s | 0.2 min |
-| power, noise, node_caps | 3 | 2 to 9 s | 0.3 min |
+| dac | 5 | 11 s | 0.9 min |
+| swing_loop, dac_loop | 10 each | about 1 s | 0.3 min |
+| power, noise, node_caps | 3 | 3 to 12 s | 0.4 min |
 | model | 5 | 16 s | 1.3 min |
-| model_eye | 1 | 59 s | 1.0 min |
-| logic | 1 | 91 s | 1.5 min |
-| flow | 1, on two cores | 72 s | 1.2 min |
+| model_eye | 1 | 56 s | 0.9 min |
+| logic | 1 | 90 s | 1.5 min |
+| flow | 1, on two cores | 74 s | 1.2 min |
 | faults | the gain row (20 ac runs), the calibration-step row (5 dac runs), the model bandwidth and model gain rows (5 model runs each) and the logic bench | | 6 min |
 | dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
 
-That is about 163 CPU minutes. cal and prbs are nearly three quarters of it.
+That is about 166 CPU minutes. cal and prbs are nearly three quarters of it.
 
 ## Sign-off
 
