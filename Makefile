@@ -95,10 +95,10 @@ $(BUILD)/model/dasla_la.osdi: model/dasla_la.va
 	openvaf $< -o $@ >$(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 
 # PRBS STIMULI
-stimuli: $(BUILD)/stim/prbs7_2x.sp $(BUILD)/stim/prbs7_link.sp
+stimuli: $(BUILD)/stim/prbs7_lead.sp $(BUILD)/stim/prbs7_link.sp
 
-$(BUILD)/stim/prbs7_2x.sp: benches/make_stimulus.py Makefile
-	python3 $< $@ --settle 2n --patterns 2
+$(BUILD)/stim/prbs7_lead.sp: benches/make_stimulus.py Makefile
+	python3 $< $@ --settle 2n --lead 16 --patterns 1
 
 $(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py Makefile
 	python3 $< $@ --settle 1800n --patterns 2

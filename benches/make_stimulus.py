@@ -13,6 +13,7 @@ def main():
     parser.add_argument("output", type=Path, help="source file, for example build/stim/prbs7.sp")
     parser.add_argument("--settle", type=parse_quantity, required=True, help="time before the first bit (s)")
     parser.add_argument("--patterns", type=int, required=True, help="repetitions of the pattern")
+    parser.add_argument("--lead", type=int, default=0, help="bits from the end of the pattern sent before the first repetition")
     parser.add_argument("--rate", type=parse_quantity, default=2.5e9, help="bit rate (b/s)")
     parser.add_argument("--edge", type=parse_quantity, default=30e-12, help="20%% to 80%% edge time (s)")
     parser.add_argument("--order", type=int, choices=(7, 15), default=7, help="PRBS order")
@@ -20,10 +21,18 @@ def main():
 
     if args.patterns < 1 or args.rate <= 0:
         parser.error("patterns and rate must be positive")
+    pattern = list(prbs(args.order))
+    if not 0 <= args.lead <= len(pattern):
+        parser.error(f"lead must be 0 to {len(pattern)} bits")
     command = " ".join(["benches/make_stimulus.py", *sys.argv[1:]])
-    bits = list(prbs(args.order)) * args.patterns
+
+    # The lead gives the first measured bit the history of a running stream.
+    bits = pattern[len(pattern) - args.lead:] + pattern * args.patterns
+    ui = 1 / args.rate
+    end = args.settle + len(bits) * ui
+    marks = {"last_pattern_from": end - len(pattern) * ui, "last_pattern_to": end}
     try:
-        write_stimulus(args.output, bits, args.settle, 1 / args.rate, args.edge, command)
+        write_stimulus(args.output, bits, args.settle, ui, args.edge, command, marks=marks)
     except ValueError as error:
         parser.error(str(error))
 

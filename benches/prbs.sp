@@ -2,7 +2,7 @@
 .include $ROOT/spice/dasla.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/code32.sp
-.include $ROOT/build/stim/prbs7_2x.sp
+.include $ROOT/build/stim/prbs7_lead.sp
 
 * SOURCE DRIVE
 * vac serves the pin-to-source AC below and then carries the DC offset.
@@ -24,15 +24,20 @@ source $ROOT/benches/control/pin_ratio.ngs
 let offset_source = offset_target / pin_ratio
 alter vac dc = $&offset_source
 
-* PATTERNS
+* PATTERN
 * The first bit is at 2 ns (make stimuli): the operating point already holds
 * the chain at the level sent before it, and a 20 ns wait gave the same
-* waveform to the microvolt. The second pattern, from 52.8 ns, is measured.
+* waveform to the microvolt. The last 16 bits of the pattern lead the measured
+* pattern, so that every measured bit follows the bits of a running stream.
 save OUTP OUTN INP INN
-tran 2p 104n 0 5p
+let sim_stop = last_pattern_to + 400p
+let pins_from = last_pattern_from + 400p
+set sim_stop = "$&sim_stop"
+set pins_from = "$&pins_from"
+tran 2p $sim_stop 0 5p
 let pins = v(INP) - v(INN)
-meas tran pin_max max pins from=53.2n to=104n
-meas tran pin_min min pins from=53.2n to=104n
+meas tran pin_max max pins from=$pins_from to=$sim_stop
+meas tran pin_min min pins from=$pins_from to=$sim_stop
 let vin_pins_mvpp = (pin_max - pin_min) * 1000
 let vin_offset_mv = (pin_max + pin_min) / 2 * 1000
 echo "vin_pins_mvpp = $&vin_pins_mvpp"

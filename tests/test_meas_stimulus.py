@@ -110,6 +110,23 @@ def test_make_stimulus_writes_source_and_bits(tmp_path):
     assert (start, ui) == (pytest.approx(20e-9), pytest.approx(400e-12))
 
 
+def test_make_stimulus_lead_sends_the_pattern_end_first(tmp_path):
+    run = make_stimulus(tmp_path, "lead.sp", "--settle", "2n", "--lead", "16", "--patterns", "1")
+    assert run.returncode == 0, run.stderr
+    bits, start, ui = read_bits(tmp_path / "lead.bits")
+    pattern = prbs(7)
+    assert np.array_equal(bits, np.concatenate([pattern[-16:], pattern]))
+    marks = dict(line.split()[1::2] for line in (tmp_path / "lead.sp").read_text().splitlines() if line.startswith(".csparam"))
+    assert float(marks["last_pattern_from"]) == pytest.approx(2e-9 + 16 * ui)
+    assert float(marks["last_pattern_to"]) == pytest.approx(2e-9 + 143 * ui)
+
+
+def test_make_stimulus_rejects_a_lead_longer_than_the_pattern(tmp_path):
+    run = make_stimulus(tmp_path, "long.sp", "--settle", "2n", "--lead", "128", "--patterns", "1")
+    assert run.returncode != 0
+    assert "lead" in run.stderr
+
+
 def test_make_stimulus_prbs15(tmp_path):
     run = make_stimulus(tmp_path, "prbs15.sp", "--settle", "1u", "--patterns", "1", "--order", "15")
     assert run.returncode == 0, run.stderr
