@@ -1,4 +1,4 @@
-"""Block decks in tests/cases, run with plain ngspice after `make all`."""
+"""Block and kit decks in tests/cases, run with plain ngspice after `make all`."""
 import re
 import shutil
 import subprocess
@@ -39,3 +39,10 @@ def test_latch_decisions_and_hold():
     assert figures["pass"] == 1
     assert figures["comp_held"] == 1
     assert figures["resolve_ns"] < 20
+
+
+def test_resistor_thermal_noise():
+    figures = run_deck("resistor_noise.sp")
+    for model in ("generic_po", "high_po_5p73", "high_po"):
+        assert figures[f"{model}_ohm"] > 100, model
+        assert abs(figures[f"{model}_ratio"] - 1) < 0.05, model

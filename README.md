@@ -85,6 +85,12 @@ The setup slack is set by latch_clk, which is launched at the falling clock edge
 
 The plot above is written by `make flow-png` (layout/plot.py) from the flow's GDS. It shows the layers up to met3, so the met4 and met5 power straps are left out.
 
+## Noise
+
+The noise bench (`benches/noise.sp`) integrates the differential output noise of the whole chain to 2 GHz in `.noise` and divides it by the midband gain. Every resistor of the chain makes its thermal noise there. The kit's combined models, which signoff and the corner headers load, build res_high_po_5p73 from the generic-width res_high_po, whose head and body are linear resistors, so the extracted core's loads are counted like any other. At tt the res_high_po_5p73 loads of the input stage and core give 9.8% of the chain's output noise power, and 9.9% of that of the input stage and core in the model fit (per-device summaries of `.noise`).
+
+The kit's other library, libs.tech/ngspice, has a behavioural res_high_po_5p73 whose value depends on v(r0, r1), and it makes no noise (6.6e-14 V/rtHz from a lone 520 ohm instance). No deck of this project loads that library. `tests/cases/resistor_noise.sp` checks that res_generic_po, res_high_po_5p73 and the generic-width res_high_po each give 4kTR within 5% at tt, with R read from the operating point. A noise-only copy beside a res_high_po_5p73 doubles its noise power there and fails the check.
+
 ## Model
 
 `model/dasla_la.va` is a continuous-time Verilog-A model of the chain, compiled by OpenVAF (`make model`). The pin difference, shorted while cal_short is high, is summed with the input-referred offset, the trim step of each code away from 32 and the half-LSB step of the calibration unit. A gain stage with the first pole drives a tanh limit, which drives the second pole and the outputs. A white noise density sits at the input for `.noise`. Transient noise comes from a seeded source in the testbench.

@@ -267,3 +267,9 @@ The before column of the settled and prbs rows comes from the same commands on a
 
 `make datasheet` stopped with "row dac_loop_stability has no value in doc/runs/extracted/values.csv" after `make datasheet-runs`. The target still ran the benches of the first datasheet (ac, prbs, link, dc_offset, cal, power, noise, dac, model, model_eye), so the rows of the settled, headroom, node_caps, swing_loop and dac_loop benches had no run, and the committed table of the previous tree held them only because it had been copied from a CI run, not from the command that doc/runs/README.md names. Fix: the target's bench list holds every bench of the chain but logic and flow, which have runs of their own, and the table was made again by it.
 
+
+## res_high_po_5p73 loads read as silent in .noise
+
+A lone res_high_po_5p73 (l 7.9 um) loaded from the kit's libs.tech/ngspice library gave 6.6e-14 V/rtHz in `.noise`, against 2.94e-9 V/rtHz for 4kTR of its 521 ohm (plain ngspice at tt). That library's model is a behavioural resistor whose value depends on v(r0, r1), and ngspice gives such a resistor no noise. It suggested that the loads of the input stage and both Cherry-Hooper stages were silent in the noise bench and the model fit, and that a noise-only copy (R beside -R with noisy=0) should be added beside each of them.
+The benches do not load that library. signoff and the corner headers load the combined models, where res_high_po_5p73 is the generic-width res_high_po with linear head and body resistors. The same lone instance loaded that way gave 2.937e-9 V/rtHz. In a copy of the noise bench's tt run with per-device summaries, the head and body of every res_high_po_5p73 load, in the extracted core too, carry thermal noise, 9.8% of the output noise power in all. A noise-only copy beside a res_high_po_5p73 in the resistor_noise deck doubled its noise power (ratio 2.00 to 4kTR), so it would have counted these loads twice.
+Fix: no copy in the benches. `tests/cases/resistor_noise.sp` checks that each resistor model of the design gives 4kTR within 5% from the models that the benches load, so a change of library that silences one fails the test suite.
