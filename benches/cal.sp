@@ -77,7 +77,11 @@ alter rheld_short = 1m
 alter rheld_clock = 1m
 alter edrive gain = 1
 option noopiter
+let code32_shift = (code - 32) * 0.65m / ac1.pin_ratio
+set code32_shift = "$&code32_shift"
 set null_source = vlevel
+set null_guess = 0
+set null_first_step = 2m
 source $ROOT/benches/control/dc_null.ngs
 let residual_mv = abs(null_pins) * 1000
 echo "residual_points = $&null_points"
@@ -85,7 +89,11 @@ echo "residual_mv = $&residual_mv"
 
 * RESIDUAL AT THE OTHER END OF THE TEMPERATURE RANGE
 * The draw and the held code stay, and the models are evaluated again at the
-* new temperature.
+* new temperature. The null moves by a fraction of a millivolt, so the walk
+* starts from the first one at its finest step.
+let held_null = null_drive
+set null_guess = "$&held_null"
+set null_first_step = 0.2m
 source $ROOT/benches/control/other_temp.ngs
 option temp=$other_temp
 source $ROOT/benches/control/dc_null.ngs
@@ -98,12 +106,17 @@ option temp=$&corner_temp
 
 * OFFSET AT CODE 32
 * The untrimmed offset of the same draw, as dc_offset reads it, as a check.
+* The walk starts where a trim step of 0.65 mV at the pins puts the null.
+let code32_guess = held_null - $code32_shift
+set null_guess = "$&code32_guess"
+set null_first_step = 2m
 alter vheld5 dc = $&supply
 foreach bit 4 3 2 1 0
   alter vheld$bit dc = 0
 end
 source $ROOT/benches/control/dc_null.ngs
 let offset_mv = -null_pins * 1000
+echo "offset_points = $&null_points"
 echo "offset_mv = $&offset_mv"
 .endc
 .end
