@@ -1,4 +1,7 @@
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+PDK_ROOT := /opt/pdk
+$(info PDK_ROOT is not set, so the sky130A kit is taken from /opt/pdk)
+endif
 export PDK_ROOT
 XSCHEMRC := xschem/xschemrc
 BUILD := build
@@ -24,7 +27,7 @@ help:
 	  target cost writes \
 	  all '20 s' 'build/: netlists, core layout, stimuli, corner headers, d_cosim library, model' \
 	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
-	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, doc/link_eye.png' \
+	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, build/link: sim log and eye' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
 	  layout '5 s' 'build/layout/dasla_core.gds' \
 	  layout-png '5 s' 'doc/dasla_core_layout.png' \
@@ -33,7 +36,7 @@ help:
 	  flow '1 flow run on 2 cores, 1 to 2 min' 'build/flow, the routed calibration logic' \
 	  flow-png '5 s' 'doc/dasla_cal_routed.png' \
 	  crossings 'ac, prbs and cal at 8 crossings, 6 min' 'doc/crossings.md' \
-	  datasheet-runs 'every bench and corner, as check' 'doc/runs and the datasheet plots in doc/' \
+	  datasheet-runs 'every bench and corner, as check' 'doc/runs, the datasheet plots and doc/link_eye.png' \
 	  datasheet '2 s' 'doc/datasheet.md from doc/runs' \
 	  clean '1 s' 'removes build/'
 
@@ -49,19 +52,25 @@ kit:
 
 # NETLISTS FROM XSCHEM
 # xschem exits 1 with no netlist when HOME has no .xschem, and undo files collide when many runs start together.
+# xschem closes its stdout and stderr when they are redirected, unless it runs with --pipe, and then its log is empty.
 # xschem still writes a netlist when it cannot find a symbol, with the device marked IS MISSING, so that is an error too.
 netlists: $(NETLISTS)
 
+XSCHEM_NETLIST = xschem -n -s -q -x --pipe --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+  -o $(abspath $(@D)) -N $(@F) $<
+
 $(BUILD)/netlist/%.spice: xschem/%.sch | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1; echo $$? >$(@D)/$*.status
+	$(XSCHEM_NETLIST) </dev/null >$(@D)/$*.log 2>&1; echo $$? >$(@D)/$*.status
 	@if grep -q 'IS MISSING' $@ 2>/dev/null; then \
 	  grep 'IS MISSING' $@ | head -3; \
-	  echo "$@: symbols not found in the xschem library of PDK_ROOT=$(PDK_ROOT)" >&2; rm -f $@; exit 1; \
+	  echo "$@: symbols not found in the xschem library of PDK_ROOT=$(PDK_ROOT), log in $(@D)/$*.log" >&2; \
+	  rm -f $@; exit 1; \
 	fi
-	@test "$$(cat $(@D)/$*.status)" -eq 0 -a -s $@ || \
-	  { cat $(@D)/$*.log; echo "$@: xschem exit $$(cat $(@D)/$*.status)" >&2; rm -f $@; exit 1; }
+	@test "$$(cat $(@D)/$*.status)" -eq 0 -a -s $@ || { \
+	  tail -n 20 $(@D)/$*.log; \
+	  echo "$@: no netlist, xschem exit $$(cat $(@D)/$*.status), log in $(@D)/$*.log" >&2; \
+	  echo "command: $(XSCHEM_NETLIST)" >&2; rm -f $@; exit 1; }
 
 # The core netlist carries its Cherry-Hooper stage inline.
 $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
@@ -111,20 +120,33 @@ $(BUILD)/hdr/%.sp: benches/corner_header.py signoff/dasla.limits.toml | kit
 	python3 $< $* $@
 
 # SET-UP, TESTS AND THE MAIN JOB
+# pip builds in the source folder it is given, so it is given a copy under build/.
+export PYTHONPYCACHEPREFIX := $(abspath $(BUILD))/pycache
+
 setup:
-	python3 -m pip install -q --disable-pip-version-check "./python[test]"
+	@rm -rf $(BUILD)/python && mkdir -p $(BUILD) && cp -r python $(BUILD)/python
+	python3 -m pip install -q --disable-pip-version-check "./$(BUILD)/python[test]"
 
 test: setup all
-	python3 -m pytest -q tests
+	python3 -m pytest -q -o cache_dir=$(BUILD)/pytest_cache tests
 	$(MAKE) logic-check cosim-check
 
 LINK_RUN := $(BUILD)/signoff/dasla.sim.link/spec/link/tt
+LINK_OUT := $(BUILD)/link
 
+# The summary is printed even when signoff fails on a missed row, because it shows the errors.
 link: setup all
-	signoff sim signoff/dasla.toml link --corner tt
-	python3 benches/link_post.py --data $(LINK_RUN)/link.dat --start 1800n --stop 1900n \
-	  --bits $(BUILD)/stim/prbs7_link.bits --eye doc/link_eye.png
-	@echo "eye diagram: doc/link_eye.png"
+	@mkdir -p $(LINK_OUT)
+	@echo "signoff sim signoff/dasla.toml link --corner tt >$(LINK_OUT)/signoff_sim.log"
+	@rm -rf $(LINK_RUN)
+	@signoff sim signoff/dasla.toml link --corner tt >$(LINK_OUT)/signoff_sim.log 2>&1; status=$$?; \
+	  python3 benches/link_post.py --run $(LINK_RUN) --start 1800n --stop 1900n \
+	    --bits $(BUILD)/stim/prbs7_link.bits --eye $(LINK_OUT)/link_eye.png || status=1; \
+	  echo "  signoff sim log    $(LINK_OUT)/signoff_sim.log"; \
+	  if [ $$status -ne 0 ]; then \
+	    tail -n 20 $(LINK_OUT)/signoff_sim.log; \
+	    echo "link failed, signoff sim log in $(LINK_OUT)/signoff_sim.log" >&2; exit 1; \
+	  fi
 
 # SIGN-OFF
 check: all

@@ -40,10 +40,15 @@ logic-check: $(LOGIC_BUILD)/Vtb_dasla_cal
 	$< +verilator+quiet
 
 # SEARCH IN NGSPICE
+# The deck ends with PASS and exit 0 only when every check in it passed.
 cosim-check: $(COSIM_BUILD)/dasla_cal_cosim.so $(COSIM_BUILD)/dasla_logic.sp $(or $(BUILD),build)/hdr/tt.sp
 	cd $(COSIM_BUILD) && ROOT=$(CURDIR) ngspice -n -b $(CURDIR)/tests/cases/logic_cosim.sp \
 	  >logic_cosim.log 2>&1; status=$$?; \
-	  grep -E '^(final_code =|cal_done at|cal_short high|FAIL|PASS)' logic_cosim.log; exit $$status
+	  grep -E '^(final_code =|cal_done at|cal_short high|FAIL|PASS)' logic_cosim.log; \
+	  if [ $$status -ne 0 ] || ! grep -q '^PASS' logic_cosim.log; then \
+	    tail -n 20 logic_cosim.log; \
+	    echo "cosim-check failed, ngspice exit $$status, log in $(COSIM_BUILD)/logic_cosim.log" >&2; exit 1; \
+	  fi
 
 # LOGIC BENCH AROUND THE MODEL AND RESET TEST
 # The command of the signoff logic bench, run in a folder of its own.

@@ -9,7 +9,8 @@ DATASHEET_CORE_RUN := $(BUILD)/signoff/dasla_core
 
 # DATASHEET RUNS
 # Every bench at every corner again, about as long as the sign-off itself. The
-# run tables are copied into doc/runs and the plots drawn from the run folders.
+# run tables are copied into doc/runs and the plots drawn from the run folders,
+# the eye of the README (doc/link_eye.png) from the link run at tt.
 # signoff exits 1 on a missed row, which the tables record (the schematic run
 # misses the swing row), so only a missing table stops the target.
 datasheet-runs: all
@@ -22,7 +23,7 @@ datasheet-runs: all
 	  logic:$(DATASHEET_LOGIC_RUN) flow:$(DATASHEET_FLOW_RUN); do \
 	  mkdir -p doc/runs/$${run%%:*} && cp $${run#*:}/spec/table.md $${run#*:}/spec/values.csv doc/runs/$${run%%:*}/ || exit 1; \
 	done
-	python3 doc/plots.py $(DATASHEET_RUN)/spec doc
+	python3 doc/plots.py $(DATASHEET_RUN)/spec doc --bits $(BUILD)/stim/prbs7_link.bits
 
 # DATASHEET
 datasheet: doc/datasheet.md

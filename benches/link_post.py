@@ -7,7 +7,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from dasla_meas import DataError, bit_errors, parse_quantity, plot_eye, read_bits, read_waveform  # noqa: E402
+from dasla_meas import (DataError, bit_errors, eye_opening, log_figures, parse_quantity, plot_eye,  # noqa: E402
+                        pwl_crossing, read_bits, read_waveform)
+
+LOGIC_THRESHOLD = 0.9  # V, where the link and cal decks read CAL_EN and CAL_DONE
+
+
+def summary(run, result, eye, ui, start, stop):
+    """Lines for the integrator from the run folder's log and deck, beside the figures of the data."""
+    figures = log_figures(run / "run.log", ["vin_pins_mvpp", "final_code", "done_at"])
+    enable_at = pwl_crossing(run / "run.sp", "venable", LOGIC_THRESHOLD)
+    rows = [
+        ("pin amplitude", f"{figures['vin_pins_mvpp']:.1f} mVpp"),
+        ("final code", f"{figures['final_code']:.0f}"),
+        ("calibration time", f"{(figures['done_at'] - enable_at) * 1e6:.3f} us from CAL_EN"),
+        ("bit errors", f"{result.errors} of {result.compared} bits, {start * 1e9:g} to {stop * 1e9:g} ns"),
+        ("eye height", f"{eye.height * 1e3:.1f} mV"),
+        ("eye width", f"{eye.width:.3f} UI, {eye.width * ui * 1e12:.1f} ps"),
+    ]
+    return [f"link run {run}"] + [f"  {name:<18} {value}" for name, value in rows]
 
 
 def main():
@@ -16,12 +34,18 @@ def main():
     parser.add_argument("--stop", type=parse_quantity, required=True, help="end of the compared window (s)")
     parser.add_argument("--bits", type=Path, default=ROOT / "build/stim/prbs7.bits", help="sent bits from make_stimulus.py")
     parser.add_argument("--eye", type=Path, help="also write an eye diagram to this PNG")
-    parser.add_argument("--data", type=Path, help="wrdata file, instead of $SIGNOFF_DIR/link.dat")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--data", type=Path, help="wrdata file, instead of $SIGNOFF_DIR/link.dat")
+    source.add_argument("--run", type=Path, help="finished run folder of the link bench: print a summary "
+                        "from its link.dat, run.log and run.sp in place of the sign-off figures")
     args = parser.parse_args()
 
-    if args.data is None and not os.environ.get("SIGNOFF_DIR"):
-        sys.exit("link_post: SIGNOFF_DIR is not set and no --data was given")
-    data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "link.dat"
+    if args.data is None and args.run is None and not os.environ.get("SIGNOFF_DIR"):
+        sys.exit("link_post: SIGNOFF_DIR is not set and no --data or --run was given")
+    if args.run:
+        data = args.run / "link.dat"
+    else:
+        data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "link.dat"
 
     try:
         sent, origin, ui = read_bits(args.bits)
@@ -29,13 +53,19 @@ def main():
             raise DataError(f"window starts at {args.start:g} s, before the first bit at {origin:g} s")
         time, volts = read_waveform(data)
         result = bit_errors(time, volts, sent, origin, ui, args.start, args.stop)
+        if args.run:
+            eye = eye_opening(time, volts, origin, ui, args.start, args.stop)
+            lines = summary(args.run, result, eye, ui, args.start, args.stop)
+        else:
+            lines = [f"bit_errors = {result.errors}", f"latency_ui = {result.latency:.3f}"]
         if args.eye:
             plot_eye(args.eye, time, volts, origin, ui, args.start, args.stop, title="link")
+            if args.run:
+                lines.append(f"  {'eye diagram':<18} {args.eye}")
     except DataError as error:
         sys.exit(f"link_post: {error}")
 
-    print(f"bit_errors = {result.errors}")
-    print(f"latency_ui = {result.latency:.3f}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -12,12 +12,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from dasla_meas import DataError, plot_eye, read_waveform, read_wrdata  # noqa: E402
+from dasla_meas import DataError, plot_eye, read_bits, read_waveform, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 UI = 400e-12
 PATTERN = 127 * UI
 PRBS_START = 2e-9
+LINK_WINDOW = (1800e-9, 1900e-9)  # the compared window of the link bench's post command
 
 
 def frequency_response(run, output):
@@ -42,6 +43,12 @@ def eye(run, amplitude, output):
     stop = PRBS_START + 2 * PATTERN
     plot_eye(output, time, volts, PRBS_START, UI, stop - PATTERN, stop,
              title=f"tt, 1.71 V, {float(amplitude) * 1e3:.0f} mVpp in,")
+
+
+def link_eye(run, bits, output):
+    sent, origin, ui = read_bits(bits)
+    time, volts = read_waveform(run / "link" / "tt" / "link.dat")
+    plot_eye(output, time, volts, origin, ui, *LINK_WINDOW, title="link at tt,")
 
 
 def calibration(run, output):
@@ -69,6 +76,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="spec folder of the signoff sim run")
     parser.add_argument("output", type=Path, help="folder for the PNG files")
+    parser.add_argument("--bits", type=Path, default=ROOT / "build/stim/prbs7_link.bits",
+                        help="sent bits of the link bench")
     arguments = parser.parse_args()
 
     try:
@@ -76,6 +85,7 @@ def main():
         eye(arguments.run, "0.01", arguments.output / "datasheet_eye_10mv.png")
         eye(arguments.run, "0.5", arguments.output / "datasheet_eye_500mv.png")
         calibration(arguments.run, arguments.output / "datasheet_cal.png")
+        link_eye(arguments.run, arguments.bits, arguments.output / "link_eye.png")
     except DataError as error:
         sys.exit(f"plots: {error}")
 

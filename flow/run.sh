@@ -2,6 +2,12 @@
 # Run as: flow/run.sh RUN_FOLDER
 set -euo pipefail
 
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "FLOW_HOME='${FLOW_HOME:-}' must point at the flow folder of the OpenROAD flow scripts" \
+    "(the folder that holds their Makefile, such as /opt/orfs/flow)" >&2
+  exit 1
+fi
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "${1:?run folder}"
 work=$(cd "$1" && pwd)

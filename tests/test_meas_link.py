@@ -251,3 +251,63 @@ def test_link_post_fails_without_the_sent_bits(tmp_path):
     run = run_post("link_post.py", tmp_path, "--bits", "none.bits", "--start", "22n", "--stop", "120n")
     assert run.returncode != 0
     assert "cannot read sent bits" in run.stderr
+
+
+# LINK SUMMARY
+
+LINK_LOG = """pin_ratio = 0.492239
+done_at             =  1.550489e-06
+pin_max             =  5.000020e-03 at=  1.853184e-06
+code_bit            =  1.799948e+00
+vin_pins_mvpp = 10
+final_code = 41
+"""
+LINK_DECK = """* link
+.param vdd=1.8
+venable enable_source 0 pwl(0 0 160n 0 160.2n {vdd})
+"""
+
+
+def link_folder(folder, log=LINK_LOG, deck=LINK_DECK, data=None):
+    """Run folder of the link bench: two flipped bits, every third edge 40 ps late, +-0.2 V."""
+    received = SENT.copy()
+    received[[100, 101]] ^= 1
+    time, values = nrz(received, delay=1.7 * UI, shifts=every(3, 40e-12))
+    save(folder / "link.dat", time, values)
+    if data is not None:
+        (folder / "link.dat").write_text(data)
+    for name, text in (("run.log", log), ("run.sp", deck)):
+        if text is not None:
+            (folder / name).write_text(text)
+    write_bits(folder / "prbs7.bits", SENT, ORIGIN, UI, "test")
+
+
+def test_link_summary_of_a_known_run(tmp_path):
+    link_folder(tmp_path)
+    run = run_post("link_post.py", tmp_path, "--run", ".", "--bits", "prbs7.bits", "--start", "22n", "--stop", "120n",
+                   "--eye", "eye.png")
+    assert run.returncode == 0, run.stderr
+    rows = dict(re.fullmatch(r"  (\w+(?: \w+)*)\s{2,}(.*)", line).groups() for line in run.stdout.splitlines()[1:])
+    assert rows["pin amplitude"] == "10.0 mVpp"
+    assert rows["final code"] == "41"
+    assert rows["calibration time"] == "1.390 us from CAL_EN"
+    assert re.fullmatch(r"2 of 24\d bits, 22 to 120 ns", rows["bit errors"])
+    assert rows["eye height"] == "400.0 mV"
+    assert rows["eye width"] == "0.900 UI, 360.0 ps"
+    assert rows["eye diagram"] == "eye.png"
+    assert (tmp_path / "eye.png").read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("files, message", [
+    ({"log": None}, "cannot read log"),
+    ({"log": LINK_LOG.replace("final_code = 41\n", "")}, "no final_code in the log"),
+    ({"deck": "* link\n.param vdd=1.8\n"}, "no PWL source venable"),
+    ({"deck": LINK_DECK.replace("{vdd}", "{vhigh}")}, "cannot read '{vhigh}'"),
+    ({"data": " 0.0 0.1\n 1e-9 0.x2\n"}, "not a number"),
+])
+def test_link_summary_fails_on_missing_or_garbled_input(tmp_path, files, message):
+    link_folder(tmp_path, **files)
+    run = run_post("link_post.py", tmp_path, "--run", ".", "--bits", "prbs7.bits", "--start", "22n", "--stop", "120n")
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert run.stdout == ""

@@ -4,6 +4,7 @@ from .link import LinkResult, bit_errors, sample_bits
 from .prbs import prbs
 from .response import (bandwidth, fit_two_poles, gain_at, limit_amplitude, two_pole_bandwidth,
                        two_pole_response, white_equivalent)
+from .runlog import log_figures, pwl_crossing
 from .scaling import source_amplitude
 from .stimulus import pwl_points, read_bits, source_line, write_bits, write_stimulus
 from .trim import code_value, logic_level, search_codes

@@ -1,0 +1,33 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from dasla_meas import DataError, prbs, write_bits  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(plots)
+
+
+def test_link_eye_from_a_link_run(tmp_path):
+    ui, origin = 400e-12, 1800e-9 - 4e-9
+    sent = np.concatenate([prbs(7), prbs(7)])
+    time = np.arange(0.0, 1905e-9, 5e-12)
+    slot = np.clip(((time - origin) // ui).astype(int), 0, sent.size - 1)
+    (tmp_path / "link" / "tt").mkdir(parents=True)
+    np.savetxt(tmp_path / "link" / "tt" / "link.dat", np.column_stack([time, np.where(sent[slot], 0.2, -0.2)]))
+    write_bits(tmp_path / "prbs7.bits", sent, origin, ui, "test")
+    plots.link_eye(tmp_path, tmp_path / "prbs7.bits", tmp_path / "link_eye.png")
+    assert (tmp_path / "link_eye.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_link_eye_without_the_link_run(tmp_path):
+    write_bits(tmp_path / "prbs7.bits", prbs(7), 0.0, 400e-12, "test")
+    with pytest.raises(DataError, match="link.dat"):
+        plots.link_eye(tmp_path, tmp_path / "prbs7.bits", tmp_path / "link_eye.png")

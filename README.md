@@ -63,7 +63,7 @@ The crossings outside CI are in `doc/crossings.md`, written by `make crossings` 
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
 
-The eye above is written by `make link` (benches/link_post.py) from its `signoff sim` run of the link bench at tt, with the core extracted. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
+The eye above is drawn by `make datasheet-runs` (doc/plots.py) from the datasheet run's link bench at tt, with the core extracted. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
 
 ![Layout of dasla_core](doc/dasla_core_layout.png)
 
@@ -194,13 +194,26 @@ The project is judged by the machine's `signoff` command, which this project nee
 
 ## Set-up and use
 
-On a fresh machine with the tools of this workplace (ngspice 45, xschem, Verilator, the sky130A PDK under `PDK_ROOT`, `signoff`), two commands do all the set-up.
+On a fresh machine with the tools of this workplace (ngspice 45, xschem, Verilator, the sky130A PDK under `PDK_ROOT`, `signoff`), two commands do all the set-up. Apart from installing the measurement package with pip, both write only under `build/`. When `PDK_ROOT` is not set, make takes the kit from `/opt/pdk` and prints a one-line notice saying so.
 
-The main job calibrates the chain at the typical corner and then limits PRBS7 at 10 mVpp. It prints the pin amplitude, the final code, the bit errors and the latency, and writes the eye diagram to `doc/link_eye.png`:
+The main job calibrates the chain at the typical corner and then limits PRBS7 at 10 mVpp:
 
 ```
 make link
 ```
+
+The output of `signoff sim` goes to `build/link/signoff_sim.log` and the eye diagram to `build/link/link_eye.png`. The summary printed at the end (benches/link_post.py) is read from the run folder:
+
+| Line | Meaning |
+|---|---|
+| pin amplitude | differential input at INP and INN during the data (mVpp) |
+| final code | trim code held by the logic after the search |
+| calibration time | CAL_EN rising to CAL_DONE rising, both read at 0.9 V (us) |
+| bit errors | received bits against the sent PRBS7 over the compared window, 1800 to 1900 ns |
+| eye height | lowest one less highest zero at the best phase, over the same window (mV) |
+| eye width | unit interval less the peak-to-peak spread of the zero crossings (UI and ps) |
+
+The sign-off row `link` reads the bit errors that the bench's own post command prints. When the run fails, the tail of the log is printed.
 
 The tests (the measurement package, the block decks, the Verilator bench of the logic and a calibration search through d_cosim):
 
@@ -208,7 +221,9 @@ The tests (the measurement package, the block decks, the Verilator bench of the 
 make test
 ```
 
-`make model-spread` repeats the model's residual spread, and `make datasheet-runs` followed by `make datasheet` repeats the datasheet's runs and writes `doc/datasheet.md` from their tables in `doc/runs/`. `make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone, and `make help` lists every target with its cost and what it writes. A wrong `PDK_ROOT` stops the build at once with the kit path it looked for, and a netlist whose symbols the kit's xschem library lacks (IS MISSING) is an error, not a target. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
+A block deck that fails names its log in `build/tests/` and shows its end, and a failed `make cosim-check` does the same with `build/cosim/logic_cosim.log`.
+
+`make model-spread` repeats the model's residual spread, and `make datasheet-runs` followed by `make datasheet` repeats the datasheet's runs and writes `doc/datasheet.md` from their tables in `doc/runs/`. `make flow` routes the calibration logic in `build/flow` and prints its figures, and `make flow-png` plots the result. `make check` runs the sign-off alone, and `make help` lists every target with its cost and what it writes. A wrong `PDK_ROOT` stops the build at once with the kit path it looked for, and a netlist whose symbols the kit's xschem library lacks (IS MISSING) is an error, not a target. When xschem fails, make prints its command, exit status and the end of its log in `build/netlist/`. `make flow` needs `FLOW_HOME` set to the flow folder of the OpenROAD flow scripts. `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` and its own time.
 
 ## Blocks
 
