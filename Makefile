@@ -125,7 +125,7 @@ export PYTHONPYCACHEPREFIX := $(abspath $(BUILD))/pycache
 
 setup:
 	@rm -rf $(BUILD)/python && mkdir -p $(BUILD) && cp -r python $(BUILD)/python
-	python3 -m pip install -q --disable-pip-version-check "./$(BUILD)/python[test]"
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore "./$(BUILD)/python[test]"
 
 test: setup all
 	python3 -m pytest -q -o cache_dir=$(BUILD)/pytest_cache tests

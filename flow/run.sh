@@ -3,8 +3,12 @@
 set -euo pipefail
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
-  echo "FLOW_HOME='${FLOW_HOME:-}' must point at the flow folder of the OpenROAD flow scripts" \
-    "(the folder that holds their Makefile, such as /opt/orfs/flow)" >&2
+  if [ -z "${FLOW_HOME:-}" ]; then
+    echo "FLOW_HOME is not set." >&2
+  else
+    echo "FLOW_HOME=$FLOW_HOME holds no Makefile." >&2
+  fi
+  echo "FLOW_HOME must point at the flow folder of the OpenROAD flow scripts, such as /opt/orfs/flow." >&2
   exit 1
 fi
 
