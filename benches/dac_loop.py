@@ -42,7 +42,7 @@ def loop_deck(corner, cell):
 vloadp outp 0 {{vdd - 0.3}}
 vloadn outn 0 {{vdd - 0.3}}
 vcode5 code5 0 {{vdd}}
-xdac VDD 0 vbn 0 code5 0 0 0 0 0 outp outn {OPEN}
+xdac VDD 0 vbn tap_hi tap_lo 0 code5 0 0 0 0 0 outp outn {OPEN}
 
 .control
 {model_fit.CONTROL_START}op

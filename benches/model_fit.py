@@ -109,7 +109,8 @@ def loop_gain(corner, name, deck):
 def loop_deck_head(corner, title, cell):
     """The opening of a loop bench's deck: title, models, netlist, the opened cell, supply and bias."""
     return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{cell}\n"
-            "vdd VDD 0 {vdd}\niref VDD IREF 100u\nxbias VDD 0 IREF vbn dasla_bias\n")
+            "vdd VDD 0 {vdd}\niref VDD IREF 100u\nxbias VDD 0 IREF vbn dasla_bias\n"
+            "xref VDD 0 vsw tap_hi tap_lo dasla_ref\n")
 
 
 def loop_bench(name, open_loop_cell, loop_deck):
@@ -156,8 +157,9 @@ rsn sn INN 50
 
 * BLOCKS
 xbias VDD 0 IREF vbn dasla_bias
+xref VDD 0 vsw tap_hi tap_lo dasla_ref
 xinput VDD 0 INP INN CAL_SHORT vbn x1p x1n dasla_input
-xdac VDD 0 vbn CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
+xdac VDD 0 vbn tap_hi tap_lo CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
 xcore VDD 0 vbn x1p x1n x3p x3n dasla_core
 
 * TRIM AT CODE 32, INPUT CONNECTED
@@ -217,8 +219,9 @@ en {negative} cm drive 0 -0.5
 
 * BLOCKS AND THE CDR INPUT
 xbias VDD 0 IREF vbn dasla_bias
+xref VDD 0 vsw tap_hi tap_lo dasla_ref
 {blocks}
-xswing VDD 0 vbn vtail dasla_swing
+xswing VDD 0 vbn vsw vtail dasla_swing
 xdriver VDD 0 vbn vtail x3p x3n OUTP OUTN dasla_driver
 xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
 vlatch LATCH_CLK 0 0

@@ -41,7 +41,7 @@ def loop_deck(corner, cell):
     # 1 kH closes the loop for the operating point and opens it above a few Hz;
     # 1 F carries the AC drive onto the gate.
     head = model_fit.loop_deck_head(corner, "DASLA swing loop gain, opened at the loop amplifier's input", cell)
-    return head + f"""xswing VDD 0 vbn vtail rp loopin {OPEN}
+    return head + f"""xswing VDD 0 vbn vsw vtail rp loopin {OPEN}
 
 * DRIVER ON THE TAIL LINE, FULLY SWITCHED FROM CH2'S LEVELS
 xdriver VDD 0 vbn vtail x3p x3n OUTP OUTN dasla_driver

@@ -15,7 +15,7 @@ UNIT = "sky130_fd_pr__nfet_01v8 L=4.2 W=1.7 nf=1\n+ ad=0.49 as=0.49 pd=3.98 ps=3
 def netlist(units=13):
     references = "".join(f"XMref_{k} rep_out vbt vss vss {UNIT}\n" for k in range(units))
     return (".subckt dasla_bias vdd vss iref vbn\nR1 vbn vss 1k\n.ends\n"
-            ".subckt dasla_dac vdd vss vbn cal_short code5 code4 code3 code2 code1 code0 outp outn\n"
+            ".subckt dasla_dac vdd vss vbn tap_hi tap_lo cal_short code5 code4 code3 code2 code1 code0 outp outn\n"
             f"{references}XMsink0_0 sink0 vbt vss vss {UNIT}\n.ends\n")
 
 

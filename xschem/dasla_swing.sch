@@ -8,83 +8,7 @@ N -1200 -600 -1150 -600 {lab=vdd}
 N -1200 700 -1150 700 {lab=vss}
 N -1200 300 -1150 300 {lab=vbn}
 N 1500 300 1450 300 {lab=vtail}
-N -1000 -480 -1000 -500 {lab=vdd}
-N -1000 -420 -1000 -400 {lab=dt1}
-N -1000 -280 -1000 -300 {lab=dt1}
-N -1000 -220 -1000 -200 {lab=vref}
-N -1000 -80 -1000 -100 {lab=vref}
-N -1000 -20 -1000 0 {lab=db1}
-N -1000 120 -1000 100 {lab=db1}
-N -1000 180 -1000 200 {lab=db2}
-N -1000 320 -1000 300 {lab=db2}
-N -1000 380 -1000 400 {lab=db3}
-N -880 -480 -880 -500 {lab=db3}
-N -880 -420 -880 -400 {lab=db4}
-N -880 -280 -880 -300 {lab=db4}
-N -880 -220 -880 -200 {lab=db5}
-N -880 -80 -880 -100 {lab=db5}
-N -880 -20 -880 0 {lab=db6}
-N -880 120 -880 100 {lab=db6}
-N -880 180 -880 200 {lab=db7}
-N -880 320 -880 300 {lab=db7}
-N -880 380 -880 400 {lab=db8}
-N -760 -480 -760 -500 {lab=db8}
-N -760 -420 -760 -400 {lab=db9}
-N -760 -280 -760 -300 {lab=db9}
-N -760 -220 -760 -200 {lab=db10}
-N -760 -80 -760 -100 {lab=db10}
-N -760 -20 -760 0 {lab=db11}
-N -760 120 -760 100 {lab=db11}
-N -760 180 -760 200 {lab=db12}
-N -760 320 -760 300 {lab=db12}
-N -760 380 -760 400 {lab=db13}
-N -640 -480 -640 -500 {lab=db13}
-N -640 -420 -640 -400 {lab=db14}
-N -640 -280 -640 -300 {lab=db14}
-N -640 -220 -640 -200 {lab=db15}
-N -640 -80 -640 -100 {lab=db15}
-N -640 -20 -640 0 {lab=db16}
-N -640 120 -640 100 {lab=db16}
-N -640 180 -640 200 {lab=vss}
-N -1000 620 -1000 600 {lab=vdd}
-N -1000 680 -1000 700 {lab=vss}
-N -880 620 -880 600 {lab=dt1}
-N -880 680 -880 700 {lab=vss}
-N -760 620 -760 600 {lab=vref}
-N -760 680 -760 700 {lab=vss}
-N -640 620 -640 600 {lab=db1}
-N -640 680 -640 700 {lab=vss}
-N -520 620 -520 600 {lab=db2}
-N -520 680 -520 700 {lab=vss}
-N -400 620 -400 600 {lab=db3}
-N -400 680 -400 700 {lab=vss}
-N -280 620 -280 600 {lab=db4}
-N -280 680 -280 700 {lab=vss}
-N -160 620 -160 600 {lab=db5}
-N -160 680 -160 700 {lab=vss}
-N -40 620 -40 600 {lab=db6}
-N -40 680 -40 700 {lab=vss}
-N 80 620 80 600 {lab=db7}
-N 80 680 80 700 {lab=vss}
-N -1000 770 -1000 750 {lab=db8}
-N -1000 830 -1000 850 {lab=vss}
-N -880 770 -880 750 {lab=db9}
-N -880 830 -880 850 {lab=vss}
-N -760 770 -760 750 {lab=db10}
-N -760 830 -760 850 {lab=vss}
-N -640 770 -640 750 {lab=db11}
-N -640 830 -640 850 {lab=vss}
-N -520 770 -520 750 {lab=db12}
-N -520 830 -520 850 {lab=vss}
-N -400 770 -400 750 {lab=db13}
-N -400 830 -400 850 {lab=vss}
-N -280 770 -280 750 {lab=db14}
-N -280 830 -280 850 {lab=vss}
-N -160 770 -160 750 {lab=db15}
-N -160 830 -160 850 {lab=vss}
-N -40 770 -40 750 {lab=db16}
-N -40 830 -40 850 {lab=vss}
-N -400 -480 -400 -500 {lab=vref}
+N -400 -480 -400 -500 {lab=vsw}
 N -400 -420 -400 -400 {lab=vdd}
 N 0 -480 0 -500 {lab=vdd}
 N 0 -420 0 -400 {lab=r1}
@@ -108,7 +32,7 @@ N 150 -280 150 -300 {lab=rp}
 N 150 -220 150 -200 {lab=vss}
 N 20 20 20 0 {lab=rp}
 N 20 80 20 100 {lab=sr}
-N -20 50 -40 50 {lab=vref}
+N -20 50 -40 50 {lab=vsw}
 N 20 50 50 50 {lab=vss}
 N 20 220 20 200 {lab=sr}
 N 20 280 20 300 {lab=tr}
@@ -160,7 +84,7 @@ N 870 200 890 200 {lab=rp}
 N 830 200 800 200 {lab=vss}
 N 1070 170 1070 150 {lab=ds}
 N 1070 230 1070 250 {lab=ta}
-N 1030 200 1010 200 {lab=vref}
+N 1030 200 1010 200 {lab=vsw}
 N 1070 200 1100 200 {lab=vss}
 N 970 420 970 400 {lab=ta}
 N 970 480 970 500 {lab=vss}
@@ -181,133 +105,18 @@ N 1450 330 1450 350 {lab=vss}
 C {iopin.sym} -1200 -600 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1200 700 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1200 300 0 0 {name=p3 lab=vbn}
-C {opin.sym} 1500 300 0 0 {name=p4 lab=vtail}
+C {ipin.sym} -1200 400 0 0 {name=p4 lab=vsw}
+C {lab_pin.sym} -1150 400 0 1 {name=l400 lab=vsw}
+C {opin.sym} 1500 300 0 0 {name=p5 lab=vtail}
 C {lab_pin.sym} -1150 -600 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -1150 700 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -1150 300 0 1 {name=l3 lab=vbn}
 C {lab_pin.sym} 1450 300 0 0 {name=l4 lab=vtail}
-C {sky130_fd_pr/res_generic_po.sym} -1000 -450 0 0 {name=RD1 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1000 -500 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} -1000 -400 0 0 {name=l6 lab=dt1}
-T {2 of 19 matched segments, about 10 uA} -985 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} -1000 -250 0 0 {name=RD2 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1000 -300 0 0 {name=l7 lab=dt1}
-C {lab_pin.sym} -1000 -200 0 0 {name=l8 lab=vref}
-C {sky130_fd_pr/res_generic_po.sym} -1000 -50 0 0 {name=RD3 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1000 -100 0 0 {name=l9 lab=vref}
-C {lab_pin.sym} -1000 0 0 0 {name=l10 lab=db1}
-C {sky130_fd_pr/res_generic_po.sym} -1000 150 0 0 {name=RD4 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1000 100 0 0 {name=l11 lab=db1}
-C {lab_pin.sym} -1000 200 0 0 {name=l12 lab=db2}
-C {sky130_fd_pr/res_generic_po.sym} -1000 350 0 0 {name=RD5 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1000 300 0 0 {name=l13 lab=db2}
-C {lab_pin.sym} -1000 400 0 0 {name=l14 lab=db3}
-C {sky130_fd_pr/res_generic_po.sym} -880 -450 0 0 {name=RD6 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -880 -500 0 0 {name=l15 lab=db3}
-C {lab_pin.sym} -880 -400 0 0 {name=l16 lab=db4}
-C {sky130_fd_pr/res_generic_po.sym} -880 -250 0 0 {name=RD7 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -880 -300 0 0 {name=l17 lab=db4}
-C {lab_pin.sym} -880 -200 0 0 {name=l18 lab=db5}
-C {sky130_fd_pr/res_generic_po.sym} -880 -50 0 0 {name=RD8 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -880 -100 0 0 {name=l19 lab=db5}
-C {lab_pin.sym} -880 0 0 0 {name=l20 lab=db6}
-C {sky130_fd_pr/res_generic_po.sym} -880 150 0 0 {name=RD9 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -880 100 0 0 {name=l21 lab=db6}
-C {lab_pin.sym} -880 200 0 0 {name=l22 lab=db7}
-C {sky130_fd_pr/res_generic_po.sym} -880 350 0 0 {name=RD10 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -880 300 0 0 {name=l23 lab=db7}
-C {lab_pin.sym} -880 400 0 0 {name=l24 lab=db8}
-C {sky130_fd_pr/res_generic_po.sym} -760 -450 0 0 {name=RD11 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -760 -500 0 0 {name=l25 lab=db8}
-C {lab_pin.sym} -760 -400 0 0 {name=l26 lab=db9}
-C {sky130_fd_pr/res_generic_po.sym} -760 -250 0 0 {name=RD12 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -760 -300 0 0 {name=l27 lab=db9}
-C {lab_pin.sym} -760 -200 0 0 {name=l28 lab=db10}
-C {sky130_fd_pr/res_generic_po.sym} -760 -50 0 0 {name=RD13 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -760 -100 0 0 {name=l29 lab=db10}
-C {lab_pin.sym} -760 0 0 0 {name=l30 lab=db11}
-C {sky130_fd_pr/res_generic_po.sym} -760 150 0 0 {name=RD14 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -760 100 0 0 {name=l31 lab=db11}
-C {lab_pin.sym} -760 200 0 0 {name=l32 lab=db12}
-C {sky130_fd_pr/res_generic_po.sym} -760 350 0 0 {name=RD15 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -760 300 0 0 {name=l33 lab=db12}
-C {lab_pin.sym} -760 400 0 0 {name=l34 lab=db13}
-C {sky130_fd_pr/res_generic_po.sym} -640 -450 0 0 {name=RD16 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 -500 0 0 {name=l35 lab=db13}
-C {lab_pin.sym} -640 -400 0 0 {name=l36 lab=db14}
-C {sky130_fd_pr/res_generic_po.sym} -640 -250 0 0 {name=RD17 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 -300 0 0 {name=l37 lab=db14}
-C {lab_pin.sym} -640 -200 0 0 {name=l38 lab=db15}
-C {sky130_fd_pr/res_generic_po.sym} -640 -50 0 0 {name=RD18 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 -100 0 0 {name=l39 lab=db15}
-C {lab_pin.sym} -640 0 0 0 {name=l40 lab=db16}
-C {sky130_fd_pr/res_generic_po.sym} -640 150 0 0 {name=RD19 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 100 0 0 {name=l41 lab=db16}
-C {lab_pin.sym} -640 200 0 0 {name=l42 lab=vss}
-C {capa.sym} -1000 650 0 0 {name=CD0 m=1 value=13.816f}
-C {lab_pin.sym} -1000 600 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} -1000 700 0 0 {name=l44 lab=vss}
-T {half body of each segment at each end} -985 640 0 0 0.2 0.2 {}
-C {capa.sym} -880 650 0 0 {name=CD1 m=1 value=27.632f}
-C {lab_pin.sym} -880 600 0 0 {name=l45 lab=dt1}
-C {lab_pin.sym} -880 700 0 0 {name=l46 lab=vss}
-C {capa.sym} -760 650 0 0 {name=CD2 m=1 value=27.632f}
-C {lab_pin.sym} -760 600 0 0 {name=l47 lab=vref}
-C {lab_pin.sym} -760 700 0 0 {name=l48 lab=vss}
-C {capa.sym} -640 650 0 0 {name=CD3 m=1 value=27.632f}
-C {lab_pin.sym} -640 600 0 0 {name=l49 lab=db1}
-C {lab_pin.sym} -640 700 0 0 {name=l50 lab=vss}
-C {capa.sym} -520 650 0 0 {name=CD4 m=1 value=27.632f}
-C {lab_pin.sym} -520 600 0 0 {name=l51 lab=db2}
-C {lab_pin.sym} -520 700 0 0 {name=l52 lab=vss}
-C {capa.sym} -400 650 0 0 {name=CD5 m=1 value=27.632f}
-C {lab_pin.sym} -400 600 0 0 {name=l53 lab=db3}
-C {lab_pin.sym} -400 700 0 0 {name=l54 lab=vss}
-C {capa.sym} -280 650 0 0 {name=CD6 m=1 value=27.632f}
-C {lab_pin.sym} -280 600 0 0 {name=l55 lab=db4}
-C {lab_pin.sym} -280 700 0 0 {name=l56 lab=vss}
-C {capa.sym} -160 650 0 0 {name=CD7 m=1 value=27.632f}
-C {lab_pin.sym} -160 600 0 0 {name=l57 lab=db5}
-C {lab_pin.sym} -160 700 0 0 {name=l58 lab=vss}
-C {capa.sym} -40 650 0 0 {name=CD8 m=1 value=27.632f}
-C {lab_pin.sym} -40 600 0 0 {name=l59 lab=db6}
-C {lab_pin.sym} -40 700 0 0 {name=l60 lab=vss}
-C {capa.sym} 80 650 0 0 {name=CD9 m=1 value=27.632f}
-C {lab_pin.sym} 80 600 0 0 {name=l61 lab=db7}
-C {lab_pin.sym} 80 700 0 0 {name=l62 lab=vss}
-C {capa.sym} -1000 800 0 0 {name=CD10 m=1 value=27.632f}
-C {lab_pin.sym} -1000 750 0 0 {name=l63 lab=db8}
-C {lab_pin.sym} -1000 850 0 0 {name=l64 lab=vss}
-C {capa.sym} -880 800 0 0 {name=CD11 m=1 value=27.632f}
-C {lab_pin.sym} -880 750 0 0 {name=l65 lab=db9}
-C {lab_pin.sym} -880 850 0 0 {name=l66 lab=vss}
-C {capa.sym} -760 800 0 0 {name=CD12 m=1 value=27.632f}
-C {lab_pin.sym} -760 750 0 0 {name=l67 lab=db10}
-C {lab_pin.sym} -760 850 0 0 {name=l68 lab=vss}
-C {capa.sym} -640 800 0 0 {name=CD13 m=1 value=27.632f}
-C {lab_pin.sym} -640 750 0 0 {name=l69 lab=db11}
-C {lab_pin.sym} -640 850 0 0 {name=l70 lab=vss}
-C {capa.sym} -520 800 0 0 {name=CD14 m=1 value=27.632f}
-C {lab_pin.sym} -520 750 0 0 {name=l71 lab=db12}
-C {lab_pin.sym} -520 850 0 0 {name=l72 lab=vss}
-C {capa.sym} -400 800 0 0 {name=CD15 m=1 value=27.632f}
-C {lab_pin.sym} -400 750 0 0 {name=l73 lab=db13}
-C {lab_pin.sym} -400 850 0 0 {name=l74 lab=vss}
-C {capa.sym} -280 800 0 0 {name=CD16 m=1 value=27.632f}
-C {lab_pin.sym} -280 750 0 0 {name=l75 lab=db14}
-C {lab_pin.sym} -280 850 0 0 {name=l76 lab=vss}
-C {capa.sym} -160 800 0 0 {name=CD17 m=1 value=27.632f}
-C {lab_pin.sym} -160 750 0 0 {name=l77 lab=db15}
-C {lab_pin.sym} -160 850 0 0 {name=l78 lab=vss}
-C {capa.sym} -40 800 0 0 {name=CD18 m=1 value=27.632f}
-C {lab_pin.sym} -40 750 0 0 {name=l79 lab=db16}
-C {lab_pin.sym} -40 850 0 0 {name=l80 lab=vss}
+T {V_sw = vdd - vsw, about 190 mV from dasla_ref, so the settled output is 2 V_sw at both supply ends} -1000 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -450 0 0 {name=CREF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 -500 0 0 {name=l81 lab=vref}
+C {lab_pin.sym} -400 -500 0 0 {name=l81 lab=vsw}
 C {lab_pin.sym} -400 -400 0 0 {name=l82 lab=vdd}
-T {vref held to vdd, not to vss} -385 -460 0 0 0.2 0.2 {}
-T {V_sw = vdd - vref = 2/19 of vdd: 180 to 199 mV, settled output 2 V_sw, 360 to 400 mV} -1000 -600 0 0 0.2 0.2 {}
-T {A VDD ratio, not a bandgap: no start-up, flat over process and temperature, and both supply ends sit inside 320 to 480 mV} -1000 -570 0 0 0.2 0.2 {}
+T {vsw held to vdd, not to vss} -385 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -450 0 0 {name=RR1 W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -500 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 0 -400 0 0 {name=l84 lab=r1}
@@ -344,9 +153,9 @@ T {wire estimate} 165 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MRP L=0.15 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=l103 lab=rp}
 C {lab_pin.sym} 20 100 0 0 {name=l104 lab=sr}
-C {lab_pin.sym} -40 50 0 1 {name=l105 lab=vref}
+C {lab_pin.sym} -40 50 0 1 {name=l105 lab=vsw}
 C {lab_pin.sym} 50 50 0 0 {name=l106 lab=vss}
-T {1/4 of the driver pair, gate on vref, within 50 mV of the high level of x3} 40 110 0 0 0.2 0.2 {}
+T {1/4 of the driver pair, gate on vsw, within 50 mV of the high level of x3} 40 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MRC L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 200 0 0 {name=l107 lab=sr}
 C {lab_pin.sym} 20 300 0 0 {name=l108 lab=tr}
@@ -422,7 +231,7 @@ T {the loop bench opens the loop at this gate} 810 260 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 200 0 0 {name=MIS L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 150 0 0 {name=l155 lab=ds}
 C {lab_pin.sym} 1070 250 0 0 {name=l156 lab=ta}
-C {lab_pin.sym} 1010 200 0 1 {name=l157 lab=vref}
+C {lab_pin.sym} 1010 200 0 1 {name=l157 lab=vsw}
 C {lab_pin.sym} 1100 200 0 0 {name=l158 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 950 450 0 0 {name=MTA L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 400 0 0 {name=l159 lab=ta}

@@ -1,0 +1,91 @@
+* DASLA start-up of the reference, the swing loop and the trim replica from a supply ramp
+.param ramp=1u
+.param late={ramp + 0.5u}
+
+* SUPPLY AND BENCH REFERENCE
+* The DC values give the operating point, the ramps the transient. IREF arrives
+* 0.5 us after VDD has reached its end.
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+iref vdd iref dc 100u pwl(0 0 {late} 0 {late + 0.2u} 100u)
+
+* BLOCKS
+xbias vdd 0 iref vbn dasla_bias
+xref vdd 0 vsw tap_hi tap_lo dasla_ref
+xswing vdd 0 vbn vsw vtail dasla_swing
+xdriver vdd 0 vbn vtail x3p x3n outp outn dasla_driver
+cop outp 0 50f
+con outn 0 50f
+xdac vdd 0 vbn tap_hi tap_lo 0 code5 0 0 0 0 0 dacp dacn dasla_dac
+
+* FIXTURES
+* CH2's levels and the code follow the supply. The DAC works at code 32 into
+* 100 ohm loads, near the input stage's output level.
+bx3p x3p 0 v = max(v(vdd) - 0.2, 0)
+bx3n x3n 0 v = max(v(vdd) - 0.7, 0)
+bcode5 code5 0 v = v(vdd)
+rloadp vdd dacp 100
+rloadn vdd dacn 100
+
+.control
+* I_ref is read as the drop on the 1x branch's degeneration resistor. ngspice
+* returns a device current only at one point, not along a transient.
+set kit = .msky130_fd_pr__
+set pull = @m.xref.xmsp$kit
+set pull = $pull{nfet_01v8}[id]
+set sense = @m.xref.xmss$kit
+set sense = $sense{nfet_01v8}[id]
+save vdd xref.sa xref.sn vtail xdac.vbt vsw tap_hi tap_lo
+setplot const
+let worst = 0
+
+* DC OPERATING POINT
+op
+let drop_dc = v(vdd) - v(xref.sa)
+let vtail_dc = v(vtail)
+let vbt_dc = v(xdac.vbt)
+let pull_na = $pull * 1e9
+let sense_na = $sense * 1e9
+let vsw_dc_mv = (v(vdd) - v(vsw)) * 1000
+let taps_dc_mv = (v(tap_hi) - v(tap_lo)) * 1000
+let level = 0.9 * v(vdd)
+set drop_dc = "$&drop_dc"
+set vtail_dc = "$&vtail_dc"
+set vbt_dc = "$&vbt_dc"
+set level = "$&level"
+echo "vtail_dc_v = $&vtail_dc"
+echo "vbt_dc_v = $&vbt_dc"
+echo "vsw_dc_mv = $&vsw_dc_mv"
+echo "taps_dc_mv = $&taps_dc_mv"
+echo "startup_pull_na = $&pull_na"
+echo "startup_sense_na = $&sense_na"
+
+* RAMPS OF 1 AND 100 US
+foreach ramp_us 1 100
+  alterparam ramp = $ramp_us{u}
+  reset
+  let stop = ($ramp_us + 10) * 1e-6
+  let step = $ramp_us * 2e-9
+  tran $&step $&stop
+  let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
+  meas tran t90 when v(vdd) = $level rise=1
+  meas tran tsettle when deviation = 0.01 cross=last
+  let last = length(time) - 1
+  let startup = (tsettle - t90) * 1e6
+  let iref_end_pct = (deviation[last]) * 100
+  let pull_gate_end = v(xref.sn)[last]
+  let vtail_end = v(vtail)[last]
+  let vbt_end = v(xdac.vbt)[last]
+  echo "startup_{$ramp_us}us_ramp_us = $&startup"
+  echo "iref_error_{$ramp_us}us_ramp_pct = $&iref_end_pct"
+  echo "pull_gate_{$ramp_us}us_ramp_v = $&pull_gate_end"
+  echo "vtail_{$ramp_us}us_ramp_v = $&vtail_end"
+  echo "vbt_{$ramp_us}us_ramp_v = $&vbt_end"
+  let const.worst = max(const.worst, startup)
+end
+
+* FIGURES
+setplot const
+let startup_us = worst
+echo "startup_us = $&startup_us"
+.endc
+.end

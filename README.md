@@ -55,7 +55,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
 | Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
 
-The replica-bias loop holds the settled level at twice a fraction of VDD, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot, which had grown to 13.1% at ss_hot where the loop lowers the tail current (failure notes, "Edge overshoot grew at ss_hot"), is 10.3% at most since the Cherry-Hooper loads became res_high_po; the share of that change in it was not run apart. Every tail, sink, cascode and bias copy keeps at least 70.6 mV over its saturation voltage. The trim step holds within 1.3% over temperature, and with the loads of the input stage and of both Cherry-Hooper stages drawn in res_high_po, the residual read again at the other end of the temperature range is 0.606 mV at most (trim_drift met; failure notes, "Load resistor mismatch behind the offset's drift"). Supply power rose from 26.2 to 27.72 mW with the swing loop and the trim replica: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 2.9 to 3.1 mV sigma, and the trim range covers every draw with at least 20 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
+The replica-bias loop holds the settled level at twice V_sw, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot, which had grown to 13.1% at ss_hot where the loop lowers the tail current (failure notes, "Edge overshoot grew at ss_hot"), is 10.3% at most since the Cherry-Hooper loads became res_high_po; the share of that change in it was not run apart. Every tail, sink, cascode and bias copy keeps at least 70.6 mV over its saturation voltage. The trim step holds within 1.3% over temperature, and with the loads of the input stage and of both Cherry-Hooper stages drawn in res_high_po, the residual read again at the other end of the temperature range is 0.606 mV at most (trim_drift met; failure notes, "Load resistor mismatch behind the offset's drift"). Supply power rose from 26.2 to 27.72 mW with the swing loop and the trim replica: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 2.9 to 3.1 mV sigma, and the trim range covers every draw with at least 20 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
 
 The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 145 mV above its saturation voltage there (headroom bench, same run).
 
@@ -119,7 +119,7 @@ The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrand
 
 The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode, with its cascode gate made exactly as the driver's. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. The replica's pair device takes its gate from vref, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
 
-V_sw is 2/19 of VDD, from 19 matched res_generic_po segments (W 1 um, L 200 um, about 10 uA). We chose the VDD ratio over a bandgap from the kit's pnp because it needs no start-up, is flat over process and temperature, and leaves both supply ends inside the window: the settled level is about 360 mV at 1.71 V and 398 mV at 1.89 V. Mismatch spreads it by 9.7 mV sigma (2.7%, settled bench, 20 draws at ss_cold and 1.71 V; an earlier tree, whose draws fell on other devices, gave 14 mV), more than the 2.5% at 3 sigma that the plan budgets for the replica tail, because the driver load against the replica load and the loop amplifier's offset add to it; the least draw keeps 21 mV inside the window. A bandgap would take the supply term out, and is not built.
+V_sw comes from dasla_ref (see "Reference" below) as vsw = VDD - V_sw, about 190 mV, so the settled level is about 380 mV at both supply ends: 381.0 mV at 1.71 V and 382.4 mV at 1.89 V by DC at tt (`signoff sim signoff/dasla.toml settled --corner tt --samples 0`). The 10 x 10 um MIM capacitor from vsw to VDD stays in dasla_swing.
 
 The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vref with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45 to 49 dB.
 
@@ -134,6 +134,32 @@ The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vref w
 The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vref and the amplifier pulls vtail up. A plain ngspice transient of dasla_bias, dasla_swing and the driver with the supply ramped from 0 to 1.71 V in 1 us reached the same replica drop (180.5 mV at ss_cold, 181.0 mV at ff_hot) by 2 us. It is a scratch run and not a bench, and it was made before the cascode gates were fed from vtail; it has not been repeated since.
 
 The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver hangs on vtail, fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference and the least headroom of the stack.
+
+## Reference
+
+dasla_ref is a Banba bandgap on sky130_fd_pr__pnp_05v5_W3p40L3p40 at 1:8 (eight separate instances), whose branch current is I_ref = V_BE / R1 + V_T ln 8 / R2, about 6 uA at tt. Copies of I_ref flow in res_high_po resistors, the same kind as R1 and R2, so each output is a resistor ratio times a flat voltage:
+
+| Port | Use | Level |
+|---|---|---|
+| vsw | swing loop reference, VDD - V_sw | V_sw 189 to 191 mV |
+| tap_hi, tap_lo | trim DAC's replica pair | 72 mV apart, tap_lo about 1.09 V from ground |
+
+The amplifier is an nfet_01v8_lvt pair with pfet_01v8_lvt loads, and its output is the mirror gate vpg with a 30 x 30 um MIM capacitor to VDD. Every pfet copy and the vsw sink carry 0.3 V of res_high_po degeneration, so their match is set by the resistors. The block draws about 40 uA.
+
+While the pnps are off, va and vb both sit on R1 and differ by under 1 mV, so the start-up must carry the loop past that region. MSS compares va with V_BE of a small pnp (QS) plus a V_GS, and while va is lower, an inverter turns on MSP, which pulls vpg down. Once va is within about 50 mV of that level, MSP sees 0 V on its gate. The ref_loop bench sweeps the mirror gates with the loop open and finds exactly one DC solution at every corner and both supplies, and the startup bench ramps VDD from 0 in 1 and 100 us with IREF arriving after it.
+
+| Figure | Bench | Result | Target |
+|---|---|---|---|
+| Loop phase margin | ref_loop, 5 corners, 2 supplies | 77.3 to 81.2 degrees, unity gain 0.16 to 0.31 MHz | 60 degrees min |
+| V_sw over corners and supplies | ref_loop | 186.8 to 191.2 mV | |
+| DC solutions of the loop | ref_loop | 1 | 1 |
+| Start-up, VDD at 90% to I_ref within 1% | startup, tt and ss_cold with 3 draws | 0.86 to 1.91 us | 5 us max |
+| Start-up pull once settled | startup | under 1 pA | |
+| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.94 to +2.64% | 3.5% max |
+| Trim step change over -40 to 85 C | dac, 5 corners | -1.35 to +1.49% | 3.5% max |
+| V_sw mismatch, sigma | 30 instances in one plain ngspice run at tt | 0.50% | |
+
+The V_sw mismatch is 1.5% at 3 sigma, above the 1% we aimed for. Most of it is the pair's offset, which moves V_sw by about 0.9% a millivolt through the PTAT half of I_ref.
 
 ## Capacitance of the gain path
 

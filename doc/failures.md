@@ -267,3 +267,18 @@ The before column of the settled and prbs rows comes from the same commands on a
 
 `make datasheet` stopped with "row dac_loop_stability has no value in doc/runs/extracted/values.csv" after `make datasheet-runs`. The target still ran the benches of the first datasheet (ac, prbs, link, dc_offset, cal, power, noise, dac, model, model_eye), so the rows of the settled, headroom, node_caps, swing_loop and dac_loop benches had no run, and the committed table of the previous tree held them only because it had been copied from a CI run, not from the command that doc/runs/README.md names. Fix: the target's bench list holds every bench of the chain but logic and flow, which have runs of their own, and the table was made again by it.
 
+
+## Reference amplifier without headroom at ss_cold
+
+The first dasla_ref amplifier had a pfet_01v8_lvt input pair on va and vb with its tail copied from the mirror gate. At ss_cold and 1.71 V, V_BE is about 0.82 V and the pair's source sat within 0.1 V of VDD, so the tail left saturation (plain ngspice operating points of the reference alone at the five corners).
+Fix: an nfet_01v8_lvt pair (W 80 um, L 8 um) with its tail fed from its own copy of I_ref, and pfet_01v8_lvt mirror devices, so that vpg stays above the tail node by at least 0.2 V at ss_cold.
+
+## Start-up pull reversed at ss_cold
+
+The first start-up device was an nfet from vpg to va, its gate at V_BE of a small pnp plus a V_GS. At ss_cold the settled vpg (0.54 V) lies below va (0.82 V), so the device conducted backwards and held 0.38 uA between the two nodes. The amplifier then sat about 9 mV off balance and V_sw fell to 131 mV (plain ngspice operating point at ss_cold).
+Fix: the sense device (MSS) only steers a weak pull-up on sk, and an inverter drives a separate pull-down (MSP) from vpg to ground. Once va is within about 50 mV of V_BE of QS, MSP sees 0 V on its gate and carries about 0.1 pA.
+
+## Mirror mismatch of the reference
+
+With plain pfet_01v8_lvt mirror devices (W 16 um, L 4 um) and an undegenerated nfet sink for vsw, V_sw spread by 2.2% sigma over 30 instances in one plain ngspice run at tt with the kit's mismatch on. The lvt pfet's V_GS spreads by 1.2 mV at that size, about 1.1% of current each.
+Fix: 0.3 V of res_high_po degeneration under every mirror copy and under the vsw sink, larger devices, a wider R2 and RSW, and lvt loads sized so that both drains of the pair sit at the same level. The same run gives 0.50% sigma.
