@@ -236,11 +236,12 @@ make test
 |---|---|---|
 | dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround into a cascoded reference of four tail units, whose drain an lvt cascode and weak diode hold at 0.33 to 0.49 V among the tails' drains, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
 | dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads of four res_high_po 5.73 x 12.43 um in parallel, 110-unit tail (3 mA at tt), half of each termination body as a capacitor at each end |
-| dasla_dac | vdd vss vbn cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair, so the input-referred step holds over temperature |
+| dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair, so the input-referred step holds over temperature |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
 | dasla_driver | vdd vss vbn vtail inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, its cascode gate from a narrow diode (W 0.48 um, L 1.5 um) fed through a PMOS mirror by one tail unit on vtail, a 20 x 20 um MIM capacitor on the cascode gate, 6 x 6 um MIM filter capacitors at the outputs; vbn is no longer used inside |
-| dasla_swing | vdd vss vbn vtail | replica half-circuit at 1/4 of the driver (pair device on vref, four driver loads in series, 48-unit tail and cascode, cascode gate made as the driver's), a loop amplifier that drives vtail until the replica's load drop equals V_sw, and V_sw itself, 2/19 of VDD from matched res_generic_po segments |
+| dasla_swing | vdd vss vbn vsw vtail | replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 48-unit tail and cascode, cascode gate made as the driver's), a loop amplifier that drives vtail until the replica's load drop equals V_sw = vdd - vsw |
+| dasla_ref | vdd vss vsw tap_hi tap_lo | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
