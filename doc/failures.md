@@ -273,3 +273,18 @@ The before column of the settled and prbs rows comes from the same commands on a
 A lone res_high_po_5p73 (l 7.9 um) loaded from the kit's libs.tech/ngspice library gave 6.6e-14 V/rtHz in `.noise`, against 2.94e-9 V/rtHz for 4kTR of its 521 ohm (plain ngspice at tt). That library's model is a behavioural resistor whose value depends on v(r0, r1), and ngspice gives such a resistor no noise. It suggested that the loads of the input stage and both Cherry-Hooper stages were silent in the noise bench and the model fit, and that a noise-only copy (R beside -R with noisy=0) should be added beside each of them.
 The benches do not load that library. signoff and the corner headers load the combined models, where res_high_po_5p73 is the generic-width res_high_po with linear head and body resistors. The same lone instance loaded that way gave 2.937e-9 V/rtHz. In a copy of the noise bench's tt run with per-device summaries, the head and body of every res_high_po_5p73 load, in the extracted core too, carry thermal noise, 9.8% of the output noise power in all. A noise-only copy beside a res_high_po_5p73 in the resistor_noise deck doubled its noise power (ratio 2.00 to 4kTR), so it would have counted these loads twice.
 Fix: no copy in the benches. `tests/cases/resistor_noise.sp` checks that each resistor model of the design gives 4kTR within 5% from the models that the benches load, so a change of library that silences one fails the test suite.
+
+## Reference amplifier without headroom at ss_cold
+
+The first dasla_ref amplifier had a pfet_01v8_lvt input pair on va and vb with its tail copied from the mirror gate. At ss_cold and 1.71 V, V_BE is about 0.82 V and the pair's source sat within 0.1 V of VDD, so the tail left saturation (plain ngspice operating points of the reference alone at the five corners).
+Fix: an nfet_01v8_lvt pair (W 80 um, L 8 um) with its tail fed from its own copy of I_ref, and pfet_01v8_lvt mirror devices, so that vpg stays above the tail node by at least 0.2 V at ss_cold.
+
+## Start-up pull reversed at ss_cold
+
+The first start-up device was an nfet from vpg to va, its gate at V_BE of a small pnp plus a V_GS. At ss_cold the settled vpg (0.54 V) lies below va (0.82 V), so the device conducted backwards and held 0.38 uA between the two nodes. The amplifier then sat about 9 mV off balance and V_sw fell to 131 mV (plain ngspice operating point at ss_cold).
+Fix: the sense device (MSS) only steers a weak pull-up on sk, and an inverter drives a separate pull-down (MSP) from vpg to ground. Once va is within about 50 mV of V_BE of QS, MSP sees 0 V on its gate and carries about 0.1 pA.
+
+## Mirror mismatch of the reference
+
+With plain pfet_01v8_lvt mirror devices (W 16 um, L 4 um) and an undegenerated nfet sink for vsw, V_sw spread by 2.2% sigma over 30 instances in one plain ngspice run at tt with the kit's mismatch on. The lvt pfet's V_GS spreads by 1.2 mV at that size, about 1.1% of current each.
+Fix: 0.3 V of res_high_po degeneration under every mirror copy and under the vsw sink, larger devices, a wider R2 and RSW, and lvt loads sized so that both drains of the pair sit at the same level. The same run gives 0.50% sigma.
