@@ -6,19 +6,47 @@ vdrive drive 0 dc 0
 
 * DEVICES MEANT TO BE SATURATED
 * Kit devices of schematic blocks, as pairs of instance path under xdut and model.
-* Each is read from its own vds and vdsat. One DAC sink serves for all, since they
-* are one size, and one cascode of each size. The calibration unit carries no
-* current at code 32 and is left out.
+* Each is read from its own vds and vdsat. Every device of the bias, the cascode gate
+* line and the two replica loops is listed, diodes included. One device stands for
+* others of its size only where they share drain and source: one sink for each bit,
+* whose units share their net, and one of the 13 reference units on rep_out. The
+* calibration unit carries no current at code 32 and is left out.
 .control
+* input stage and driver
 set saturated = ( xinput.xmt nfet_01v8 )
 set saturated = ( $saturated xdriver.xmt nfet_01v8 xdriver.xmc nfet_01v8 )
-set saturated = ( $saturated xswing.xmrt nfet_01v8 xswing.xmrc nfet_01v8 xswing.xmta nfet_01v8 )
-set saturated = ( $saturated xdac.xmsink0_0 nfet_01v8 xdac.xmsink5_0 nfet_01v8 )
+
+* swing replica, its loop amplifier and the cascode gate line
+set saturated = ( $saturated xswing.xmrt nfet_01v8 xswing.xmrc nfet_01v8 xswing.xmrp nfet_01v8_lvt )
+set saturated = ( $saturated xswing.xmta nfet_01v8 xswing.xmir nfet_01v8 xswing.xmis nfet_01v8 )
+set saturated = ( $saturated xswing.xmlr pfet_01v8_lvt xswing.xmls pfet_01v8_lvt )
+set saturated = ( $saturated xswing.xmor pfet_01v8_lvt xswing.xmos pfet_01v8_lvt )
+set saturated = ( $saturated xswing.xmnd nfet_01v8 xswing.xmno nfet_01v8 )
+set saturated = ( $saturated xswing.xmr nfet_01v8 xswing.xmpd pfet_01v8 )
+set saturated = ( $saturated xswing.xmps pfet_01v8 xswing.xmb nfet_01v8 )
+
+* trim DAC sinks and cascodes
+set saturated = ( $saturated xdac.xmsink0_0 nfet_01v8 xdac.xmsink1_0 nfet_01v8 )
+set saturated = ( $saturated xdac.xmsink2_0 nfet_01v8 xdac.xmsink3_0 nfet_01v8 )
+set saturated = ( $saturated xdac.xmsink4_0 nfet_01v8 xdac.xmsink5_0 nfet_01v8 )
+set saturated = ( $saturated xdac.xmsink_fixed nfet_01v8 xdac.xmcascode_fixed nfet_03v3_nvt )
 set saturated = ( $saturated xdac.xmcascode0 nfet_03v3_nvt xdac.xmcascode1 nfet_03v3_nvt )
 set saturated = ( $saturated xdac.xmcascode2 nfet_03v3_nvt xdac.xmcascode3 nfet_03v3_nvt )
 set saturated = ( $saturated xdac.xmcascode4 nfet_03v3_nvt xdac.xmcascode5 nfet_03v3_nvt )
+
+* trim DAC gm replica and its loop amplifier
+set saturated = ( $saturated xdac.xmrep_tail nfet_01v8 xdac.xmref_0 nfet_01v8 )
+set saturated = ( $saturated xdac.xmrep_hi nfet_01v8_lvt xdac.xmrep_lo nfet_01v8_lvt )
+set saturated = ( $saturated xdac.xmload_ref pfet_01v8_lvt xdac.xmload_out pfet_01v8_lvt )
+set saturated = ( $saturated xdac.xmamp_tail nfet_01v8 xdac.xmamp_in nfet_01v8_lvt xdac.xmamp_fb nfet_01v8_lvt )
+set saturated = ( $saturated xdac.xmamp_mirror pfet_01v8_lvt xdac.xmamp_out pfet_01v8_lvt )
+
+* bias
 set saturated = ( $saturated xbias.xmdeg nfet_01v8 xbias.xmvbn nfet_01v8 xbias.xmcas nfet_01v8_lvt )
 set saturated = ( $saturated xbias.xmpout pfet_01v8 xbias.xmpcas pfet_01v8 )
+set saturated = ( $saturated xbias.xmref nfet_01v8 xbias.xmpdiode pfet_01v8 xbias.xmweak nfet_01v8_lvt )
+
+* reference, dasla_ref
 .endc
 
 * Tails of the drawn core, by the name of their source net. Extraction renumbers the

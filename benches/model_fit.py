@@ -218,8 +218,8 @@ en {negative} cm drive 0 -0.5
 * BLOCKS AND THE CDR INPUT
 xbias VDD 0 IREF vbn dasla_bias
 {blocks}
-xswing VDD 0 vbn vtail dasla_swing
-xdriver VDD 0 vbn vtail x3p x3n OUTP OUTN dasla_driver
+xswing VDD 0 vbn vtail vcas dasla_swing
+xdriver VDD 0 vtail vcas x3p x3n OUTP OUTN dasla_driver
 xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
 vlatch LATCH_CLK 0 0
 cop OUTP 0 50f

@@ -41,10 +41,10 @@ def loop_deck(corner, cell):
     # 1 kH closes the loop for the operating point and opens it above a few Hz;
     # 1 F carries the AC drive onto the gate.
     head = model_fit.loop_deck_head(corner, "DASLA swing loop gain, opened at the loop amplifier's input", cell)
-    return head + f"""xswing VDD 0 vbn vtail rp loopin {OPEN}
+    return head + f"""xswing VDD 0 vbn vtail vcas rp loopin {OPEN}
 
 * DRIVER ON THE TAIL LINE, FULLY SWITCHED FROM CH2'S LEVELS
-xdriver VDD 0 vbn vtail x3p x3n OUTP OUTN dasla_driver
+xdriver VDD 0 vtail vcas x3p x3n OUTP OUTN dasla_driver
 vx3p x3p 0 {{vdd - 0.2}}
 vx3n x3n 0 {{vdd - 0.7}}
 cop OUTP 0 50f

@@ -13,8 +13,8 @@ xdac VDD VSS vbn CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
 xcore VDD VSS vbn x1p x1n x3p x3n dasla_core
 
 * OUTPUT
-xswing VDD VSS vbn vtail dasla_swing
-xdriver VDD VSS vbn vtail x3p x3n OUTP OUTN dasla_driver
+xswing VDD VSS vbn vtail vcas dasla_swing
+xdriver VDD VSS vtail vcas x3p x3n OUTP OUTN dasla_driver
 xlatch VDD VSS LATCH_CLK OUTP OUTN COMP dasla_latch
 
 .ends dasla

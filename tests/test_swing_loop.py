@@ -13,7 +13,7 @@ from swing_loop import open_loop_cell  # noqa: E402
 NETLIST = """.subckt dasla_bias vdd vss iref vbn
 XMIR x rp y vss sky130_fd_pr__nfet_01v8 L=1 W=8
 .ends
-.subckt dasla_swing vdd vss vbn vtail
+.subckt dasla_swing vdd vss vbn vtail vcas
 XMIS ds vref ta vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
 XMIR dr rp ta vss sky130_fd_pr__nfet_01v8 L=1 W=8
 + nf=2 ad=1
@@ -24,7 +24,7 @@ XMRT tr vtail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=24
 
 def test_open_loop_moves_only_the_replica_gate():
     cell = open_loop_cell(NETLIST).splitlines()
-    assert cell[0] == ".subckt dasla_swing_open vdd vss vbn vtail rp loopin"
+    assert cell[0] == ".subckt dasla_swing_open vdd vss vbn vtail vcas rp loopin"
     assert cell[2].startswith("XMIR dr loopin ta vss") and cell[2].endswith("nf=2 ad=1")
     assert cell[1].startswith("XMIS ds vref ta vss")
     assert cell[-1] == ".ends"

@@ -25,51 +25,20 @@ N 0 70 150 70 {lab=s}
 N 150 70 150 30 {lab=s}
 N 150 70 250 70 {lab=s}
 N 0 180 0 240 {lab=t}
-N -860 270 -860 330 {lab=vtail}
-N -860 330 -340 330 {lab=vtail}
 N -60 270 -40 270 {lab=vtail}
+N -340 150 -40 150 {lab=vcas}
+N -1150 -300 -150 -300 {lab=vdd}
+N -1150 380 0 380 {lab=vss}
 N -340 330 -60 330 {lab=vtail}
 N -60 330 -60 270 {lab=vtail}
-N -340 240 -280 240 {lab=vbn}
-N -860 -200 -800 -200 {lab=pg}
-N -800 -200 -740 -200 {lab=pg}
-N -800 -200 -800 -140 {lab=pg}
-N -800 -140 -900 -140 {lab=pg}
-N -900 -170 -900 -140 {lab=pg}
-N -900 -140 -900 240 {lab=pg}
-N -700 -170 -700 110 {lab=vcas}
-N -700 110 -700 150 {lab=vcas}
-N -700 150 -700 160 {lab=vcas}
-N -700 110 -760 110 {lab=vcas}
-N -760 110 -760 190 {lab=vcas}
-N -760 190 -740 190 {lab=vcas}
-N -700 150 -460 150 {lab=vcas}
-N -460 150 -40 150 {lab=vcas}
-N -1150 -300 -900 -300 {lab=vdd}
-N -900 -300 -700 -300 {lab=vdd}
-N -700 -300 -150 -300 {lab=vdd}
 N -150 -300 150 -300 {lab=vdd}
-N -900 -300 -900 -230 {lab=vdd}
-N -700 -300 -700 -230 {lab=vdd}
 N -150 -240 -150 -300 {lab=vdd}
 N 150 -240 150 -300 {lab=vdd}
-N -900 -200 -1000 -200 {lab=vdd}
-N -700 -200 -600 -200 {lab=vdd}
-N -1150 380 -900 380 {lab=vss}
-N -900 380 -700 380 {lab=vss}
-N -700 380 0 380 {lab=vss}
 N 0 380 250 380 {lab=vss}
 N 250 380 420 380 {lab=vss}
 N 420 380 560 380 {lab=vss}
 N 560 380 680 380 {lab=vss}
 N 680 380 820 380 {lab=vss}
-N -900 300 -900 380 {lab=vss}
-N -900 270 -1000 270 {lab=vss}
-N -700 220 -700 240 {lab=vss}
-N -700 240 -700 380 {lab=vss}
-N -700 190 -600 190 {lab=vss}
-N -460 210 -460 240 {lab=vss}
-N -460 240 -700 240 {lab=vss}
 N -150 0 -50 0 {lab=vss}
 N 150 0 50 0 {lab=vss}
 N 0 150 100 150 {lab=vss}
@@ -82,8 +51,9 @@ N 680 -10 680 380 {lab=vss}
 N 820 -10 820 380 {lab=vss}
 C {iopin.sym} -1150 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1150 380 0 1 {name=p2 lab=vss}
-C {ipin.sym} -340 240 0 0 {name=p3 lab=vbn}
-C {ipin.sym} -340 330 0 0 {name=p8 lab=vtail}
+C {ipin.sym} -340 330 0 0 {name=p3 lab=vtail}
+C {ipin.sym} -340 150 0 0 {name=p8 lab=vcas}
+T {one cascode gate line from the swing cell, so the replica's tail sits at this tail's Vds} -360 110 0 1 0.2 0.2 {}
 C {ipin.sym} -340 0 0 0 {name=p4 lab=inp}
 C {ipin.sym} -340 210 0 0 {name=p5 lab=inn}
 C {opin.sym} 960 -70 0 0 {name=p6 lab=outp}
@@ -100,20 +70,6 @@ T {cascode, keeps the tail's drain still at each crossing} -50 160 0 1 0.2 0.2 {
 C {sky130_fd_pr/nfet_01v8.sym} -20 270 0 0 {name=MT L=0.5 W=384 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 270 0 1 {name=l4 lab=vss}
 T {192 units, four times the replica tail, low Vdsat for headroom; vtail sets 1.5 to 2.3 mA} -50 280 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -880 270 0 1 {name=MR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1000 270 0 0 {name=l5 lab=vss}
-T {one tail unit on vtail, so the diode current follows the tail} -910 340 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -880 -200 0 1 {name=MPD L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1000 -200 0 0 {name=l6 lab=vdd}
-T {cascode bias mirror} -910 -155 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -720 -200 0 0 {name=MPS L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -600 -200 0 1 {name=l7 lab=vdd}
-T {matched to MPD} -685 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -720 190 0 0 {name=MB L=1.5 W=0.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -600 190 0 1 {name=l8 lab=vss}
-T {narrow diode on a tail unit's current, vcas 1.1 to 1.2 V: tail 70 mV over Vdsat at ss_cold, cascode 74 mV at ss_hot with the pair balanced} -690 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -460 180 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {cascode gate decoupling; 20 x 20 um keeps the pole of the path from vtail through vcas under the swing loop's unity gain} -450 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 150 -210 0 0 {name=RLP W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
 T {99 ohm at tt, the replica loop sets I R} 165 -178 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -150 -210 0 1 {name=RLN W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
@@ -131,7 +87,6 @@ T {wire estimate} 265 118 0 0 0.2 0.2 {}
 C {lab_wire.sym} -250 150 0 0 {name=l9 lab=vcas}
 C {lab_wire.sym} -80 70 0 0 {name=l10 lab=s}
 C {lab_wire.sym} 0 195 0 1 {name=l11 lab=t}
-C {lab_wire.sym} -770 -200 0 0 {name=l12 lab=pg}
 C {capa.sym} 280 -230 0 0 {name=CRP1 m=1 value=1.888f}
 C {lab_pin.sym} 280 -260 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=vss}

@@ -8,6 +8,9 @@ N -1200 -600 -1150 -600 {lab=vdd}
 N -1200 700 -1150 700 {lab=vss}
 N -1200 300 -1150 300 {lab=vbn}
 N 1500 300 1450 300 {lab=vtail}
+N 1500 600 1450 600 {lab=vcas}
+N 700 570 700 550 {lab=vcas}
+N 700 630 700 650 {lab=vss}
 N -1000 -480 -1000 -500 {lab=vdd}
 N -1000 -420 -1000 -400 {lab=dt1}
 N -1000 -280 -1000 -300 {lab=dt1}
@@ -182,10 +185,12 @@ C {iopin.sym} -1200 -600 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1200 700 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1200 300 0 0 {name=p3 lab=vbn}
 C {opin.sym} 1500 300 0 0 {name=p4 lab=vtail}
+C {opin.sym} 1500 600 0 0 {name=p5 lab=vcas}
 C {lab_pin.sym} -1150 -600 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -1150 700 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -1150 300 0 1 {name=l3 lab=vbn}
 C {lab_pin.sym} 1450 300 0 0 {name=l4 lab=vtail}
+C {lab_pin.sym} 1450 600 0 0 {name=l175 lab=vcas}
 C {sky130_fd_pr/res_generic_po.sym} -1000 -450 0 0 {name=RD1 W=1 L=200 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 -500 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -1000 -400 0 0 {name=l6 lab=dt1}
@@ -363,34 +368,38 @@ C {capa.sym} 150 250 0 0 {name=CWSR m=1 value=5f}
 C {lab_pin.sym} 150 200 0 0 {name=l115 lab=sr}
 C {lab_pin.sym} 150 300 0 0 {name=l116 lab=vss}
 T {wire estimate} 165 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -450 0 1 {name=MPD L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -450 0 1 {name=MPD L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l118 lab=pg}
 C {lab_pin.sym} 440 -450 0 0 {name=l119 lab=pg}
 C {lab_pin.sym} 350 -450 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -450 0 0 {name=MPS L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -450 0 0 {name=MPS L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 -500 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 570 -400 0 0 {name=l122 lab=vcas}
 C {lab_pin.sym} 510 -450 0 1 {name=l123 lab=pg}
 C {lab_pin.sym} 600 -450 0 0 {name=l124 lab=vdd}
-T {matched to MPD} 590 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 1 {name=MR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to MPD, 1:1} 590 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 1 {name=MR L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l125 lab=pg}
 C {lab_pin.sym} 380 500 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 440 450 0 0 {name=l127 lab=vtail}
 C {lab_pin.sym} 350 450 0 1 {name=l128 lab=vss}
-T {one tail unit on vtail, as in the driver} 360 510 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 450 0 0 {name=MB L=1.5 W=0.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four tail units on vtail as fingers, 1/48 of the driver tail, so the diode current follows the tail; one unit let vcas move 13 mV sigma over 20 draws} 360 510 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 450 0 0 {name=MB L=1.5 W=1.92 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 400 0 0 {name=l129 lab=vcas}
 C {lab_pin.sym} 570 500 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 510 450 0 1 {name=l131 lab=vcas}
 C {lab_pin.sym} 600 450 0 0 {name=l132 lab=vss}
-T {same sizes as the driver's} 590 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {four fingers of the narrow diode (W 0.48, L 1.5) on four units' current, vcas as with one} 590 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 250 0 0 {name=l133 lab=vcas}
 C {lab_pin.sym} 700 350 0 0 {name=l134 lab=vss}
-T {cascode gate decoupling, as in the driver} 715 290 0 0 0.2 0.2 {}
-T {cascode gate made as in the driver, so both tails sit at the same Vds} 400 -560 0 0 0.2 0.2 {}
+T {cascode gate decoupling, about 3.2 pF: the diode runs at four units, and 40 x 40 um keeps the pole of the path from vtail through vcas under the loop's unity gain} 715 290 0 0 0.2 0.2 {}
+C {capa.sym} 700 600 0 0 {name=CWC m=1 value=20f}
+C {lab_pin.sym} 700 550 0 0 {name=l176 lab=vcas}
+C {lab_pin.sym} 700 650 0 0 {name=l177 lab=vss}
+T {wire estimate, the cascode gate line to the driver} 715 590 0 0 0.2 0.2 {}
+T {one cascode gate line for the replica and the driver (port vcas), so both tails sit at one Vds under mismatch} 400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -450 0 1 {name=MLR L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 830 -500 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 830 -400 0 0 {name=l136 lab=dr}
