@@ -20,11 +20,12 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
+The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Four runs made the figures below:
 
 - **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 59 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
 - **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
+- **sim**: `signoff sim signoff/dasla.toml BENCH --corner CORNER` with the core extracted, on this tree after the headroom repairs of the trim DAC's loop amplifier and the cascode gate line (failure notes, "Trim DAC loop amplifier tail in triode" and "Cascode gate line moved by one unit's mismatch"). The rows marked sim come from the headroom bench at every corner and `at` point, the settled bench with 20 draws at every corner, and the swing_loop and dac_loop benches at every corner.
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
@@ -33,12 +34,13 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
 | Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 345.0 (ff_hot, 1.71 V, 10 mVpp) to 439.5 mVpp (ss_hot, 1.89 V, 500 mVpp) | 336.1 to 445.5 mVpp | 320 to 480 mVpp, met |
 | Settled amplitude at the eye centre | | 344.8 to 403.2 mV | 335.7 to 402.2 mV | 320 to 480 mV, met |
-| Settled level by DC, 20 draws a corner, both supplies | | 341.1 (ss_cold) to 414.3 mV (ss_hot) | | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 348.2 (sim; ss_cold) to 422.3 mV (ss_hot) | | 320 to 480 mV, met |
 | Edge overshoot over the settled level | stretch, 12% max | 0.0 to 10.3% (ss_hot, 1.71 V, 500 mVpp) | 0.1 to 11.9% | met |
-| Least Vds - Vdsat over tails, sinks, cascodes and bias copies | | 70.6 mV (ss_cold, 1.71 V, vicm 1.1 V) | | 50 mV min, met |
-| Driver and replica stacks fully switched, least Vds - Vdsat | | 78.7 mV (ss_cold, 1.71 V) | | 50 mV min, met |
-| Swing loop phase margin | | 68.3 degrees (ff_cold, 1.89 V) | | 60 degrees min, met |
-| Trim DAC replica loop phase margin | | 75.7 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
+| Least Vds - Vdsat over every device meant to be saturated | | 63.2 mV (sim; trim DAC loop amplifier tail, ss_cold, 1.71 V, vicm 1.1 V) | | 50 mV min, met |
+| Driver and replica stacks fully switched, least Vds - Vdsat | | 79.2 mV (sim; ss_cold, 1.71 V) | | 50 mV min, met |
+| The same, 20 draws a corner, both supplies | | 61.1 mV (sim; ss_cold, 1.71 V, draw 13) | | 50 mV min, met |
+| Swing loop phase margin | | 68.3 degrees (sim; ff_cold, 1.89 V) | | 60 degrees min, met |
+| Trim DAC replica loop phase margin | | 71.9 degrees (sim; ss_cold, 1.89 V) | | 60 degrees min, met |
 | Deterministic jitter at 10 mVpp | 60 ps max | 0.51 ps (ss_cold) | | |
 | Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.2 ps (ss_cold) | 31.5 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
@@ -48,14 +50,14 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Input-referred trim step, change over -40 to 85 C | | -1.12 to +1.26% | | 3.5% max, met |
 | Final trim code, 20 draws a corner | 1 to 62 | 21 to 41 | | |
 | Calibration time | 2 us max | 1.39 us | | |
-| Supply power, tt | 30 mW max | 27.72 mW | | |
+| Supply power, tt | 30 mW max | 27.81 mW (sim) | | |
 | Input-referred noise to 2 GHz, tt | 400 uVrms max | 114 uVrms | | |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
 | Model bandwidth against the chain | 10% max | 2.06 to 2.38% | | |
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
 | Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
 
-The replica-bias loop holds the settled level at twice a fraction of VDD, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot, which had grown to 13.1% at ss_hot where the loop lowers the tail current (failure notes, "Edge overshoot grew at ss_hot"), is 10.3% at most since the Cherry-Hooper loads became res_high_po; the share of that change in it was not run apart. Every tail, sink, cascode and bias copy keeps at least 70.6 mV over its saturation voltage. The trim step holds within 1.3% over temperature, and with the loads of the input stage and of both Cherry-Hooper stages drawn in res_high_po, the residual read again at the other end of the temperature range is 0.606 mV at most (trim_drift met; failure notes, "Load resistor mismatch behind the offset's drift"). Supply power rose from 26.2 to 27.72 mW with the swing loop and the trim replica: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 2.9 to 3.1 mV sigma, and the trim range covers every draw with at least 20 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
+The replica-bias loop holds the settled level at twice a fraction of VDD, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot, which had grown to 13.1% at ss_hot where the loop lowers the tail current (failure notes, "Edge overshoot grew at ss_hot"), is 10.3% at most since the Cherry-Hooper loads became res_high_po; the share of that change in it was not run apart. Every device meant to be saturated keeps at least 63.2 mV over its saturation voltage (sim), and the driver's and replica's stacks keep 61.1 mV on every draw. The trim step holds within 1.3% over temperature, and with the loads of the input stage and of both Cherry-Hooper stages drawn in res_high_po, the residual read again at the other end of the temperature range is 0.606 mV at most (trim_drift met; failure notes, "Load resistor mismatch behind the offset's drift"). Supply power rose from 26.2 to 27.72 mW (ext) with the swing loop and the trim replica, and to 27.81 mW (sim) with the cascode gate line at four tail units: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 2.9 to 3.1 mV sigma, and the trim range covers every draw with at least 20 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
 
 The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 145 mV above its saturation voltage there (headroom bench, same run).
 
@@ -117,19 +119,21 @@ The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrand
 
 ## Swing loop
 
-The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode, with its cascode gate made exactly as the driver's. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. The replica's pair device takes its gate from vref, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
+The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode. dasla_swing also makes the cascode gate line vcas, which serves the replica's cascode and the driver's, so that both tails sit at one Vds under mismatch. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. The replica's pair device takes its gate from vref, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
 
-V_sw is 2/19 of VDD, from 19 matched res_generic_po segments (W 1 um, L 200 um, about 10 uA). We chose the VDD ratio over a bandgap from the kit's pnp because it needs no start-up, is flat over process and temperature, and leaves both supply ends inside the window: the settled level is about 360 mV at 1.71 V and 398 mV at 1.89 V. Mismatch spreads it by 9.7 mV sigma (2.7%, settled bench, 20 draws at ss_cold and 1.71 V; an earlier tree, whose draws fell on other devices, gave 14 mV), more than the 2.5% at 3 sigma that the plan budgets for the replica tail, because the driver load against the replica load and the loop amplifier's offset add to it; the least draw keeps 21 mV inside the window. A bandgap would take the supply term out, and is not built.
+V_sw is 2/19 of VDD, from 19 matched res_generic_po segments (W 1 um, L 200 um, about 10 uA). We chose the VDD ratio over a bandgap from the kit's pnp because it needs no start-up, is flat over process and temperature, and leaves both supply ends inside the window: the settled level is about 360 mV at 1.71 V and 398 mV at 1.89 V. Mismatch spreads it by 9.6 mV sigma (2.7%, settled bench, 20 draws at ss_cold and 1.71 V, sim; earlier trees, whose draws fell on other devices, gave 9.7 and 14 mV), more than the 2.5% at 3 sigma that the plan budgets for the replica tail, because the driver load against the replica load and the loop amplifier's offset add to it; the least draw keeps 28 mV inside the window. A bandgap would take the supply term out, and is not built.
 
 The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vref with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45 to 49 dB.
 
 | Figure | Bench | Least | Greatest | Design target |
 |---|---|---|---|---|
-| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 341.1 mV | 414.3 mV | 320 to 480 mV |
-| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes | 78.7 mV | | 50 mV min |
-| Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes | 70.7 mV | | 50 mV min |
-| Loop phase margin | swing_loop, 5 corners, 2 supplies | 68.3 degrees | 73.4 degrees | 60 degrees min |
-| Loop unity-gain frequency | swing_loop | 12.3 MHz | 24.1 MHz | |
+| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies (sim) | 348.2 mV | 422.3 mV | 320 to 480 mV |
+| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes (sim) | 79.2 mV | | 50 mV min |
+| The same on every draw | settled, 20 draws at 5 corners and 2 supplies (sim) | 61.1 mV | | 50 mV min |
+| Driver tail less replica tail, Vds, fully switched | settled, 20 draws at ss_cold, 2 supplies (sim) | 2.8 mV sigma | 5.6 mV | |
+| Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes (sim) | 71.1 mV | | 50 mV min |
+| Loop phase margin | swing_loop, 5 corners, 2 supplies (sim) | 68.3 degrees | 73.3 degrees | 60 degrees min |
+| Loop unity-gain frequency | swing_loop (sim) | 12.3 MHz | 24.0 MHz | |
 
 The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vref and the amplifier pulls vtail up. A plain ngspice transient of dasla_bias, dasla_swing and the driver with the supply ramped from 0 to 1.71 V in 1 us reached the same replica drop (180.5 mV at ss_cold, 181.0 mV at ff_hot) by 2 us. It is a scratch run and not a bench, and it was made before the cascode gates were fed from vtail; it has not been repeated since.
 
@@ -213,8 +217,8 @@ make test
 | dasla_dac | vdd vss vbn cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair, so the input-referred step holds over temperature |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
-| dasla_driver | vdd vss vbn vtail inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, its cascode gate from a narrow diode (W 0.48 um, L 1.5 um) fed through a PMOS mirror by one tail unit on vtail, a 20 x 20 um MIM capacitor on the cascode gate, 6 x 6 um MIM filter capacitors at the outputs; vbn is no longer used inside |
-| dasla_swing | vdd vss vbn vtail | replica half-circuit at 1/4 of the driver (pair device on vref, four driver loads in series, 48-unit tail and cascode, cascode gate made as the driver's), a loop amplifier that drives vtail until the replica's load drop equals V_sw, and V_sw itself, 2/19 of VDD from matched res_generic_po segments |
+| dasla_driver | vdd vss vtail vcas inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs |
+| dasla_swing | vdd vss vbn vtail vcas | replica half-circuit at 1/4 of the driver (pair device on vref, four driver loads in series, 48-unit tail and cascode), a loop amplifier that drives vtail until the replica's load drop equals V_sw, V_sw itself, 2/19 of VDD from matched res_generic_po segments, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
@@ -229,7 +233,7 @@ The input-referred trim step is 2 I_u / gm of the input pair. With I_u a fixed c
 
 - A 25-segment res_generic_po string from VDD gives two taps 72 mV apart (at 1.8 V) near 0.66 VDD. That difference is a ratio of VDD, so it does not move with temperature at a fixed supply.
 - A replica pair of the input pair's own device and finger (nfet_01v8_lvt, 3.75/0.15 um a side, 1/16 of the input pair) runs at the input pair's current density from a 7-unit tail on vbn, so its gm is gm/16 at every corner and temperature. The taps drive its gates.
-- lvt PMOS loads (30/1 um) copy the high-side current onto the low side, and 13 DAC-sized units take the difference. A loop amplifier (lvt pair on one DAC unit of tail) holds both replica drains at one voltage and drives vbt, so the output load is an exact copy of the diode. The sink gates (about 5 pF) give the loop its dominant pole. The dac_loop bench (`benches/dac_loop.py`) breaks the loop at the reference units' gates in a copy of dasla_dac taken from the simulated netlist, and the project row dac_loop_stability holds its phase margin to 60 degrees at every corner and both supplies. `signoff sim signoff/dasla.toml dac_loop` gives 45 to 55 dB of loop gain and 75.7 to 86.9 degrees of phase margin, with unity gain at 4.5 to 16.4 MHz. The loop has one operating point: with vbt low the replica's output drain rises and the amplifier lifts vbt, and with vbt high that drain falls and the amplifier pulls vbt down.
+- lvt PMOS loads (30/1 um) copy the high-side current onto the low side, and 13 DAC-sized units take the difference. A loop amplifier holds both replica drains at one voltage and drives vbt, so the output load is an exact copy of the diode. Its inputs sit one lvt diode under VDD (0.74 V at ss_cold, 1.71 V), so it has a wide lvt pair near weak inversion, a short narrow tail (L 0.5 um, Vdsat 0.15 V at ss_cold) and an lvt PMOS mirror, which together keep the tail at least 63 mV and the pair at least 157 mV over their saturation voltages (headroom bench, sim). The sink gates (about 5 pF) and a 40 x 40 um MIM capacitor on vbt give the loop its dominant pole. The dac_loop bench (`benches/dac_loop.py`) breaks the loop at the reference units' gates in a copy of dasla_dac taken from the simulated netlist, and the project row dac_loop_stability holds its phase margin to 60 degrees at every corner and both supplies. `signoff sim signoff/dasla.toml dac_loop` gives 44 to 53 dB of loop gain and 71.9 to 80.1 degrees of phase margin, with unity gain at 5.6 to 11.2 MHz. The loop has one operating point: with vbt low the replica's output drain rises and the amplifier lifts vbt, and with vbt high that drain falls and the amplifier pulls vbt down.
 
 One unit is then gm x 72 mV / 208, and the step is about 72 mV / 104 whatever gm does. The replica adds nothing on x1, because the DAC's outputs are as they were. It draws 281 uA at tt (0.51 mW). Its own offset (about 8 mV sigma against 72 mV) spreads the step by about 14 % sigma from part to part (20 mismatch draws of a scratch deck at tt), which the trim range covers, but it does not drift.
 

@@ -267,3 +267,28 @@ The before column of the settled and prbs rows comes from the same commands on a
 
 `make datasheet` stopped with "row dac_loop_stability has no value in doc/runs/extracted/values.csv" after `make datasheet-runs`. The target still ran the benches of the first datasheet (ac, prbs, link, dc_offset, cal, power, noise, dac, model, model_eye), so the rows of the settled, headroom, node_caps, swing_loop and dac_loop benches had no run, and the committed table of the previous tree held them only because it had been copied from a CI run, not from the command that doc/runs/README.md names. Fix: the target's bench list holds every bench of the chain but logic and flow, which have runs of their own, and the table was made again by it.
 
+
+## Trim DAC loop amplifier tail in triode
+
+The loop amplifier of the trim DAC's gm replica had one DAC unit as its tail (nfet_01v8, W 1.7 um, L 4.2 um, Vdsat 0.22 V at ss_cold and 0.32 V at ss_hot) under an lvt pair whose gates sit one lvt diode under VDD (rep_ref 0.74 V at ss_cold, 1.71 V). The headroom bench did not list it. With the bench's list extended to every device of the bias and both replica loops, `signoff sim signoff/dasla.toml headroom` gave -74.0 mV for that tail at ss_cold, 1.71 V, -1.1 mV at ss_hot, 22.7 mV at tt and 48.0 mV at ff_cold, all at 1.71 V. The same list showed the amplifier's input on the diode side (Mamp_in) in triode at ff_hot, 1.71 V (-11.5 mV): its drain hangs from a regular-threshold PMOS diode whose Vsg is 1.24 V there, at 3.7 uA.
+
+The attempts below are plain ngspice operating points on copies of the headroom run decks with the DAC edited, at five corners and both supplies (vicm 1.1 V). They are scratch runs, not kept.
+- lvt loads of 60 um instead of 30 um raised rep_ref by about 90 mV, but the tail still had -6.7 mV at ss_cold, and at ff_hot the inputs rose so far that the amplifier lost its operating point (vbt 0.57 V, the output load in triode by 100 mV).
+- A tail of L 0.5 um, W 0.42 um (Vdsat 0.15 V at ss_cold) gave -1.2 mV. With a 16 um pair as well it gave 43 mV, and at ff_hot Mamp_in went deep into triode and vbt fell to 0.49 V.
+- Fix: pfet_01v8_lvt mirror devices (same W 2 um, L 2 um), which lift Mamp_in's drain above 0.83 V at every corner; a pair of 8 fingers of 4/1 um near weak inversion, whose lower Vgs leaves the tail its room; and the tail of L 0.5 um, W 0.42 um. The wide pair loads rep_out, and the dac_loop bench's phase margin fell to 55.9 degrees at ss_cold, 1.89 V. A 40 x 40 um MIM capacitor on vbt beside the sink gates restores it.
+
+The tail carries 3.5 (ss_cold) to 7.5 uA (ff_hot) against about 5 uA before, at 1.71 V. The amplifier's changed offset moved the trim step a little: `signoff sim signoff/dasla.toml dac` gives 0.662 mV at tt against 0.657 mV in the ext run, and trim_step_drift -1.19 to +1.34% over the five corners, within its 3.5%.
+
+| Figure | Bench and corners | Before | After |
+|---|---|---|---|
+| DAC loop amplifier tail | headroom, every corner and `at` point | -74.0 mV (ss_cold, 1.71 V) | 63.2 mV (ss_cold, 1.71 V) |
+| DAC loop amplifier input | headroom, every corner and `at` point | -11.5 mV (ff_hot, 1.71 V) | 428.7 mV (ff_hot, 1.71 V) |
+| Least headroom of the extended list | headroom, every corner and `at` point | -74.0 mV | 63.2 mV (the same tail) |
+| Loop phase margin | dac_loop, every corner | 75.7 degrees (ss_cold, 1.89 V) | 71.9 degrees (ss_cold, 1.89 V) |
+| Loop unity-gain frequency | dac_loop, every corner | 4.5 to 16.4 MHz | 5.6 to 11.2 MHz |
+
+## Cascode gate line moved by one unit's mismatch
+
+The driver and the swing replica each made their cascode gate from their own tail unit on vtail, PMOS mirror and narrow diode, so mismatch gave their tails different Vds, and the driver_headroom row read only the runs without mismatch. dasla_swing now makes one line and exports it as vcas, and the driver has no bias devices of its own. With the line still made from one tail unit, `signoff sim signoff/dasla.toml settled --corner ss_cold --samples 20` gave the two tails within 5.1 mV of each other on every draw at 1.71 V (2.7 mV sigma), but the line itself moved with that unit and its diode: the stack margin was 73.5 mV on average with a sigma of 13.0 mV at 1.71 V, and draw 13 left both tails 41.8 mV over Vdsat.
+- Fix: the line is made from four tail units as fingers of one device (W 8 um), a diode of four fingers of the narrow one (W 1.92 um, L 1.5 um) and a 40 um PMOS mirror, so vcas sits where it did and the current is 1/48 of the driver tail. In the same 20 draws (plain ngspice on copies of the run decks) the sigma of the stack margin fell to 6.7 mV and the least to 61.1 mV. The diode's fourfold gm moved the pole of the path from vtail through vcas up, and the swing_loop bench's phase margin fell from 68.3 to 65.0 degrees at ff_cold, 1.89 V. A 40 x 40 um capacitor on vcas in place of the two 20 x 20 um ones gives 68.3 degrees again.
+- `signoff sim signoff/dasla.toml settled --samples 20` at every corner then gives at least 61.1 mV (ss_cold, 1.71 V, draw 13) on the new row driver_headroom_draws, and 92.3 mV or more at the other four corners.
