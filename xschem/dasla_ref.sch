@@ -150,13 +150,13 @@ C {lab_pin.sym} 620 -680 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 620 -620 0 0 {name=l94 lab=ad}
 C {lab_pin.sym} 580 -650 0 1 {name=l95 lab=ad}
 C {lab_pin.sym} 620 -650 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -200 0 0 {name=MNT L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -200 0 0 {name=MNT L=8 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -230 0 0 {name=l97 lab=at}
 C {lab_pin.sym} 470 -170 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 430 -200 0 1 {name=l99 lab=ntd}
 C {lab_pin.sym} 470 -200 0 0 {name=l100 lab=vss}
-T {tail, about 6 uA} 490 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -200 0 0 {name=MTD L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, about 6 uA, 64/8 so that its Vdsat fits under the pair at ss_hot, 1.71 V} 490 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -200 0 0 {name=MTD L=8 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l101 lab=ntd}
 C {lab_pin.sym} 770 -170 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 730 -200 0 1 {name=l103 lab=ntd}
