@@ -1,4 +1,4 @@
-DATASHEET_BENCHES := ac prbs link dc_offset cal power noise dac dac_loop model model_eye settled headroom node_caps swing_loop
+DATASHEET_BENCHES := ac prbs link dc_offset cal power noise dac dac_loop model model_eye settled headroom node_caps swing_loop ref_loop startup
 DATASHEET_RUN := $(BUILD)/signoff/datasheet
 DATASHEET_LOGIC_RUN := $(BUILD)/signoff/datasheet_logic
 DATASHEET_FLOW_RUN := $(BUILD)/signoff/datasheet_flow

@@ -4,7 +4,7 @@ The folders extracted, schematic, core, logic and flow hold `table.md` and `valu
 
 | Folder | Command | Netlists |
 |---|---|---|
-| extracted | `signoff sim signoff/dasla.toml ac prbs link dc_offset cal power noise dac dac_loop model model_eye settled headroom node_caps swing_loop` | the core extracted (capacitance only), the other leaves schematic |
+| extracted | `signoff sim signoff/dasla.toml ac prbs link dc_offset cal power noise dac dac_loop model model_eye settled headroom node_caps swing_loop ref_loop startup` | the core extracted (capacitance only), the other leaves schematic |
 | schematic | `signoff sim signoff/dasla.toml ac prbs --schematic` | every leaf schematic, the core without wire loads |
 | core | `signoff run signoff/dasla_core.toml` | the drawn core alone, extracted |
 | logic | `signoff sim signoff/dasla.toml logic` | the RTL around the model, and the RTL and its gate netlist in Icarus |
