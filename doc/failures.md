@@ -313,3 +313,8 @@ The tail carries 3.5 (ss_cold) to 7.5 uA (ff_hot) against about 5 uA before, at 
 The driver and the swing replica each made their cascode gate from their own tail unit on vtail, PMOS mirror and narrow diode, so mismatch gave their tails different Vds, and the driver_headroom row read only the runs without mismatch. dasla_swing now makes one line and exports it as vcas, and the driver has no bias devices of its own. With the line still made from one tail unit, `signoff sim signoff/dasla.toml settled --corner ss_cold --samples 20` gave the two tails within 5.1 mV of each other on every draw at 1.71 V (2.7 mV sigma), but the line itself moved with that unit and its diode: the stack margin was 73.5 mV on average with a sigma of 13.0 mV at 1.71 V, and draw 13 left both tails 41.8 mV over Vdsat.
 - Fix: the line is made from four tail units as fingers of one device (W 8 um), a diode of four fingers of the narrow one (W 1.92 um, L 1.5 um) and a 40 um PMOS mirror, so vcas sits where it did and the current is 1/48 of the driver tail. In the same 20 draws (plain ngspice on copies of the run decks) the sigma of the stack margin fell to 6.7 mV and the least to 61.1 mV. The diode's fourfold gm moved the pole of the path from vtail through vcas up, and the swing_loop bench's phase margin fell from 68.3 to 65.0 degrees at ff_cold, 1.89 V. A 40 x 40 um capacitor on vcas in place of the two 20 x 20 um ones gives 68.3 degrees again.
 - `signoff sim signoff/dasla.toml settled --samples 20` at every corner then gives at least 61.1 mV (ss_cold, 1.71 V, draw 13) on the new row driver_headroom_draws, and 92.3 mV or more at the other four corners.
+
+## Reference amplifier tail out of saturation at ss_hot
+
+With the reference's devices added to the headroom bench's list, `signoff sim signoff/dasla.toml headroom --corner ss_cold,ss_hot` gave -47.3 mV for the amplifier's tail (MNT, nfet_01v8, W 8 um, L 8 um) at ss_hot, 1.71 V: Vds 0.169 V against Vdsat 0.216 V. At 85 C V_BE, and with it the pair's gates, is lowest, and the square tail ran at a large overdrive for its 6 uA.
+- Fix: MNT and its diode MTD are 64/8 um (eight fingers), so the mirror ratio stands and Vdsat falls to 0.093 V there. The same command gives 72.1 mV for that tail, and the least of the list is 55.4 mV, the tap copy MPT at ss_hot, 1.71 V.
