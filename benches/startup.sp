@@ -68,10 +68,16 @@ foreach ramp_us 1 100
   tran $&step $&stop
   let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
   meas tran t90 when v(vdd) = $level rise=1
-  meas tran tsettle when deviation = 0.01 cross=last
   let last = length(time) - 1
-  let startup = (tsettle - t90) * 1e6
   let iref_end_pct = (deviation[last]) * 100
+
+  * A reference still more than 1% off at the end of the run is given the whole
+  * time after VDD at 90%, which no row accepts.
+  let startup = (time[last] - t90) * 1e6
+  if deviation[last] lt 0.01
+    meas tran tsettle when deviation = 0.01 cross=last
+    let startup = (tsettle - t90) * 1e6
+  end
   let pull_gate_end = v(xref.sn)[last]
   let vtail_end = v(vtail)[last]
   let vbt_end = v(xdac.vbt)[last]
