@@ -28,7 +28,7 @@ def test_open_loop_moves_only_the_mirror_gates():
         assert cell[index] == f"XMP{name} d{name} loopin s{name} vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32"
     assert cell[6].startswith("XMLO vpg ad vdd vdd")
     assert cell[7].startswith("XMSP vpg sn vss vss")
-    dummies = [line for line in cell if line.endswith("_dummy dummy_drain vpg vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32")]
+    dummies = [line for line in cell if line.endswith("_dummy dummy_drain vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32")]
     assert [line.split()[0] for line in dummies] == [f"XMP{name}_dummy" for name in "ABSTX"]
     assert "vdummy dummy_drain vss 0.8" in cell
     assert cell[-1] == ".ends"
