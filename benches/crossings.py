@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the ac, prbs and cal benches at the crossing corners of benches/crossings.toml and write doc/crossings.md."""
+"""Run the shortest benches of each block at the crossing corners of benches/crossings.toml and write doc/crossings.md."""
 import argparse
 import re
 import subprocess
@@ -17,6 +17,9 @@ COLUMNS = {
     "ac": ["gain_db", "bw_ghz", "ch1_peaking_db", "ch2_peaking_db", "pair_source_v"],
     "prbs": ["vin_pins_mvpp", "swing_mvpp", "settled_mvpp", "dj_pp_ps"],
     "cal": ["offset_mv", "final_code", "residual_mv", "cal_time_us"],
+    "dac": ["lsb_mv", "trim_step_supply_pct", "trim_step_drift_pct", "cal_shift_lsb"],
+    "ref_loop": ["vsw_mv", "ref_pm_deg", "ref_operating_points"],
+    "startup": ["startup_us", "vsw_dc_mv", "taps_dc_mv"],
 }
 
 
@@ -81,8 +84,11 @@ def main():
 
     bounds = limits()
     sections = []
+    # The reference and the trim replica are resistor ratios times a flat voltage, so
+    # they meet the crossings of process against resistor corner.
     for bench, corners, samples in (("ac", RESISTOR_CROSSINGS, None), ("prbs", RESISTOR_CROSSINGS, None),
-                                    ("cal", PROCESS_CROSSINGS, 2)):
+                                    ("cal", PROCESS_CROSSINGS, 2), ("dac", RESISTOR_CROSSINGS, None),
+                                    ("ref_loop", RESISTOR_CROSSINGS, None), ("startup", RESISTOR_CROSSINGS, 0)):
         command, runs, rows = simulate(bench, corners, args.j, samples)
         body = table(bench, runs, bounds)
         summary = "\n".join(f"- {row}" for row in rows)
@@ -91,7 +97,8 @@ def main():
     text = ("# Crossings\n\nWritten by `make crossings` (benches/crossings.py) from `signoff sim` runs of the "
             "project's own benches at the corners of benches/crossings.toml, which the locked corners do not hold: "
             "each process against the other resistor corner at -40 and 85 C, and the skewed processes sf and fs "
-            "for the calibration with two mismatch draws (signoff runs no fewer). The netlists are those that signoff/dasla.toml "
+            "for the calibration with two mismatch draws (signoff runs no fewer). The trim DAC and the reference "
+            "run at the resistor crossings, the start-up without mismatch draws. The netlists are those that signoff/dasla.toml "
             "simulates, so the core is extracted where it has a layout. A figure outside a limit of the "
             "specification is named in the last column.\n\n" + "\n".join(sections))
     args.output.write_text(text)

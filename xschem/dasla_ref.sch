@@ -21,17 +21,17 @@ C {lab_pin.sym} -1000 -830 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} -1000 -770 0 0 {name=l7 lab=sa}
 C {lab_pin.sym} -1020 -800 0 1 {name=l8 lab=vss}
 T {res_high_po 1.41 x 220, about 0.3 V: the resistors, not the pfets, set the copies} -985 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1020 -650 0 0 {name=MPA L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1020 -650 0 0 {name=MPA L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1000 -680 0 0 {name=l9 lab=sa}
 C {lab_pin.sym} -1000 -620 0 0 {name=l10 lab=va}
 C {lab_pin.sym} -1040 -650 0 1 {name=l11 lab=vpg}
 C {lab_pin.sym} -1000 -650 0 0 {name=l12 lab=vdd}
-T {32/8 lvt, 4 fingers, 1x pnp branch} -980 -610 0 0 0.2 0.2 {}
+T {64/4 lvt, 8 fingers, 1x pnp branch: the gate area of 32/8 at half its Vdsat, for the tap copy at ff_hot, 1.71 V} -980 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -740 -800 0 0 {name=RDB W=1.41 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -740 -830 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -740 -770 0 0 {name=l14 lab=sb}
 C {lab_pin.sym} -760 -800 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -650 0 0 {name=MPB L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -650 0 0 {name=MPB L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -740 -680 0 0 {name=l16 lab=sb}
 C {lab_pin.sym} -740 -620 0 0 {name=l17 lab=vb}
 C {lab_pin.sym} -780 -650 0 1 {name=l18 lab=vpg}
@@ -41,7 +41,7 @@ C {sky130_fd_pr/res_high_po.sym} -480 -800 0 0 {name=RDS W=1.41 L=220 model=res_
 C {lab_pin.sym} -480 -830 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} -480 -770 0 0 {name=l21 lab=ss}
 C {lab_pin.sym} -500 -800 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -650 0 0 {name=MPS L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -650 0 0 {name=MPS L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -480 -680 0 0 {name=l23 lab=ss}
 C {lab_pin.sym} -480 -620 0 0 {name=l24 lab=nsd}
 C {lab_pin.sym} -520 -650 0 1 {name=l25 lab=vpg}
@@ -51,7 +51,7 @@ C {sky130_fd_pr/res_high_po.sym} -220 -800 0 0 {name=RDT W=1.41 L=220 model=res_
 C {lab_pin.sym} -220 -830 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} -220 -770 0 0 {name=l28 lab=st}
 C {lab_pin.sym} -240 -800 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -650 0 0 {name=MPT L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -650 0 0 {name=MPT L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 -680 0 0 {name=l30 lab=st}
 C {lab_pin.sym} -220 -620 0 0 {name=l31 lab=tap_hi}
 C {lab_pin.sym} -260 -650 0 1 {name=l32 lab=vpg}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/res_high_po.sym} 40 -800 0 0 {name=RDX W=1.41 L=220 model=res_hi
 C {lab_pin.sym} 40 -830 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 40 -770 0 0 {name=l35 lab=sx}
 C {lab_pin.sym} 20 -800 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -650 0 0 {name=MPX L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -650 0 0 {name=MPX L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -680 0 0 {name=l37 lab=sx}
 C {lab_pin.sym} 40 -620 0 0 {name=l38 lab=ntd}
 C {lab_pin.sym} 0 -650 0 1 {name=l39 lab=vpg}

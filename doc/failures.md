@@ -318,3 +318,9 @@ The driver and the swing replica each made their cascode gate from their own tai
 
 With the reference's devices added to the headroom bench's list, `signoff sim signoff/dasla.toml headroom --corner ss_cold,ss_hot` gave -47.3 mV for the amplifier's tail (MNT, nfet_01v8, W 8 um, L 8 um) at ss_hot, 1.71 V: Vds 0.169 V against Vdsat 0.216 V. At 85 C V_BE, and with it the pair's gates, is lowest, and the square tail ran at a large overdrive for its 6 uA.
 - Fix: MNT and its diode MTD are 64/8 um (eight fingers), so the mirror ratio stands and Vdsat falls to 0.093 V there. The same command gives 72.1 mV for that tail, and the least of the list is 55.4 mV, the tap copy MPT at ss_hot, 1.71 V.
+
+## Tap copy of the reference at the edge of triode at ff_hot
+
+`make datasheet-runs` gave -1.5 mV on the headroom row at ff_hot, 1.71 V: the reference's copy into the trim taps (MPT, pfet_01v8_lvt 32/8 um) had Vds 0.266 V against Vdsat 0.268 V. The taps stand on ground at a flat 1.16 V and each copy drops 0.3 V on its degeneration, so that copy keeps about 0.25 V at 1.71 V at every corner, while the lvt pfet's Vdsat peaks at ff_hot.
+- Lowering the taps was not an option, because the replica pair's tail in dasla_dac keeps only 75 mV over Vdsat.
+- Fix: the five mirror copies are 64/4 um, the same gate area at half the Vdsat. `signoff sim signoff/dasla.toml headroom ref_loop startup --samples 0` at the five corners gives at least 91.2 mV for MPT, the same one DC solution and a start-up of 1.47 us at most. The trim step's change over temperature is -1.83 to +2.12% (dac bench, five corners) against -1.55 to +1.70% with 32/8 um, within the 3.5% row. A 96/6 um copy gave -1.94 to +2.24% and a reference loop sweep that did not converge at ss_cold, 1.89 V.
