@@ -47,7 +47,7 @@ source $ROOT/benches/control/pin_ratio.ngs
 
 * SEARCH
 save OUTP OUTN INP INN CAL_EN CAL_DONE CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 xdut.xlatch.q xdut.xlatch.qb
-tran 100p 1710n 0 1n
+tran 100p 1710n 0 3n
 let pins = v(INP) - v(INN)
 meas tran pins_during_search find pins at=1000n
 meas tran enable_at when v(CAL_EN)=0.9 rise=1
