@@ -18,6 +18,11 @@ vdrive drive 0 dc 0
 option noopiter
 save OUTP OUTN INP INN xdut.xlatch.q xdut.xlatch.qb
 set null_source = vdrive
+
+* The offset is a few millivolts and the output limits within one of them, so the
+* walk starts at 2 mV steps from zero rather than bracketing with 20 mV steps.
+set null_guess = 0
+set null_first_step = 2m
 source $ROOT/benches/control/dc_null.ngs
 
 * The offset is the pin voltage that must be added to the input to null the output.
