@@ -107,7 +107,7 @@ $(BUILD)/model/dasla_la.osdi: model/dasla_la.va
 stimuli: $(BUILD)/stim/prbs7_lead.sp $(BUILD)/stim/prbs7_link.sp
 
 $(BUILD)/stim/prbs7_lead.sp: benches/make_stimulus.py Makefile
-	python3 $< $@ --settle 2n --lead 16 --patterns 1
+	python3 $< $@ --settle 0.5n --lead 8 --patterns 1
 
 $(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py Makefile
 	python3 $< $@ --settle 1800n --patterns 2

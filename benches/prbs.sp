@@ -25,10 +25,11 @@ let offset_source = offset_target / pin_ratio
 alter vac dc = $&offset_source
 
 * PATTERN
-* The first bit is at 2 ns (make stimuli): the operating point already holds
+* The first bit is at 0.5 ns (make stimuli): the operating point already holds
 * the chain at the level sent before it, and a 20 ns wait gave the same
-* waveform to the microvolt. The last 16 bits of the pattern lead the measured
-* pattern, so that every measured bit follows the bits of a running stream.
+* waveform to the microvolt. The last 8 bits of the pattern lead the measured
+* pattern, so that every measured bit follows the bits of a running stream;
+* 16 bits and a 2 ns start gave the same figures within 0.05 mV and 0.01 ps at tt.
 save OUTP OUTN INP INN
 let sim_stop = last_pattern_to + 400p
 let pins_from = last_pattern_from + 400p
