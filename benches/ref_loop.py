@@ -65,13 +65,14 @@ def sweep_deck(corner, cell):
     # With the mirror gates forced, every DC solution of the closed loop is a
     # gate voltage at which the amplifier's output returns the same voltage.
     # The open amplifier and the start-up inverter need more iterations and a
-    # smaller gmin at some points of the sweep (ss_cold, 1.89 V).
+    # smaller gmin at some points of the sweep (ss_cold, 1.89 V). 2 mV steps gave the
+    # same single solution at every corner and supply as 1 mV steps, at half the cost.
     return head(corner, "DASLA reference operating points, mirror gates swept", cell) + f"""xref VDD 0 vsw tap_hi tap_lo loopin {OPEN}
 vloop loopin 0 0
 
 .control
 {model_fit.CONTROL_START}option itl1=1000 itl2=1000 gmin=1e-15
-dc vloop 0 {corner.vdd} 1m
+dc vloop 0 {corner.vdd} 2m
 let returned = v(xref.vpg) - v(loopin)
 wrdata sweep.dat returned
 .endc
