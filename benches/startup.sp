@@ -63,7 +63,7 @@ echo "startup_sense_na = $&sense_na"
 foreach ramp_us 1 100
   alterparam ramp = $ramp_us{u}
   reset
-  let stop = ($ramp_us + 10) * 1e-6
+  let stop = ($ramp_us + 6) * 1e-6
   let step = $ramp_us * 2e-9
   tran $&step $&stop
   let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
