@@ -17,7 +17,7 @@ COLUMNS = {
     "ac": ["gain_db", "bw_ghz", "ch1_peaking_db", "ch2_peaking_db", "pair_source_v"],
     "prbs": ["vin_pins_mvpp", "swing_mvpp", "settled_mvpp", "dj_pp_ps"],
     "cal": ["offset_mv", "final_code", "residual_mv", "cal_time_us"],
-    "dac": ["lsb_mv", "trim_step_supply_pct", "trim_step_drift_pct", "cal_shift_lsb"],
+    "dac": ["trim_step_mv", "trim_step_supply_pct", "trim_step_drift_pct", "cal_shift_lsb"],
     "ref_loop": ["vsw_mv", "ref_pm_deg", "ref_operating_points"],
     "startup": ["startup_us", "vsw_dc_mv", "taps_dc_mv"],
 }

@@ -42,6 +42,32 @@ def corner_from_environment():
 
 
 # NGSPICE
+STEPPING = re.compile(r"(gmin|source) stepping (failed|completed)", re.I)
+
+
+def solver_trouble(output):
+    """Lines of an ngspice log that say a result cannot be trusted.
+
+    An operating point that ngspice finds by a later fallback (true gmin or source
+    stepping) after an earlier one failed is converged, so such a failure counts only
+    when no stepping completes after it. The transient operating point, the last
+    fallback, leaves latches wherever they land and always counts.
+    """
+    lines = output.splitlines()
+    trouble = []
+    for index, line in enumerate(lines):
+        if re.search(r"transient op", line, re.I):
+            trouble.append(line)
+        elif STEPPING.search(line):
+            if STEPPING.search(line).group(2).lower() == "completed":
+                continue
+            outcomes = [STEPPING.search(later).group(2).lower() for later in lines[index + 1:] if STEPPING.search(later)]
+            if not outcomes or outcomes[0] != "completed":
+                trouble.append(line)
+        elif re.search(r"\berror\b|no convergence|timestep too small|failed", line, re.I):
+            trouble.append(line)
+    return trouble
+
 
 def run_deck(folder, name, text):
     """Write a deck in folder, run it in batch mode, and return its printed figures and log."""
@@ -55,8 +81,7 @@ def run_deck(folder, name, text):
         raise SimulationError(f"{deck}: ngspice did not run: {error}") from error
     output = result.stdout + result.stderr
     log.write_text(output)
-    trouble = [line for line in output.splitlines()
-               if re.search(r"\berror\b|no convergence|timestep too small|failed", line, re.I)]
+    trouble = solver_trouble(output)
     if result.returncode != 0 or trouble:
         detail = "\n".join(trouble[:5]) or output[-1500:]
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}\n{detail}")

@@ -17,7 +17,6 @@ from dasla_meas import DataError, plot_eye, read_bits, read_waveform, read_wrdat
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 UI = 400e-12
 PATTERN = 127 * UI
-PRBS_START = 2e-9
 LINK_WINDOW = (1800e-9, 1900e-9)  # the compared window of the link bench's post command
 
 
@@ -38,10 +37,11 @@ def frequency_response(run, output):
     plt.close(figure)
 
 
-def eye(run, amplitude, output):
+def eye(run, bits, amplitude, output):
+    sent, origin, ui = read_bits(bits)
     time, volts = read_waveform(run / "prbs" / f"tt_vdd_1.71_vinpp_{amplitude}" / "prbs.dat")
-    stop = PRBS_START + 2 * PATTERN
-    plot_eye(output, time, volts, PRBS_START, UI, stop - PATTERN, stop,
+    stop = origin + len(sent) * ui
+    plot_eye(output, time, volts, origin, ui, stop - PATTERN, stop,
              title=f"tt, 1.71 V, {float(amplitude) * 1e3:.0f} mVpp in,")
 
 
@@ -78,12 +78,14 @@ def main():
     parser.add_argument("output", type=Path, help="folder for the PNG files")
     parser.add_argument("--bits", type=Path, default=ROOT / "build/stim/prbs7_link.bits",
                         help="sent bits of the link bench")
+    parser.add_argument("--prbs-bits", type=Path, default=ROOT / "build/stim/prbs7_lead.bits",
+                        help="sent bits of the prbs bench, whose last pattern is drawn")
     arguments = parser.parse_args()
 
     try:
         frequency_response(arguments.run, arguments.output / "datasheet_ac.png")
-        eye(arguments.run, "0.01", arguments.output / "datasheet_eye_10mv.png")
-        eye(arguments.run, "0.5", arguments.output / "datasheet_eye_500mv.png")
+        eye(arguments.run, arguments.prbs_bits, "0.01", arguments.output / "datasheet_eye_10mv.png")
+        eye(arguments.run, arguments.prbs_bits, "0.5", arguments.output / "datasheet_eye_500mv.png")
         calibration(arguments.run, arguments.output / "datasheet_cal.png")
         link_eye(arguments.run, arguments.bits, arguments.output / "link_eye.png")
     except DataError as error:

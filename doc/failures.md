@@ -324,3 +324,8 @@ With the reference's devices added to the headroom bench's list, `signoff sim si
 `make datasheet-runs` gave -1.5 mV on the headroom row at ff_hot, 1.71 V: the reference's copy into the trim taps (MPT, pfet_01v8_lvt 32/8 um) had Vds 0.266 V against Vdsat 0.268 V. The taps stand on ground at a flat 1.16 V and each copy drops 0.3 V on its degeneration, so that copy keeps about 0.25 V at 1.71 V at every corner, while the lvt pfet's Vdsat peaks at ff_hot.
 - Lowering the taps was not an option, because the replica pair's tail in dasla_dac keeps only 75 mV over Vdsat.
 - Fix: the five mirror copies are 64/4 um, the same gate area at half the Vdsat. `signoff sim signoff/dasla.toml headroom ref_loop startup --samples 0` at the five corners gives at least 91.2 mV for MPT, the same one DC solution and a start-up of 1.47 us at most. The trim step's change over temperature is -1.83 to +2.12% (dac bench, five corners) against -1.55 to +1.70% with 32/8 um, within the 3.5% row. A 96/6 um copy gave -1.94 to +2.24% and a reference loop sweep that did not converge at ss_cold, 1.89 V.
+
+## Model fit stopped by a gmin stepping fallback
+
+With the reference's mirror copies at 64/4 um, `make datasheet-runs` gave no model_bandwidth or model_gain value at ss_cold and ff_cold. In the input stage's fit deck, one operating point printed "Dynamic gmin stepping failed" and then "True gmin stepping completed": ngspice's next fallback had converged, but the bench stopped on any log line with "failed" in it.
+- Fix: `benches/model_fit.py` counts a failed gmin or source stepping only when the next stepping that ngspice reports does not complete, and it counts every transient operating point, ngspice's last fallback, which leaves latches where they land. Tests in `tests/test_model_fit_log.py` hold both cases. `signoff sim signoff/dasla.toml model --corner ss_cold,ff_cold` then gives 2.09 and 2.19% on model_bandwidth.
