@@ -10,13 +10,15 @@ DASLA is a 2.5 Gb/s differential limiting amplifier in SKY130 for the receive pa
             IREF 100 uA
                 |
            [dasla_bias] --- vbn to every tail, the DAC and the swing loop
-                |                                                  [dasla_swing]
-                |                                                        | vtail
+
+           [dasla_ref] --- vsw ------------------------------------------> [dasla_swing]
+             bandgap                                                            | vtail, vcas
+                                                                                v
  INP --+--[dasla_input]--x1--[dasla_core: CH1 -- mid -- CH2]--x3--[dasla_driver]--+-- OUTP
  INN --+   50 ohm terms,  |                                                       +-- OUTN  (50 fF each)
            cal switches,  |                                                       |
-           lvt pair       [dasla_dac] <-- code[5:0], cal_short             [dasla_latch]
-                          ^                                                       | comp
+           lvt pair       [dasla_dac] <-- code[5:0], cal_short              [dasla_latch]
+                          ^           <-- tap_hi, tap_lo from dasla_ref           | comp
                           |          cal_short, latch_clk                         v
                           +---------------------------------------------- [dasla_cal] <-- CLK 10 MHz, RST_N, CAL_EN
                                                                                       --> CAL_DONE
