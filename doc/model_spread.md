@@ -4,7 +4,7 @@
 
 The Verilog-A model of the chain is calibrated 200 times at tt by the calibration logic (RTL through d_cosim under Verilator, with the kit's standard cells as its output buffers), each time with its own input-referred offset. A behavioural comparator in the testbench reads the model's differential output while latch_clk is high and holds its decision otherwise. After cal_done the short is released and the pins ramp from -25 to +25 mV. The input at which the output crosses zero, with its sign reversed, is the residual offset at the final code. The ramp (20 mV/us) lags the model's two poles by 0.0017 mV, which is why the greatest residual can read just over half an LSB.
 
-The offsets are drawn from a normal distribution with a fixed seed (20250) and the untrimmed sigma that the dc_offset bench measured at tt, 2.979 mV (tt, sigma of 20 samples, transistors with the core extracted and the other blocks as schematics). The model's parameters come from the model bench at tt, fitted from the leaf blocks with the core extracted.
+The offsets are drawn from a normal distribution with a fixed seed (20250) and the untrimmed sigma that the dc_offset bench measured at tt, 2.655 mV (tt, sigma of 20 samples, transistors with the core extracted and the other blocks as schematics). The model's parameters come from the model bench at tt, fitted from the leaf blocks with the core extracted.
 
 ## Runs
 
@@ -17,7 +17,7 @@ python3 benches/model_spread.py -j 2  (200 ngspice runs in build/model_spread)
 Model card (`build/signoff/spread.model/spec/model/tt/model_card.sp`):
 
 ```
-.model dasla_model dasla_la gain=123.139 fp1=3.64061e+09 fp2=3.6415e+09 vlim=0.190628 vos=0 lsb=0.00065665 vn=2.75998e-09 vth=0.9 vedge=0.02 vcm=1.70514
+.model dasla_model dasla_la gain=123.705 fp1=3.64006e+09 fp2=3.6409e+09 vlim=0.192205 vos=0 lsb=0.000660689 vn=2.76008e-09 vth=0.9 vedge=0.02 vcm=1.70435
 ```
 
 ## Distribution
@@ -25,15 +25,15 @@ Model card (`build/signoff/spread.model/spec/model/tt/model_card.sp`):
 | Figure | Value |
 |---|---|
 | Draws | 200 |
-| Untrimmed offset, sigma of the draws | 2.918 mV |
-| Trim step (model lsb) | 0.6567 mV |
-| Residual, mean | +0.0028 mV |
-| Residual, sigma | 0.1842 mV |
-| Residual, least and greatest | -0.3251 to +0.3216 mV |
-| Residual magnitude, 50th, 90th and 99th percentile | 0.1485, 0.2952, 0.3239 mV |
-| Residual magnitude, greatest | 0.3251 mV (0.495 LSB) |
+| Untrimmed offset, sigma of the draws | 2.601 mV |
+| Trim step (model lsb) | 0.6607 mV |
+| Residual, mean | +0.0086 mV |
+| Residual, sigma | 0.1911 mV |
+| Residual, least and greatest | -0.3242 to +0.3276 mV |
+| Residual magnitude, 50th, 90th and 99th percentile | 0.1665, 0.2943, 0.3242 mV |
+| Residual magnitude, greatest | 0.3276 mV (0.496 LSB) |
 | Draws over 1.5 mV | 0 |
-| Final code, least and greatest | 20 to 44 |
+| Final code, least and greatest | 22 to 42 |
 | Draws on an end code (0 or 63) | 0 |
 | Calibration time, greatest | 1.390 us |
 
