@@ -81,7 +81,7 @@ let code32_shift = (code - 32) * 0.65m / ac1.pin_ratio
 set code32_shift = "$&code32_shift"
 set null_source = vlevel
 set null_guess = 0
-set null_first_step = 2m
+set null_first_step = 0.2m
 source $ROOT/benches/control/dc_null.ngs
 let residual_mv = abs(null_pins) * 1000
 echo "residual_points = $&null_points"
