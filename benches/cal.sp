@@ -47,12 +47,12 @@ source $ROOT/benches/control/pin_ratio.ngs
 
 * SEARCH
 save OUTP OUTN INP INN CAL_EN CAL_DONE CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 xdut.xlatch.q xdut.xlatch.qb
-tran 100p 1710n 0 3n
+tran 100p 1610n 0 3n
 let pins = v(INP) - v(INN)
 meas tran pins_during_search find pins at=1000n
 meas tran enable_at when v(CAL_EN)=0.9 rise=1
 meas tran done_at when v(CAL_DONE)=0.9 rise=1
-let code_at = 1700n
+let code_at = 1600n
 source $ROOT/benches/control/trim_code.ngs
 let code_trace = 0 * v(CODE0)
 foreach bit 5 4 3 2 1 0

@@ -3,8 +3,8 @@
 .include $ROOT/spice/dasla_logic.sp
 
 vclock clock_source 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
-vreset reset_source 0 pwl(0 0 120n 0 120.2n {vdd})
-venable enable_source 0 pwl(0 0 160n 0 160.2n {vdd})
+vreset reset_source 0 pwl(0 0 20n 0 20.2n {vdd})
+venable enable_source 0 pwl(0 0 60n 0 60.2n {vdd})
 rclock clock_source CLK 50
 rreset reset_source RST_N 50
 renable enable_source CAL_EN 50
