@@ -35,7 +35,7 @@ help:
 	  model-spread '200 model draws, 5 min' 'doc/model_spread.md and its histogram' \
 	  flow '1 flow run on 2 cores, 1 to 2 min' 'build/flow, the routed calibration logic' \
 	  flow-png '5 s' 'doc/dasla_cal_routed.png' \
-	  crossings 'ac, prbs and cal at 8 crossings, 6 min' 'doc/crossings.md' \
+	  crossings 'ac, prbs, cal, dac, ref_loop and startup at 8 crossings, 7 min' 'doc/crossings.md' \
 	  datasheet-runs 'every bench and corner, as check' 'doc/runs, the datasheet plots and doc/link_eye.png' \
 	  datasheet '2 s' 'doc/datasheet.md from doc/runs' \
 	  clean '1 s' 'removes build/'
