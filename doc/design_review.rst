@@ -36,7 +36,7 @@ First review
      - The model's poles would come from schematics while the chain it is compared with uses the extracted core, which alone makes the model 17.6 % off.
      - blocks model_bandwidth
      - The model bench fits its gain, poles, limit, trim step and noise density at each corner from block benches of the leaf cells through the signoff netlist, which holds the drawn core's extraction. The whole-chain AC runs after the fit and only for the comparison.
-     - model_bandwidth row at five corners: 1.87 to 2.12 % against 10 % (``signoff sim`` of the model bench, model against ext)
+     - model_bandwidth row at five corners: 2.06 to 2.39 % against 10 % (``signoff sim`` of the model bench, model against ext)
    * - 5
      - A short switch with its well at VDD barely conducts at ss_cold with vicm 1.1 V, a shunt short passes a share of any source differential, and with the source at zero a switch stuck open passes every row.
      - risks offset_trimmed in use
@@ -174,28 +174,28 @@ The findings from 21 on were made on the landed design and its plan for margins 
    * - 21
      - With a driver tail that is a fixed copy of the reference, the settled output follows the load resistor: 288.5 mV at ff_cold and 1.71 V, and the swing row met only through edge overshoot.
      - the CDR sees under 300 mV
-     - dasla_swing sets the driver tail by a replica-bias loop: a 1/4 replica half-circuit at the driver's current density, a loop amplifier on the common tail gate, and V_sw = 2/19 of VDD from matched poly segments. The VDD ratio was chosen over a bandgap because it needs no start-up and is flat over process and temperature, and both supply ends sit inside the window.
-     - swing_margin and settled_margin rows (prbs: 345.0 to 439.5 mVpp, 344.8 to 403.2 mV settled), settled_dc row (settled bench, 20 draws at every corner and both supplies: 341.1 to 414.3 mV), swing_loop_stability row (68.3 degrees least), clean-clone CI
+     - dasla_swing sets the driver tail by a replica-bias loop: a 1/4 replica half-circuit at the driver's current density and a loop amplifier on the common tail gate. V_sw was first 2/19 of VDD from matched poly segments; it now comes from the bandgap reference of finding 32, so the level no longer follows the supply.
+     - swing_margin and settled_margin rows (prbs: 363.8 to 426.2 mVpp, 363.5 to 390.2 mV settled), settled_dc row (settled bench, 20 draws at every corner and both supplies: 362.8 to 419.7 mV), swing_loop_stability row (67.3 degrees least), clean-clone CI
    * - 22
      - The driver cascode is in triode at ss_hot and 1.71 V, and every tail runs 7 to 12% under its ratio because the reference diode sits at 0.88 V against the tails' 0.2 to 0.3 V.
      - moves swing and gain with the corner
-     - The vbn reference is cascoded, its drain held at 0.33 to 0.49 V among the tails' drains by an lvt cascode on a weak diode. The Cherry-Hooper first-stage loads are 525 ohm so the second tails keep their margin at ss_hot. The driver tail has 192 units under the loop, and its cascode gate comes from a narrow diode fed by a copy of the tail current, so the cascode and the tail share the stack's headroom alike at every corner.
-     - headroom row (least Vds - Vdsat over the tails, sinks, cascodes and bias copies, every corner, both supplies and both common-mode ends: 70.6 mV) and driver_headroom row (the driver and replica stacks fully switched: 78.7 mV), clean-clone CI
+     - The vbn reference is cascoded, its drain held at 0.33 to 0.49 V among the tails' drains by an lvt cascode on a weak diode. The Cherry-Hooper first-stage loads are 525 ohm so the second tails keep their margin at ss_hot. The driver tail has 192 units under the loop, and its cascode gate comes from a narrow diode fed by a copy of the tail current (now the one cascode line of finding 34), so the cascode and the tail share the stack's headroom alike at every corner.
+     - headroom row (least Vds - Vdsat over every device meant to be saturated, every corner, both supplies and both common-mode ends: 62.2 mV) and driver_headroom row (the driver and replica stacks fully switched: 83.1 mV), clean-clone CI
    * - 23
      - A code found at one end of the temperature range leaves up to 1.6 mV at the other, because the trim step 2 I_u / gm rises 16% from cold to hot.
      - breaks the 1.5 mV residual in use
-     - The DAC units take their gate from a gm replica of the input pair (its own device at its current density) driven by a ratio of VDD, so the input-referred step follows 72 mV / 104 and moves 0.3 to 1.4% over the range. Its loop has its own phase-margin row. The offset's own drift came from load resistor mismatch, whose offset (dR/R)(I/gm) grows with temperature, so the loads of the input stage and of both Cherry-Hooper stages are res_high_po, 5.73 um wide, with a quarter of the pair mismatch or less.
-     - trim_step_drift row (dac bench, within 3.5%: -1.12 to +1.26%), dac_loop_stability row (75.7 degrees least), trim_drift row (cal bench, the residual read again by DC at the other end of the range, 20 draws a corner: 0.606 mV at most), clean-clone CI
+     - The DAC units take their gate from a gm replica of the input pair (its own device at its current density) driven by a flat step (first a ratio of VDD, now the reference's taps of finding 32), so the input-referred step follows 72 mV / 104 and moves -1.83 to +2.12% over the range. Its loop has its own phase-margin row. The offset's own drift came from load resistor mismatch, whose offset (dR/R)(I/gm) grows with temperature, so the loads of the input stage and of both Cherry-Hooper stages are res_high_po, 5.73 um wide, with a quarter of the pair mismatch or less.
+     - trim_step_drift row (dac bench, within 3.5%: -1.83 to +2.12% with the reference's taps), dac_loop_stability row (71.3 degrees least), trim_drift row (cal bench, the residual read again by DC at the other end of the range, 20 draws a corner: 0.574 mV at most), clean-clone CI
    * - 24
      - The jitter at 10 mVpp grows with a DC offset at the pins (60.3 ps at 1.59 mV at ss_hot), while the jitter row runs with none.
      - the offset and jitter limits cannot both be used
      - The prbs deck takes a DC offset at the pins, scaled like the signal, and a second jitter row runs with the 1.0 mV that trim_drift allows.
-     - jitter_offset row (prbs, every corner: 36.2 ps at most, at ss_cold), clean-clone CI
+     - jitter_offset row (prbs, every corner: 36.3 ps at most, at ss_cold), clean-clone CI
    * - 25
      - res_generic_po carries no body capacitance, in the kit's model or in Magic's extraction.
      - hides bandwidth
      - Every resistor of the drawn core and of the input stage is res_high_po, whose kit model carries its body capacitance, so the extraction counts it. The other schematic leaves carry half of each res_generic_po body at each end.
-     - bandwidth row (1.924 GHz least, core extracted); node_caps stretch rows (per-node budget in the README)
+     - bandwidth row (1.921 GHz least, core extracted); node_caps stretch rows (per-node budget in the README)
    * - 26
      - The gain row's planted fault was caught only because one ac run gave no bandwidth value.
      - a catch that rests on a failed measure
@@ -224,8 +224,53 @@ The findings from 21 on were made on the landed design and its plan for margins 
    * - 31
      - A 1/8 replica tail mismatches the driver tail by 3.5% at 3 sigma, and dropping the cascode pushes ss_hot at 1.89 V to the top of the window.
      - risks the top of the swing window
-     - The replica is 1/4 of the driver and keeps the cascode, with its cascode gate made exactly as the driver's. The edge overshoot is printed.
+     - The replica is 1/4 of the driver and keeps the cascode, on the same cascode line as the driver's (finding 34). The edge overshoot is printed.
      - swing_margin row at ss_hot, 1.89 V, 500 mVpp; overshoot stretch row
+
+Review of the swing and trim work, and of the reference
+-------------------------------------------------------
+
+Findings 32 to 41 were made on the landed swing loop and gm-tracking trim, from reruns of copies of a clean-clone CI's run folders with the core extracted, and on the plan for the reference, loss of signal and the 5 Gb/s range. The rows below are the ones built here. Findings 37 and 38 bear on the loss-of-signal detector and 40 and 41 on the 5 Gb/s range, which are not built yet, and stay open with that work. The figures are from the ext run of the README (clean-clone CI), which ``make datasheet-runs`` repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 32
+     - The trim replica was driven from two taps of a VDD string, so the input-referred trim step rose 11.6 to 12.4% from 1.71 to 1.89 V, and a code held while the supply moved lost up to about 1 mV of residual on a 3 sigma draw. The settled swing followed VDD the same way (360 to 398 mV at tt).
+     - a supply change after calibration eats the residual's margin
+     - dasla_ref, a Banba bandgap on the kit's pnp at 1:8, gives vsw and the two taps as copies of its current in res_high_po of the same kind as its own resistors, so each is a resistor ratio times a flat voltage. The taps stand on ground. The block draws about 0.07 mW.
+     - trim_step_supply row (dac bench, 1.71 and 1.89 V in one run, every corner: +0.87 to +1.33%); settled_dc row (362.8 to 419.7 mV over 200 draws; 383.6 and 384.8 mV at tt and 1.71 and 1.89 V without mismatch); trim_step_drift row (-1.83 to +2.12%)
+   * - 33
+     - The trim DAC's loop amplifier tail was in triode at ss_cold, 1.71 V, vicm 1.1 V (-74 mV), and the headroom bench listed neither the DAC's loop nor the cascode-bias devices.
+     - hides a device out of saturation
+     - The amplifier's tail is 0.42/0.5 um under an lvt pair of eight 4/1 um fingers, with lvt mirror devices and a 40 x 40 um MIM capacitor on vbt for the loop. The headroom bench lists all 69 devices meant to be saturated, diodes included, with the reference's. The full list found two more misses, both mended: the reference amplifier's tail at ss_hot (-47 mV) and its tap copy at ff_hot (-1.5 mV).
+     - headroom row (every corner, both supplies and common-mode ends: 62.2 mV least, the DAC amplifier's tail at ss_cold, 1.71 V); dac_loop_stability row (71.3 degrees least)
+   * - 34
+     - The driver and the replica each made their own cascode gate from one tail unit, so their tails' Vds differed by 18.5 mV sigma over 20 draws at ss_cold, 1.71 V, and the driver_headroom row read only runs without mismatch.
+     - spreads the swing and hides a headroom miss
+     - dasla_swing makes one cascode line, vcas, from four tail units, a diode of four narrow fingers and a 40 um PMOS mirror, and the driver takes its cascode gate from it with no bias devices of its own.
+     - driver_headroom_draws row (settled bench's 20 draws at every corner and both supplies: 72.3 mV least); the two tails' Vds within 2.4 to 2.6 mV sigma on the same draws
+   * - 35
+     - The kit's res_high_po_5p73 was taken to be a behavioural resistor with no thermal noise in ``.noise``, so that the noise row and the model's density would omit every load of the input stage and core (113.97 against 119.49 uVrms at tt with a noise-only copy beside each).
+     - the noise row and the model's density read low
+     - Not so for the models that the benches load. signoff and the corner headers include the kit's combined models, in which res_high_po_5p73 is the generic-width res_high_po with linear resistors, and these make 4kTR. The silent behavioural model is the other library's (libs.tech/ngspice), which no deck loads. A copy beside each instance counts the loads twice: 119.49 uVrms is 113.97 times the square root of 1.098, and the loads give 9.8% of the output noise power. No copy is added.
+     - ``tests/cases/resistor_noise.sp`` in ``make test``: res_generic_po, res_high_po_5p73 and the generic-width res_high_po each give 4kTR within 5%; noise row 113.97 uVrms at tt
+   * - 36
+     - CI took about 160 CPU minutes, 20 min 44 s on 8 cores, and would take about 85 minutes on 2 cores before loss of signal and the 5 Gb/s range are added.
+     - CI past 120 minutes on a small machine
+     - No run, draw, corner or ``at`` point dropped. prbs simulates one measured pattern led by the last 8 bits of the pattern from 0.5 ns, in place of two patterns from 2 ns. The DC searches of cal and dc_offset start near the null they expect. The cal search's transient runs at a 3 ns step limit. The reference's gate sweep steps by 2 mV. Each change was checked against the figures before it at one corner (failure notes and commit messages give the figures).
+     - ``.ci/run`` prints its CPU time ({ci_cpu}); the README's table of runs and CPU per bench from the same run
+   * - 39
+     - While the pnps are off, both inputs of the reference's amplifier sit on R1 and differ by under 1 mV up to about 0.68 V, so a start-up that lets go when the mirror merely conducts leaves the outcome to the amplifier's offset, and a bench without draws passes every time.
+     - some dies have no V_sw and no trim step
+     - The start-up compares the 1x pnp's emitter (va) with V_BE of a small pnp plus a V_GS, and through an inverter pulls the mirror gates down until va has passed that level. Settled, the pull carries at most 3 pA and the sense device 4 to 31 nA into va.
+     - ref_startup row (5 corners, both supplies, ramps of 1 and 100 us with IREF after VDD: 1.47 us at most) and ref_startup_mismatch row (20 draws at ss_cold and ff_cold: 1.49 us at most); ref_operating_points row (exactly one DC solution at every corner and supply); ref_loop_stability row (76.8 degrees least)
 
 Model, logic and flow as built
 ------------------------------
@@ -242,13 +287,13 @@ Model, logic and flow as built
      - model bench at five corners; ``tests/test_model_card.py``
    * - Model fit (``benches/model_fit.py``)
      - Input stage with bias and DAC loaded by the core, core loaded by the driver, driver loaded by 50 fF and the latch. Two poles fitted to the product of the block responses, limit from a DC sweep of the driver, trim step from codes 0 and 63, noise from ``.noise`` on the Sparse solver.
-     - model_bandwidth row (1.87 to 2.12 %); project row model_gain (36.98 dB least, at ff_hot) and its planted slip ``tests/faults/input_loads_short.patch`` (input loads 8 um long), which carries the fitted gain to 30.74 dB at tt and 23.63 dB at ff_hot
+     - model_bandwidth row (2.06 to 2.39 %); project row model_gain (35.11 dB least, at ff_hot) and its planted slip ``tests/faults/input_loads_short.patch`` (each input load drawn at the length of a single 200 ohm load), which carries the fitted gain to 23.17 dB at ff_hot and under 32 dB at four corners
    * - Model eye (``benches/model_eye.py``)
      - 2^15-1 PRBS at 10 mVpp with a seeded trrandom source sized from the fitted noise density over the model's bandwidth.
      - model_eye stretch row at tt: 0.965 UI
    * - Residual spread of the model (``make model-spread``)
      - 200 fixed-seed offsets from the untrimmed sigma of dc_offset at tt, each calibrated by the RTL in d_cosim around the model.
-     - ``doc/model_spread.md``: no draw over 1.5 mV or on an end code, greatest residual 0.29 mV
+     - ``doc/model_spread.md``: no draw over 1.5 mV or on an end code, greatest residual 0.33 mV
    * - Logic bench (``benches/logic.py``)
      - 201 cases around the model in one d_cosim transient: every half-LSB boundary and 0.05 LSB either side, beyond both end codes, restarts, cal_en falling and resets mid-search. The bench computes each expected code from the offset it applied.
      - logic_bench row (0 failures); planted fault ``tests/faults/restart_keeps_code.patch`` (2 failures)

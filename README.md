@@ -22,48 +22,56 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Four runs made the figures below:
+The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (CI time 22 min 59 s), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled.
-- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree ({ci_time}), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled and at ss_cold and ff_cold for startup. `make datasheet-runs` repeats the same benches with the same seeds and gave the same figures.
+- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
 - **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
-- **sim**: `signoff sim signoff/dasla.toml BENCH --corner CORNER` with the core extracted, on this tree after the headroom repairs of the trim DAC's loop amplifier and the cascode gate line (failure notes, "Trim DAC loop amplifier tail in triode" and "Cascode gate line moved by one unit's mismatch"). The rows marked sim come from the headroom bench at every corner and `at` point, the settled bench with 20 draws at every corner, and the swing_loop and dac_loop benches at every corner.
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
-| Small-signal gain | 32 dB min | 34.81 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.22 dB | 33.93 to 47.81 dB | 35 dB min on the schematic, missed by 1.07 dB (ff_hot) |
-| -3 dB bandwidth | 1.7 GHz min | 1.924 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.01 GHz | 2.173 to 3.447 GHz | 1.8 GHz extracted, met |
+| Small-signal gain | 32 dB min | 35.10 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.03 dB | 34.22 to 47.62 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
+| -3 dB bandwidth | 1.7 GHz min | 1.921 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.010 GHz | 2.169 to 3.450 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 345.0 (ff_hot, 1.71 V, 10 mVpp) to 439.5 mVpp (ss_hot, 1.89 V, 500 mVpp) | 336.1 to 445.5 mVpp | 320 to 480 mVpp, met |
-| Settled amplitude at the eye centre | | 344.8 to 403.2 mV | 335.7 to 402.2 mV | 320 to 480 mV, met |
-| Settled level by DC, 20 draws a corner, both supplies | | 348.2 (sim; ss_cold) to 422.3 mV (ss_hot) | | 320 to 480 mV, met |
-| Edge overshoot over the settled level | stretch, 12% max | 0.0 to 10.3% (ss_hot, 1.71 V, 500 mVpp) | 0.1 to 11.9% | met |
-| Least Vds - Vdsat over every device meant to be saturated | | 63.2 mV (sim; trim DAC loop amplifier tail, ss_cold, 1.71 V, vicm 1.1 V) | | 50 mV min, met |
-| Driver and replica stacks fully switched, least Vds - Vdsat | | 79.2 mV (sim; ss_cold, 1.71 V) | | 50 mV min, met |
-| The same, 20 draws a corner, both supplies | | 61.1 mV (sim; ss_cold, 1.71 V, draw 13) | | 50 mV min, met |
-| Swing loop phase margin | | 68.3 degrees (sim; ff_cold, 1.89 V) | | 60 degrees min, met |
-| Trim DAC replica loop phase margin | | 71.9 degrees (sim; ss_cold, 1.89 V) | | 60 degrees min, met |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.51 ps (ss_cold) | | |
-| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.2 ps (ss_cold) | 31.5 ps | 60 ps max, met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 363.8 (ff_hot, 1.71 V, 10 mVpp) to 426.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.8 to 432.3 mVpp | 320 to 480 mVpp, met |
+| Settled amplitude at the eye centre | | 363.5 to 390.2 mV | 353.3 to 389.3 mV | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 362.8 (ff_cold, 1.71 V) to 419.7 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
+| Settled level by DC without mismatch | | 377.4 (ff_cold, 1.71 V) to 388.1 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
+| Edge overshoot over the settled level | stretch, 12% max | 0.0 to 9.7% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.4% | met |
+| Least Vds - Vdsat over the 69 devices meant to be saturated | | 62.2 mV (trim DAC loop amplifier tail, ss_cold, 1.71 V) | | 50 mV min, met |
+| Driver and replica stacks fully switched, least Vds - Vdsat | | 83.1 mV (ss_cold, 1.71 V) | | 50 mV min, met |
+| The same, 20 draws a corner, both supplies | | 72.3 mV (ss_cold, 1.71 V, draw 14) | | 50 mV min, met |
+| Swing loop phase margin | | 67.3 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
+| Trim DAC replica loop phase margin | | 71.3 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
+| Reference loop phase margin | | 76.8 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
+| DC solutions of the reference loop | | 1 at every corner and supply | | exactly 1, met |
+| Reference start-up, VDD at 90% to I_ref within 1%, ramps of 1 and 100 us | | 1.47 us (ss_cold, 1.71 V); 1.49 us at most over 40 draws | | 5 us max, met |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.55 ps (ss_cold) | 0.22 ps | |
+| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.3 ps (ss_cold) | 31.6 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.94 to 3.08 mV | | |
-| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.515 mV (ff_hot) | | |
-| Trimmed offset read again at the other end of the temperature range | | 0.606 mV (ff_hot, draw 2), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
-| Input-referred trim step, change over -40 to 85 C | | -1.12 to +1.26% | | 3.5% max, met |
-| Final trim code, 20 draws a corner | 1 to 62 | 21 to 41 | | |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.62 to 2.73 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.415 mV (ff_cold, draw 10) | | |
+| Trimmed offset read again at the other end of the temperature range | | 0.574 mV (ff_cold, draw 19), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
+| Input-referred trim step, change over -40 to 85 C | | -1.83 to +2.12% | | 3.5% max, met |
+| Input-referred trim step, change from 1.71 to 1.89 V | | +0.87 to +1.33% | | 3.5% max, met |
+| Final trim code, 20 draws a corner | 1 to 62 | 24 to 40 | | |
 | Calibration time | 2 us max | 1.39 us | | |
-| Supply power, tt | 30 mW max | 27.81 mW (sim) | | |
+| Supply power, tt | 30 mW max | 27.87 mW | | 29 mW max, met |
 | Input-referred noise to 2 GHz, tt | 400 uVrms max | 114 uVrms | | |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
-| Model bandwidth against the chain | 10% max | 2.06 to 2.38% | | |
+| Model bandwidth against the chain | 10% max | 2.06 to 2.39% | | |
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
 | Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
 
-The replica-bias loop holds the settled level at twice V_sw, so the design window is met at every corner, both supplies and both amplitudes, with at least 32 mV to spare. The edge overshoot, which had grown to 13.1% at ss_hot where the loop lowers the tail current (failure notes, "Edge overshoot grew at ss_hot"), is 10.3% at most since the Cherry-Hooper loads became res_high_po; the share of that change in it was not run apart. Every device meant to be saturated keeps at least 63.2 mV over its saturation voltage (sim), and the driver's and replica's stacks keep 61.1 mV on every draw. The trim step holds within 1.3% over temperature, and with the loads of the input stage and of both Cherry-Hooper stages drawn in res_high_po, the residual read again at the other end of the temperature range is 0.606 mV at most (trim_drift met; failure notes, "Load resistor mismatch behind the offset's drift"). Supply power rose from 26.2 to 27.72 mW (ext) with the swing loop and the trim replica, and to 27.81 mW (sim) with the cascode gate line at four tail units: the replica and the loop take about 1 mW and the trim DAC's replica 0.51 mW. The untrimmed offset is 2.9 to 3.1 mV sigma, and the trim range covers every draw with at least 20 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
+The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.6 mV at 1.71 V and 384.8 mV at 1.89 V by DC at tt, 377.4 to 388.1 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 12.1 to 13.7 mV sigma, and the least and greatest draws keep 42.8 and 60.3 mV inside the design window. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.574 mV at most.
 
-The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 145 mV above its saturation voltage there (headroom bench, same run).
+Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
 
-The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (5 min 28 s between the first and last file of its run folders, 8 cores) on the present design. Every figure there is within the specification's limits, and every project row is met: the least gain is 34.04 dB (ss with low resistors, 85 C, 1.71 V), the greatest overshoot 9.9%, and trim_drift 0.443 mV at most over the 8 calibrations of the skewed processes.
+The extracted core gives more gain than its schematic, 35.10 against 34.22 dB at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
+
+The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 144 mV above its saturation voltage there (headroom bench, same run).
+
+The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (4 min 17 s between the first and last file of its run folders, 8 cores) on the present design: ac, prbs, the trim DAC, the reference's loop and its start-up at each process against the other resistor corner, and cal at the skewed processes. Every figure there is within the specification's limits, and every project row is met: the least gain is 34.36 dB (ss with low resistors, 85 C, 1.71 V), the greatest overshoot 9.2%, trim_drift 0.252 mV at most over the 8 calibrations of the skewed processes, the trim step's change with temperature 2.46% at most (ff with high resistors) and with supply 1.15%, and the reference starts in 1.58 us at most with one DC solution everywhere.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
 
@@ -91,9 +99,9 @@ The plot above is written by `make flow-png` (layout/plot.py) from the flow's GD
 
 ## Noise
 
-The noise bench (`benches/noise.sp`) integrates the differential output noise of the whole chain to 2 GHz in `.noise` and divides it by the midband gain. Every resistor of the chain makes its thermal noise there. The kit's combined models, which signoff and the corner headers load, build res_high_po_5p73 from the generic-width res_high_po, whose head and body are linear resistors, so the extracted core's loads are counted like any other. At tt the res_high_po_5p73 loads of the input stage and core give 9.8% of the chain's output noise power, and 9.9% of that of the input stage and core in the model fit (per-device summaries of `.noise`).
+The noise bench (`benches/noise.sp`) integrates the differential output noise of the whole chain to 2 GHz in `.noise` and divides it by the midband gain. Every resistor of the chain makes its thermal noise there. The kit's combined models, which signoff and the corner headers load, build res_high_po_5p73 from the generic-width res_high_po, whose head and body are linear resistors, so the extracted core's loads are counted like any other. At tt the res_high_po_5p73 loads of the input stage and core give 9.8% of the chain's output noise power, and 9.9% of that of the input stage and core in the model fit (per-device summaries of `.noise` in plain ngspice runs of copies of the noise and model benches' tt decks).
 
-The kit's other library, libs.tech/ngspice, has a behavioural res_high_po_5p73 whose value depends on v(r0, r1), and it makes no noise (6.6e-14 V/rtHz from a lone 520 ohm instance). No deck of this project loads that library. `tests/cases/resistor_noise.sp` checks that res_generic_po, res_high_po_5p73 and the generic-width res_high_po each give 4kTR within 5% at tt, with R read from the operating point. A noise-only copy beside a res_high_po_5p73 doubles its noise power there and fails the check.
+The kit's other library, libs.tech/ngspice, has a behavioural res_high_po_5p73 whose value depends on v(r0, r1), and it makes no noise (6.6e-14 V/rtHz from a lone 520 ohm instance). No deck of this project loads that library. `tests/cases/resistor_noise.sp` checks that res_generic_po, res_high_po_5p73 and the generic-width res_high_po each give 4kTR within 5% at tt, with R read from the operating point. A noise-only copy beside a res_high_po_5p73 doubles its noise power there and fails the check, so the benches add none: the noise row reads 113.97 uVrms at tt (ext run), the same as before the check, and the model's fitted input density and eye are as given under "Model".
 
 ## Model
 
@@ -113,65 +121,68 @@ The model bench (`benches/model.py`) fits these at each corner from three block 
 
 | Corner | Model gain | Chain gain | Model bandwidth | Chain bandwidth | Error | Poles | Limit | LSB | Noise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 41.81 dB | 41.81 dB | 2.338 GHz | 2.388 GHz | 2.06 % | 3.64 GHz twice | 190.6 mV | 0.657 mV | 2.76 nV/rtHz |
-| ss_cold | 46.89 dB | 46.89 dB | 2.036 GHz | 2.079 GHz | 2.08 % | 3.17 GHz twice | 181.2 mV | 0.618 mV | 2.48 nV/rtHz |
-| ss_hot | 41.75 dB | 41.75 dB | 1.945 GHz | 1.986 GHz | 2.09 % | 3.03 GHz twice | 181.6 mV | 0.613 mV | 3.30 nV/rtHz |
-| ff_cold | 40.17 dB | 40.17 dB | 2.903 GHz | 2.968 GHz | 2.18 % | 4.52 GHz twice | 180.9 mV | 0.613 mV | 2.14 nV/rtHz |
-| ff_hot | 34.83 dB | 34.83 dB | 2.570 GHz | 2.633 GHz | 2.38 % | 4.00 GHz twice | 181.3 mV | 0.620 mV | 3.18 nV/rtHz |
+| tt | 41.85 dB | 41.85 dB | 2.338 GHz | 2.387 GHz | 2.06 % | 3.64 GHz twice | 192.2 mV | 0.661 mV | 2.76 nV/rtHz |
+| ss_cold | 47.16 dB | 47.16 dB | 2.032 GHz | 2.076 GHz | 2.09 % | 3.16 GHz twice | 191.8 mV | 0.644 mV | 2.48 nV/rtHz |
+| ss_hot | 42.09 dB | 42.09 dB | 1.941 GHz | 1.983 GHz | 2.10 % | 3.02 GHz twice | 193.6 mV | 0.644 mV | 3.30 nV/rtHz |
+| ff_cold | 40.37 dB | 40.37 dB | 2.900 GHz | 2.965 GHz | 2.19 % | 4.52 GHz twice | 189.0 mV | 0.651 mV | 2.14 nV/rtHz |
+| ff_hot | 35.11 dB | 35.11 dB | 2.566 GHz | 2.629 GHz | 2.39 % | 4.00 GHz twice | 191.9 mV | 0.671 mV | 3.18 nV/rtHz |
 
-The swing loop holds the limit at 181 to 191 mV over the corners, where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws each of the four parallel loads on each side of the input stage at the length of a single 200 ohm load, and the fit then gives 22.9 to 35.8 dB, under 32 dB at four corners (faults check of the ext run).
+The swing loop holds the limit at 189 to 194 mV over the corners, where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws each of the four parallel loads on each side of the input stage at the length of a single 200 ohm load, and the fit then gives 23.2 to 36.1 dB, under 32 dB at four corners (faults check of the ext run).
 
-The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (134 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (ext run, model).
+The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (134 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (ext run, model), the same as before the resistor noise check, since the fitted density (2.76 nV/rtHz at tt) is unchanged.
 
-`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (2.98 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.325 mV, half the model's LSB of 0.657 mV. The run took about 5 min with two simulations at a time (file times of its run folders). The table and histogram are in `doc/model_spread.md`.
+`make model-spread` calibrates the model 200 times at tt, with offsets drawn from the untrimmed sigma that dc_offset measures there (2.655 mV), through the RTL in d_cosim. No draw is left over 1.5 mV or on an end code, and the greatest residual is 0.328 mV, half the model's LSB of 0.661 mV. The run took about 5 min with two simulations at a time (file times of its run folders). The table and histogram are in `doc/model_spread.md`.
 
 ## Swing loop
 
-The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode. dasla_swing also makes the cascode gate line vcas, which serves the replica's cascode and the driver's, so that both tails sit at one Vds under mismatch. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. The replica's pair device takes its gate from vref, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
+The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. V_sw comes from dasla_ref as vsw = VDD - V_sw, about 190 mV (see "Reference" below), and the replica's pair device takes its gate from vsw, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
 
-V_sw comes from dasla_ref (see "Reference" below) as vsw = VDD - V_sw, about 190 mV, so the settled level is about 380 mV at both supply ends: 381.0 mV at 1.71 V and 382.4 mV at 1.89 V by DC at tt (`signoff sim signoff/dasla.toml settled --corner tt --samples 0`). The 10 x 10 um MIM capacitor from vsw to VDD stays in dasla_swing.
+dasla_swing also makes the cascode gate line vcas, which serves the replica's cascode and the driver's, so that both tails sit at one Vds under mismatch. The line is a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor. The driver has no bias devices of its own.
 
-The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vref with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45 to 49 dB.
+The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vsw with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45.8 to 48.8 dB.
 
 | Figure | Bench | Least | Greatest | Design target |
 |---|---|---|---|---|
-| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies (sim) | 348.2 mV | 422.3 mV | 320 to 480 mV |
-| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes (sim) | 79.2 mV | | 50 mV min |
-| The same on every draw | settled, 20 draws at 5 corners and 2 supplies (sim) | 61.1 mV | | 50 mV min |
-| Driver tail less replica tail, Vds, fully switched | settled, 20 draws at ss_cold, 2 supplies (sim) | 2.8 mV sigma | 5.6 mV | |
-| Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes (sim) | 71.1 mV | | 50 mV min |
-| Loop phase margin | swing_loop, 5 corners, 2 supplies (sim) | 68.3 degrees | 73.3 degrees | 60 degrees min |
-| Loop unity-gain frequency | swing_loop (sim) | 12.3 MHz | 24.0 MHz | |
+| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 362.8 mV | 419.7 mV | 320 to 480 mV |
+| Settled level by DC, no mismatch | settled, 5 corners and 2 supplies | 377.4 mV | 388.1 mV | 360 to 400 mV |
+| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes | 83.1 mV | | 50 mV min |
+| The same on every draw | settled, 20 draws at 5 corners and 2 supplies | 72.3 mV | | 50 mV min |
+| Driver tail less replica tail, Vds, fully switched | settled, 20 draws a corner and supply | 2.4 to 2.6 mV sigma | 7.7 mV | |
+| Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes | 73.1 mV | | 50 mV min |
+| Loop phase margin | swing_loop, 5 corners, 2 supplies | 67.3 degrees | 72.3 degrees | 60 degrees min |
+| Loop unity-gain frequency | swing_loop | 12.3 MHz | 21.9 MHz | |
 
-The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vref and the amplifier pulls vtail up. A plain ngspice transient of dasla_bias, dasla_swing and the driver with the supply ramped from 0 to 1.71 V in 1 us reached the same replica drop (180.5 mV at ss_cold, 181.0 mV at ff_hot) by 2 us. It is a scratch run and not a bench, and it was made before the cascode gates were fed from vtail; it has not been repeated since.
+All figures in the table are from the ext run. The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vsw and the amplifier pulls vtail up. The startup bench ramps VDD with IREF arriving after it and shows vtail at the end of each ramp within 0.12 mV of its DC operating point at every corner, supply and draw (see "Reference").
 
-The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver hangs on vtail, fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference and the least headroom of the stack.
+The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver hangs on vtail and vcas, fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference, the least headroom of the stack and the difference of the two tails' Vds.
 
 ## Reference
 
-dasla_ref is a Banba bandgap on sky130_fd_pr__pnp_05v5_W3p40L3p40 at 1:8 (eight separate instances), whose branch current is I_ref = V_BE / R1 + V_T ln 8 / R2, about 6 uA at tt. Copies of I_ref flow in res_high_po resistors, the same kind as R1 and R2, so each output is a resistor ratio times a flat voltage:
+dasla_ref is a Banba bandgap on sky130_fd_pr__pnp_05v5_W3p40L3p40 at 1:8 (eight separate instances), whose branch current is I_ref = V_BE / R1 + V_T ln 8 / R2, about 6 uA at tt. Copies of I_ref flow in res_high_po resistors of the generic width, the same kind as R1 and R2, so each output is a resistor ratio times a flat voltage:
 
-| Port | Use | Level |
+| Port | Use | Level (ref_loop and startup benches, ext run) |
 |---|---|---|
-| vsw | swing loop reference, VDD - V_sw | V_sw 189 to 191 mV |
-| tap_hi, tap_lo | trim DAC's replica pair | 72 mV apart, tap_lo about 1.09 V from ground |
+| vsw | swing loop reference, VDD - V_sw | V_sw 188.1 to 192.6 mV over corners and supplies, 186.0 to 192.6 mV over the draws |
+| tap_hi, tap_lo | trim DAC's replica pair | 70.3 to 73.0 mV apart, tap_lo about 1.09 V from ground |
 
-The amplifier is an nfet_01v8_lvt pair with pfet_01v8_lvt loads, and its output is the mirror gate vpg with a 30 x 30 um MIM capacitor to VDD. Every pfet copy and the vsw sink carry 0.3 V of res_high_po degeneration, so their match is set by the resistors. The block draws about 40 uA.
+The amplifier is an nfet_01v8_lvt pair (80/8 um) with pfet_01v8_lvt loads on a 64/8 um tail, and its output is the mirror gate vpg with a 30 x 30 um MIM capacitor to VDD. The five pfet copies (64/4 um) and the vsw sink carry 0.3 V of res_high_po degeneration, so their match is set by the resistors. The taps stand on ground, so their level is flat too and the replica pair in dasla_dac sees the same common mode at both supply ends. The block draws about 40 uA, 0.07 mW at tt.
 
-While the pnps are off, va and vb both sit on R1 and differ by under 1 mV, so the start-up must carry the loop past that region. MSS compares va with V_BE of a small pnp (QS) plus a V_GS, and while va is lower, an inverter turns on MSP, which pulls vpg down. Once va is within about 50 mV of that level, MSP sees 0 V on its gate. The ref_loop bench sweeps the mirror gates with the loop open and finds exactly one DC solution at every corner and both supplies, and the startup bench ramps VDD from 0 in 1 and 100 us with IREF arriving after it.
+While the pnps are off, va and vb both sit on R1 and differ by under 1 mV, so the amplifier alone cannot tell which way to go. The start-up therefore watches the 1x pnp's emitter: MSS compares va with V_BE of a small pnp (QS) plus a V_GS, and while va is lower, an inverter turns on MSP, which pulls vpg down and so turns the mirror on. Once va is within about 50 mV of that level, MSP sees 0 V on its gate. Settled, MSP carries at most 3 pA and the sense device 4 to 31 nA into va, about 0.5% of I_ref at most.
+
+The ref_loop bench (`benches/ref_loop.py`) opens the loop at the mirror gates in a copy of dasla_ref taken from the simulated netlist, with a dummy of each pfet on vpg, for the loop gain; then it sweeps the mirror gates from 0 to VDD in 2 mV steps and counts the points where the amplifier returns the swept voltage, which are the DC solutions of the closed loop with the start-up in place. The startup bench (`benches/startup.sp`) ramps VDD from 0 in 1 us and in 100 us over dasla_bias, dasla_ref, dasla_swing, the driver and dasla_dac, with IREF arriving 0.5 us after VDD, and reads I_ref from the drop on the 1x branch's degeneration resistor. A reference still more than 1% off at the end of the run is given the whole time after VDD at 90%, which fails the row.
 
 | Figure | Bench | Result | Target |
 |---|---|---|---|
-| Loop phase margin | ref_loop, 5 corners, 2 supplies | 77.3 to 81.2 degrees, unity gain 0.16 to 0.31 MHz | 60 degrees min |
-| V_sw over corners and supplies | ref_loop | 186.8 to 191.2 mV | |
-| DC solutions of the loop | ref_loop | 1 | 1 |
-| Start-up, VDD at 90% to I_ref within 1% | startup, tt and ss_cold with 3 draws | 0.86 to 1.91 us | 5 us max |
-| Start-up pull once settled | startup | under 1 pA | |
-| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.94 to +2.64% | 3.5% max |
-| Trim step change over -40 to 85 C | dac, 5 corners | -1.35 to +1.49% | 3.5% max |
-| V_sw mismatch, sigma | 30 instances in one plain ngspice run at tt | 0.50% | |
+| Loop phase margin | ref_loop, 5 corners, 2 supplies | 76.8 to 79.8 degrees, unity gain 0.19 to 0.34 MHz | 60 degrees min |
+| DC solutions of the loop | ref_loop, 5 corners, 2 supplies | 1 | 1 |
+| Start-up, VDD at 90% to I_ref within 1% | startup, 5 corners, 2 supplies | 0.85 to 1.47 us | 5 us max |
+| The same, 20 draws at ss_cold and at ff_cold | startup | 1.05 to 1.49 us | 5 us max |
+| Swing loop and trim replica at the end of each ramp | startup, every run | vtail within 0.12 mV, the DAC's vbt within 0.7 mV of the DC operating point | |
+| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.87 to +1.33% | 3.5% max |
+| Trim step change over -40 to 85 C | dac, 5 corners | -1.83 to +2.12% | 3.5% max |
+| V_sw mismatch, sigma | 30 instances in one plain ngspice run at tt, with 32/8 um copies | 0.50% | |
 
-The V_sw mismatch is 1.5% at 3 sigma, above the 1% we aimed for. Most of it is the pair's offset, which moves V_sw by about 0.9% a millivolt through the PTAT half of I_ref.
+The figures are from the ext run but the last. On the 100 us ramp I_ref is within 1% before VDD reaches 90%, so the 1 us ramp sets the row. The V_sw mismatch is 1.5% at 3 sigma, above the 1% we aimed for. Most of it is the pair's offset, which moves V_sw by about 0.9% a millivolt through the PTAT half of I_ref. That run was made with mirror copies of 32/8 um, the same gate area as the present 64/4 um, and was not repeated (failure notes, "Tap copy of the reference at the edge of triode at ff_hot").
 
 ## Capacitance of the gain path
 
@@ -181,13 +192,13 @@ Every resistor of the input stage and of the drawn core is res_high_po, whose ki
 
 | Node, each side | Main loads | ext run |
 |---|---|---|
-| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.3 fF |
+| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.4 fF |
 | mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies | 92.3 fF |
-| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 84.2 fF |
-| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 203.7 fF |
-| Chain bandwidth at that point | | 1.924 GHz |
+| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 84.8 fF |
+| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 204.8 fF |
+| Chain bandwidth at that point | | 1.921 GHz |
 
-The trim DAC's gm replica adds nothing on x1, because the DAC's outputs are as they were, and the swing loop hangs on the tail gate, away from the signal. The res_high_po loads added 8.2 fF on x1, 3.9 fF on mid and 2.5 fF on x3 against the res_generic_po loads with their bodies counted, and the least bandwidth rose from 1.896 to 1.924 GHz in the ext run, so the 1.8 GHz floor keeps 124 MHz; the loads fall less with temperature than res_generic_po, which lowers the gain at the hot corners (failure notes, "Load resistor mismatch behind the offset's drift").
+The trim DAC's gm replica and the reference add nothing on x1, because the DAC's outputs are as they were, and the swing loop and the cascode line hang on the tail and cascode gates, away from the signal. Against the tree before the reference and the cascode line, x1 gained 0.1 fF, x3 0.6 fF and the driver output 1.1 fF, and the least bandwidth fell from 1.924 to 1.921 GHz, so the 1.8 GHz floor keeps 121 MHz. The res_high_po loads had added 8.2 fF on x1, 3.9 fF on mid and 2.5 fF on x3 against the res_generic_po loads with their bodies counted, and raised the least bandwidth from 1.896 to 1.924 GHz; the loads fall less with temperature than res_generic_po, which lowers the gain at the hot corners (failure notes, "Load resistor mismatch behind the offset's drift").
 
 ## Logic bench
 
@@ -263,7 +274,7 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 |---|---|---|
 | dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround into a cascoded reference of four tail units, whose drain an lvt cascode and weak diode hold at 0.33 to 0.49 V among the tails' drains, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
 | dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads of four res_high_po 5.73 x 12.43 um in parallel, 110-unit tail (3 mA at tt), half of each termination body as a capacitor at each end |
-| dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair, so the input-referred step holds over temperature |
+| dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair driven by the reference's taps, so the input-referred step holds over temperature and supply |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
 | dasla_driver | vdd vss vtail vcas inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs |
@@ -277,41 +288,41 @@ A higher code lowers V(OUTP) - V(OUTN). While cal_short is high the extra half u
 
 The logic loads code 100000 at every start, holds the input shorted for three cycles before the first trial and releases it for two cycles at the end. With two synchronising flip-flops on cal_en the search takes 14 cycles, 1.4 us at 10 MHz. The plan allows two cycles of settling before the first trial. The third cycle is what makes the total 14 cycles as planned.
 
-## Trim over temperature
+## Trim over temperature and supply
 
-The input-referred trim step is 2 I_u / gm of the input pair. With I_u a fixed copy of the bench reference it followed 1/gm and rose about 16 % from -40 to 85 C, while the threshold part of the offset stays put, so a code found cold no longer held hot. The DAC units now take their gate, vbt, from a gm replica of the input pair inside dasla_dac:
+The input-referred trim step is 2 I_u / gm of the input pair. With I_u a fixed copy of the bench reference it followed 1/gm and rose about 16 % from -40 to 85 C, while the threshold part of the offset stays put, so a code found cold no longer held hot. The DAC units take their gate, vbt, from a gm replica of the input pair inside dasla_dac:
 
-- A 25-segment res_generic_po string from VDD gives two taps 72 mV apart (at 1.8 V) near 0.66 VDD. That difference is a ratio of VDD, so it does not move with temperature at a fixed supply.
+- dasla_ref gives two taps 72 mV apart, copies of its current in res_high_po standing on ground, so their difference moves neither with temperature nor with VDD. With the taps on a VDD string, as built before, the step rose 11.6 to 12.4% from 1.71 to 1.89 V.
 - A replica pair of the input pair's own device and finger (nfet_01v8_lvt, 3.75/0.15 um a side, 1/16 of the input pair) runs at the input pair's current density from a 7-unit tail on vbn, so its gm is gm/16 at every corner and temperature. The taps drive its gates.
-- lvt PMOS loads (30/1 um) copy the high-side current onto the low side, and 13 DAC-sized units take the difference. A loop amplifier holds both replica drains at one voltage and drives vbt, so the output load is an exact copy of the diode. Its inputs sit one lvt diode under VDD (0.74 V at ss_cold, 1.71 V), so it has a wide lvt pair near weak inversion, a short narrow tail (L 0.5 um, Vdsat 0.15 V at ss_cold) and an lvt PMOS mirror, which together keep the tail at least 63 mV and the pair at least 157 mV over their saturation voltages (headroom bench, sim). The sink gates (about 5 pF) and a 40 x 40 um MIM capacitor on vbt give the loop its dominant pole. The dac_loop bench (`benches/dac_loop.py`) breaks the loop at the reference units' gates in a copy of dasla_dac taken from the simulated netlist, and the project row dac_loop_stability holds its phase margin to 60 degrees at every corner and both supplies. `signoff sim signoff/dasla.toml dac_loop` gives 44 to 53 dB of loop gain and 71.9 to 80.1 degrees of phase margin, with unity gain at 5.6 to 11.2 MHz. The loop has one operating point: with vbt low the replica's output drain rises and the amplifier lifts vbt, and with vbt high that drain falls and the amplifier pulls vbt down.
+- lvt PMOS loads (30/1 um) copy the high-side current onto the low side, and 13 DAC-sized units take the difference. A loop amplifier holds both replica drains at one voltage and drives vbt, so the output load is an exact copy of the diode. Its inputs sit one lvt diode under VDD (0.74 V at ss_cold, 1.71 V), so it has a wide lvt pair near weak inversion, a short narrow tail (L 0.5 um, Vdsat 0.15 V at ss_cold) and an lvt PMOS mirror, which keep the tail at least 62.2 mV over its saturation voltage (headroom bench, ext run). The sink gates (about 5 pF) and a 40 x 40 um MIM capacitor on vbt give the loop its dominant pole. The dac_loop bench (`benches/dac_loop.py`) breaks the loop at the reference units' gates in a copy of dasla_dac taken from the simulated netlist, and the project row dac_loop_stability holds its phase margin to 60 degrees at every corner and both supplies. The ext run gives 44.3 to 52.9 dB of loop gain and 71.3 to 79.9 degrees of phase margin, with unity gain at 5.7 to 11.2 MHz. The loop has one operating point: with vbt low the replica's output drain rises and the amplifier lifts vbt, and with vbt high that drain falls and the amplifier pulls vbt down.
 
-One unit is then gm x 72 mV / 208, and the step is about 72 mV / 104 whatever gm does. The replica adds nothing on x1, because the DAC's outputs are as they were. It draws 281 uA at tt (0.51 mW). Its own offset (about 8 mV sigma against 72 mV) spreads the step by about 14 % sigma from part to part (20 mismatch draws of a scratch deck at tt), which the trim range covers, but it does not drift.
+One unit is then gm x 72 mV / 208, and the step is about 72 mV / 104 whatever gm does. The replica adds nothing on x1, because the DAC's outputs are as they were. It draws 281 uA at tt (0.51 mW). Its own offset (about 8 mV sigma against 72 mV) spreads the step by about 14 % sigma from part to part (20 mismatch draws of a scratch deck at tt, with the VDD taps), which the trim range covers, but it does not drift.
 
-The figures below are from the dac bench in the ext run (the schematic of the bias, input stage and DAC, no mismatch), which reads the step at the corner's temperature and again at the other end of the range.
+The figures below are from the dac bench in the ext run (the schematic of the bias, reference, input stage and DAC, no mismatch). It reads the step at the corner, then at 1.71 and 1.89 V at the corner's temperature, and then at the other end of the temperature range.
 
-| Corner | Step at the corner | Step at the other end | Change | Before |
-|---|---|---|---|---|
-| tt (to 85 C) | 0.657 mV | 0.658 mV | +0.2 % | +15.5 % (-40 to 85 C) |
-| ss_cold (to 85 C) | 0.618 mV | 0.626 mV | +1.3 % | +17.0 % |
-| ss_hot (to -40 C) | 0.614 mV | 0.606 mV | -1.2 % | |
-| ff_cold (to 85 C) | 0.612 mV | 0.614 mV | +0.2 % | +14.8 % |
-| ff_hot (to -40 C) | 0.620 mV | 0.620 mV | +0.1 % | |
+| Corner | Step at the corner | At 1.71 V | At 1.89 V | Change with supply | Step at the other end | Change with temperature |
+|---|---|---|---|---|---|---|
+| tt (1.8 V, to 85 C) | 0.661 mV | 0.657 mV | 0.663 mV | +1.00 % | 0.663 mV | +0.33 % |
+| ss_cold (to 85 C) | 0.644 mV | 0.644 mV | 0.650 mV | +0.87 % | 0.657 mV | +1.94 % |
+| ss_hot (to -40 C) | 0.644 mV | 0.644 mV | 0.649 mV | +0.89 % | 0.632 mV | -1.78 % |
+| ff_cold (to 85 C) | 0.651 mV | 0.651 mV | 0.657 mV | +0.91 % | 0.664 mV | +2.12 % |
+| ff_hot (to -40 C) | 0.671 mV | 0.671 mV | 0.680 mV | +1.33 % | 0.659 mV | -1.83 % |
 
-The "Before" column is from plain ngspice runs of a scratch deck of the same blocks with the previous DAC. The project rows trim_step_drift (the dac bench, within 3.5 %), trim_drift (the cal bench reads the residual again by DC at the other end of the range with the draw and the held code kept, at most 1.0 mV) and jitter_offset (prbs at 10 mVpp with 1.0 mV of DC offset at the pins, at most 60 ps) hold the result.
+The project rows trim_step_supply and trim_step_drift (the dac bench, each within 3.5 %), trim_drift (the cal bench reads the residual again by DC at the other end of the range with the draw and the held code kept, at most 1.0 mV) and jitter_offset (prbs at 10 mVpp with 1.0 mV of DC offset at the pins, at most 60 ps) hold the result. The step's change over temperature is larger than with the VDD taps (-1.12 to +1.26 %), and grew again with the reference's 64/4 um copies (failure notes, "Tap copy of the reference at the edge of triode at ff_hot"); what moves it was not run apart. It stays within the row with 1.4 points to spare.
 
 The cal bench's second reading and the offset jitter row, from the ext run (20 draws a corner, core extracted):
 
 | Corner | Moves to | Residual, 20 draws | Residual at the other end | Final codes | Jitter, 10 mVpp with 1.0 mV offset |
 |---|---|---|---|---|---|
-| tt | 85 C | 0.004 to 0.391 mV | 0.006 to 0.484 mV | 21 to 40 | 30.6 ps |
-| ss_cold | 85 C | 0.037 to 0.410 mV | 0.047 to 0.569 mV | 21 to 41 | 36.2 ps |
-| ss_hot | -40 C | 0.070 to 0.470 mV | 0.016 to 0.493 mV | 21 to 41 | 36.0 ps |
-| ff_cold | 85 C | 0.002 to 0.379 mV | 0.004 to 0.403 mV | 21 to 41 | 25.1 ps |
-| ff_hot | -40 C | 0.026 to 0.515 mV | 0.007 to 0.606 mV | 21 to 40 | 28.5 ps |
+| tt | 85 C | 0.016 to 0.314 mV | 0.009 to 0.346 mV | 24 to 40 | 30.6 ps |
+| ss_cold | 85 C | 0.011 to 0.359 mV | 0.005 to 0.433 mV | 24 to 40 | 36.3 ps |
+| ss_hot | -40 C | 0.011 to 0.355 mV | 0.016 to 0.369 mV | 24 to 40 | 36.1 ps |
+| ff_cold | 85 C | 0.034 to 0.415 mV | 0.034 to 0.574 mV | 24 to 40 | 25.1 ps |
+| ff_hot | -40 C | 0.010 to 0.364 mV | 0.027 to 0.464 mV | 25 to 40 | 28.6 ps |
 
-No draw misses trim_drift. With res_generic_po loads, 8 of 100 draws did (1.394 mV at most, ff_hot draw 2), although the trim step moved by at most 1.4%. The kit draws a transistor's mismatch only as a threshold shift, which moves a pair's offset by the same voltage at every temperature, and a resistor's as a change of its value. A load mismatch dR/R makes an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so the loads' share of the offset grew by about a third from -40 to 85 C. Rerunning copies of dc_offset runs with the mismatch of one group of devices taken out showed that the first-stage loads of CH1 and the input stage's loads gave nearly all of the drift (failure notes, "Load resistor mismatch behind the offset's drift"). Those loads, and the rest of the Cherry-Hooper loads, are now res_high_po 5.73 um wide, whose pair mismatch is 0.56% for the 525 ohm loads against 2.0% before and 0.23% for the input stage's four parallel loads against 1.07%. Over 40 draws at ff_hot, the drift of the offset at code 32 from -40 to 85 C fell from 0.472 to 0.227 mV sigma (1.512 to 0.555 mV at worst), and the untrimmed offset from 3.71 to 3.09 mV sigma.
+No draw misses trim_drift. With res_generic_po loads (an earlier tree), 8 of 100 draws did (1.394 mV at most, ff_hot draw 2), although the trim step moved by at most 1.4%. The kit draws a transistor's mismatch only as a threshold shift, which moves a pair's offset by the same voltage at every temperature, and a resistor's as a change of its value. A load mismatch dR/R makes an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so the loads' share of the offset grew by about a third from -40 to 85 C. Rerunning copies of dc_offset runs with the mismatch of one group of devices taken out showed that the first-stage loads of CH1 and the input stage's loads gave nearly all of the drift (failure notes, "Load resistor mismatch behind the offset's drift"). Those loads, and the rest of the Cherry-Hooper loads, are now res_high_po 5.73 um wide, whose pair mismatch is 0.56% for the 525 ohm loads against 2.0% before and 0.23% for the input stage's four parallel loads against 1.07%. Over 40 draws at ff_hot, the drift of the offset at code 32 from -40 to 85 C fell from 0.472 to 0.227 mV sigma (1.512 to 0.555 mV at worst), and the untrimmed offset from 3.71 to 3.09 mV sigma.
 
-Adding the DAC's and the swing cell's mismatch instances changed the order of the mismatch draws, so each draw number names a different set of devices than in the earlier runs.
+Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, so each draw number names a different set of devices than in earlier runs.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of the project's own benches at the corners of benches/crossings.toml, which the locked corners do not hold: each process against the other resistor corner at -40 and 85 C, and the skewed processes sf and fs for the calibration with two mismatch draws (signoff runs no fewer). The netlists are those that signoff/dasla.toml simulates, so the core is extracted where it has a layout. A figure outside a limit of the specification is named in the last column.
+Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of the project's own benches at the corners of benches/crossings.toml, which the locked corners do not hold: each process against the other resistor corner at -40 and 85 C, and the skewed processes sf and fs for the calibration with two mismatch draws (signoff runs no fewer). The trim DAC and the reference run at the resistor crossings, the start-up without mismatch draws. The netlists are those that signoff/dasla.toml simulates, so the core is extracted where it has a layout. A figure outside a limit of the specification is named in the last column.
 
 ## ac
 
@@ -8,26 +8,26 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | gain_db | bw_ghz | ch1_peaking_db | ch2_peaking_db | pair_source_v | Outside a limit |
 |---|---|---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 vicm=1.1 | 39.373 | 2.6127 | 1e-05 | 1e-05 | 0.28716 | none |
-| ss_lowres_cold | vdd=1.71 vicm=1.3 | 39.46 | 2.7775 | 1e-05 | 1e-05 | 0.45821 | none |
-| ss_lowres_cold | vdd=1.89 vicm=1.1 | 40.552 | 2.6334 | 1e-05 | 1e-05 | 0.29251 | none |
-| ss_lowres_cold | vdd=1.89 vicm=1.3 | 40.648 | 2.8178 | 1e-05 | 1e-05 | 0.46397 | none |
-| ss_lowres_hot | vdd=1.71 vicm=1.1 | 34.042 | 2.4324 | 1e-05 | 1e-05 | 0.31155 | none |
-| ss_lowres_hot | vdd=1.71 vicm=1.3 | 34.151 | 2.5388 | 1e-05 | 1e-05 | 0.48074 | none |
-| ss_lowres_hot | vdd=1.89 vicm=1.1 | 35.279 | 2.4563 | 1e-05 | 1e-05 | 0.31684 | none |
-| ss_lowres_hot | vdd=1.89 vicm=1.3 | 35.406 | 2.5721 | 1e-05 | 1e-05 | 0.48654 | none |
-| ff_highres_cold | vdd=1.71 vicm=1.1 | 47.079 | 2.2604 | 2e-05 | 1e-05 | 0.38943 | none |
-| ff_highres_cold | vdd=1.71 vicm=1.3 | 47.078 | 2.3134 | 1e-05 | 2e-05 | 0.5631 | none |
-| ff_highres_cold | vdd=1.89 vicm=1.1 | 48.293 | 2.2894 | 1e-05 | 1e-05 | 0.39769 | none |
-| ff_highres_cold | vdd=1.89 vicm=1.3 | 48.312 | 2.3455 | 1e-05 | 1e-05 | 0.57194 | none |
-| ff_highres_hot | vdd=1.71 vicm=1.1 | 41.819 | 2.0665 | 1e-05 | 2e-05 | 0.4163 | none |
-| ff_highres_hot | vdd=1.71 vicm=1.3 | 41.78 | 2.1125 | 1e-05 | 2e-05 | 0.58944 | none |
-| ff_highres_hot | vdd=1.89 vicm=1.1 | 43.068 | 2.0928 | 2e-05 | 1e-05 | 0.42481 | none |
-| ff_highres_hot | vdd=1.89 vicm=1.3 | 43.07 | 2.1402 | 1e-05 | 2e-05 | 0.59869 | none |
+| ss_lowres_cold | vdd=1.71 vicm=1.1 | 39.621 | 2.6086 | 1e-05 | 1e-05 | 0.2871 | none |
+| ss_lowres_cold | vdd=1.71 vicm=1.3 | 39.709 | 2.7728 | 1e-05 | 1e-05 | 0.45815 | none |
+| ss_lowres_cold | vdd=1.89 vicm=1.1 | 40.39 | 2.6353 | 1e-05 | 1e-05 | 0.29259 | none |
+| ss_lowres_cold | vdd=1.89 vicm=1.3 | 40.486 | 2.8201 | 0 | 1e-05 | 0.46405 | none |
+| ss_lowres_hot | vdd=1.71 vicm=1.1 | 34.358 | 2.4289 | 1e-05 | 1e-05 | 0.31149 | none |
+| ss_lowres_hot | vdd=1.71 vicm=1.3 | 34.467 | 2.5349 | 1e-05 | 1e-05 | 0.48067 | none |
+| ss_lowres_hot | vdd=1.89 vicm=1.1 | 35.131 | 2.4577 | 1e-05 | 1e-05 | 0.3169 | none |
+| ss_lowres_hot | vdd=1.89 vicm=1.3 | 35.258 | 2.5737 | 1e-05 | 1e-05 | 0.48661 | none |
+| ff_highres_cold | vdd=1.71 vicm=1.1 | 47.291 | 2.2584 | 1e-05 | 1e-05 | 0.3893 | none |
+| ff_highres_cold | vdd=1.71 vicm=1.3 | 47.289 | 2.3113 | 1e-05 | 2e-05 | 0.56296 | none |
+| ff_highres_cold | vdd=1.89 vicm=1.1 | 48.037 | 2.291 | 1e-05 | 2e-05 | 0.39779 | none |
+| ff_highres_cold | vdd=1.89 vicm=1.3 | 48.056 | 2.3472 | 1e-05 | 2e-05 | 0.57204 | none |
+| ff_highres_hot | vdd=1.71 vicm=1.1 | 42.128 | 2.0638 | 2e-05 | 2e-05 | 0.41612 | none |
+| ff_highres_hot | vdd=1.71 vicm=1.3 | 42.087 | 2.1096 | 2e-05 | 2e-05 | 0.58925 | none |
+| ff_highres_hot | vdd=1.89 vicm=1.1 | 42.85 | 2.0939 | 2e-05 | 2e-05 | 0.42486 | none |
+| ff_highres_hot | vdd=1.89 vicm=1.3 | 42.853 | 2.1414 | 2e-05 | 2e-05 | 0.59875 | none |
 
-- row gain, met on the schematic: 34.0425 dB (at least 32) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 34.042 to 48.312
-- row bandwidth, met on the schematic: 2.06649 GHz (at least 1.7) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 2.0665 to 2.8178
-- row ch1_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_cold vdd=1.71 vicm=1.1; 16 values from 1e-05 to 2e-05
+- row gain, met on the schematic: 34.3584 dB (at least 32) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 34.358 to 48.056
+- row bandwidth, met on the schematic: 2.06379 GHz (at least 1.7) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 2.0638 to 2.8201
+- row ch1_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 0 to 2e-05
 - row ch2_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_cold vdd=1.71 vicm=1.3; 16 values from 1e-05 to 2e-05
 
 ## prbs
@@ -36,37 +36,37 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | vin_pins_mvpp | swing_mvpp | settled_mvpp | dj_pp_ps | Outside a limit |
 |---|---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 vinpp=0.01 | 10 | 375.1 | 362.27 | 0.185 | none |
-| ss_lowres_cold | vdd=1.71 vinpp=0.5 | 500 | 396.38 | 362.21 | 1.229 | none |
-| ss_lowres_cold | vdd=1.89 vinpp=0.01 | 10 | 414.7 | 400.27 | 0.226 | none |
-| ss_lowres_cold | vdd=1.89 vinpp=0.5 | 500 | 435.12 | 400.09 | 0.714 | none |
-| ss_lowres_hot | vdd=1.71 vinpp=0.01 | 10 | 339.57 | 339.17 | 0.22 | none |
-| ss_lowres_hot | vdd=1.71 vinpp=0.5 | 500 | 399.09 | 363.2 | 1.009 | none |
-| ss_lowres_hot | vdd=1.89 vinpp=0.01 | 10 | 381.02 | 380.69 | 0.246 | none |
-| ss_lowres_hot | vdd=1.89 vinpp=0.5 | 500 | 436.99 | 401 | 0.743 | none |
-| ff_highres_cold | vdd=1.71 vinpp=0.01 | 10 | 395.91 | 362.43 | 0.402 | none |
-| ff_highres_cold | vdd=1.71 vinpp=0.5 | 500 | 394.69 | 361.41 | 1.921 | none |
-| ff_highres_cold | vdd=1.89 vinpp=0.01 | 10 | 433.51 | 400.13 | 0.451 | none |
-| ff_highres_cold | vdd=1.89 vinpp=0.5 | 500 | 432.55 | 399.29 | 1.171 | none |
-| ff_highres_hot | vdd=1.71 vinpp=0.01 | 10 | 386.1 | 363.97 | 0.269 | none |
-| ff_highres_hot | vdd=1.71 vinpp=0.5 | 500 | 394.72 | 362.34 | 1.796 | none |
-| ff_highres_hot | vdd=1.89 vinpp=0.01 | 10 | 425.33 | 401.85 | 0.295 | none |
-| ff_highres_hot | vdd=1.89 vinpp=0.5 | 500 | 433.17 | 400.16 | 1.673 | none |
-| ss_lowres_cold | vinpp=0.01 | 10 | 375.1 | 362.27 | 0.185 | none |
-| ss_lowres_hot | vinpp=0.01 | 10 | 339.57 | 339.17 | 0.22 | none |
-| ff_highres_cold | vinpp=0.01 | 10 | 395.91 | 362.43 | 0.402 | none |
-| ff_highres_hot | vinpp=0.01 | 10 | 386.1 | 363.97 | 0.269 | none |
-| ss_lowres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 373.64 | 361.67 | 28.694 | none |
-| ss_lowres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 332.95 | 331.81 | 29.559 | none |
-| ff_highres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 394.64 | 362.36 | 31.652 | none |
-| ff_highres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 384.69 | 363.67 | 34.515 | none |
+| ss_lowres_cold | vdd=1.71 vinpp=0.01 | 10 | 395.41 | 383.75 | 0.195 | none |
+| ss_lowres_cold | vdd=1.71 vinpp=0.5 | 500 | 417.62 | 383.81 | 1.238 | none |
+| ss_lowres_cold | vdd=1.89 vinpp=0.01 | 10 | 399.41 | 384.94 | 0.214 | none |
+| ss_lowres_cold | vdd=1.89 vinpp=0.5 | 500 | 419.2 | 384.82 | 0.698 | none |
+| ss_lowres_hot | vdd=1.71 vinpp=0.01 | 10 | 360.18 | 359.62 | 0.243 | none |
+| ss_lowres_hot | vdd=1.71 vinpp=0.5 | 500 | 423.47 | 387.69 | 1.091 | none |
+| ss_lowres_hot | vdd=1.89 vinpp=0.01 | 10 | 370.15 | 369.84 | 0.223 | none |
+| ss_lowres_hot | vdd=1.89 vinpp=0.5 | 500 | 424.13 | 388.64 | 0.749 | none |
+| ff_highres_cold | vdd=1.71 vinpp=0.01 | 10 | 410.14 | 378.04 | 0.414 | none |
+| ff_highres_cold | vdd=1.71 vinpp=0.5 | 500 | 409.82 | 377.12 | 2.071 | none |
+| ff_highres_cold | vdd=1.89 vinpp=0.01 | 10 | 412.28 | 379.35 | 0.455 | none |
+| ff_highres_cold | vdd=1.89 vinpp=0.5 | 500 | 411.15 | 378.6 | 1.195 | none |
+| ff_highres_hot | vdd=1.71 vinpp=0.01 | 10 | 405.46 | 384.38 | 0.289 | none |
+| ff_highres_hot | vdd=1.71 vinpp=0.5 | 500 | 415.12 | 382.98 | 1.876 | none |
+| ff_highres_hot | vdd=1.89 vinpp=0.01 | 10 | 409.12 | 385.81 | 0.29 | none |
+| ff_highres_hot | vdd=1.89 vinpp=0.5 | 500 | 416.83 | 384.26 | 1.701 | none |
+| ss_lowres_cold | vinpp=0.01 | 10 | 395.41 | 383.75 | 0.195 | none |
+| ss_lowres_hot | vinpp=0.01 | 10 | 360.18 | 359.62 | 0.243 | none |
+| ff_highres_cold | vinpp=0.01 | 10 | 410.14 | 378.04 | 0.414 | none |
+| ff_highres_hot | vinpp=0.01 | 10 | 405.46 | 384.38 | 0.289 | none |
+| ss_lowres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 393.87 | 383.04 | 28.752 | none |
+| ss_lowres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 352.6 | 351.57 | 29.634 | none |
+| ff_highres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 408.87 | 377.99 | 31.704 | none |
+| ff_highres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 404.07 | 384.15 | 34.598 | none |
 
-- row swing, met on the schematic: 339.571 mV (at least 300, at most 500) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 339.57 to 436.99
-- row jitter, met on the schematic: 0.402 ps (at most 60) at ff_highres_cold vinpp=0.01; 4 values from 0.185 to 0.402
-- row jitter_offset, met on the schematic: 34.515 ps (at most 60) at ff_highres_hot vinpp=0.01 vos_pins=0.001; 4 values from 28.694 to 34.515
-- row swing_margin, met on the schematic: 339.571 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 339.57 to 436.99
-- row settled_margin, met on the schematic: 339.17 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 339.17 to 401.85
-- row overshoot, met on the schematic: 9.882 % (at most 12) at ss_lowres_hot vdd=1.71 vinpp=0.5; 16 values from 0.087 to 9.882
+- row swing, met on the schematic: 360.181 mV (at least 300, at most 500) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 360.18 to 424.13
+- row jitter, met on the schematic: 0.414 ps (at most 60) at ff_highres_cold vinpp=0.01; 4 values from 0.195 to 0.414
+- row jitter_offset, met on the schematic: 34.598 ps (at most 60) at ff_highres_hot vinpp=0.01 vos_pins=0.001; 4 values from 28.752 to 34.598
+- row swing_margin, met on the schematic: 360.181 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 360.18 to 424.13
+- row settled_margin, met on the schematic: 359.618 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 359.62 to 388.64
+- row overshoot, met on the schematic: 9.23 % (at most 12) at ss_lowres_hot vdd=1.71 vinpp=0.5; 16 values from 0.086 to 9.23
 
 ## cal
 
@@ -74,12 +74,62 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | offset_mv | final_code | residual_mv | cal_time_us | Outside a limit |
 |---|---|---|---|---|---|---|
-| sf_cold |  | -2.4108..-1.2187 | 28..30 | 0.10075..0.22449 | 1.3904..1.3904 | none |
-| sf_hot |  | -2.3975..-1.4482 | 28..29 | 0.067469..0.078602 | 1.3904..1.3904 | none |
-| fs_cold |  | -2.4691..-1.2165 | 28..30 | 0.094135..0.20798 | 1.3904..1.3904 | none |
-| fs_hot |  | -2.448..-1.4339 | 28..29 | 0.07158..0.096137 | 1.3904 | none |
+| sf_cold |  | -4.3072..-3.3124 | 26..27 | 0.094579..0.16056 | 1.3904..1.3904 | none |
+| sf_hot |  | -4.4144..-3.3192 | 26..27 | 0.12084..0.21115 | 1.3904 | none |
+| fs_cold |  | -4.3378..-3.3572 | 26..27 | 0.049714..0.17344 | 1.3904..1.3904 | none |
+| fs_hot |  | -4.4573..-3.3645 | 26..27 | 0.043325..0.25179 | 1.3904 | none |
 
-- row offset_trimmed, met on the schematic: 0.224493 mV (at most 1.5) at sf_cold sample 2; 8 values from 0.067469 to 0.22449
-- row trim_code, met on the schematic: 28 (at least 1, at most 62) at sf_cold sample 1; 8 values from 28 to 30
-- row cal_time, met on the schematic: 1.3904 us (at most 2) at sf_cold sample 2; 8 values from 1.3904 to 1.3904
-- row trim_drift, met on the schematic: 0.443396 mV (at most 1) at sf_cold sample 2; 8 values from 0.07158 to 0.4434
+- row offset_trimmed, met on the schematic: 0.251794 mV (at most 1.5) at fs_hot sample 1; 8 values from 0.043325 to 0.25179
+- row trim_code, met on the schematic: 26 (at least 1, at most 62) at sf_cold sample 1; 8 values from 26 to 27
+- row cal_time, met on the schematic: 1.3904 us (at most 2) at sf_cold sample 1; 8 values from 1.3904 to 1.3904
+- row trim_drift, met on the schematic: 0.251794 mV (at most 1) at fs_cold sample 1; 8 values from 0.043325 to 0.25179
+
+## dac
+
+`signoff sim benches/crossings.toml dac --corner ss_lowres_cold,ss_lowres_hot,ff_highres_cold,ff_highres_hot -j 8 --out build/signoff/crossings.dac`
+
+| Corner | Conditions | trim_step_mv | trim_step_supply_pct | trim_step_drift_pct | cal_shift_lsb | Outside a limit |
+|---|---|---|---|---|---|---|
+| ss_lowres_cold |  | 0.6466 | 0.98439 | 1.6095 | 0.49911 | none |
+| ss_lowres_hot |  | 0.64291 | 1.1308 | -1.2874 | 0.49907 | none |
+| ff_highres_cold |  | 0.64908 | 0.81746 | 2.4615 | 0.49981 | none |
+| ff_highres_hot |  | 0.67169 | 1.1484 | -2.0838 | 0.49976 | none |
+
+- row cal_half_lsb, met on the schematic: 0.499073 LSB (at least 0.4, at most 0.6) at ss_lowres_hot; 4 values from 0.49907 to 0.49981
+- row trim_step_drift, met on the schematic: 2.46148 % (at least -3.5, at most 3.5) at ff_highres_cold; 4 values from -2.0838 to 2.4615
+- row trim_step_supply, met on the schematic: 1.14844 % (at least -3.5, at most 3.5) at ff_highres_hot; 4 values from 0.81746 to 1.1484
+
+## ref_loop
+
+`signoff sim benches/crossings.toml ref_loop --corner ss_lowres_cold,ss_lowres_hot,ff_highres_cold,ff_highres_hot -j 8 --out build/signoff/crossings.ref_loop`
+
+| Corner | Conditions | vsw_mv | ref_pm_deg | ref_operating_points | Outside a limit |
+|---|---|---|---|---|---|
+| ss_lowres_cold | vdd=1.71 | 190.84 | 76.117 | 1 | none |
+| ss_lowres_cold | vdd=1.89 | 191.33 | 76.679 | 1 | none |
+| ss_lowres_hot | vdd=1.71 | 192.31 | 79.174 | 1 | none |
+| ss_lowres_hot | vdd=1.89 | 192.77 | 79.25 | 1 | none |
+| ff_highres_cold | vdd=1.71 | 187.89 | 77.53 | 1 | none |
+| ff_highres_cold | vdd=1.89 | 188.65 | 77.526 | 1 | none |
+| ff_highres_hot | vdd=1.71 | 190.39 | 80.096 | 1 | none |
+| ff_highres_hot | vdd=1.89 | 191.04 | 80.077 | 1 | none |
+
+- row ref_loop_stability, met on the schematic: 76.1167 deg (at least 60) at ss_lowres_cold vdd=1.71; 8 values from 76.117 to 80.096
+- row ref_operating_points, met on the schematic: 1 (at least 1, at most 1) at ss_lowres_cold vdd=1.71; 8 values from 1 to 1
+
+## startup
+
+`signoff sim benches/crossings.toml startup --corner ss_lowres_cold,ss_lowres_hot,ff_highres_cold,ff_highres_hot -j 8 --out build/signoff/crossings.startup --samples 0`
+
+| Corner | Conditions | startup_us | vsw_dc_mv | taps_dc_mv | Outside a limit |
+|---|---|---|---|---|---|
+| ss_lowres_cold | vdd=1.71 | 1.5827 | 190.84 | 71.395 | none |
+| ss_lowres_cold | vdd=1.89 | 0.96784 | 191.33 | 71.523 | none |
+| ss_lowres_hot | vdd=1.71 | 0.99344 | 192.31 | 71.68 | none |
+| ss_lowres_hot | vdd=1.89 | 1.1315 | 192.77 | 71.909 | none |
+| ff_highres_cold | vdd=1.71 | 1.3421 | 187.89 | 71.808 | none |
+| ff_highres_cold | vdd=1.89 | 1.2321 | 188.65 | 72.066 | none |
+| ff_highres_hot | vdd=1.71 | 1.1331 | 190.39 | 72.475 | none |
+| ff_highres_hot | vdd=1.89 | 0.99201 | 191.04 | 72.827 | none |
+
+- row ref_startup, met on the schematic: 1.58273 us (at most 5) at ss_lowres_cold vdd=1.71; 8 values from 0.96784 to 1.5827
