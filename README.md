@@ -63,7 +63,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
 | Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
 
-The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.6 mV at 1.71 V and 384.8 mV at 1.89 V by DC at tt, 377.4 to 388.1 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 12.1 to 13.7 mV sigma, and the least and greatest draws keep 42.8 and 60.3 mV inside the design window. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.574 mV at most.
+The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.6 mV at 1.71 V and 384.8 mV at 1.89 V by DC at tt, 377.4 to 388.1 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 12.1 to 13.7 mV sigma, and the least and greatest draws keep 42.8 and 60.3 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.574 mV at most.
 
 Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
 
