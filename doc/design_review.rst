@@ -265,7 +265,7 @@ Findings 32 to 41 were made on the landed swing loop and gm-tracking trim, from 
      - CI took about 160 CPU minutes, 20 min 44 s on 8 cores, and would take about 85 minutes on 2 cores before loss of signal and the 5 Gb/s range are added.
      - CI past 120 minutes on a small machine
      - No run, draw, corner or ``at`` point dropped. prbs simulates one measured pattern led by the last 8 bits of the pattern from 0.5 ns, in place of two patterns from 2 ns. The DC searches of cal and dc_offset start near the null they expect. The cal search's transient runs at a 3 ns step limit. The reference's gate sweep steps by 2 mV. Each change was checked against the figures before it at one corner (failure notes and commit messages give the figures).
-     - ``.ci/run`` prints its CPU time ({ci_cpu}); the README's table of runs and CPU per bench from the same run
+     - ``.ci/run`` prints its CPU time: 154.5 minutes on a clean clone, over the 130 held, in the pending list with its attempts (failure notes, "CI over its CPU budget"); the README's table of runs and CPU per bench from the same run
    * - 39
      - While the pnps are off, both inputs of the reference's amplifier sit on R1 and differ by under 1 mV up to about 0.68 V, so a start-up that lets go when the mirror merely conducts leaves the outcome to the amplifier's offset, and a bench without draws passes every time.
      - some dies have no V_sw and no trim step

@@ -24,7 +24,7 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree ({ci_time}), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled and at ss_cold and ff_cold for startup. `make datasheet-runs` repeats the same benches with the same seeds and gave the same figures.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (28 min 38 s, 154.5 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled and at ss_cold and ff_cold for startup. `make datasheet-runs` repeats the same benches with the same seeds and gave the same figures.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
 - **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
 
@@ -65,7 +65,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 
 The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.6 mV at 1.71 V and 384.8 mV at 1.89 V by DC at tt, 377.4 to 388.1 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 12.1 to 13.7 mV sigma, and the least and greatest draws keep 42.8 and 60.3 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.574 mV at most.
 
-Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
+Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. Both configurations end in SIGNOFF PASS, and `signoff/pending` holds one row, the CI's CPU time (section CI).
 
 The extracted core gives more gain than its schematic, 35.10 against 34.22 dB at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
@@ -208,28 +208,28 @@ The d_cosim wrapper passes rst_n to the Verilated core as a level, so a reset he
 
 ## CI
 
-`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 59 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 20.2 min, its faults 1.8 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).
+`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 28 min 38 s and 154.5 CPU minutes on this machine's 8 cores, while other jobs shared the machine (the clean-clone CI of the tree before the last cost changes took 21 min 43 s on the idle machine). Both configurations end in SIGNOFF PASS. The 130 CPU minutes we hold CI to is missed, and stands in `signoff/pending` (failure notes, "CI over its CPU budget"). The extracted core is the largest single cost: on a copy of one dc_offset run, its 408 finger devices made two operating points and the parsing of the netlist take 3.9 CPU-s, against 1.0 CPU-s with the core's schematic.
 
-| Bench | Runs | Mean per run | CPU time |
+The runs below are those of that CI run. The CPU column shares out the measured CPU time, less about 1.5 minutes for `make test`, in proportion to each bench's run folders' file times (start of the command to its last file, 8 runs at a time), so it is an estimate per bench and exact only in total.
+
+| Bench | Runs | Wall per run | CPU time |
 |---|---|---|---|
-| ac | 20 (5 corners, 2 supplies, 2 common modes) | 3.6 s | 1.2 min |
-| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 107 s | 53 min |
-| link | 5 | 67 s | 5.6 min |
-| dc_offset | 100 (20 draws, 5 corners) | 7.7 s | 13 min |
-| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 40 s | 67 min |
-| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 3.7 s | 14 min |
-| headroom | 20 | 2.4 s | 0.8 min |
-| dac | 5 | 11 s | 0.9 min |
-| swing_loop, dac_loop | 10 each | about 1 s | 0.3 min |
-| power, noise, node_caps | 3 | 3 to 12 s | 0.4 min |
-| model | 5 | 16 s | 1.3 min |
-| model_eye | 1 | 56 s | 0.9 min |
-| logic | 1 | 90 s | 1.5 min |
-| flow | 1, on two cores | 74 s | 1.2 min |
-| faults | the gain row (20 ac runs), the calibration-step row (5 dac runs), the model bandwidth and model gain rows (5 model runs each) and the logic bench | | 6 min |
+| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 53 s | 61 min |
+| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 61 s | 21 min |
+| dc_offset | 100 (20 draws, 5 corners) | 16 s | 18 min |
+| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 5.4 s | 14 min |
+| link | 5 | 139 s | 8.0 min |
+| startup | 50 (20 ramps at 5 corners, 20 draws at ss_cold and ff_cold) | 7.6 s | 4.4 min |
+| model, model_eye | 5 and 1 | 34 and 81 s | 2.9 min |
+| ref_loop | 10 | 14 s | 1.6 min |
+| logic, flow | 1 each | 107 and 92 s | 2.2 min |
+| dac | 5 | 20 s | 1.2 min |
+| headroom, ac | 20 each | 4.0 and 3.2 s | 1.7 min |
+| swing_loop, dac_loop, power, noise, node_caps | 10, 10, 1, 1, 1 | 1 to 10 s | 0.5 min |
+| faults | the gain row (22 runs), the calibration-step row (6), the two model rows (7 each) and the logic bench (2) | | 16 min |
 | dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
 
-That is about 166 CPU minutes. cal and prbs are nearly three quarters of it.
+cal, prbs and dc_offset are two thirds of it.
 
 ## Sign-off
 

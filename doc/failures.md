@@ -329,3 +329,13 @@ With the reference's devices added to the headroom bench's list, `signoff sim si
 
 With the reference's mirror copies at 64/4 um, `make datasheet-runs` gave no model_bandwidth or model_gain value at ss_cold and ff_cold. In the input stage's fit deck, one operating point printed "Dynamic gmin stepping failed" and then "True gmin stepping completed": ngspice's next fallback had converged, but the bench stopped on any log line with "failed" in it.
 - Fix: `benches/model_fit.py` counts a failed gmin or source stepping only when the next stepping that ngspice reports does not complete, and it counts every transient operating point, ngspice's last fallback, which leaves latches where they land. Tests in `tests/test_model_fit_log.py` hold both cases. `signoff sim signoff/dasla.toml model --corner ss_cold,ff_cold` then gives 2.09 and 2.19% on model_bandwidth.
+
+## CI over its CPU budget
+
+The clean-clone CI of the reference design measured 154.5 CPU minutes (28 min 38 s on 8 cores, with other jobs on the machine) against the 130 we hold it to, with every run, draw, corner and `at` point kept. Three changes were taken, each checked against the figures before it at one corner:
+- prbs simulates one measured pattern from 0.5 ns, led by the last 8 bits of the pattern, in place of two 104 ns patterns from 2 ns (same figures at tt within 0.05 mV and 0.01 ps).
+- The DC searches start near the null they expect: dc_offset walks from zero at 2 mV steps (5.6 points a draw in place of 8.1 at ss_cold), and cal's residual, drift residual and code-32 offset take 3 to 4 points in place of 6 to 7, with the same residuals.
+- cal's search transient runs at a 3 ns step limit and 100 ns shorter, with the logic fixture's reset and enable one clock period earlier (same row figures over the 20 draws at ss_hot).
+A maximum step of 8 or 10 ps in prbs, a looser xtrtol and ngspice's gmin and shunt options were tried and not taken, because they moved the figures or saved nothing.
+
+What is left is the extracted core. Magic writes each finger as its own device, so the core is 408 transistors (four tails of 80 fingers 2 um wide, the pairs, and 24 shorted dummies) where its schematic has 16. On a copy of the dc_offset run at tt (sample 1), two operating points and the netlist's parsing took 3.9 CPU-s with the extracted core and 1.0 CPU-s with its schematic; with the tail fingers merged four to one, 1.95 CPU-s. Wider fingers are not a free change: one 8 um finger carries 14 to 25% more than four 2 um fingers at the same gate voltage at tt (the kit's width bins, plain ngspice DC from 0.55 to 0.9 V), so the core's tails would leave their ratio to the bias units unless every tail unit of the chain changed with them. Not fixed here: the CI CPU row stays in `signoff/pending` with 154.5 minutes.
