@@ -8,22 +8,21 @@
 vdrive drive 0 dc 0
 
 * DC POINTS
-* The search (benches/control/dc_null.ngs) takes each point from the operating
-* point of a transient, where .ic holds the latch at comp = 0.
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
-.csparam half={vdd/2}
 .option noinit
 
 .control
 option noopiter
-save OUTP OUTN INP INN xdut.xlatch.q xdut.xlatch.qb
+save OUTP OUTN INP INN xdut.tap_hi xdut.tap_lo
 set null_source = vdrive
 
 * The offset is a few millivolts and the output limits within one of them, so the
-* walk starts at 2 mV steps from zero rather than bracketing with 20 mV steps.
+* first sweep runs at 2 mV steps about zero.
 set null_guess = 0
 set null_first_step = 2m
-source $ROOT/benches/control/dc_null.ngs
+* Out of the HSPICE mode at the script's read, so that each point of a sweep
+* starts from the one before.
+unset ngbehavior
+source $ROOT/benches/control/dc_null_sweep.ngs
 
 * The offset is the pin voltage that must be added to the input to null the output.
 let offset_mv = -null_pins * 1000

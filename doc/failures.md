@@ -339,3 +339,9 @@ The clean-clone CI of the reference design measured 154.5 CPU minutes (28 min 38
 A maximum step of 8 or 10 ps in prbs, a looser xtrtol and ngspice's gmin and shunt options were tried and not taken, because they moved the figures or saved nothing.
 
 What is left is the extracted core. Magic writes each finger as its own device, so the core is 408 transistors (four tails of 80 fingers 2 um wide, the pairs, and 24 shorted dummies) where its schematic has 16. On a copy of the dc_offset run at tt (sample 1), two operating points and the netlist's parsing took 3.9 CPU-s with the extracted core and 1.0 CPU-s with its schematic; with the tail fingers merged four to one, 1.95 CPU-s. Wider fingers are not a free change: one 8 um finger carries 14 to 25% more than four 2 um fingers at the same gate voltage at tt (the kit's width bins, plain ngspice DC from 0.55 to 0.9 V), so the core's tails would leave their ratio to the bias units unless every tail unit of the chain changed with them. Not fixed here: the CI CPU row stays in `signoff/pending` with 154.5 minutes.
+
+## Every DC sweep point a cold operating point
+
+The entry "Every DC point of the chain needs source stepping" had the wrong cause. signoff runs ngspice in its HSPICE mode (the logs say "hs a"), and in that mode ngspice solves every point of a `dc` sweep as a cold operating point, with gmin or source stepping, instead of starting from the point before; an `op` is always cold. Out of that mode, an 11-point sweep of the chain at tt took 676 iterations against 5948 (plain ngspice on a copy of the dc_offset run at tt, sample 1), and each point after the first took about 28.
+- Fix: dc_offset unsets ngbehavior before it sources its search (`benches/control/dc_null_sweep.ngs`), which reads the mode again, and searches by dc sweeps: 11 points at 2 mV about zero, 11 at 0.2 mV across the bracket, the last pair interpolated as before. At ss_cold, `signoff sim signoff/dasla.toml dc_offset --corner ss_cold --samples 20` gives the 20 offsets of the clean-clone CI within 0.01 uV, and one draw (sample 3) took 4.6 CPU-s against 14.0 with the transient operating points.
+- The same search in the cal bench gave wrong residuals (1.113 against 0.287 mV at tt, sample 1): with the logic's event-driven instances in the circuit, the first point of the sweep settled with the reference off (tap_hi at 43 mV and the start-up sense branch at zero current, which no real solution has). cal keeps the transient operating points, and the sweep search refuses any point where tap_hi and tap_lo are less than 36 mV apart.
