@@ -38,6 +38,11 @@ help:
 	  crossings 'ac, prbs, cal, dac, ref_loop and startup at 8 crossings, 7 min' 'doc/crossings.md' \
 	  datasheet-runs 'every bench and corner, as check' 'doc/runs, the datasheet plots and doc/link_eye.png' \
 	  datasheet '2 s' 'doc/datasheet.md from doc/runs' \
+	  datasheet-pins 'pins, logic_pins, power at 5 corners, 2 min' 'doc/runs/pins' \
+	  curve-swing '29 prbs runs, 2 at a time, 15 min' 'doc/runs/curve_swing, build/curves, doc/curve_swing.png' \
+	  curve-temperature '5 ac runs, 20 s' 'doc/runs/curve_temperature, build/curves, doc/curve_temperature.png' \
+	  timing '10 startup runs and link at tt, 2 min' 'doc/runs/timing, build/curves, doc/timing.png' \
+	  clock-stop-check '7 s' 'build/cosim/clock_stop.log, CLK stopped after CAL_DONE' \
 	  clean '1 s' 'removes build/'
 
 # KIT
@@ -129,7 +134,7 @@ setup:
 
 test: setup all
 	python3 -m pytest -q -o cache_dir=$(BUILD)/pytest_cache tests
-	$(MAKE) logic-check cosim-check
+	$(MAKE) logic-check cosim-check clock-stop-check
 
 LINK_RUN := $(BUILD)/signoff/dasla.sim.link/spec/link/tt
 LINK_OUT := $(BUILD)/link

@@ -6,7 +6,7 @@ COSIM_WRAPPER := cosim/dasla_cal_cosim.sv
 # Leave the default goal to the including Makefile, wherever this file is included.
 COSIM_DEFAULT_GOAL := $(.DEFAULT_GOAL)
 
-.PHONY: cosim logic-check cosim-check logic-bench
+.PHONY: cosim logic-check cosim-check clock-stop-check logic-bench
 
 # D_COSIM LIBRARY
 # vlnggen names the library after the first source that ends in .v, so the
@@ -48,6 +48,16 @@ cosim-check: $(COSIM_BUILD)/dasla_cal_cosim.so $(COSIM_BUILD)/dasla_logic.sp $(o
 	  if [ $$status -ne 0 ] || ! grep -q '^PASS' logic_cosim.log; then \
 	    tail -n 20 logic_cosim.log; \
 	    echo "cosim-check failed, ngspice exit $$status, log in $(COSIM_BUILD)/logic_cosim.log" >&2; exit 1; \
+	  fi
+
+# CLOCK STOPPED AFTER CALIBRATION
+clock-stop-check: $(COSIM_BUILD)/dasla_cal_cosim.so $(COSIM_BUILD)/dasla_logic.sp $(or $(BUILD),build)/hdr/tt.sp
+	cd $(COSIM_BUILD) && ROOT=$(CURDIR) ngspice -n -b $(CURDIR)/tests/cases/clock_stop.sp \
+	  >clock_stop.log 2>&1; status=$$?; \
+	  grep -E '^(cal_done at|from|cal_short at|clk at|FAIL|PASS)' clock_stop.log; \
+	  if [ $$status -ne 0 ] || ! grep -q '^PASS' clock_stop.log; then \
+	    tail -n 20 clock_stop.log; \
+	    echo "clock-stop-check failed, ngspice exit $$status, log in $(COSIM_BUILD)/clock_stop.log" >&2; exit 1; \
 	  fi
 
 # LOGIC BENCH AROUND THE MODEL AND RESET TEST

@@ -26,6 +26,7 @@ source $ROOT/benches/control/pin_ratio.ngs
 
 * CALIBRATION, THEN DATA
 save OUTP OUTN INP INN CAL_DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
+save RST_N CAL_EN CAL_SHORT
 tran 10p 1902n 0 1n
 meas tran done_at when v(CAL_DONE)=0.9 rise=1
 let pins = v(INP) - v(INN)
@@ -40,5 +41,8 @@ echo "cal_done_at_us = $&cal_done_at_us"
 echo "final_code = $&code"
 let out = v(OUTP) - v(OUTN)
 wrdata link.dat out
+
+* Traces for the datasheet's timing diagram (make timing)
+wrdata link_timing.dat v(RST_N) v(CAL_EN) v(CAL_SHORT) v(CAL_DONE) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 .endc
 .end

@@ -34,7 +34,7 @@ set pull = @m.xref.xmsp$kit
 set pull = $pull{nfet_01v8}[id]
 set sense = @m.xref.xmss$kit
 set sense = $sense{nfet_01v8}[id]
-save vdd xref.sa xref.sn vtail xdac.vbt vsw tap_hi tap_lo
+save vdd iref xref.sa xref.sn vtail xdac.vbt vsw tap_hi tap_lo
 setplot const
 let worst = 0
 
@@ -87,6 +87,10 @@ foreach ramp_us 1 100
   echo "vtail_{$ramp_us}us_ramp_v = $&vtail_end"
   echo "vbt_{$ramp_us}us_ramp_v = $&vbt_end"
   let const.worst = max(const.worst, startup)
+
+  * Traces for the datasheet's timing diagram (make timing)
+  let iref_relative = (v(vdd) - v(xref.sa)) / $drop_dc
+  wrdata startup_{$ramp_us}us.dat v(vdd) v(iref) iref_relative v(vtail) v(xdac.vbt)
 end
 
 * FIGURES

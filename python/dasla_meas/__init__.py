@@ -9,5 +9,5 @@ from .scaling import source_amplitude
 from .stimulus import pwl_points, read_bits, source_line, write_bits, write_stimulus
 from .trim import code_value, logic_level, search_codes
 from .units import parse_quantity
-from .waveform import centre_samples, crossing_phase, crossings, jitter_pp, settled_pp, swing_pp, window
+from .waveform import centre_samples, crossing_phase, crossings, jitter_pp, settle_time, settled_pp, swing_pp, window
 from .wrdata import read_waveform, read_wrdata

@@ -91,3 +91,23 @@ def settled_pp(time, values, origin, ui, start, stop):
 
 def _fold(times, origin, ui):
     return (np.asarray(times, float) - origin) % ui
+
+
+# SETTLING
+
+def settle_time(time, values, final, tolerance):
+    """Time after which the waveform stays within tolerance of final, by linear interpolation."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size < 2 or time.size != values.size:
+        raise DataError(f"{time.size} times against {values.size} values")
+    if not np.all(np.isfinite(values)):
+        raise DataError("the waveform holds values that are not numbers")
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last == time.size - 1:
+        raise DataError(f"still {values[-1] - final:+.4g} from {final:g} at {time[-1]:g} s, outside {tolerance:g}")
+    edge = final + np.sign(values[last] - final) * tolerance
+    before, after = values[last], values[last + 1]
+    return time[last] + (edge - before) * (time[last + 1] - time[last]) / (after - before)

@@ -41,18 +41,21 @@ The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, vicm 1.1 V), ss_hot (
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.8 V supply and ground |
-| INP, INN | input | differential data from the TIA, 50 ohm terminated to a decoupled centre |
-| OUTP, OUTN | output | limited differential data to the CDR |
-| IREF | input | 100 uA bias reference into the chip |
-| CLK | input | 10 MHz calibration clock |
-| RST_N | input | asynchronous reset, active low: code 32, cal_short 0, cal_done 0 |
-| CAL_EN | input | a rising edge starts a calibration |
-| CAL_DONE | output | high once the code is held and the input released |
+{pins}
 
-Inside the IP, the logic drives CODE5 to CODE0, CAL_SHORT and LATCH_CLK of the analog top and reads COMP from the latch. A higher code lowers V(OUTP) - V(OUTN) by one LSB of input-referred offset. The search takes 14 clock cycles after the rising edge of CAL_EN.
+Inside the IP, the logic drives CODE5 to CODE0, CAL_SHORT and LATCH_CLK of the analog top and reads COMP from the latch. A higher code lowers V(OUTP) - V(OUTN) by one LSB of input-referred offset. The logic inputs drive the first cells of the routed logic (`make flow`), whose thresholds are given below. In the benches the logic runs as RTL in d_cosim, whose input bridges switch at VDD/2, and CAL_DONE comes from a buf_2 of the kit.
+
+## Electrical interface
+
+Each figure is the value at the corner's own supply and common mode, with the core extracted and the other blocks as schematics. The logic input and CAL_DONE figures are the kit's standard cells, simulated alone.
+
+{interface}
+
+The differential input capacitance is that between INP and INN. Each pin sees twice that to ground, mostly the series calibration switches (PMOS 100/0.35 um a side).
+
+### Supply power
+
+{power}
 
 ## Electrical characteristics
 
@@ -71,6 +74,33 @@ The gain core is drawn and extracted. The other leaf blocks are simulated from t
 ## Offset, calibration, power and area
 
 {summary}
+
+## Power-up and calibration
+
+![Power-up and calibration timing](timing.png)
+
+The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red line marks the point where the reference and both loops have settled. The right column is the link bench at tt from its operating point, where the bench releases RST_N at 20 ns and raises CAL_EN at 60 ns (run timing, both from `make timing`).
+
+{timing}
+
+The logic has no power-on reset, so the sequence is:
+
+1. RST_N is held low while VDD ramps. Low, it sets code 32, CAL_SHORT low and CAL_DONE low.
+2. IREF is applied, and CAL_EN rises after the wait in the table above. The start-up row allows up to 5 us, which is the wait we recommend.
+3. The rising edge of CAL_EN passes two flip-flops on CLK, CAL_SHORT rises and the search runs. CAL_DONE rises 14 CLK cycles after CAL_EN. If CAL_EN is already high when RST_N rises, the search starts two cycles after the release.
+4. A new calibration needs CAL_EN low for at least two CLK cycles and then high again, with CLK running. Every start loads code 32.
+
+CLK may stop, high or low, once CAL_DONE is high. Every flip-flop of the logic is clocked by CLK alone and reset by RST_N alone. Once the search ends the logic sits in its idle state, where a clock edge only moves the enable synchroniser, and the code, CAL_SHORT, CAL_DONE and LATCH_CLK (low) are held by their flip-flops. While CLK is stopped a change of CAL_EN is not seen. CLK must run through a search, or the search stops with CAL_SHORT high. `make clock-stop-check` shows this through d_cosim: the clock stops high 0.5 us after CAL_DONE for 10 us while COMP toggles and CAL_EN falls and rises, and the code, CAL_DONE, CAL_SHORT and LATCH_CLK do not move, nor when the clock runs again with CAL_EN high.
+
+## Curves
+
+![Output swing against input amplitude](curve_swing.png)
+
+The output swing of the prbs bench against the amplitude at the pins, PRBS7 at 2.5 Gb/s and code 32, at tt and 1.8 V and at the other corners at 1.71 V (run curve_swing, transistors with the core extracted).
+
+![Gain and bandwidth against temperature](curve_temperature.png)
+
+The gain and -3 dB bandwidth of the ac bench from -40 to 85 C at tt process, 1.8 V and vicm 1.2 V (run curve_temperature, transistors with the core extracted).
 
 ## Plots
 

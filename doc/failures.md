@@ -329,3 +329,8 @@ With the reference's devices added to the headroom bench's list, `signoff sim si
 
 With the reference's mirror copies at 64/4 um, `make datasheet-runs` gave no model_bandwidth or model_gain value at ss_cold and ff_cold. In the input stage's fit deck, one operating point printed "Dynamic gmin stepping failed" and then "True gmin stepping completed": ngspice's next fallback had converged, but the bench stopped on any log line with "failed" in it.
 - Fix: `benches/model_fit.py` counts a failed gmin or source stepping only when the next stepping that ngspice reports does not complete, and it counts every transient operating point, ngspice's last fallback, which leaves latches where they land. Tests in `tests/test_model_fit_log.py` hold both cases. `signoff sim signoff/dasla.toml model --corner ss_cold,ff_cold` then gives 2.09 and 2.19% on model_bandwidth.
+
+## Logic input sweep inside the chain's deck
+
+The first pins bench swept the logic input cells from 0 to VDD in 2 mV steps in the same deck as the chain. As in "Every DC point of the chain needs source stepping", every point of the sweep fell back on gmin stepping, and `signoff sim signoff/dasla.toml pins --corner tt` was stopped after 10 minutes. With the chain's supply and IREF set to zero for the sweep, a plain ngspice run of a copy of the run deck still spent 178 of its 216 s in the sweep, because each point still solves the chain's whole matrix.
+Fix: the cells behind the logic pins and the CAL_DONE drivers are a deck of their own, `benches/logic_pins.sp` (about 4 s a corner), and the pins bench keeps the chain's operating point, AC runs, IREF sweep and one 15 ns transient (20 to 40 s a corner).
