@@ -38,8 +38,8 @@ help:
 	  crossings 'ac, prbs, cal, dac, ref_loop and startup at 8 crossings, 7 min' 'doc/crossings.md' \
 	  datasheet-runs 'every bench and corner, as check' 'doc/runs, the datasheet plots and doc/link_eye.png' \
 	  datasheet '2 s' 'doc/datasheet.md from doc/runs' \
-	  datasheet-pins 'pins, logic_pins, power at 5 corners, 2 min' 'doc/runs/pins' \
-	  curve-swing '29 prbs runs, 2 at a time, 15 min' 'doc/runs/curve_swing, build/curves, doc/curve_swing.png' \
+	  datasheet-pins '21 runs, 2 at a time, 2.5 min' 'doc/runs/pins' \
+	  curve-swing '29 prbs runs of about 50 s, 2 at a time, 13 min' 'doc/runs/curve_swing, build/curves, doc/curve_swing.png' \
 	  curve-temperature '5 ac runs, 20 s' 'doc/runs/curve_temperature, build/curves, doc/curve_temperature.png' \
 	  timing '10 startup runs and link at tt, 2 min' 'doc/runs/timing, build/curves, doc/timing.png' \
 	  clock-stop-check '7 s' 'build/cosim/clock_stop.log, CLK stopped after CAL_DONE' \

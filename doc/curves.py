@@ -163,7 +163,11 @@ def timing(startup_run, link_run, data, png):
     reset, enable, short, done = traces[:4]
     supply = vdd.max()
     codes = [code_value([logic_level(volts, supply) for volts in bits]) for bits in traces[4:].T]
-    codes = [float("nan") if code is None else code for code in codes]
+    # A code read while its bits switch is drawn as the code before it.
+    held = []
+    for code in codes:
+        held.append(held[-1] if code is None and held else (float("nan") if code is None else code))
+    codes = held
 
     figure, axes = plt.subplots(5, 2, figsize=(9, 6), sharex="col", gridspec_kw={"hspace": 0.15})
     left = [(vdd, "VDD (V)"), (iref_pin, "IREF pin (V)"), (relative, "I_ref / final"),

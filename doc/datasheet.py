@@ -309,11 +309,20 @@ def interface_table(runs):
         lines.append(f"No run in doc/runs holds {', '.join(missing)}. `make datasheet-pins` runs them.")
     iref, _ = interface_values(runs, "iref_voltage")
     if iref:
+        supplies = corner_supplies()
+        room = min(supplies[corner_of(where)] - value for where, value in iref)
         lines.append("")
         lines.append("IREF is the gate and drain of a diode-connected NMOS in dasla_bias, so the external source must "
-                     f"hold 100 uA with its output at up to {number(max(value for _, value in iref))} V. The current "
-                     "into the pin sets every tail current in proportion.")
+                     f"hold 100 uA with the pin at up to {number(max(value for _, value in iref))} V, which leaves "
+                     f"{number(room)} V between VDD and the pin at the corners. The current into the pin sets every "
+                     "tail current in proportion.")
     return "\n".join(lines)
+
+
+def corner_supplies():
+    with (ROOT / "signoff/dasla.limits.toml").open("rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    return {corner["name"]: corner["vdd"] for corner in corners}
 
 
 def power_table(runs):

@@ -206,6 +206,18 @@ The logic bench (`benches/logic.py`) has two parts that share no results. The fi
 
 The d_cosim wrapper passes rst_n to the Verilated core as a level, so a reset held low from time zero sets every flop before the first clock edge.
 
+## Pins and interface
+
+The datasheet's pin table, electrical interface, supply power, timing and curves come from runs of their own until `make datasheet-runs` is repeated with the two new benches in its list, after which `doc/datasheet.py` takes the interface rows from the extracted run.
+
+- `benches/pins.sp` runs the whole chain (core extracted) at each corner: the output common mode and differential output impedance, the differential input resistance (also with CAL_SHORT high) and capacitance, the IREF pin voltage at 90, 100 and 110 uA, and one 15 ns transient for the 20 to 80% output edges into 50 fF at 10 and 500 mVpp. It takes 20 to 38 s a run (mean 26 s over the five corners).
+- `benches/logic_pins.sp` simulates the first cells behind CLK, RST_N and CAL_EN in the routed logic (clkbuf_8 and clkdlybuf4s15_1) for their thresholds, and the CAL_DONE drivers (buf_2 of the simulated logic and the routed clkdlybuf4s15_1) forced 10 and 200 mV from each rail. It takes 2 to 4 s a run.
+- The project row power_corners runs the power bench at every corner and both supply ends (9 to 20 s a run). Power reaches 33.66 mW at ff_hot, 1.89 V. The specification limits it at typical only, where it is 27.87 mW.
+
+Every new row is a stretch row without limits. The figures are in the datasheet (run pins, `make datasheet-pins`): output common mode 1.61 to 1.70 V, output impedance 160 to 239 ohm, edges 35 to 66 ps at 10 mVpp and 21 to 32 ps at 500 mVpp, input resistance 80 to 118 ohm and capacitance 238 to 254 fF between the pins, IREF at 1.06 to 1.16 V with 2.2 to 3.2 kohm incremental resistance, logic thresholds 0.75 to 0.82 V. The CAL_DONE cells are weak: 33 to 89 uA out at 0.2 V below VDD.
+
+`make timing` draws `doc/timing.png` from the startup bench (every corner and supply end) and the link bench at tt, both of which now write their traces, and puts the waits after power-up into `doc/runs/timing`. The reference and both loops settle within 1.88 us of VDD at 90% (ss_cold, 1.71 V) with IREF applied 0.5 us after the ramp. `make curve-swing` and `make curve-temperature` draw the swing against input amplitude (1 to 500 mVpp, 29 prbs runs of about 50 s) and the gain and bandwidth from -40 to 85 C at tt. `make clock-stop-check`, part of `make test`, stops CLK after CAL_DONE in a d_cosim run of the logic and checks that no output moves.
+
 ## CI
 
 `.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending` and its own time. On a clean clone of this tree it took 22 min 59 s on this machine's 8 cores, of which `make test` took about one minute, the whole chain's spec check 20.2 min, its faults 1.8 min and the core's configuration under a minute. The runs and their cost below come from the file times of each run folder of that CI run, with 8 ngspice runs at a time (one thread a run).

@@ -87,7 +87,7 @@ The logic has no power-on reset, so the sequence is:
 
 1. RST_N is held low while VDD ramps. Low, it sets code 32, CAL_SHORT low and CAL_DONE low.
 2. IREF is applied, and CAL_EN rises after the wait in the table above. The start-up row allows up to 5 us, which is the wait we recommend.
-3. The rising edge of CAL_EN passes two flip-flops on CLK, CAL_SHORT rises and the search runs. CAL_DONE rises 14 CLK cycles after CAL_EN. If CAL_EN is already high when RST_N rises, the search starts two cycles after the release.
+3. The rising edge of CAL_EN passes two flip-flops on CLK, CAL_SHORT rises and the search runs. CAL_DONE rises 14 CLK cycles after CAL_EN. If CAL_EN is already high when RST_N rises, the search starts as from a CAL_EN edge at the release.
 4. A new calibration needs CAL_EN low for at least two CLK cycles and then high again, with CLK running. Every start loads code 32.
 
 CLK may stop, high or low, once CAL_DONE is high. Every flip-flop of the logic is clocked by CLK alone and reset by RST_N alone. Once the search ends the logic sits in its idle state, where a clock edge only moves the enable synchroniser, and the code, CAL_SHORT, CAL_DONE and LATCH_CLK (low) are held by their flip-flops. While CLK is stopped a change of CAL_EN is not seen. CLK must run through a search, or the search stops with CAL_SHORT high. `make clock-stop-check` shows this through d_cosim: the clock stops high 0.5 us after CAL_DONE for 10 us while COMP toggles and CAL_EN falls and rises, and the code, CAL_DONE, CAL_SHORT and LATCH_CLK do not move, nor when the clock runs again with CAL_EN high.

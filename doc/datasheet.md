@@ -41,18 +41,63 @@ The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, vicm 1.1 V), ss_hot (
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.8 V supply and ground |
-| INP, INN | input | differential data from the TIA, 50 ohm terminated to a decoupled centre |
-| OUTP, OUTN | output | limited differential data to the CDR |
-| IREF | input | 100 uA bias reference into the chip |
-| CLK | input | 10 MHz calibration clock |
-| RST_N | input | asynchronous reset, active low: code 32, cal_short 0, cal_done 0 |
-| CAL_EN | input | a rising edge starts a calibration |
-| CAL_DONE | output | high once the code is held and the input released |
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | supply and ground |
+| INP, INN | input | differential, DC-coupled, common mode 1.1 to 1.3 V, 10 to 500 mVpp | data from the TIA, 50 ohm to a decoupled centre on each side |
+| OUTP, OUTN | output | CML, common mode 1.61 to 1.7 V, 300 to 500 mVpp differential into 50 fF a side | limited data to the CDR |
+| IREF | input, current into the pin | 100 uA sunk by a diode-connected NMOS, pin at 1.06 to 1.16 V | bias reference |
+| CLK | input | CMOS 1.8 V, threshold 0.749 to 0.821 V | 10 MHz calibration clock |
+| RST_N | input | CMOS 1.8 V, threshold 0.75 to 0.823 V | asynchronous reset, active low: code 32, CAL_SHORT low, CAL_DONE low |
+| CAL_EN | input | CMOS 1.8 V, threshold 0.75 to 0.823 V | a rising edge starts a calibration |
+| CAL_DONE | output | CMOS 1.8 V, drive in the table below | high once the code is held and the input released |
+| LOS | output | CMOS 1.8 V | loss of signal, high when the input signal is lost |
 
-Inside the IP, the logic drives CODE5 to CODE0, CAL_SHORT and LATCH_CLK of the analog top and reads COMP from the latch. A higher code lowers V(OUTP) - V(OUTN) by one LSB of input-referred offset. The search takes 14 clock cycles after the rising edge of CAL_EN.
+Inside the IP, the logic drives CODE5 to CODE0, CAL_SHORT and LATCH_CLK of the analog top and reads COMP from the latch. A higher code lowers V(OUTP) - V(OUTN) by one LSB of input-referred offset. The logic inputs drive the first cells of the routed logic (`make flow`), whose thresholds are given below. In the benches the logic runs as RTL in d_cosim, whose input bridges switch at VDD/2, and CAL_DONE comes from a buf_2 of the kit.
+
+## Electrical interface
+
+Each figure is the value at the corner's own supply and common mode, with the core extracted and the other blocks as schematics. The logic input and CAL_DONE figures are the kit's standard cells, simulated alone.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| Output common mode, inputs balanced | V | 1.704 | 1.614 | 1.613 | 1.616 | 1.614 | pins |
+| Differential output impedance, 1 MHz | ohm | 195.5 | 214.1 | 239.2 | 160.2 | 176.2 | pins |
+| Output rise time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 41.67 | 34.91 | 50.7 | 37.19 | 66.26 | pins |
+| Output fall time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 41.74 | 35.01 | 50.74 | 37.24 | 66.36 | pins |
+| Output rise time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 24.91 | 28.1 | 31.49 | 20.74 | 22.97 | pins |
+| Output fall time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 25.07 | 28.45 | 31.67 | 20.94 | 23.09 | pins |
+| Differential input resistance, 1 MHz | ohm | 96.94 | 105.8 | 118.2 | 79.76 | 89.1 | pins |
+| The same while CAL_SHORT is high | ohm | 96.94 | 105.8 | 118.2 | 79.76 | 89.1 | pins |
+| Differential input capacitance, INP to INN, 1.25 GHz | fF | 247.1 | 237.7 | 254.5 | 251.9 | 244.6 | pins |
+| IREF pin voltage at 100 uA | V | 1.107 | 1.111 | 1.158 | 1.058 | 1.095 | pins |
+| IREF incremental resistance, 90 to 110 uA | ohm | 2699 | 2327 | 3162 | 2207 | 2982 | pins |
+| CLK threshold, clkbuf_8 of the routed logic | V | 0.8212 | 0.7491 | 0.8107 | 0.7568 | 0.8118 | pins |
+| RST_N and CAL_EN threshold, clkdlybuf4s15_1 of the routed logic | V | 0.8225 | 0.7505 | 0.8125 | 0.7575 | 0.8135 | pins |
+| CAL_DONE high (buf_2), current out at VDD - 0.2 V | mA | 0.08457 | 0.06625 | 0.06832 | 0.08352 | 0.0892 | pins |
+| CAL_DONE low (buf_2), current in at 0.2 V | mA | 0.2454 | 0.2404 | 0.1678 | 0.3289 | 0.2347 | pins |
+| CAL_DONE high (buf_2), output resistance at the rail | ohm | 2096 | 2548 | 2591 | 2038 | 1948 | pins |
+| CAL_DONE low (buf_2), output resistance at the rail | ohm | 709.6 | 700.9 | 1033 | 518.4 | 743 | pins |
+| CAL_DONE high (routed clkdlybuf4s15_1), current out at VDD - 0.2 V | mA | 0.04229 | 0.03312 | 0.03416 | 0.04176 | 0.0446 | pins |
+| CAL_DONE low (routed clkdlybuf4s15_1), current in at 0.2 V | mA | 0.07528 | 0.06882 | 0.04901 | 0.101 | 0.07547 | pins |
+| CAL_DONE high (routed clkdlybuf4s15_1), output resistance at the rail | ohm | 4191 | 5097 | 5181 | 4076 | 3896 | pins |
+| CAL_DONE low (routed clkdlybuf4s15_1), output resistance at the rail | ohm | 2324 | 2436 | 3516 | 1712 | 2329 | pins |
+
+IREF is the gate and drain of a diode-connected NMOS in dasla_bias, so the external source must hold 100 uA with the pin at up to 1.158 V, which leaves 0.5523 V between VDD and the pin at the corners. The current into the pin sets every tail current in proportion.
+
+The differential input capacitance is that between INP and INN. Each pin sees twice that to ground, mostly the series calibration switches (PMOS 100/0.35 um a side).
+
+### Supply power
+
+| Corner | Temperature | At 1.71 V | At 1.8 V | At 1.89 V | Run |
+|---|---|---|---|---|---|
+| tt | 27 C | 25.99 | 27.87 | 29.74 | pins, extracted |
+| ss_cold | -40 C | 22.02 |  | 25.25 | pins |
+| ss_hot | 85 C | 23.9 |  | 27.42 | pins |
+| ff_cold | -40 C | 27.67 |  | 31.69 | pins |
+| ff_hot | 85 C | 29.45 |  | 33.66 | pins |
+
+Power is in mW, idle data path with the latch clock stopped.
 
 ## Electrical characteristics
 
@@ -64,6 +109,10 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 - **logic**: signoff sim of the logic bench, the RTL around the model and the Icarus reset test, no transistor corner.
 - **flow**: signoff sim of the flow bench, the stock OpenROAD flow at its own slow and fast corners.
 - **model_spread**: make model-spread, 200 offsets through the model and the logic at tt.
+- **pins**: make datasheet-pins, signoff sim of the pins, logic_pins and power benches at every corner, the core extracted.
+- **curve_swing**: make curve-swing, signoff sim of the prbs bench over the input amplitude, the core extracted.
+- **curve_temperature**: make curve-temperature, signoff sim of the ac bench from -40 to 85 C at tt, the core extracted.
+- **timing**: make timing, waits read from the startup bench's 1 us ramp at every corner and supply end.
 
 | Row | Limit | Min | Typ | Max | Unit | Status | Run | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -135,6 +184,39 @@ The gain core is drawn and extracted. The other leaf blocks are simulated from t
 | Calibration time after enable | 1.39 us | extracted | transistors with the logic, core extracted |
 | Supply power, tt | 27.87 mW | extracted | transistors, core extracted |
 | Input-referred noise to 2 GHz, tt, estimated from .noise | 114 uVrms | extracted | transistors, core extracted |
+
+## Power-up and calibration
+
+![Power-up and calibration timing](timing.png)
+
+The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red line marks the point where the reference and both loops have settled. The right column is the link bench at tt from its operating point, where the bench releases RST_N at 20 ns and raises CAL_EN at 60 ns (run timing, both from `make timing`).
+
+| Event | Time | Run |
+|---|---|---|
+| VDD at 90% to I_ref within 1% of its final value, longest of 10 runs | 1.47 us | timing |
+| VDD at 90% to vtail and the trim DAC's vbt within 1 mV | 1.88 us | timing |
+| VDD at 90% to all of them settled, with IREF applied 0.5 us after the ramp | 1.88 us | timing |
+| IREF at 100 uA to all of them settled | 1.09 us | timing |
+| CAL_EN rising to CAL_DONE rising, 10 MHz CLK | 1.39 us | extracted |
+
+The logic has no power-on reset, so the sequence is:
+
+1. RST_N is held low while VDD ramps. Low, it sets code 32, CAL_SHORT low and CAL_DONE low.
+2. IREF is applied, and CAL_EN rises after the wait in the table above. The start-up row allows up to 5 us, which is the wait we recommend.
+3. The rising edge of CAL_EN passes two flip-flops on CLK, CAL_SHORT rises and the search runs. CAL_DONE rises 14 CLK cycles after CAL_EN. If CAL_EN is already high when RST_N rises, the search starts as from a CAL_EN edge at the release.
+4. A new calibration needs CAL_EN low for at least two CLK cycles and then high again, with CLK running. Every start loads code 32.
+
+CLK may stop, high or low, once CAL_DONE is high. Every flip-flop of the logic is clocked by CLK alone and reset by RST_N alone. Once the search ends the logic sits in its idle state, where a clock edge only moves the enable synchroniser, and the code, CAL_SHORT, CAL_DONE and LATCH_CLK (low) are held by their flip-flops. While CLK is stopped a change of CAL_EN is not seen. CLK must run through a search, or the search stops with CAL_SHORT high. `make clock-stop-check` shows this through d_cosim: the clock stops high 0.5 us after CAL_DONE for 10 us while COMP toggles and CAL_EN falls and rises, and the code, CAL_DONE, CAL_SHORT and LATCH_CLK do not move, nor when the clock runs again with CAL_EN high.
+
+## Curves
+
+![Output swing against input amplitude](curve_swing.png)
+
+The output swing of the prbs bench against the amplitude at the pins, PRBS7 at 2.5 Gb/s and code 32, at tt and 1.8 V and at the other corners at 1.71 V (run curve_swing, transistors with the core extracted).
+
+![Gain and bandwidth against temperature](curve_temperature.png)
+
+The gain and -3 dB bandwidth of the ac bench from -40 to 85 C at tt process, 1.8 V and vicm 1.2 V (run curve_temperature, transistors with the core extracted).
 
 ## Plots
 
