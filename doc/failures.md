@@ -345,3 +345,8 @@ What is left is the extracted core. Magic writes each finger as its own device, 
 The entry "Every DC point of the chain needs source stepping" had the wrong cause. signoff runs ngspice in its HSPICE mode (the logs say "hs a"), and in that mode ngspice solves every point of a `dc` sweep as a cold operating point, with gmin or source stepping, instead of starting from the point before; an `op` is always cold. Out of that mode, an 11-point sweep of the chain at tt took 676 iterations against 5948 (plain ngspice on a copy of the dc_offset run at tt, sample 1), and each point after the first took about 28.
 - Fix: dc_offset unsets ngbehavior before it sources its search (`benches/control/dc_null_sweep.ngs`), which reads the mode again, and searches by dc sweeps: 11 points at 2 mV about zero, 11 at 0.2 mV across the bracket, the last pair interpolated as before. At ss_cold, `signoff sim signoff/dasla.toml dc_offset --corner ss_cold --samples 20` gives the 20 offsets of the clean-clone CI within 0.01 uV, and one draw (sample 3) took 4.6 CPU-s against 14.0 with the transient operating points.
 - The same search in the cal bench gave wrong residuals (1.113 against 0.287 mV at tt, sample 1): with the logic's event-driven instances in the circuit, the first point of the sweep settled with the reference off (tap_hi at 43 mV and the start-up sense branch at zero current, which no real solution has). cal keeps the transient operating points, and the sweep search refuses any point where tap_hi and tap_lo are less than 36 mV apart.
+
+## Logic input sweep inside the chain's deck
+
+The first pins bench swept the logic input cells from 0 to VDD in 2 mV steps in the same deck as the chain. As in "Every DC point of the chain needs source stepping", every point of the sweep fell back on gmin stepping, and `signoff sim signoff/dasla.toml pins --corner tt` was stopped after 10 minutes. With the chain's supply and IREF set to zero for the sweep, a plain ngspice run of a copy of the run deck still spent 178 of its 216 s in the sweep, because each point still solves the chain's whole matrix.
+Fix: the cells behind the logic pins and the CAL_DONE drivers are a deck of their own, `benches/logic_pins.sp` (about 4 s a corner), and the pins bench keeps the chain's operating point, AC runs, IREF sweep and one 15 ns transient (20 to 40 s a corner).
