@@ -5,54 +5,79 @@
 vdrive drive 0 dc 0
 
 * DEVICES MEANT TO BE SATURATED
-* Kit devices of schematic blocks, as pairs of instance path under xdut and model.
-* Each is read from its own vds and vdsat. Every device of the bias, the cascode gate
+* Kit devices, as pairs of instance path and model: those of the schematic blocks,
+* and a finger for each device of the drawn driver's stacks (below). Each is read
+* from its own vds and vdsat. Every device of the bias, the cascode gate
 * line and the two replica loops is listed, diodes included. One device stands for
 * others of its size only where they share drain and source: one sink for each bit,
 * whose units share their net, and one of the 13 reference units on rep_out. The
 * calibration unit carries no current at code 32 and is left out.
 .control
 * input stage and driver
-set saturated = ( xinput.xmt nfet_01v8 )
-set saturated = ( $saturated xdriver.xmt nfet_01v8 xdriver.xmc nfet_01v8 )
+set saturated = ( xdut.xinput.xmt nfet_01v8 )
+set saturated = ( $saturated xunit_tail nfet_01v8 xunit_cascode nfet_01v8 )
 
 * swing replica, its loop amplifier and the cascode gate line
-set saturated = ( $saturated xswing.xmrt nfet_01v8 xswing.xmrc nfet_01v8 xswing.xmrp nfet_01v8_lvt )
-set saturated = ( $saturated xswing.xmta nfet_01v8 xswing.xmir nfet_01v8 xswing.xmis nfet_01v8 )
-set saturated = ( $saturated xswing.xmlr pfet_01v8_lvt xswing.xmls pfet_01v8_lvt )
-set saturated = ( $saturated xswing.xmor pfet_01v8_lvt xswing.xmos pfet_01v8_lvt )
-set saturated = ( $saturated xswing.xmnd nfet_01v8 xswing.xmno nfet_01v8 )
-set saturated = ( $saturated xswing.xmr nfet_01v8 xswing.xmpd pfet_01v8 )
-set saturated = ( $saturated xswing.xmps pfet_01v8 xswing.xmb nfet_01v8 )
+set saturated = ( $saturated xunit_replica_tail nfet_01v8 xunit_replica_cascode nfet_01v8 )
+set saturated = ( $saturated xunit_replica_pair nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xswing.xmta nfet_01v8 xdut.xswing.xmir nfet_01v8 xdut.xswing.xmis nfet_01v8 )
+set saturated = ( $saturated xdut.xswing.xmlr pfet_01v8_lvt xdut.xswing.xmls pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xswing.xmor pfet_01v8_lvt xdut.xswing.xmos pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xswing.xmnd nfet_01v8 xdut.xswing.xmno nfet_01v8 )
+set saturated = ( $saturated xdut.xswing.xmr nfet_01v8 xdut.xswing.xmpd pfet_01v8 )
+set saturated = ( $saturated xdut.xswing.xmps pfet_01v8 xdut.xswing.xmb nfet_01v8 )
 
 * trim DAC sinks and cascodes
-set saturated = ( $saturated xdac.xmsink0_0 nfet_01v8 xdac.xmsink1_0 nfet_01v8 )
-set saturated = ( $saturated xdac.xmsink2_0 nfet_01v8 xdac.xmsink3_0 nfet_01v8 )
-set saturated = ( $saturated xdac.xmsink4_0 nfet_01v8 xdac.xmsink5_0 nfet_01v8 )
-set saturated = ( $saturated xdac.xmsink_fixed nfet_01v8 xdac.xmcascode_fixed nfet_03v3_nvt )
-set saturated = ( $saturated xdac.xmcascode0 nfet_03v3_nvt xdac.xmcascode1 nfet_03v3_nvt )
-set saturated = ( $saturated xdac.xmcascode2 nfet_03v3_nvt xdac.xmcascode3 nfet_03v3_nvt )
-set saturated = ( $saturated xdac.xmcascode4 nfet_03v3_nvt xdac.xmcascode5 nfet_03v3_nvt )
+set saturated = ( $saturated xdut.xdac.xmsink0_0 nfet_01v8 xdut.xdac.xmsink1_0 nfet_01v8 )
+set saturated = ( $saturated xdut.xdac.xmsink2_0 nfet_01v8 xdut.xdac.xmsink3_0 nfet_01v8 )
+set saturated = ( $saturated xdut.xdac.xmsink4_0 nfet_01v8 xdut.xdac.xmsink5_0 nfet_01v8 )
+set saturated = ( $saturated xdut.xdac.xmsink_fixed nfet_01v8 xdut.xdac.xmcascode_fixed nfet_03v3_nvt )
+set saturated = ( $saturated xdut.xdac.xmcascode0 nfet_03v3_nvt xdut.xdac.xmcascode1 nfet_03v3_nvt )
+set saturated = ( $saturated xdut.xdac.xmcascode2 nfet_03v3_nvt xdut.xdac.xmcascode3 nfet_03v3_nvt )
+set saturated = ( $saturated xdut.xdac.xmcascode4 nfet_03v3_nvt xdut.xdac.xmcascode5 nfet_03v3_nvt )
 
 * trim DAC gm replica and its loop amplifier
-set saturated = ( $saturated xdac.xmrep_tail nfet_01v8 xdac.xmref_0 nfet_01v8 )
-set saturated = ( $saturated xdac.xmrep_hi nfet_01v8_lvt xdac.xmrep_lo nfet_01v8_lvt )
-set saturated = ( $saturated xdac.xmload_ref pfet_01v8_lvt xdac.xmload_out pfet_01v8_lvt )
-set saturated = ( $saturated xdac.xmamp_tail nfet_01v8 xdac.xmamp_in nfet_01v8_lvt xdac.xmamp_fb nfet_01v8_lvt )
-set saturated = ( $saturated xdac.xmamp_mirror pfet_01v8_lvt xdac.xmamp_out pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xdac.xmrep_tail nfet_01v8 xdut.xdac.xmref_0 nfet_01v8 )
+set saturated = ( $saturated xdut.xdac.xmrep_hi nfet_01v8_lvt xdut.xdac.xmrep_lo nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xdac.xmload_ref pfet_01v8_lvt xdut.xdac.xmload_out pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xdac.xmamp_tail nfet_01v8 xdut.xdac.xmamp_in nfet_01v8_lvt xdut.xdac.xmamp_fb nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xdac.xmamp_mirror pfet_01v8_lvt xdut.xdac.xmamp_out pfet_01v8_lvt )
 
 * bias
-set saturated = ( $saturated xbias.xmdeg nfet_01v8 xbias.xmvbn nfet_01v8 xbias.xmcas nfet_01v8_lvt )
-set saturated = ( $saturated xbias.xmpout pfet_01v8 xbias.xmpcas pfet_01v8 )
-set saturated = ( $saturated xbias.xmref nfet_01v8 xbias.xmpdiode pfet_01v8 xbias.xmweak nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xbias.xmdeg nfet_01v8 xdut.xbias.xmvbn nfet_01v8 xdut.xbias.xmcas nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xbias.xmpout pfet_01v8 xdut.xbias.xmpcas pfet_01v8 )
+set saturated = ( $saturated xdut.xbias.xmref nfet_01v8 xdut.xbias.xmpdiode pfet_01v8 xdut.xbias.xmweak nfet_01v8_lvt )
 
 * reference, dasla_ref
-set saturated = ( $saturated xref.xmpa pfet_01v8_lvt xref.xmpb pfet_01v8_lvt xref.xmps pfet_01v8_lvt )
-set saturated = ( $saturated xref.xmpt pfet_01v8_lvt xref.xmpx pfet_01v8_lvt )
-set saturated = ( $saturated xref.xmia nfet_01v8_lvt xref.xmib nfet_01v8_lvt )
-set saturated = ( $saturated xref.xmlo pfet_01v8_lvt xref.xmld pfet_01v8_lvt )
-set saturated = ( $saturated xref.xmnt nfet_01v8 xref.xmtd nfet_01v8 xref.xmns nfet_01v8 xref.xmnsd nfet_01v8 )
+set saturated = ( $saturated xdut.xref.xmpa pfet_01v8_lvt xdut.xref.xmpb pfet_01v8_lvt xdut.xref.xmps pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xref.xmpt pfet_01v8_lvt xdut.xref.xmpx pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xref.xmia nfet_01v8_lvt xdut.xref.xmib nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xref.xmlo pfet_01v8_lvt xdut.xref.xmld pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xref.xmnt nfet_01v8 xdut.xref.xmtd nfet_01v8 xdut.xref.xmns nfet_01v8 xdut.xref.xmnsd nfet_01v8 )
 .endc
+
+* STACKS OF THE DRAWN DRIVER
+* Extraction renumbers the devices, so each device of the driver's and the replica's
+* stacks is read from one finger of its size here, outside the chain, whose terminals
+* the controlled sources hold at the nets of that device.
+edriver_vtail driver_vtail 0 xdut.vtail 0 1
+edriver_vcas driver_vcas 0 xdut.vcas 0 1
+edriver_vsw driver_vsw 0 xdut.vsw 0 1
+edriver_t driver_t 0 xdut.xdriver.t 0 1
+edriver_s driver_s 0 xdut.xdriver.s 0 1
+edriver_tr driver_tr 0 xdut.xdriver.tr 0 1
+edriver_sr driver_sr 0 xdut.xdriver.sr 0 1
+edriver_rp driver_rp 0 xdut.rp 0 1
+xunit_tail driver_t driver_vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xunit_cascode driver_s driver_vcas driver_t 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+xunit_replica_tail driver_tr driver_vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xunit_replica_cascode driver_sr driver_vcas driver_tr 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+xunit_replica_pair driver_rp driver_vsw driver_sr 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
 * Tails of the drawn core, by the name of their source net. Extraction renumbers the
 * devices, so each tail's vdsat comes from one tail unit here, outside the chain,
@@ -90,7 +115,7 @@ save all
 let is_model = 0
 foreach word $saturated
   if is_model
-    set name = @m.xdut.$device$kit$word
+    set name = @m.$device$kit$word
     save $name$vds_field $name$vdsat_field
   else
     set device = $word
@@ -111,7 +136,7 @@ let count = 0
 let is_model = 0
 foreach word $saturated
   if is_model
-    set name = @m.xdut.$device$kit$word
+    set name = @m.$device$kit$word
     let vds = abs($name$vds_field)
     let vds = vds[0]
     let vdsat = abs($name$vdsat_field)

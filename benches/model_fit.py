@@ -246,8 +246,8 @@ en {negative} cm drive 0 -0.5
 xbias VDD 0 IREF vbn dasla_bias
 xref VDD 0 vsw tap_hi tap_lo dasla_ref
 {blocks}
-xswing VDD 0 vbn vsw vtail vcas dasla_swing
-xdriver VDD 0 vtail vcas x3p x3n OUTP OUTN dasla_driver
+xswing VDD 0 vbn vsw vtail vcas rp dasla_swing
+xdriver VDD 0 vtail vcas vsw x3p x3n OUTP OUTN rp dasla_driver
 xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
 vlatch LATCH_CLK 0 0
 cop OUTP 0 50f

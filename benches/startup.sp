@@ -11,8 +11,8 @@ iref vdd iref dc 100u pwl(0 0 {late} 0 {late + 0.2u} 100u)
 * BLOCKS
 xbias vdd 0 iref vbn dasla_bias
 xref vdd 0 vsw tap_hi tap_lo dasla_ref
-xswing vdd 0 vbn vsw vtail vcas dasla_swing
-xdriver vdd 0 vtail vcas x3p x3n outp outn dasla_driver
+xswing vdd 0 vbn vsw vtail vcas rp dasla_swing
+xdriver vdd 0 vtail vcas vsw x3p x3n outp outn rp dasla_driver
 cop outp 0 50f
 con outn 0 50f
 xdac vdd 0 vbn tap_hi tap_lo 0 code5 0 0 0 0 0 dacp dacn dasla_dac

@@ -17,9 +17,9 @@ SWEEP = "dec 40 1e2 10e9"
 def open_loop_cell(netlist):
     """dasla_swing from a netlist with its loop opened at the amplifier's replica-side gate.
 
-    The copy is named dasla_swing_open and adds two ports, rp (the replica
-    load's output) and loopin (the gate that rp drove), so that the bench can
-    close the loop for DC and drive it for AC.
+    The copy is named dasla_swing_open and adds one port, loopin (the gate
+    that rp drove), so that the bench can close the loop for DC and drive it
+    for AC. rp, the replica load's output in dasla_driver, is a port already.
     """
     body = model_fit.subckt_text(netlist, CELL).rstrip("\n").split("\n")
 
@@ -33,7 +33,9 @@ def open_loop_cell(netlist):
     fields[position] = "loopin"
     body[hits[0]] = " ".join(fields)
     header = body[0].split()
-    body[0] = " ".join([".subckt", OPEN] + header[2:] + ["rp", "loopin"])
+    if net not in header[2:]:
+        raise DataError(f"{CELL} has no port {net}: {body[0]}")
+    body[0] = " ".join([".subckt", OPEN] + header[2:] + ["loopin"])
     return "\n".join(body) + "\n"
 
 
@@ -43,8 +45,8 @@ def loop_deck(corner, cell):
     head = model_fit.loop_deck_head(corner, "DASLA swing loop gain, opened at the loop amplifier's input", cell)
     return head + f"""xswing VDD 0 vbn vsw vtail vcas rp loopin {OPEN}
 
-* DRIVER ON THE TAIL LINE, FULLY SWITCHED FROM CH2'S LEVELS
-xdriver VDD 0 vtail vcas x3p x3n OUTP OUTN dasla_driver
+* DRIVER AND REPLICA ON THE TAIL LINE, FULLY SWITCHED FROM CH2'S LEVELS
+xdriver VDD 0 vtail vcas vsw x3p x3n OUTP OUTN rp dasla_driver
 vx3p x3p 0 {{vdd - 0.2}}
 vx3n x3n 0 {{vdd - 0.7}}
 cop OUTP 0 50f

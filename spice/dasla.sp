@@ -14,8 +14,8 @@ xdac VDD VSS vbn tap_hi tap_lo CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p
 xcore VDD VSS vbn x1p x1n x3p x3n dasla_core
 
 * OUTPUT
-xswing VDD VSS vbn vsw vtail vcas dasla_swing
-xdriver VDD VSS vtail vcas x3p x3n OUTP OUTN dasla_driver
+xswing VDD VSS vbn vsw vtail vcas rp dasla_swing
+xdriver VDD VSS vtail vcas vsw x3p x3n OUTP OUTN rp dasla_driver
 xlatch VDD VSS LATCH_CLK OUTP OUTN COMP dasla_latch
 
 .ends dasla

@@ -13,7 +13,7 @@ from swing_loop import open_loop_cell  # noqa: E402
 NETLIST = """.subckt dasla_bias vdd vss iref vbn
 XMIR x rp y vss sky130_fd_pr__nfet_01v8 L=1 W=8
 .ends
-.subckt dasla_swing vdd vss vbn vsw vtail vcas
+.subckt dasla_swing vdd vss vbn vsw vtail vcas rp
 XMIS ds vref ta vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
 XMIR dr rp ta vss sky130_fd_pr__nfet_01v8 L=1 W=8
 + nf=2 ad=1
@@ -40,3 +40,5 @@ def test_open_loop_fails_without_the_cell_or_the_gate():
         open_loop_cell(NETLIST.replace("XMRT", "XMIR"))
     with pytest.raises(DataError):
         open_loop_cell(NETLIST.rsplit(".ends", 1)[0])
+    with pytest.raises(DataError):
+        open_loop_cell(NETLIST.replace("vtail vcas rp\n", "vtail vcas\n"))

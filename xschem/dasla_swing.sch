@@ -7,46 +7,13 @@ E {}
 N -1200 -600 -1150 -600 {lab=vdd}
 N -1200 700 -1150 700 {lab=vss}
 N -1200 300 -1150 300 {lab=vbn}
+N -1200 500 -1150 500 {lab=rp}
 N 1500 300 1450 300 {lab=vtail}
 N -400 -480 -400 -500 {lab=vsw}
 N 1500 600 1450 600 {lab=vcas}
 N 700 570 700 550 {lab=vcas}
 N 700 630 700 650 {lab=vss}
 N -400 -420 -400 -400 {lab=vdd}
-N 0 -480 0 -500 {lab=vdd}
-N 0 -420 0 -400 {lab=r1}
-N 0 -370 0 -390 {lab=r1}
-N 0 -310 0 -290 {lab=r2}
-N 0 -260 0 -280 {lab=r2}
-N 0 -200 0 -180 {lab=r3}
-N 0 -150 0 -170 {lab=r3}
-N 0 -90 0 -70 {lab=rp}
-N 150 -480 150 -500 {lab=vdd}
-N 150 -420 150 -400 {lab=vss}
-N 250 -480 250 -500 {lab=r1}
-N 250 -420 250 -400 {lab=vss}
-N 350 -480 350 -500 {lab=r2}
-N 350 -420 350 -400 {lab=vss}
-N 450 -480 450 -500 {lab=r3}
-N 450 -420 450 -400 {lab=vss}
-N 550 -480 550 -500 {lab=rp}
-N 550 -420 550 -400 {lab=vss}
-N 150 -280 150 -300 {lab=rp}
-N 150 -220 150 -200 {lab=vss}
-N 20 20 20 0 {lab=rp}
-N 20 80 20 100 {lab=sr}
-N -20 50 -40 50 {lab=vsw}
-N 20 50 50 50 {lab=vss}
-N 20 220 20 200 {lab=sr}
-N 20 280 20 300 {lab=tr}
-N -20 250 -40 250 {lab=vcas}
-N 20 250 50 250 {lab=vss}
-N 20 420 20 400 {lab=tr}
-N 20 480 20 500 {lab=vss}
-N -20 450 -40 450 {lab=vtail}
-N 20 450 50 450 {lab=vss}
-N 150 220 150 200 {lab=sr}
-N 150 280 150 300 {lab=vss}
 N 380 -480 380 -500 {lab=vdd}
 N 380 -420 380 -400 {lab=pg}
 N 420 -450 440 -450 {lab=pg}
@@ -112,6 +79,8 @@ C {ipin.sym} -1200 400 0 0 {name=p4 lab=vsw}
 C {lab_pin.sym} -1150 400 0 1 {name=l400 lab=vsw}
 C {opin.sym} 1500 300 0 0 {name=p5 lab=vtail}
 C {opin.sym} 1500 600 0 0 {name=p6 lab=vcas}
+C {ipin.sym} -1200 500 0 0 {name=p7 lab=rp}
+C {lab_pin.sym} -1150 500 0 1 {name=l7 lab=rp}
 C {lab_pin.sym} -1150 -600 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -1150 700 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -1150 300 0 1 {name=l3 lab=vbn}
@@ -122,61 +91,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -450 0 0 {name=CREF model=cap_mim_m3_1 W=
 C {lab_pin.sym} -400 -500 0 0 {name=l81 lab=vsw}
 C {lab_pin.sym} -400 -400 0 0 {name=l82 lab=vdd}
 T {vsw held to vdd, not to vss} -385 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 -450 0 0 {name=RR1 W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -500 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 0 -400 0 0 {name=l84 lab=r1}
-T {four driver loads (W 4, L 8) in series, so I_t R_L = V_sw} 15 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 -340 0 0 {name=RR2 W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -390 0 0 {name=l85 lab=r1}
-C {lab_pin.sym} 0 -290 0 0 {name=l86 lab=r2}
-C {sky130_fd_pr/res_generic_po.sym} 0 -230 0 0 {name=RR3 W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -280 0 0 {name=l87 lab=r2}
-C {lab_pin.sym} 0 -180 0 0 {name=l88 lab=r3}
-C {sky130_fd_pr/res_generic_po.sym} 0 -120 0 0 {name=RR4 W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -170 0 0 {name=l89 lab=r3}
-C {lab_pin.sym} 0 -70 0 0 {name=l90 lab=rp}
-C {capa.sym} 150 -450 0 0 {name=CR0 m=1 value=1.888f}
-C {lab_pin.sym} 150 -500 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 150 -400 0 0 {name=l92 lab=vss}
-T {half of each segment body at each end} 165 -460 0 0 0.2 0.2 {}
-C {capa.sym} 250 -450 0 0 {name=CR1 m=1 value=3.776f}
-C {lab_pin.sym} 250 -500 0 0 {name=l93 lab=r1}
-C {lab_pin.sym} 250 -400 0 0 {name=l94 lab=vss}
-C {capa.sym} 350 -450 0 0 {name=CR2 m=1 value=3.776f}
-C {lab_pin.sym} 350 -500 0 0 {name=l95 lab=r2}
-C {lab_pin.sym} 350 -400 0 0 {name=l96 lab=vss}
-C {capa.sym} 450 -450 0 0 {name=CR3 m=1 value=3.776f}
-C {lab_pin.sym} 450 -500 0 0 {name=l97 lab=r3}
-C {lab_pin.sym} 450 -400 0 0 {name=l98 lab=vss}
-C {capa.sym} 550 -450 0 0 {name=CR4 m=1 value=1.888f}
-C {lab_pin.sym} 550 -500 0 0 {name=l99 lab=rp}
-C {lab_pin.sym} 550 -400 0 0 {name=l100 lab=vss}
-C {capa.sym} 150 -250 0 0 {name=CWRP m=1 value=5f}
-C {lab_pin.sym} 150 -300 0 0 {name=l101 lab=rp}
-C {lab_pin.sym} 150 -200 0 0 {name=l102 lab=vss}
-T {wire estimate} 165 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MRP L=0.15 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 0 0 0 {name=l103 lab=rp}
-C {lab_pin.sym} 20 100 0 0 {name=l104 lab=sr}
-C {lab_pin.sym} -40 50 0 1 {name=l105 lab=vsw}
-C {lab_pin.sym} 50 50 0 0 {name=l106 lab=vss}
-T {1/4 of the driver pair, gate on vsw, within 50 mV of the high level of x3} 40 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MRC L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 200 0 0 {name=l107 lab=sr}
-C {lab_pin.sym} 20 300 0 0 {name=l108 lab=tr}
-C {lab_pin.sym} -40 250 0 1 {name=l109 lab=vcas}
-C {lab_pin.sym} 50 250 0 0 {name=l110 lab=vss}
-T {1/4 of the driver cascode} 40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MRT L=0.5 W=96 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 400 0 0 {name=l111 lab=tr}
-C {lab_pin.sym} 20 500 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} -40 450 0 1 {name=l113 lab=vtail}
-C {lab_pin.sym} 50 450 0 0 {name=l114 lab=vss}
-T {48 units, 1/4 of the driver tail} 40 510 0 0 0.2 0.2 {}
-C {capa.sym} 150 250 0 0 {name=CWSR m=1 value=5f}
-C {lab_pin.sym} 150 200 0 0 {name=l115 lab=sr}
-C {lab_pin.sym} 150 300 0 0 {name=l116 lab=vss}
-T {wire estimate} 165 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -450 0 1 {name=MPD L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l118 lab=pg}

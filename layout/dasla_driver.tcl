@@ -1,0 +1,454 @@
+# SIZES
+# Devices and resistors follow the dasla_driver schematic, which holds the CML driver
+# and the swing loop's replica half-circuit at a quarter of its size. The replica's
+# match to the driver sets the output swing, so the two tails share rows and the six
+# load segments share one bank.
+set pair_l        0.15
+set pair_finger_w 5
+set pair_fingers  12      ;# per device
+set replica_pair_fingers 3
+set cascode_finger_w 10
+set cascode_fingers 8
+set replica_cascode_fingers 2
+set tail_l        0.5
+set tail_finger_w 2
+set tail_units    96      ;# two fingers a unit
+set replica_tail_units 24
+set tail_rows     4
+set res_w 4 ; set res_l 8
+set cap_side      6
+set replica_x     10.0    ;# axis of the replica's pair and cascode
+
+# SPACING
+set lane_gap   0.2
+set row_gap    0.7
+set tap_h      0.17
+set bus_h      0.5
+set bus_pitch  2.0
+set rail_h     2.0
+set res_gap    0.6
+set edge_out   0.9
+set cap_x      16.0       ;# filter capacitor centres, one each side
+set ground_x   22.0       ;# ground columns, one each side
+
+if {$pair_fingers % 2 || ($tail_units + $replica_tail_units) % ($tail_rows * 5)} {
+    error "pair fingers must be even and the tail units must fill rows of AABAA groups"
+}
+if {$tail_units != 4 * $replica_tail_units} {error "the replica tail must be a quarter of the driver tail"}
+
+# HELPERS
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {kind x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+proc stack {x y} {via via1 $x $y ; via via2 $x $y}
+
+proc column {x y1 y2} {rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
+
+proc tap_strip {x1 x2 y} {
+    global tap_h
+    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
+    sky130::subconn_draw
+    sky130::mcon_draw
+}
+
+proc fingers {pattern unit} {
+    set owners D
+    foreach letter [split $pattern ""] {append owners [string repeat $letter $unit]}
+    return ${owners}D
+}
+
+proc runs {pairs} {
+    set result {}
+    foreach {net x} $pairs {
+        if {[llength $result] && [lindex $result end 0] eq $net} {
+            lset result end 2 $x
+        } else {
+            lappend result [list $net $x $x]
+        }
+    }
+    return $result
+}
+
+# One generated device holds a whole row centred on xc, wired as in the core: each
+# finger's gate and diffusion contact here, odd contacts on the source, a dummy finger
+# at each end tied to its outer contact.
+proc mos_row {name device l w owners gates drains source lanes xc y {options {}}} {
+    global row lane_gap
+    set nf [string length $owners]
+    set pitch [expr {max($l, 0.19) + 0.29}]
+    set split [expr {$l < 0.26}]
+    set cell [magic::gencell_makecell sky130::$device w $w l $l nf $nf guard 0 {*}$options]
+    getcell $cell child 0 0 parent [um $xc] [um $y]
+
+    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    set row($name,x0) $x0
+    set row($name,x1) [expr {$xc + $nf * $pitch / 2.0}]
+    set row($name,pitch) $pitch
+    set row($name,top) [expr {$y + $w / 2.0 + 0.275}]
+    set row($name,bottom) [expr {$y - $w / 2.0 - 0.275}]
+
+    # contacts to metal2 lanes
+    set contacts {}
+    for {set k 1} {$k < $nf} {incr k} {
+        set net $source
+        if {$k % 2 == 0} {set net [dict get $drains [string index $owners [expr {$k - 1}]]]}
+        lappend contacts $net [expr {$x0 + $k * $pitch}]
+    }
+    set count [llength $lanes]
+    set height [expr {min(1.0, double($w) / $count - $lane_gap)}]
+    set row($name,lane_h) $height
+    foreach slot $lanes index [lsearch -all $lanes *] {
+        set ly [expr {$y + ($index - ($count - 1) / 2.0) * $w / $count}]
+        set pairs {}
+        foreach {net x} $contacts {
+            if {$net ni $slot} continue
+            set row($name,$net) $ly
+            via via1 $x $ly
+            lappend pairs $net $x
+        }
+        foreach run [runs $pairs] {
+            lassign $run net x1 x2
+            set row($name,$net,x) [list $x1 $x2]
+            rect m2 [expr {$x1 - 0.2}] [expr {$ly - $height / 2}] [expr {$x2 + 0.2}] [expr {$ly + $height / 2}]
+        }
+    }
+
+    # outer contacts strapped to their neighbours, over the dummy gate
+    set sy $row($name,$source)
+    foreach k [list 0 [expr {$nf - 1}]] {
+        set xk [expr {$x0 + $k * $pitch}]
+        rect m1 [expr {$xk - 0.115}] [expr {$sy - 0.13}] [expr {$xk + $pitch + 0.115}] [expr {$sy + 0.13}]
+    }
+
+    # gate lanes in metal1 over runs of pads with one net
+    foreach side {top bottom} {
+        set pairs {}
+        for {set i 1} {$i < $nf - 1} {incr i} {
+            set padside [expr {$split && $i % 2 == 0 ? "bottom" : "top"}]
+            if {$padside ne $side} continue
+            lappend pairs [dict get $gates [string index $owners $i]] [expr {$x0 + ($i + 0.5) * $pitch}]
+        }
+        set py $row($name,$side)
+        foreach run [runs $pairs] {
+            lassign $run net x1 x2
+            rect m1 [expr {$x1 - 0.145}] [expr {$py - 0.115}] [expr {$x2 + 0.145}] [expr {$py + 0.115}]
+            lappend row($name,$net,$side) $x1 $x2
+        }
+    }
+
+    # dummy gates tied to their outer contact
+    foreach i [list 0 [expr {$nf - 1}]] k [list 0 $nf] {
+        set side [expr {$split && $i % 2 == 0 ? "bottom" : "top"}]
+        set xk [expr {$x0 + $k * $pitch}]
+        set px [expr {$x0 + ($i + 0.5) * $pitch}]
+        set py $row($name,$side)
+        rect m1 [expr {$xk - 0.115}] [expr {min($py, $y - $w / 2.0)}] [expr {$xk + 0.115}] [expr {max($py, $y + $w / 2.0)}]
+        rect m1 [expr {min($xk, $px) - 0.115}] [expr {$py - 0.115}] [expr {max($xk, $px) + 0.115}] [expr {$py + 0.115}]
+    }
+}
+
+# Joins a gate's top and bottom lanes at the row end on side s, in metal2 at xe, and
+# returns the span of the join.
+proc end_join {name net s} {
+    global row edge_out
+    set xe [expr {$s < 0 ? $row($name,x0) - $edge_out : $row($name,x1) + $edge_out}]
+    set ys {}
+    foreach side {top bottom} {
+        if {![info exists row($name,$net,$side)]} continue
+        set ends $row($name,$net,$side)
+        set xo [expr {$s < 0 ? [lindex $ends 0] - 0.145 + 0.18 : [lindex $ends end] + 0.145 - 0.18}]
+        via via1 $xo $row($name,$side)
+        rect m2 [expr {min($xo, $xe) - 0.13}] [expr {$row($name,$side) - 0.18}] [expr {max($xo, $xe) + 0.13}] [expr {$row($name,$side) + 0.18}]
+        lappend ys $row($name,$side)
+    }
+    return [list $xe [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc drop {x ys} {
+    foreach y $ys {via via2 $x $y}
+    column $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make
+}
+
+proc mark {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+}
+
+# DRIVER
+cellname create dasla_driver
+load dasla_driver
+
+# Tail rows from the bottom rail up. Each group of five units holds four of the driver
+# tail (A) and one of the replica tail (B), centred, so that both tails have their
+# centroid on the axis of every row.
+set units_per_row [expr {($tail_units + $replica_tail_units) / $tail_rows}]
+set tail_pattern [string repeat AABAA [expr {$units_per_row / 5}]]
+set y $rail_h
+set tails {}
+set taps {}
+for {set r 0} {$r < $tail_rows} {incr r} {
+    set centre [expr {$y + $row_gap + $tail_finger_w / 2.0 + 0.44}]
+    mos_row tail$r sky130_fd_pr__nfet_01v8 $tail_l $tail_finger_w [fingers $tail_pattern 2] \
+        {A vtail B vtail} {A t B tr} vss {vss t tr} 0 $centre
+    lappend tails tail$r
+    set y [expr {$centre + $tail_finger_w / 2.0 + 0.44 + $row_gap}]
+    lappend taps $y
+    set y [expr {$y + $tap_h}]
+}
+set tail_taps $taps
+
+# cascodes, driver on the axis and replica beside it
+set centre [expr {$y + $row_gap + $cascode_finger_w / 2.0 + 0.44}]
+mos_row cascode sky130_fd_pr__nfet_01v8 $pair_l $cascode_finger_w [fingers A $cascode_fingers] \
+    {A vcas} {A s} t {t s} 0 $centre
+mos_row replica_cascode sky130_fd_pr__nfet_01v8 $pair_l $cascode_finger_w [fingers A $replica_cascode_fingers] \
+    {A vcas} {A sr} tr {tr sr} $replica_x $centre
+set cap_y $centre
+set y [expr {$centre + $cascode_finger_w / 2.0 + 0.44 + $row_gap}]
+lappend taps $y
+set y [expr {$y + $tap_h}]
+
+# The pair's sources are strapped in the lower part of each contact and its drains in
+# the upper part, as in the core, to halve the coupling from each drain to the source.
+set pair_metal {viasrc +40 viadrn -60}
+set centre [expr {$y + $row_gap + $pair_finger_w / 2.0 + 0.44}]
+mos_row pair sky130_fd_pr__nfet_01v8_lvt $pair_l $pair_finger_w [fingers ABBA [expr {$pair_fingers / 2}]] \
+    {A inp B inn} {A outn B outp} s {s {outn outp}} 0 $centre $pair_metal
+mos_row replica_pair sky130_fd_pr__nfet_01v8_lvt $pair_l $pair_finger_w [fingers A $replica_pair_fingers] \
+    {A vsw} {A rp} sr {sr rp} $replica_x $centre
+set y [expr {$centre + $pair_finger_w / 2.0 + 0.44 + $row_gap}]
+lappend taps $y
+set y [expr {$y + $tap_h + $row_gap}]
+
+# buses, the input pair's gate bus lowest because its end joins rise in metal2
+foreach net {inp inn outn outp} {
+    set bus($net) [expr {$y + $bus_h / 2}]
+    set y [expr {$y + $bus_pitch}]
+}
+set bank_y [expr {$y + $row_gap}]
+
+set tail_edge [expr {$row(tail0,x1) + $edge_out}]
+set half_w [expr {$tail_edge + 1.2}]
+
+# TAILS
+# Tail gates leave both row ends for a metal2 line at each side, which runs out to
+# the left edge as vtail.
+foreach s {-1 1} {
+    set ys {}
+    foreach name $tails {
+        set ends $row($name,vtail,top)
+        set xo [expr {$s < 0 ? [lindex $ends 0] + 0.035 : [lindex $ends end] - 0.035}]
+        via via1 $xo $row($name,top)
+        rect m2 [expr {min($xo, $s * $tail_edge) - 0.13}] [expr {$row($name,top) - 0.18}] \
+            [expr {max($xo, $s * $tail_edge) + 0.13}] [expr {$row($name,top) + 0.18}]
+        lappend ys $row($name,top)
+    }
+    set x [expr {$s * $tail_edge}]
+    rect m2 [expr {$x - 0.18}] [expr {[lindex $ys 0] - 0.18}] [expr {$x + 0.18}] [expr {[lindex $ys end] + 0.18}]
+}
+set vtail_y $row(tail0,top)
+rect m2 -$half_w [expr {$vtail_y - 0.18}] -$tail_edge [expr {$vtail_y + 0.18}]
+
+# Tail drains rise to the cascode sources: the driver's at two columns over its
+# source contacts, the replica's at the replica axis.
+set t_ys [list $row(cascode,t)]
+set tr_ys [list $row(replica_cascode,tr)]
+foreach name $tails {
+    lappend t_ys $row($name,t)
+    lappend tr_ys $row($name,tr)
+}
+set cascode_pitch $row(cascode,pitch)
+foreach s {-1 1} {drop [expr {$s * 2 * $cascode_pitch}] $t_ys}
+drop $replica_x $tr_ys
+
+# CASCODES
+# The driver's cascode gates join at both row ends, the replica's at its left end, and
+# one metal2 line at the bottom pads ties them and leaves at the left edge as vcas.
+foreach s {-1 1} {
+    lassign [end_join cascode vcas $s] xe y1 y2
+    rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$y2 + 0.18}]
+    set vcas_x($s) $xe
+}
+lassign [end_join replica_cascode vcas -1] xe y1 y2
+rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$y2 + 0.18}]
+set vcas_y $row(cascode,bottom)
+rect m2 $vcas_x(1) [expr {$vcas_y - 0.18}] $xe [expr {$vcas_y + 0.18}]
+rect m2 -$half_w [expr {$vcas_y - 0.18}] $vcas_x(-1) [expr {$vcas_y + 0.18}]
+
+# cascode drains to the pair's and the replica pair's sources
+drop 0 [list $row(cascode,s) $row(pair,s)]
+drop $replica_x [list $row(replica_cascode,sr) $row(replica_pair,sr)]
+
+# PAIR, DRAWN FOR THE LEFT AND MIRRORED
+# Columns stand over source contacts, so that none runs along a drain: the inn gates
+# two pitches out, outp four pitches out, and outn at the end source contact, where
+# its lane is carried one pitch out.
+set pitch $row(pair,pitch)
+set end_contact [expr {$pair_fingers + 0.0}]
+foreach s {-1 1} {
+    lassign [end_join pair inp $s] xe y1 y2
+    rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$bus(inp) + 0.18}]
+    lappend reach(inp) $xe
+
+    set x [expr {$s * 2 * $pitch}]
+    stack $x $row(pair,top)
+    stack $x $row(pair,bottom)
+    drop $x [list $row(pair,bottom) $bus(inn)]
+    lappend reach(inn) $x
+
+    set x [expr {$s * 4 * $pitch}]
+    drop $x [list $row(pair,outp) $bus(outp)]
+    lappend reach(outp) $x
+
+    set x [expr {$s * $end_contact * $pitch}]
+    set h [expr {$row(pair,lane_h) / 2}]
+    rect m2 [expr {min($x, $x - $s * $pitch) - 0.2}] [expr {$row(pair,outn) - $h}] \
+        [expr {max($x, $x - $s * $pitch) + 0.2}] [expr {$row(pair,outn) + $h}]
+    drop $x [list $row(pair,outn) $bus(outn)]
+    lappend reach(outn) $x
+}
+
+# replica pair gate, joined at its right end and out to the right edge as vsw
+lassign [end_join replica_pair vsw 1] xe y1 y2
+rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$y2 + 0.18}]
+rect m2 $xe [expr {$y2 - 0.18}] $half_w [expr {$y2 + 0.18}]
+set vsw_y $y2
+
+# FILTER CAPACITORS
+# One MIM capacitor each side of the cascodes, bottom plate to the ground column and
+# top plate up in metal4 to its output bus.
+foreach s {-1 1} net {outn outp} {
+    set cx [expr {$s * $cap_x}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side nx 1 ny 1]
+    getcell $cell child 0 0 parent [um $cx] [um $cap_y]
+    rect m3 [expr {min($cx, $s * $ground_x)}] [expr {$cap_y - 0.5}] [expr {max($cx, $s * $ground_x)}] [expr {$cap_y + 0.5}]
+    set px [expr {$cx - 1.2}]
+    rect m4 [expr {$px - 0.5}] [expr {$cap_y + 1.0}] [expr {$px + 0.5}] [expr {$bus($net) + 0.3}]
+    via via3 $px $bus($net)
+    via via2 $px $bus($net)
+    rect m3 [expr {$px - 0.3}] [expr {$bus($net) - 0.3}] [expr {$px + 0.3}] [expr {$bus($net) + 0.3}]
+    lappend reach($net) $px
+}
+
+# LOAD BANK
+# Six equal segments of res_generic_po with a dummy at each end: the replica's four
+# on both sides of the driver's two, so that both sets share one centroid.
+set kinds {dummy r1 rln r2 r3 rlp r4 dummy}
+set res_pitch [expr {$res_w + $res_gap}]
+set columns {}
+foreach kind $kinds index [lsearch -all $kinds *] {
+    set x [expr {($index - ([llength $kinds] - 1) / 2.0) * $res_pitch}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $res_w l $res_l nx 1 guard 0]
+    getcell $cell child ll parent [um [expr {$x - $res_w / 2.0}]] [um $bank_y]
+    set top [magic::i2u [lindex [box values] 3]]
+    set res_x($kind) $x
+}
+set vdd_y [expr {$top + 1.0}]
+set hw [expr {$res_w / 2.0 - 0.2}]
+set low [expr {$bank_y + 0.9}]
+set high [expr {$top - 0.9}]
+
+# loads down to their output buses
+foreach kind {rln rlp} net {outn outp} {
+    set x $res_x($kind)
+    rect m1 [expr {$x - 0.14}] [expr {$bus($net) - 0.2}] [expr {$x + 0.14}] [expr {$bank_y + 1.3}]
+    via via1 $x $bus($net)
+    lappend reach($net) $x
+}
+
+# replica snake: r1 and r3 in metal2 across the loads' bottom heads, r2 at the top
+foreach {from to} {r1 r2 r3 r4} {
+    via via1 $res_x($from) $low
+    via via1 $res_x($to) $low
+    rect m2 [expr {$res_x($from) - 0.2}] [expr {$low - 0.3}] [expr {$res_x($to) + 0.2}] [expr {$low + 0.3}]
+}
+rect m1 $res_x(r2) [expr {$top - 1.3}] $res_x(r3) [expr {$top - 0.5}]
+
+# vdd ends, dummies and the replica's output
+foreach kind {r1 rln rlp} {
+    set x $res_x($kind)
+    rect m1 [expr {$x - $hw}] [expr {$top - 1.0}] [expr {$x + $hw}] $vdd_y
+}
+foreach x [list $res_x(dummy) [expr {-$res_x(dummy)}]] {
+    rect m1 [expr {$x - $hw}] [expr {$bank_y + 0.1}] [expr {$x + $hw}] $vdd_y
+}
+set rp_x $replica_x
+stack $rp_x $high
+drop $rp_x [list $row(replica_pair,rp) $high]
+
+# GROUND, BUSES, TAPS AND RAILS
+# The outer columns tie the rail, every tap strip, the tail sources and the capacitors'
+# bottom plates; the inner ones the tail rows only.
+set vss_ys {}
+foreach name $tails {lappend vss_ys $row($name,vss)}
+foreach s {-1 1} {
+    foreach x [list [expr {$s * $ground_x}] [expr {$s * 12.0}]] strips [list $taps $tail_taps] {
+        foreach y [concat [expr {$rail_h / 2}] [lmap t $strips {expr {$t + 0.085}}]] {stack $x $y}
+        drop $x $vss_ys
+        column $x [expr {$rail_h / 2}] [expr {[lindex $strips end] + 0.3}]
+    }
+}
+
+# Each bus runs only as far as its connections; the inputs reach the left edge and the
+# outputs the right edge.
+foreach net {inp inn} {lappend reach($net) [expr {-$half_w + 0.3}]}
+foreach net {outp outn} {lappend reach($net) [expr {$half_w - 0.3}]}
+foreach net [array names bus] {
+    set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    rect m2 $x1 [expr {$bus($net) - $bus_h / 2}] $x2 [expr {$bus($net) + $bus_h / 2}]
+}
+set tap_w [expr {$half_w - 0.5}]
+foreach y $taps {tap_strip -$tap_w $tap_w $y}
+box values [um -$tap_w] 0.3um [um $tap_w] [um [expr {$rail_h - 0.3}]]
+sky130::subconn_draw
+sky130::mcon_draw
+rect m1 -$half_w 0 $half_w $rail_h
+rect m1 -$half_w $vdd_y $half_w [expr {$vdd_y + $rail_h}]
+set cell_h [expr {$vdd_y + $rail_h}]
+
+# PORTS
+pin vdd m1 -$half_w $vdd_y [expr {-$half_w + 2}] [expr {$vdd_y + $rail_h}]
+pin vss m1 -$half_w 0 [expr {-$half_w + 2}] $rail_h
+pin vtail m2 -$half_w [expr {$vtail_y - 0.18}] [expr {-$half_w + 0.5}] [expr {$vtail_y + 0.18}]
+pin vcas m2 -$half_w [expr {$vcas_y - 0.18}] [expr {-$half_w + 0.5}] [expr {$vcas_y + 0.18}]
+pin vsw m2 [expr {$half_w - 0.5}] [expr {$vsw_y - 0.18}] $half_w [expr {$vsw_y + 0.18}]
+pin inp m2 -$half_w [expr {$bus(inp) - 0.25}] [expr {-$half_w + 0.5}] [expr {$bus(inp) + 0.25}]
+pin inn m2 -$half_w [expr {$bus(inn) - 0.25}] [expr {-$half_w + 0.5}] [expr {$bus(inn) + 0.25}]
+pin outp m2 [expr {$half_w - 0.5}] [expr {$bus(outp) - 0.25}] $half_w [expr {$bus(outp) + 0.25}]
+pin outn m2 [expr {$half_w - 0.5}] [expr {$bus(outn) - 0.25}] $half_w [expr {$bus(outn) + 0.25}]
+set y [expr {($bus(outp) + $bank_y) / 2}]
+pin rp m3 [expr {$rp_x - 0.2}] [expr {$y - 0.2}] [expr {$rp_x + 0.2}] [expr {$y + 0.2}]
+
+# STACK NODES
+# The tails' and cascodes' joints carry the schematic's names (t, s, tr, sr), so that
+# benches probe them by name in the extracted netlist.
+foreach net {t s} x [list [expr {2 * $cascode_pitch}] 0] y [list $row(tail0,t) $row(pair,s)] {
+    mark $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+foreach net {tr sr} y [list $row(tail0,tr) $row(replica_pair,sr)] {
+    mark $net m3 [expr {$replica_x - 0.2}] [expr {$y - 0.2}] [expr {$replica_x + 0.2}] [expr {$y + 0.2}]
+}
+
+# OUTPUT
+writeall force
+gds write dasla_driver.gds
+puts "dasla_driver [format %.2f [expr {2 * $half_w}]] x [format %.2f $cell_h] um"
+quit -noprompt
