@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include cosim.mk
 
-.PHONY: all help kit setup netlists stimuli headers layout layout-png model test link check clean crossings
+.PHONY: all help kit bodies setup netlists stimuli headers layout layout-png model test link check clean crossings
 
 # A recipe that fails leaves no half-written target for the next make to trust.
 .DELETE_ON_ERROR:
@@ -25,12 +25,13 @@ all: netlists stimuli cosim headers layout model
 help:
 	@printf '%-15s %-34s %s\n' \
 	  target cost writes \
-	  all '20 s' 'build/: netlists, core layout, stimuli, corner headers, d_cosim library, model' \
+	  all '20 s' 'build/: netlists, core and driver layouts, stimuli, corner headers, d_cosim library, model' \
 	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
 	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, build/link: sim log and eye' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
-	  layout '5 s' 'build/layout/dasla_core.gds' \
-	  layout-png '5 s' 'doc/dasla_core_layout.png' \
+	  layout '5 s' 'build/layout/dasla_core.gds, build/layout/dasla_driver.gds' \
+	  layout-png '5 s' 'doc/dasla_layout.png' \
+	  bodies '1 ac run at ss_hot, 10 s' 'build/bodies: the chain AC with res_generic_po bodies on the extraction' \
 	  model '2 s' 'build/model/dasla_la.osdi' \
 	  model-spread '200 model draws, 5 min' 'doc/model_spread.md and its histogram' \
 	  flow '1 flow run on 2 cores, 1 to 2 min' 'build/flow, the routed calibration logic' \
@@ -78,23 +79,28 @@ $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
 clean:
 	rm -rf $(BUILD)
 
-# LAYOUT OF THE GAIN CORE
-# Magic runs the script in the build folder, where it writes every .mag and the GDS.
+# LAYOUT OF THE DRAWN BLOCKS
+# Magic runs each script in the build folder, where it writes every .mag and the GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := dasla_core dasla_driver
+DRAWN_GDS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(BUILD)/layout/dasla_core.gds
+layout: $(DRAWN_GDS)
 
-$(BUILD)/layout/dasla_core.gds: layout/dasla_core.tcl | kit
+$(BUILD)/layout/%.gds: layout/%.tcl | kit
 	@mkdir -p $(@D)
 	@rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dasla_core.tcl </dev/null >dasla_core.log 2>&1
-	@test -s $@ || { cat $(@D)/dasla_core.log; exit 1; }
-	@tail -1 $(@D)/dasla_core.log
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+	@tail -1 $(@D)/$*.log
 
-layout-png: doc/dasla_core_layout.png
+# Both scripts write the kit's device cells into one folder, so they run one after the other.
+$(BUILD)/layout/dasla_driver.gds: | $(BUILD)/layout/dasla_core.gds
 
-doc/dasla_core_layout.png: $(BUILD)/layout/dasla_core.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=900
+layout-png: doc/dasla_layout.png
+
+doc/dasla_layout.png: $(DRAWN_GDS) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$(shell echo $(DRAWN_GDS) | tr ' ' ,) -rd png=$@ -rd width=1000
 
 # VERILOG-A MODEL
 model: $(BUILD)/model/dasla_la.osdi
@@ -165,3 +171,16 @@ include flow.mk
 # DATASHEET
 include datasheet.mk
 
+# RESISTOR BODIES OF THE DRAWN DRIVER
+# Extraction gives no res_generic_po body and the kit's model has none, so the point of
+# least bandwidth is rerun with half of each body of the extracted driver at each end.
+# The schematic leaves carry their own.
+BODIES_RUN := $(BUILD)/bodies
+BODIES_POINT := ss_hot_vdd_1.71_vicm_1.1
+
+bodies: all
+	@rm -rf $(BODIES_RUN)
+	signoff sim signoff/dasla.toml ac --corner ss_hot --at vdd=1.71 --at vicm=1.1 --out $(BODIES_RUN)/signoff
+	python3 benches/bodies.py $(BODIES_RUN)/signoff/spec/ac/$(BODIES_POINT) $(BODIES_RUN)/ac --cells dasla_driver \
+	  >$(BODIES_RUN)/bodies.txt || { cat $(BODIES_RUN)/bodies.txt; exit 1; }
+	@cat $(BODIES_RUN)/bodies.txt

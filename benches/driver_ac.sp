@@ -27,9 +27,10 @@ con outn 0 50f
 xdut vdd 0 vtail vcas vsw inp inn outp outn rp dasla_driver
 
 .control
-save inp inn outp outn rp
+save vdd inp inn outp outn rp
 op
 let replica_drop_mv = (v(vdd) - v(rp)) * 1000
+echo "replica_drop_mv = $&replica_drop_mv"
 ac dec 50 1e6 50e9
 let driver = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 meas ac gain find driver at=1e7
@@ -40,6 +41,5 @@ meas ac f3db when drop=-3 fall=1
 let bw_ghz = f3db / 1e9
 echo "gain_db = $&gain"
 echo "bw_ghz = $&bw_ghz"
-echo "replica_drop_mv = $&replica_drop_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-# Run as: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+# Run as: klayout -zz -r layout/plot.py -rd gds=GDS[,GDS...] -rd png=PNG [-rd width=PIXELS]
 import pya
 
 # LAYERS SHOWN, GDS NUMBER AND COLOUR
@@ -13,9 +13,24 @@ LAYERS = [
 ]
 
 width = int(globals().get("width", "1000"))
+GAP = 10.0                          # um between blocks
+
+# BLOCKS SIDE BY SIDE, BOTTOMS ALIGNED
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("blocks")
+x = 0.0
+for path in gds.split(","):
+    source = pya.Layout()
+    source.read(path)
+    block = layout.create_cell(source.top_cell().name)
+    block.copy_tree(source.top_cell())
+    box = block.dbbox()
+    top.insert(pya.DCellInstArray(block.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + GAP
 
 view = pya.LayoutView()
-view.load_layout(gds, 0)
+view.show_layout(layout, False)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")

@@ -77,7 +77,7 @@ The crossings outside CI are in `doc/crossings.md`, written by `make crossings` 
 
 The eye above is drawn by `make datasheet-runs` (doc/plots.py) from the datasheet run's link bench at tt, with the core extracted. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
 
-![Layout of dasla_core](doc/dasla_core_layout.png)
+![Layouts of dasla_core and dasla_driver](doc/dasla_layout.png)
 
 The core layout is written by `make layout` (layout/dasla_core.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as res_high_po columns 5.73 um wide, each half in one snake from vdd to vdd with a dummy at its outer end, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
 

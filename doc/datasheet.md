@@ -156,7 +156,7 @@ The trim code and cal_short against time in the first mismatch draw of the cal b
 
 The residual offset of 200 draws through the model and the logic at tt (run model_spread, model).
 
-![Layout of the gain core](dasla_core_layout.png)
+![Layouts of the gain core and the output driver](dasla_layout.png)
 
 The drawn core from `make layout` and `make layout-png`.
 
