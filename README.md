@@ -65,7 +65,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 
 The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.6 mV at 1.71 V and 384.8 mV at 1.89 V by DC at tt, 377.4 to 388.1 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 12.1 to 13.7 mV sigma, and the least and greatest draws keep 42.8 and 60.3 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.574 mV at most.
 
-Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. `signoff/pending` is empty, and both configurations end in SIGNOFF PASS.
+Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. `signoff/pending` holds only the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver"), and the configurations end in SIGNOFF PASS.
 
 The extracted core gives more gain than its schematic, 35.10 against 34.22 dB at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
@@ -135,7 +135,7 @@ The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrand
 
 ## Swing loop
 
-The driver's tail current is set by a replica-bias loop in dasla_swing. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. V_sw comes from dasla_ref as vsw = VDD - V_sw, about 190 mV (see "Reference" below), and the replica's pair device takes its gate from vsw, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
+The driver's tail current is set by a replica-bias loop, whose amplifier is in dasla_swing and whose replica is drawn beside the driver in dasla_driver. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. V_sw comes from dasla_ref as vsw = VDD - V_sw, about 190 mV (see "Reference" below), and the replica's pair device takes its gate from vsw, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
 
 dasla_swing also makes the cascode gate line vcas, which serves the replica's cascode and the driver's, so that both tails sit at one Vds under mismatch. The line is a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor. The driver has no bias devices of its own.
 
@@ -154,7 +154,7 @@ The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vsw wi
 
 All figures in the table are from the ext run. The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vsw and the amplifier pulls vtail up. The startup bench ramps VDD with IREF arriving after it and shows vtail at the end of each ramp within 0.12 mV of its DC operating point at every corner, supply and draw (see "Reference").
 
-The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver hangs on vtail and vcas, fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference, the least headroom of the stack and the difference of the two tails' Vds.
+The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) from rp to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver and its replica hang on vtail and vcas, the driver fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference, the least headroom of the stack and the difference of the two tails' Vds.
 
 ## Reference
 
@@ -188,7 +188,7 @@ The figures are from the ext run but the last. On the 100 us ramp I_ref is withi
 
 The node_caps bench injects a differential AC current into each node pair of the gain path in turn and reads each side's capacitance from the imaginary part of its admittance at 2 GHz, near the chain's bandwidth. The figure includes the Miller part of the next stage, and at the Cherry-Hooper outputs it also shows the phase of their feedback loops, so it moves with frequency (mid reads 76 fF at 100 MHz and 100 fF at 5 GHz). The project's stretch rows print it at ss_hot, 1.71 V, vicm 1.1 V, the point of least bandwidth.
 
-Every resistor of the input stage and of the drawn core is res_high_po, whose kit model carries its body capacitance to the substrate (106 aF/um2 over w(l + 2.08) um2, half at each end), so the extracted core and the input stage's schematic count their bodies without help; Magic adds the contact heads on top. The other schematic leaves (terminations, bias, DAC, swing cell and driver) use res_generic_po, which the kit models with no capacitance, and carry half of each body as a capacitor at each end (106 aF/um2 and 16 aF/um of edge, Magic's poly values).
+Every resistor of the input stage and of the drawn core is res_high_po, whose kit model carries its body capacitance to the substrate (106 aF/um2 over w(l + 2.08) um2, half at each end), so the extracted core and the input stage's schematic count their bodies without help; Magic adds the contact heads on top. The other schematic leaves (terminations, bias and DAC) use res_generic_po, which the kit models with no capacitance, and carry half of each body as a capacitor at each end (106 aF/um2 and 16 aF/um of edge, Magic's poly values).
 
 | Node, each side | Main loads | ext run |
 |---|---|---|
@@ -199,6 +199,44 @@ Every resistor of the input stage and of the drawn core is res_high_po, whose ki
 | Chain bandwidth at that point | | 1.921 GHz |
 
 The trim DAC's gm replica and the reference add nothing on x1, because the DAC's outputs are as they were, and the swing loop and the cascode line hang on the tail and cascode gates, away from the signal. Against the tree before the reference and the cascode line, x1 gained 0.1 fF, x3 0.6 fF and the driver output 1.1 fF, and the least bandwidth fell from 1.924 to 1.921 GHz, so the 1.8 GHz floor keeps 121 MHz. The res_high_po loads had added 8.2 fF on x1, 3.9 fF on mid and 2.5 fF on x3 against the res_generic_po loads with their bodies counted, and raised the least bandwidth from 1.896 to 1.924 GHz; the loads fall less with temperature than res_generic_po, which lowers the gain at the hot corners (failure notes, "Load resistor mismatch behind the offset's drift").
+
+## Drawn output driver
+
+dasla_driver now holds the CML driver and, beside it, the swing loop's replica half-circuit: the four series loads, the replica pair device, its cascode and its 48-unit tail. The replica moved out of dasla_swing so that one layout can match it to the driver, because their load and tail match sets the output swing. dasla_swing keeps the loop amplifier, the cascode gate line and their capacitors, and takes the replica's output rp as a port. `layout/dasla_driver.tcl` draws the cell with Magic (`make layout`), 53.18 x 64.40 um (3425 um2), on the right of the plot above.
+
+- The driver tail and the replica tail share four rows of 30 two-finger units (2/0.5 um), in groups of four driver units around one replica unit (AABAA), so both tails have their centroid on the axis of every row. Each row has a dummy finger at each end.
+- The driver pair is one row of 5 um fingers in ABBA common centroid, 12 fingers a device, with end dummies. Its routing is drawn for the left half and mirrored, as in the core.
+- The driver's cascode sits on the axis. The replica's cascode and pair device stand on an axis of their own to the right, with end dummies, and one column joins the replica's tail, cascode, pair and top load.
+- The six load segments (res_generic_po, 4 x 8 um) form one bank in the order r1, RLN, r2, r3, RLP, r4 with a dummy at each end, so the driver's two loads and the replica's four share one centroid. The replica's series connections cross the loads' bottom heads in metal2.
+- A 6 x 6 um MIM filter capacitor sits on each side of the cascodes, its top plate taken up in metal4 to its output bus.
+- Every port is labelled in the top cell, and so are t, s, tr and sr. The settled and headroom benches read each device of the two stacks from one finger of its size, held at that device's nets by controlled sources outside the chain, because extraction renumbers the devices (as for the core's tails).
+
+The driver's wire estimates and load-body capacitors are gone from its schematic, which is the netlist that LVS compares. `signoff/dasla_driver.toml` holds DRC, LVS and one row on the drawn block alone. Its bench (`benches/driver_ac.sp`) feeds the driver from 200 ohm a side at CH2's output common mode into 50 fF a side, with the tail set by one tail unit at 10 uA and the cascode gate by the swing cell's diode at 40 uA, and holds the -3 dB bandwidth to 6 GHz, the driver's budget at ss_hot in the plan. The bench has no latch or route after the driver. `signoff run signoff/dasla_driver.toml` ends in SIGNOFF PASS, with zero DRC errors and an LVS match, in 6 s (about 1.4 s a bench run):
+
+| Corner | -3 dB bandwidth, extracted | Gain, extracted | -3 dB bandwidth, schematic | Replica drop at the fixed tail |
+|---|---|---|---|---|
+| tt | 10.15 GHz | 1.16 dB | 11.89 GHz | 173.1 mV |
+| ss_hot | 7.63 GHz | 1.91 dB | 8.82 GHz | 214.9 mV |
+| ff_cold | 13.47 GHz | 0.55 dB | 16.00 GHz | 139.7 mV |
+
+The schematic column is `signoff sim signoff/dasla_driver.toml driver_ac --schematic`, the driver without wire loads. Every whole-chain bench now simulates the driver's extraction as well as the core's. The figures below come from `signoff sim signoff/dasla.toml BENCH --corner CORNER` on the tree before this change (driver schematic with its wire and body estimates) and after it.
+
+| Figure | Bench and point | Before | After |
+|---|---|---|---|
+| Least -3 dB bandwidth | ac, ss_hot, 1.71 V, vicm 1.1 V | 1.921 GHz | 1.883 GHz |
+| Gain at that point | ac | 42.01 dB | 42.12 dB |
+| x3, each side | node_caps, same point | 84.8 fF | 98.9 fF |
+| Driver output, each side | node_caps, same point | 204.8 fF | 222.0 fF |
+| Settled level without mismatch, 1.71 and 1.89 V | settled, tt | 383.59 and 384.76 mV | 383.60 and 384.77 mV |
+| Settled level, 20 draws at each supply | settled, tt | 368.5 to 415.2 mV, 12.7 mV sigma | 362.9 to 397.1 mV, 8.7 mV sigma |
+| Driver and replica stacks, least Vds - Vdsat, without mismatch and over the draws | settled, tt | 117.3 and 105.4 mV | 118.1 and 97.8 mV |
+| Least Vds - Vdsat over the 69 devices | headroom, ss_cold, four points | 62.2 mV (trim DAC loop amplifier tail) | 62.2 mV (the same) |
+| Driver tail, Vds - Vdsat, 1.89 V, vicm 1.1 V | headroom, ss_cold | 88.4 mV | 96.1 mV |
+| Swing loop phase margin, 1.71 V | swing_loop, tt | 69.87 degrees | 69.49 degrees |
+
+The least bandwidth keeps 83 MHz over the 1.8 GHz floor, against 121 MHz before. The extraction puts 14 fF more on each side of x3 (the input buses, which run to the left edge, the pair's gate joins and the crossings of the drain columns over the input buses) and 17 fF more on each output (the output buses to the right edge, the drain columns, the capacitor straps) than the 10 fF estimate. Moving the replica's devices into dasla_driver changed the order of the mismatch draws, so the two sets of draws fall on different devices. The driver tail's Vds at 1.89 V rose by 7 mV with the extraction, and what moves it was not run apart.
+
+Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s).
 
 ## Logic bench
 
@@ -277,8 +315,8 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 | dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair driven by the reference's taps, so the input-referred step holds over temperature and supply |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
-| dasla_driver | vdd vss vtail vcas inp inn outp outn | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs |
-| dasla_swing | vdd vss vbn vsw vtail vcas | replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 48-unit tail and cascode), a loop amplifier that drives vtail until the replica's load drop equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor |
+| dasla_driver | vdd vss vtail vcas vsw inp inn outp outn rp | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs; beside it the swing loop's replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 48-unit tail and cascode) with its load output rp; drawn in `layout/dasla_driver.tcl` |
+| dasla_swing | vdd vss vbn vsw vtail vcas rp | a loop amplifier that drives vtail until the replica's load drop, vdd - rp, equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor |
 | dasla_ref | vdd vss vsw tap_hi tap_lo | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
@@ -329,7 +367,7 @@ Adding the mismatch instances of the DAC's replica, the swing cell and the refer
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics |
-| `layout/` | Magic script of the drawn core and its plot script |
+| `layout/` | Magic scripts of the drawn core and driver, and their plot script |
 | `spice/` | analog top and the d_cosim wrapper cell of the logic |
 | `rtl/`, `cosim/` | calibration logic and its d_cosim wrapper |
 | `model/` | Verilog-A model of the chain |
@@ -337,5 +375,5 @@ Adding the mismatch instances of the DAC's replica, the swing cell and the refer
 | `benches/` | ngspice decks, their post-processing scripts and the stimulus and corner-header generators |
 | `python/dasla_meas/` | PRBS, pin scaling, eye, swing, jitter and bit-error measurements |
 | `tests/` | pytest suites, block decks in `tests/cases/`, the logic bench, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (the whole chain, and the drawn core), the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole chain, the drawn core and the drawn driver), the specification's limits and the pending list |
 | `doc/` | datasheet with its generator, template and run tables, design review findings, design failures, crossings, model spread, plots |

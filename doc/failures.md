@@ -329,3 +329,8 @@ With the reference's devices added to the headroom bench's list, `signoff sim si
 
 With the reference's mirror copies at 64/4 um, `make datasheet-runs` gave no model_bandwidth or model_gain value at ss_cold and ff_cold. In the input stage's fit deck, one operating point printed "Dynamic gmin stepping failed" and then "True gmin stepping completed": ngspice's next fallback had converged, but the bench stopped on any log line with "failed" in it.
 - Fix: `benches/model_fit.py` counts a failed gmin or source stepping only when the next stepping that ngspice reports does not complete, and it counts every transient operating point, ngspice's last fallback, which leaves latches where they land. Tests in `tests/test_model_fit_log.py` hold both cases. `signoff sim signoff/dasla.toml model --corner ss_cold,ff_cold` then gives 2.09 and 2.19% on model_bandwidth.
+
+## Metal3 islands at the driver's capacitor straps
+
+The first `layout/dasla_driver.tcl` took each MIM capacitor's metal4 strap down to its output bus through a via3 and a via2 at one point, and Magic's full DRC of the written cell (run in build/layout) gave 6 errors, all met3.6: the metal3 that the two via generators leave between them is under 0.24 um2.
+- Fix: a 0.6 x 0.6 um metal3 pad under each via pair. Magic then reports no errors, and `signoff run signoff/dasla_driver.toml` passes its DRC on the kit's KLayout deck and Magic's full rules.
