@@ -234,7 +234,7 @@ The schematic column is `signoff sim signoff/dasla_driver.toml driver_ac --schem
 | Driver tail, Vds - Vdsat, 1.89 V, vicm 1.1 V | headroom, ss_cold | 88.4 mV | 96.1 mV |
 | Swing loop phase margin, 1.71 V | swing_loop, tt | 69.87 degrees | 69.49 degrees |
 
-The least bandwidth keeps 83 MHz over the 1.8 GHz floor, against 121 MHz before. The extraction puts 14 fF more on each side of x3 (the input buses, which run to the left edge, the pair's gate joins and the crossings of the drain columns over the input buses) and 17 fF more on each output (the output buses to the right edge, the drain columns, the capacitor straps) than the 10 fF estimate. Moving the replica's devices into dasla_driver changed the order of the mismatch draws, so the two sets of draws fall on different devices. The driver tail's Vds at 1.89 V rose by 7 mV with the extraction, and what moves it was not run apart.
+The least bandwidth keeps 83 MHz over the 1.8 GHz floor, against 121 MHz before. The extraction puts 14 fF more on each side of x3 (the input buses, which run to the left edge, the pair's gate joins and the crossings of the drain columns over the input buses) and 17 fF more on each output (the output buses to the right edge, the drain columns, the capacitor straps) than the 10 fF estimate. Moving the replica's devices into dasla_driver changed the order of the mismatch draws, so the two sets of draws fall on different devices. At ss_cold, 1.89 V, the driver tail's Vds rose from 0.195 to 0.202 V with the extraction, and what moves it was not run apart. Read from a unit finger, its Vdsat is 1.8 mV lower than the 192-finger device gives, so the same schematic reads 89.9 mV of margin there (`--schematic`).
 
 Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s).
 
