@@ -236,6 +236,13 @@ The schematic column is `signoff sim signoff/dasla_driver.toml driver_ac --schem
 
 The least bandwidth keeps 83 MHz over the 1.8 GHz floor, against 121 MHz before. The extraction puts 14 fF more on each side of x3 (the input buses, which run to the left edge, the pair's gate joins and the crossings of the drain columns over the input buses) and 17 fF more on each output (the output buses to the right edge, the drain columns, the capacitor straps) than the 10 fF estimate. Moving the replica's devices into dasla_driver changed the order of the mismatch draws, so the two sets of draws fall on different devices. At ss_cold, 1.89 V, the driver tail's Vds rose from 0.195 to 0.202 V with the extraction, and what moves it was not run apart. Read from a unit finger, its Vdsat is 1.8 mV lower than the 192-finger device gives, so the same schematic reads 89.9 mV of margin there (`--schematic`).
 
+The swing rows were run at their two ends with the driver extracted (`signoff sim signoff/dasla.toml prbs` with `-j 2`). At ff_hot, 1.71 V, 10 mVpp the swing is 365.3 mVpp (363.8 in the ext run). At ss_hot, 1.89 V, 500 mVpp it is 442.4 mVpp against 426.2 in the ext run, inside the 480 mVpp window, but the edge overshoot reads 13.8% against the 12% stretch target (9.7% in the ext run). Plain ngspice runs of copies of that run's deck traced the rise to the junction area of s, the pair's common source:
+- the extracted driver without any of its wiring capacitance gives 13.8%, and with the wire and body estimates of the old schematic added back 13.6%, so the wiring is not the cause;
+- the driver's schematic in place of its extraction gives 9.6%, and the same with the pair, tails and cascodes split into single fingers 9.3 to 9.7%;
+- the extraction without the pair row's two end dummies gives 9.8%, and without the cascode's end dummies 13.8%.
+
+Each end dummy has its gate, drain and source on its own net, and the extraction gives one of them the junction area of the whole net (37.75 um2 and 242 um on s) on top of the share that every finger already carries, so s is simulated with 73.1 um2 of junction where the drawn diffusion holds about 38 um2 (24.6 um2 of pair sources and 13.1 um2 of cascode drains, from the device cells' diffusion). The core's extraction has the same pattern on ch1_s1, ch1_s2, ch2_s1 and ch2_s2 (41.15 um2 on one dummy each). The overshoot row gates nothing, and the driver is left as drawn.
+
 Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s).
 
 ## Logic bench
