@@ -1,12 +1,12 @@
 * DASLA output driver alone, small-signal AC into the CDR input
 
 * SUPPLY AND BIAS
-* One tail unit and the cascode line's diode stand for the swing loop: 10 uA in a unit
-* sets the 192-unit tail near the 1.9 mA that the loop gives at tt, and 40 uA in the
+* One tail finger and the cascode line's diode stand for the swing loop: 40 uA in a
+* finger sets the 48-finger tail near the 1.9 mA that the loop gives at tt, and 40 uA in the
 * diode sets vcas as dasla_swing does. V_sw is the reference's 190 mV.
 vdd vdd 0 {vdd}
-itail vdd vtail 10u
-xunit vtail vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+itail vdd vtail 40u
+xunit vtail vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 icas vdd vcas 40u
 xdiode vcas vcas 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=1.92 nf=4 ad=0.278 as=0.418 pd=3.28 ps=4.92 nrd=0.151 nrs=0.151
 vsw vsw 0 {vdd - 0.19}

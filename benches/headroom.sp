@@ -68,12 +68,12 @@ edriver_s driver_s 0 xdut.xdriver.s 0 1
 edriver_tr driver_tr 0 xdut.xdriver.tr 0 1
 edriver_sr driver_sr 0 xdut.xdriver.sr 0 1
 edriver_rp driver_rp 0 xdut.rp 0 1
-xunit_tail driver_t driver_vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xunit_tail driver_t driver_vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 xunit_cascode driver_s driver_vcas driver_t 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xunit_replica_tail driver_tr driver_vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xunit_replica_tail driver_tr driver_vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 xunit_replica_cascode driver_sr driver_vcas driver_tr 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 xunit_replica_pair driver_rp driver_vsw driver_sr 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1

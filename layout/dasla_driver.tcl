@@ -11,10 +11,10 @@ set cascode_finger_w 10
 set cascode_fingers 8
 set replica_cascode_fingers 2
 set tail_l        0.5
-set tail_finger_w 2
-set tail_units    96      ;# two fingers a unit
-set replica_tail_units 24
-set tail_rows     4
+set tail_finger_w 8       ;# wide fingers keep the chain's device count down
+set tail_units    24      ;# two fingers a unit
+set replica_tail_units 6
+set tail_rows     1
 set res_w 4 ; set res_l 8
 set cap_side      6
 set replica_x     10.0    ;# axis of the replica's pair and cascode
@@ -82,9 +82,9 @@ proc runs {pairs} {
 
 # One generated device holds a whole row centred on xc, wired as in the core: each
 # finger's gate and diffusion contact here, odd contacts on the source, a dummy finger
-# at each end tied to its outer contact.
+# at each end.
 proc mos_row {name device l w owners gates drains source lanes xc y {options {}}} {
-    global row lane_gap
+    global row lane_gap row_gap
     set nf [string length $owners]
     set pitch [expr {max($l, 0.19) + 0.29}]
     set split [expr {$l < 0.26}]
@@ -124,11 +124,19 @@ proc mos_row {name device l w owners gates drains source lanes xc y {options {}}
         }
     }
 
-    # outer contacts strapped to their neighbours, over the dummy gate
+    # Outer contacts are strapped to their neighbours over the dummy gate where the
+    # source is vss. Elsewhere each dummy is held off, its gate and outer contact taken
+    # up to the tap strip, because Magic gives a dummy with every terminal on one net
+    # the junction area of the whole net.
     set sy $row($name,$source)
-    foreach k [list 0 [expr {$nf - 1}]] {
-        set xk [expr {$x0 + $k * $pitch}]
-        rect m1 [expr {$xk - 0.115}] [expr {$sy - 0.13}] [expr {$xk + $pitch + 0.115}] [expr {$sy + 0.13}]
+    set tap_y [expr {$y + $w / 2.0 + 0.44 + $row_gap}]
+    foreach k [list 0 [expr {$nf - 1}]] xk [list $x0 [expr {$x0 + $nf * $pitch}]] {
+        if {$source eq "vss"} {
+            set xs [expr {$x0 + $k * $pitch}]
+            rect m1 [expr {$xs - 0.115}] [expr {$sy - 0.13}] [expr {$xs + $pitch + 0.115}] [expr {$sy + 0.13}]
+        } else {
+            rect m1 [expr {$xk - 0.115}] [expr {$y - $w / 2.0}] [expr {$xk + 0.115}] [expr {$tap_y + 0.17}]
+        }
     }
 
     # gate lanes in metal1 over runs of pads with one net

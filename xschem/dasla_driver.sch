@@ -59,9 +59,9 @@ T {matched to M1} 160 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 150 0 0 {name=MC L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 150 0 1 {name=l3 lab=vss}
 T {cascode, keeps the tail's drain still at each crossing} -50 160 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 270 0 0 {name=MT L=0.5 W=384 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 270 0 0 {name=MT L=0.5 W=384 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 270 0 1 {name=l4 lab=vss}
-T {192 units, four times the replica tail, low Vdsat for headroom; vtail sets 1.5 to 2.3 mA} -50 280 0 1 0.2 0.2 {}
+T {48 fingers of 8 um, four times the replica tail, low Vdsat for headroom; 2 um fingers cost four times the devices in every chain run} -50 280 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 150 -210 0 0 {name=RLP W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
 T {99 ohm at tt, the replica loop sets I R} 165 -178 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -150 -210 0 1 {name=RLN W=4 L=8 model=res_generic_po spiceprefix=X mult=1}
@@ -121,9 +121,35 @@ C {lab_pin.sym} 1420 500 0 0 {name=l108 lab=tr}
 C {lab_pin.sym} 1360 450 0 1 {name=l109 lab=vcas}
 C {lab_pin.sym} 1450 450 0 0 {name=l110 lab=vss}
 T {1/4 of the driver cascode} 1440 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 650 0 0 {name=MRT L=0.5 W=96 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 650 0 0 {name=MRT L=0.5 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 600 0 0 {name=l111 lab=tr}
 C {lab_pin.sym} 1420 700 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1360 650 0 1 {name=l113 lab=vtail}
 C {lab_pin.sym} 1450 650 0 0 {name=l114 lab=vss}
-T {48 units, 1/4 of the driver tail} 1440 710 0 0 0.2 0.2 {}
+T {12 fingers of the driver tail's 8 um, 1/4 of it} 1440 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=MDC L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 0 {name=l200 lab=t}
+C {lab_pin.sym} 1980 150 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 2020 180 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 2020 150 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 150 0 0 {name=MDRC L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 120 0 0 {name=l204 lab=tr}
+C {lab_pin.sym} 2180 150 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 2220 180 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 2220 150 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 150 0 0 {name=MDP L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 120 0 0 {name=l208 lab=s}
+C {lab_pin.sym} 2380 150 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2420 180 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 2420 150 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 150 0 0 {name=MDRP L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 120 0 0 {name=l212 lab=sr}
+C {lab_pin.sym} 2580 150 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 2620 180 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 2620 150 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 150 0 0 {name=MDRQ L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 120 0 0 {name=l216 lab=rp}
+C {lab_pin.sym} 2780 150 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 2820 180 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 2820 150 0 0 {name=l219 lab=vss}
+T {end dummies of the cascode and pair rows, held off: gate and outer diffusion on vss, inner diffusion on the row's own net} 2000 230 0 0 0.2 0.2 {}

@@ -102,12 +102,12 @@ C {lab_pin.sym} 570 -400 0 0 {name=l122 lab=vcas}
 C {lab_pin.sym} 510 -450 0 1 {name=l123 lab=pg}
 C {lab_pin.sym} 600 -450 0 0 {name=l124 lab=vdd}
 T {matched to MPD, 1:1} 590 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 1 {name=MR L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 1 {name=MR L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l125 lab=pg}
 C {lab_pin.sym} 380 500 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 440 450 0 0 {name=l127 lab=vtail}
 C {lab_pin.sym} 350 450 0 1 {name=l128 lab=vss}
-T {four tail units on vtail as fingers, 1/48 of the driver tail, so the diode current follows the tail; one unit let vcas move 13 mV sigma over 20 draws} 360 510 0 1 0.2 0.2 {}
+T {one 8 um finger on vtail, the driver tail's own finger and 1/48 of it, so the diode current follows the tail; a 2 um finger let vcas move 13 mV sigma over 20 draws} 360 510 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 450 0 0 {name=MB L=1.5 W=1.92 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 400 0 0 {name=l129 lab=vcas}
 C {lab_pin.sym} 570 500 0 0 {name=l130 lab=vss}
