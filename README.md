@@ -135,9 +135,9 @@ The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrand
 
 ## Swing loop
 
-The driver's tail current is set by a replica-bias loop, whose amplifier is in dasla_swing and whose replica is drawn beside the driver in dasla_driver. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 48-unit tail and a quarter of the cascode. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. V_sw comes from dasla_ref as vsw = VDD - V_sw, about 190 mV (see "Reference" below), and the replica's pair device takes its gate from vsw, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
+The driver's tail current is set by a replica-bias loop, whose amplifier is in dasla_swing and whose replica is drawn beside the driver in dasla_driver. The replica is a quarter of the driver's half-circuit: a pair device held on, four of the driver's load resistors in series, a 12-finger tail and a quarter of the cascode. An amplifier drives the common tail gate vtail until the replica's load drop equals V_sw, so the driver's fully switched output is I_t R_L = V_sw on each side and the settled differential level is 2 V_sw, whatever the resistor corner. V_sw comes from dasla_ref as vsw = VDD - V_sw, about 190 mV (see "Reference" below), and the replica's pair device takes its gate from vsw, which lies within 50 mV of CH2's high output level at every corner, so its tail and cascode see the driver's Vds.
 
-dasla_swing also makes the cascode gate line vcas, which serves the replica's cascode and the driver's, so that both tails sit at one Vds under mismatch. The line is a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor. The driver has no bias devices of its own.
+dasla_swing also makes the cascode gate line vcas, which serves the replica's cascode and the driver's, so that both tails sit at one Vds under mismatch. The line is a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by one 8 um tail finger on vtail, 1/48 of the driver tail, with a 40 x 40 um MIM capacitor. The driver has no bias devices of its own.
 
 The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vsw with a 20 uA tail, pfet_01v8_lvt diode loads and mirrors, and an NMOS mirror to the output. Its output is the tail gate line, which with a 30 x 30 um MIM capacitor holds the dominant pole. The loop gain is 45.8 to 48.8 dB.
 
@@ -202,48 +202,63 @@ The trim DAC's gm replica and the reference add nothing on x1, because the DAC's
 
 ## Drawn output driver
 
-dasla_driver now holds the CML driver and, beside it, the swing loop's replica half-circuit: the four series loads, the replica pair device, its cascode and its 48-unit tail. The replica moved out of dasla_swing so that one layout can match it to the driver, because their load and tail match sets the output swing. dasla_swing keeps the loop amplifier, the cascode gate line and their capacitors, and takes the replica's output rp as a port. `layout/dasla_driver.tcl` draws the cell with Magic (`make layout`), 53.18 x 64.40 um (3425 um2), on the right of the plot above.
+dasla_driver now holds the CML driver and, beside it, the swing loop's replica half-circuit: the four series loads, the replica pair device, its cascode and its 12-finger tail. The replica moved out of dasla_swing so that one layout can match it to the driver, because their load and tail match sets the output swing. dasla_swing keeps the loop amplifier, the cascode gate line and their capacitors, and takes the replica's output rp as a port. `layout/dasla_driver.tcl` draws the cell with Magic (`make layout`), 53.18 x 57.05 um (3034 um2), on the right of the plot above.
 
-- The driver tail and the replica tail share four rows of 30 two-finger units (2/0.5 um), in groups of four driver units around one replica unit (AABAA), so both tails have their centroid on the axis of every row. Each row has a dummy finger at each end.
+- The driver tail (48 fingers of 8/0.5 um) and the replica tail (12 fingers) share one row of 30 two-finger units, in groups of four driver units around one replica unit (AABAA), so both tails have their centroid on the row's axis. The row has a dummy finger at each end, on vss.
 - The driver pair is one row of 5 um fingers in ABBA common centroid, 12 fingers a device, with end dummies. Its routing is drawn for the left half and mirrored, as in the core.
 - The driver's cascode sits on the axis. The replica's cascode and pair device stand on an axis of their own to the right, with end dummies, and one column joins the replica's tail, cascode, pair and top load.
 - The six load segments (res_generic_po, 4 x 8 um) form one bank in the order r1, RLN, r2, r3, RLP, r4 with a dummy at each end, so the driver's two loads and the replica's four share one centroid. The replica's series connections cross the loads' bottom heads in metal2.
+- The end dummies of the pair and cascode rows are held off: each has its gate and outer diffusion on vss and shares only its inner diffusion with the row. The schematic carries them as MDP, MDC, MDRC, MDRP and MDRQ, so that LVS matches them (see "Double-counted junction on the driver's common source" in `doc/failures.md`).
 - A 6 x 6 um MIM filter capacitor sits on each side of the cascodes, its top plate taken up in metal4 to its output bus.
 - Every port is labelled in the top cell, and so are t, s, tr and sr. The settled and headroom benches read each device of the two stacks from one finger of its size, held at that device's nets by controlled sources outside the chain, because extraction renumbers the devices (as for the core's tails).
 
-The driver's wire estimates and load-body capacitors are gone from its schematic, which is the netlist that LVS compares. `signoff/dasla_driver.toml` holds DRC, LVS and one row on the drawn block alone. Its bench (`benches/driver_ac.sp`) feeds the driver from 200 ohm a side at CH2's output common mode into 50 fF a side, with the tail set by one tail unit at 10 uA and the cascode gate by the swing cell's diode at 40 uA, and holds the -3 dB bandwidth to 6 GHz, the driver's budget at ss_hot in the plan. The bench has no latch or route after the driver. `signoff run signoff/dasla_driver.toml` ends in SIGNOFF PASS, with zero DRC errors and an LVS match, in 6 s (about 1.4 s a bench run):
+The driver's wire estimates and load-body capacitors are gone from its schematic, which is the netlist that LVS compares. `signoff/dasla_driver.toml` holds DRC, LVS and one row on the drawn block alone. Its bench (`benches/driver_ac.sp`) feeds the driver from 200 ohm a side at CH2's output common mode into 50 fF a side, with the tail set by one 8 um tail finger at 40 uA and the cascode gate by the swing cell's diode at 40 uA, and holds the -3 dB bandwidth to 6 GHz, the driver's budget at ss_hot in the plan. The bench has no latch or route after the driver. `signoff run signoff/dasla_driver.toml` ends in SIGNOFF PASS, with zero DRC errors and an LVS match:
 
-| Corner | -3 dB bandwidth, extracted | Gain, extracted | -3 dB bandwidth, schematic | Replica drop at the fixed tail |
+| Corner | -3 dB bandwidth, extracted | Gain, extracted | -3 dB bandwidth, schematic | Replica drop at the fixed tail, extracted |
 |---|---|---|---|---|
-| tt | 10.15 GHz | 1.16 dB | 11.89 GHz | 173.1 mV |
-| ss_hot | 7.63 GHz | 1.91 dB | 8.82 GHz | 214.9 mV |
-| ff_cold | 13.47 GHz | 0.55 dB | 16.00 GHz | 139.7 mV |
+| tt | 10.15 GHz | 1.11 dB | 11.89 GHz | 171.6 mV |
+| ss_hot | 7.63 GHz | 1.89 dB | 8.82 GHz | 213.8 mV |
+| ff_cold | 13.46 GHz | 0.48 dB | 16.00 GHz | 137.8 mV |
 
-The schematic column is `signoff sim signoff/dasla_driver.toml driver_ac --schematic`, the driver without wire loads. Every whole-chain bench now simulates the driver's extraction as well as the core's. The figures below come from `signoff sim signoff/dasla.toml BENCH --corner CORNER` on the tree before this change (driver schematic with its wire and body estimates) and after it.
+The schematic column is `signoff sim signoff/dasla_driver.toml driver_ac --schematic`, the driver without wire loads. Every whole-chain bench simulates the driver's extraction as well as the core's. The figures below come from `signoff sim signoff/dasla.toml BENCH --corner CORNER -j 2` on three trees: the driver's schematic with its wire and body estimates, the first drawn driver (tails of 2 um fingers, end dummies on their row's source), and the present one (tails of 8 um fingers, end dummies held off).
 
-| Figure | Bench and point | Before | After |
-|---|---|---|---|
-| Least -3 dB bandwidth | ac, ss_hot, 1.71 V, vicm 1.1 V | 1.921 GHz | 1.883 GHz |
-| Gain at that point | ac | 42.01 dB | 42.12 dB |
-| x3, each side | node_caps, same point | 84.8 fF | 98.9 fF |
-| Driver output, each side | node_caps, same point | 204.8 fF | 222.0 fF |
-| Settled level without mismatch, 1.71 and 1.89 V | settled, tt | 383.59 and 384.76 mV | 383.60 and 384.77 mV |
-| Settled level, 20 draws at each supply | settled, tt | 368.5 to 415.2 mV, 12.7 mV sigma | 362.9 to 397.1 mV, 8.7 mV sigma |
-| Driver and replica stacks, least Vds - Vdsat, without mismatch and over the draws | settled, tt | 117.3 and 105.4 mV | 118.1 and 97.8 mV |
-| Least Vds - Vdsat over the 69 devices | headroom, ss_cold, four points | 62.2 mV (trim DAC loop amplifier tail) | 62.2 mV (the same) |
-| Driver tail, Vds - Vdsat, 1.89 V, vicm 1.1 V | headroom, ss_cold | 88.4 mV | 96.1 mV |
-| Swing loop phase margin, 1.71 V | swing_loop, tt | 69.87 degrees | 69.49 degrees |
+| Figure | Bench and point | Schematic | Drawn, 2 um tails | Drawn, 8 um tails |
+|---|---|---|---|---|
+| Least -3 dB bandwidth | ac, ss_hot, 1.71 V, vicm 1.1 V | 1.921 GHz | 1.883 GHz | 1.883 GHz |
+| Gain at that point | ac | 42.01 dB | 42.12 dB | 42.13 dB |
+| x3, each side | node_caps, same point | 84.8 fF | 98.9 fF | not rerun |
+| Driver output, each side | node_caps, same point | 204.8 fF | 222.0 fF | not rerun |
+| Settled level without mismatch, 1.71 and 1.89 V | settled, tt | 383.59 and 384.76 mV | 383.60 and 384.77 mV | 383.92 and 385.08 mV |
+| Settled level, 20 draws at each supply | settled, tt | 368.5 to 415.2 mV, 12.7 mV sigma | 362.9 to 397.1 mV, 8.7 mV sigma | 363.3 to 410.1 mV, 11.5 mV sigma |
+| Driver and replica stacks, least Vds - Vdsat, without mismatch and over the draws | settled, tt | 117.3 and 105.4 mV | 118.1 and 97.8 mV | 124.8 and 113.3 mV |
+| Least Vds - Vdsat over the 69 devices | headroom, ss_cold, four points | 62.2 mV (trim DAC loop amplifier tail) | 62.2 mV (the same) | 62.2 mV (the same) |
+| Driver tail, Vds - Vdsat, 1.89 V, vicm 1.1 V | headroom, ss_cold | 88.4 mV | 96.1 mV | 97.6 mV |
+| Swing loop phase margin, 1.71 V | swing_loop, tt | 69.87 degrees | 69.49 degrees | 69.14 degrees |
+| Swing, 1.89 V, 500 mVpp | prbs, ss_hot | 426.2 mVpp | 442.4 mVpp | 431.1 mVpp |
+| Edge overshoot, same point | prbs, ss_hot | 9.7% | 13.8% | 10.95% |
 
-The least bandwidth keeps 83 MHz over the 1.8 GHz floor, against 121 MHz before. The extraction puts 14 fF more on each side of x3 (the input buses, which run to the left edge, the pair's gate joins and the crossings of the drain columns over the input buses) and 17 fF more on each output (the output buses to the right edge, the drain columns, the capacitor straps) than the 10 fF estimate. Moving the replica's devices into dasla_driver changed the order of the mismatch draws, so the two sets of draws fall on different devices. At ss_cold, 1.89 V, the driver tail's Vds rose from 0.195 to 0.202 V with the extraction, and what moves it was not run apart. Read from a unit finger, its Vdsat is 1.8 mV lower than the 192-finger device gives, so the same schematic reads 89.9 mV of margin there (`--schematic`).
+The schematic column's swing and overshoot come from the ext run. In the headroom bench at ss_cold, over its four points, the 8 um tails leave at least 83.6 mV on the driver tail, 202.2 mV on its cascode, 90.6 mV on the replica tail and 342.9 mV on the replica cascode (all at 1.71 V). The loop sets vtail to 0.755 V at tt (swing_loop). An 8 um finger falls in the kit's widest bin and carries more current than four 2 um fingers at one gate voltage, so the swing cell's source for the cascode gate line is one 8 um finger as well, and its ratio to both tails stays exact.
 
-The swing rows were run at their two ends with the driver extracted (`signoff sim signoff/dasla.toml prbs` with `-j 2`). At ff_hot, 1.71 V, 10 mVpp the swing is 365.3 mVpp (363.8 in the ext run). At ss_hot, 1.89 V, 500 mVpp it is 442.4 mVpp against 426.2 in the ext run, inside the 480 mVpp window, but the edge overshoot reads 13.8% against the 12% stretch target (9.7% in the ext run). Plain ngspice runs of copies of that run's deck traced the rise to the junction area of s, the pair's common source:
+The least bandwidth keeps 83 MHz over the 1.8 GHz floor, against 121 MHz with the schematic. The first extraction put 14 fF more on each side of x3 (the input buses, which run to the left edge, the pair's gate joins and the crossings of the drain columns over the input buses) and 17 fF more on each output (the output buses to the right edge, the drain columns, the capacitor straps) than the 10 fF estimate. The tails and dummies do not touch these nets, and node_caps was not rerun. Each change of the device count changes the order of the mismatch draws, so the three sets of draws fall on different devices.
+
+The first drawn driver raised the overshoot from 9.7% to 13.8%. Plain ngspice runs of copies of its prbs deck traced the rise to the junction area of s, the pair's common source:
 - the extracted driver without any of its wiring capacitance gives 13.8%, and with the wire and body estimates of the old schematic added back 13.6%, so the wiring is not the cause;
 - the driver's schematic in place of its extraction gives 9.6%, and the same with the pair, tails and cascodes split into single fingers 9.3 to 9.7%;
 - the extraction without the pair row's two end dummies gives 9.8%, and without the cascode's end dummies 13.8%.
 
-Each end dummy has its gate, drain and source on its own net, and the extraction gives one of them the junction area of the whole net (37.75 um2 and 242 um on s) on top of the share that every finger already carries, so s is simulated with 73.1 um2 of junction where the drawn diffusion holds about 38 um2 (24.6 um2 of pair sources and 13.1 um2 of cascode drains, from the device cells' diffusion). The core's extraction has the same pattern on ch1_s1, ch1_s2, ch2_s1 and ch2_s2 (41.15 um2 on one dummy each). The overshoot row gates nothing, and the driver is left as drawn.
+Each end dummy had its gate, drain and source on its row's source net, and the extraction gives such a device the junction area of the whole net (37.75 um2 on s, 78.38 um2 on t) on top of the share that every finger already carries. The end dummies of the pair and cascode rows are now held off on vss, so that each shares only its inner diffusion with the row, and the extraction gives s 34.65 um2 (flat extraction of `signoff run signoff/dasla_driver.toml`). The overshoot then reads 10.95%, under the 12% stretch target. What holds it 1.3 points over the schematic's was not run apart. The core's extraction has the same pattern on ch1_s1, ch1_s2, ch2_s1 and ch2_s2 (41.15 um2 on one dummy each), and the core is left as drawn.
 
-Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s).
+Every extracted finger is a device of its own, evaluated at every Newton iteration. The cost below is one dc_offset run at tt (sample 1) from `signoff sim signoff/dasla.toml dc_offset --corner tt --samples 2 -j 2`, rerun by hand with `/usr/bin/time ngspice -b run.sp` in a copy of the run folder with a `.spiceinit` holding `set ngbehavior=hsa` and `set num_threads=1`, one run at a time, with other runs sharing the machine. The schematic row is the same folder with the extracted driver replaced by its schematic netlist.
+
+| Driver in the chain | Subcircuit instances in the chain | Newton iterations | CPU-s, three runs |
+|---|---|---|---|
+| Schematic (with the held-off dummies) | 677 | 3852 | 6.57, 7.26, 9.48 |
+| Drawn, 8 um tails | 774 | 4110 | 8.52, 9.91, 9.94 |
+| Drawn, 2 um tails | 960 | | 13.63, 14.71, 21.79 |
+
+The 8 um tails take the extracted driver from 293 to 107 MOS devices and the run from a median of 14.7 to 9.9 CPU-s. The extracted driver still adds about 30% to the chain's run (least 8.52 against 6.57 CPU-s, medians 9.91 against 7.26), against a 15% target: 97 more instances and 7% more iterations. The spread between repeats of one folder is as large as that difference, so these figures are only a guide. Merging the cascode fingers to 20 um would save five devices and make the cell 10 um taller, and was not done.
+
+Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s, on the driver with 2 um tails, whose load bank is the same).
 
 ## Logic bench
 
@@ -322,8 +337,8 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 | dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair driven by the reference's taps, so the input-referred step holds over temperature and supply |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
-| dasla_driver | vdd vss vtail vcas vsw inp inn outp outn rp | CML pair, 99 ohm loads, cascoded 192-unit tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs; beside it the swing loop's replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 48-unit tail and cascode) with its load output rp; drawn in `layout/dasla_driver.tcl` |
-| dasla_swing | vdd vss vbn vsw vtail vcas rp | a loop amplifier that drives vtail until the replica's load drop, vdd - rp, equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by four tail units on vtail, with a 40 x 40 um MIM capacitor |
+| dasla_driver | vdd vss vtail vcas vsw inp inn outp outn rp | CML pair, 99 ohm loads, cascoded 48-finger tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs; beside it the swing loop's replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 12-finger tail and cascode) with its load output rp; drawn in `layout/dasla_driver.tcl` |
+| dasla_swing | vdd vss vbn vsw vtail vcas rp | a loop amplifier that drives vtail until the replica's load drop, vdd - rp, equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by one 8 um tail finger on vtail, with a 40 x 40 um MIM capacitor |
 | dasla_ref | vdd vss vsw tap_hi tap_lo | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |

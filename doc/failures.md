@@ -334,3 +334,13 @@ With the reference's mirror copies at 64/4 um, `make datasheet-runs` gave no mod
 
 The first `layout/dasla_driver.tcl` took each MIM capacitor's metal4 strap down to its output bus through a via3 and a via2 at one point, and Magic's full DRC of the written cell (run in build/layout) gave 6 errors, all met3.6: the metal3 that the two via generators leave between them is under 0.24 um2.
 - Fix: a 0.6 x 0.6 um metal3 pad under each via pair. Magic then reports no errors, and `signoff run signoff/dasla_driver.toml` passes its DRC on the kit's KLayout deck and Magic's full rules.
+
+## Driver tails too costly to simulate
+
+The first `layout/dasla_driver.tcl` drew the driver and replica tails as 240 fingers of 2 um, and Magic writes each finger as a device of its own. The chain's netlist grew from 672 to 960 instances, and one dc_offset run at tt (sample 1, plain ngspice on a copy of the `signoff sim signoff/dasla.toml dc_offset --corner tt` run folder) went from 8.5 to 18.6 CPU-s, which would take CI far past its budget.
+- Fix: 8 um fingers, 48 in the driver tail and 12 in the replica, in one row of AABAA groups. The schematic's tails carry the same nf. The swing cell's source for the cascode gate line became one 8 um finger, because an 8 um finger carries more than four 2 um fingers at one gate voltage. The same run then takes 8.5 to 9.9 CPU-s against 6.6 to 9.5 with the driver's schematic (three runs each), still over the 15% that we allow the extraction.
+
+## Double-counted junction on the driver's common source
+
+In the first drawn driver every end dummy had its gate, drain and source on its row's source net. Magic gives such a device the junction area of the whole net, so s carried 73.1 um2 against about 38 um2 drawn, and `signoff sim signoff/dasla.toml prbs --corner ss_hot -j 2` gave 13.8% edge overshoot at 1.89 V, 500 mVpp, against 9.7% with the schematic.
+- Fix: the end dummies of the pair and cascode rows have their gate and outer diffusion on vss and share only their inner diffusion with the row. They are off devices, listed in the schematic so that LVS matches them. The extraction gives s 34.65 um2, and the same command gives 10.95%.
