@@ -13,8 +13,8 @@ ac dec 50 1e6 20e9
 let pins = v(INP) - v(INN)
 let pin_mag = mag(pins)
 let chain = db(v(OUTP) - v(OUTN)) - db(pins)
-let ch1 = db(v(xdut.xcore.midp) - v(xdut.xcore.midn)) - db(v(xdut.x1p) - v(xdut.x1n))
-let ch2 = db(v(xdut.x3p) - v(xdut.x3n)) - db(v(xdut.xcore.midp) - v(xdut.xcore.midn))
+let ch1 = db(v(xdut.midp) - v(xdut.midn)) - db(v(xdut.x1p) - v(xdut.x1n))
+let ch2 = db(v(xdut.x3p) - v(xdut.x3n)) - db(v(xdut.midp) - v(xdut.midn))
 meas ac ratio find pin_mag at=1e6
 meas ac gain find chain at=1e7
 meas ac ch1_mid find ch1 at=1e7

@@ -23,7 +23,7 @@ rsn sn inn 200
 cop outp 0 85f
 con outn 0 85f
 
-xdut vdd 0 vbn inp inn outp outn dasla_core
+xdut vdd 0 vbn inp inn outp outn midp midn dasla_core
 
 .control
 save inp inn outp outn

@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 xbias vdd 0 iref vbn dasla_bias
-xref vdd 0 vsw tap_hi tap_lo dasla_ref
+xref vdd 0 vsw tap_hi tap_lo vpg dasla_ref
 
 * CODE AND CALIBRATION INPUTS
 * The code word is swept as one voltage and split into bits, so the whole sweep is one DC analysis.

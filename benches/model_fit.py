@@ -135,7 +135,7 @@ def loop_deck_head(corner, title, cell):
     """The opening of a loop bench's deck: title, models, netlist, the opened cell, supply and bias."""
     return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{cell}\n"
             "vdd VDD 0 {vdd}\niref VDD IREF 100u\nxbias VDD 0 IREF vbn dasla_bias\n"
-            "xref VDD 0 vsw tap_hi tap_lo dasla_ref\n")
+            "xref VDD 0 vsw tap_hi tap_lo vpg dasla_ref\n")
 
 
 def loop_bench(name, open_loop_cell, loop_deck):
@@ -182,10 +182,10 @@ rsn sn INN 50
 
 * BLOCKS
 xbias VDD 0 IREF vbn dasla_bias
-xref VDD 0 vsw tap_hi tap_lo dasla_ref
+xref VDD 0 vsw tap_hi tap_lo vpg dasla_ref
 xinput VDD 0 INP INN CAL_SHORT vbn x1p x1n dasla_input
 xdac VDD 0 vbn tap_hi tap_lo CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
-xcore VDD 0 vbn x1p x1n x3p x3n dasla_core
+xcore VDD 0 vbn x1p x1n x3p x3n midp midn dasla_core
 
 * TRIM AT CODE 32, INPUT CONNECTED
 vcode5 CODE5 0 {{vdd}}
@@ -244,7 +244,7 @@ en {negative} cm drive 0 -0.5
 
 * BLOCKS AND THE CDR INPUT
 xbias VDD 0 IREF vbn dasla_bias
-xref VDD 0 vsw tap_hi tap_lo dasla_ref
+xref VDD 0 vsw tap_hi tap_lo vpg dasla_ref
 {blocks}
 xswing VDD 0 vbn vsw vtail vcas dasla_swing
 xdriver VDD 0 vtail vcas x3p x3n OUTP OUTN dasla_driver
@@ -268,7 +268,7 @@ echo "x3_cm = $&x3_cm"
 ac {SWEEP}
 {write_response("core", "(v(x3p) - v(x3n)) / (v(x1p) - v(x1n))")}"""
     return driven_deck("DASLA model fit, core fed at the input stage's output common mode, loaded by the driver",
-                       corner, x1_cm, ("x1p", "x1n"), "xcore VDD 0 vbn x1p x1n x3p x3n dasla_core", control)
+                       corner, x1_cm, ("x1p", "x1n"), "xcore VDD 0 vbn x1p x1n x3p x3n midp midn dasla_core", control)
 
 
 def driver_deck(corner, x3_cm):

@@ -14,8 +14,8 @@ vdrive drive 0 dc 0
 * shows in it (mid reads 76 fF at 100 MHz and 100 fF at 5 GHz at ss_hot).
 ix1p 0 xdut.x1p dc 0 ac 0
 ix1n xdut.x1n 0 dc 0 ac 0
-imidp 0 xdut.xcore.midp dc 0 ac 0
-imidn xdut.xcore.midn 0 dc 0 ac 0
+imidp 0 xdut.midp dc 0 ac 0
+imidn xdut.midn 0 dc 0 ac 0
 ix3p 0 xdut.x3p dc 0 ac 0
 ix3n xdut.x3n 0 dc 0 ac 0
 ioutp 0 OUTP dc 0 ac 0
@@ -34,7 +34,7 @@ alter ix1n ac = 0
 alter imidp ac = 1
 alter imidn ac = 1
 ac lin 1 2e9 2e9
-let mid_cap_ff = imag(2 / (v(xdut.xcore.midp) - v(xdut.xcore.midn))) / (2 * pi * 2e9) * 1e15
+let mid_cap_ff = imag(2 / (v(xdut.midp) - v(xdut.midn))) / (2 * pi * 2e9) * 1e15
 echo "mid_cap_ff = $&mid_cap_ff"
 alter imidp ac = 0
 alter imidn ac = 0

@@ -23,7 +23,8 @@ def open_loop_cell(netlist):
 
     vpg keeps the amplifier's output, the compensation capacitor and the
     start-up pull. A dummy of each pfet, its gate on vpg and its drain on a
-    source, keeps the gates' load on vpg.
+    source, keeps the gates' load on vpg, and one more dummy of XMPA stands for
+    the copy in dasla_los, which hangs on the port vpg.
     """
     text = model_fit.subckt_text(netlist, CELL)
     copies = MIRROR.findall(text)
@@ -32,6 +33,7 @@ def open_loop_cell(netlist):
     broken = MIRROR.sub(r"\1 \2 loopin \3 \4", text)
     dummies = "".join(f"{name}_dummy dummy_drain vpg vdd {rest}\n"
                       for name, _, _, rest in copies)
+    dummies += f"XMPL_dummy dummy_drain vpg vdd {copies[0][3]}\n"
     header, rest = broken.split("\n", 1)
     header = header.replace(CELL, OPEN, 1) + " loopin"
     return header + "\n" + re.sub(r"^\.ends\b.*$", "vdummy dummy_drain vss 0.8\n" + dummies + ".ends",
@@ -46,8 +48,8 @@ def loop_deck(corner, cell):
     # 1 MH closes the loop for the operating point and opens it above 1 kHz, where
     # the amplifier's output resistance is no longer small against it; 1 F
     # carries the AC drive onto the mirror gates.
-    return head(corner, "DASLA reference loop gain, opened at the mirror gates", cell) + f"""xref VDD 0 vsw tap_hi tap_lo loopin {OPEN}
-lbreak xref.vpg loopin 1e6
+    return head(corner, "DASLA reference loop gain, opened at the mirror gates", cell) + f"""xref VDD 0 vsw tap_hi tap_lo vpg loopin {OPEN}
+lbreak vpg loopin 1e6
 cdrive loopin drive 1
 vdrive drive 0 dc 0 ac 1
 
@@ -56,7 +58,7 @@ vdrive drive 0 dc 0 ac 1
 let vsw_mv = (v(VDD) - v(vsw)) * 1000
 echo "vsw_mv = $&vsw_mv"
 ac {SWEEP}
-{model_fit.write_response("loop", "-v(xref.vpg) / v(loopin)")}.endc
+{model_fit.write_response("loop", "-v(vpg) / v(loopin)")}.endc
 .end
 """
 
@@ -67,13 +69,13 @@ def sweep_deck(corner, cell):
     # The open amplifier and the start-up inverter need more iterations and a
     # smaller gmin at some points of the sweep (ss_cold, 1.89 V). 2 mV steps gave the
     # same single solution at every corner and supply as 1 mV steps, at half the cost.
-    return head(corner, "DASLA reference operating points, mirror gates swept", cell) + f"""xref VDD 0 vsw tap_hi tap_lo loopin {OPEN}
+    return head(corner, "DASLA reference operating points, mirror gates swept", cell) + f"""xref VDD 0 vsw tap_hi tap_lo vpg loopin {OPEN}
 vloop loopin 0 0
 
 .control
 {model_fit.CONTROL_START}option itl1=1000 itl2=1000 gmin=1e-15
 dc vloop 0 {corner.vdd} 2m
-let returned = v(xref.vpg) - v(loopin)
+let returned = v(vpg) - v(loopin)
 wrdata sweep.dat returned
 .endc
 .end

@@ -10,7 +10,7 @@ iref vdd iref dc 100u pwl(0 0 {late} 0 {late + 0.2u} 100u)
 
 * BLOCKS
 xbias vdd 0 iref vbn dasla_bias
-xref vdd 0 vsw tap_hi tap_lo dasla_ref
+xref vdd 0 vsw tap_hi tap_lo vpg dasla_ref
 xswing vdd 0 vbn vsw vtail vcas dasla_swing
 xdriver vdd 0 vtail vcas x3p x3n outp outn dasla_driver
 cop outp 0 50f

@@ -4,14 +4,14 @@
 
 * BIAS AND REFERENCE
 xbias VDD VSS IREF vbn dasla_bias
-xref VDD VSS vsw tap_hi tap_lo dasla_ref
+xref VDD VSS vsw tap_hi tap_lo vpg dasla_ref
 
 * INPUT STAGE AND TRIM
 xinput VDD VSS INP INN CAL_SHORT vbn x1p x1n dasla_input
 xdac VDD VSS vbn tap_hi tap_lo CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 x1p x1n dasla_dac
 
 * GAIN CORE
-xcore VDD VSS vbn x1p x1n x3p x3n dasla_core
+xcore VDD VSS vbn x1p x1n x3p x3n midp midn dasla_core
 
 * OUTPUT
 xswing VDD VSS vbn vsw vtail vcas dasla_swing

@@ -14,7 +14,7 @@ MIRROR = "".join(f"XMP{name} d{name} vpg s{name} vdd sky130_fd_pr__pfet_01v8_lvt
 NETLIST = f""".subckt dasla_bias vdd vss iref vbn
 XMPA x vpg y vdd sky130_fd_pr__pfet_01v8 L=1 W=8
 .ends
-.subckt dasla_ref vdd vss vsw tap_hi tap_lo
+.subckt dasla_ref vdd vss vsw tap_hi tap_lo vpg
 {MIRROR}XMLO vpg ad vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=3
 XMSP vpg sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42
 .ends
@@ -23,13 +23,13 @@ XMSP vpg sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42
 
 def test_open_loop_moves_only_the_mirror_gates():
     cell = open_loop_cell(NETLIST).splitlines()
-    assert cell[0] == ".subckt dasla_ref_open vdd vss vsw tap_hi tap_lo loopin"
+    assert cell[0] == ".subckt dasla_ref_open vdd vss vsw tap_hi tap_lo vpg loopin"
     for index, name in enumerate("ABSTX", 1):
         assert cell[index] == f"XMP{name} d{name} loopin s{name} vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32"
     assert cell[6].startswith("XMLO vpg ad vdd vdd")
     assert cell[7].startswith("XMSP vpg sn vss vss")
     dummies = [line for line in cell if line.endswith("_dummy dummy_drain vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32")]
-    assert [line.split()[0] for line in dummies] == [f"XMP{name}_dummy" for name in "ABSTX"]
+    assert [line.split()[0] for line in dummies] == [f"XMP{name}_dummy" for name in "ABSTXL"]
     assert "vdummy dummy_drain vss 0.8" in cell
     assert cell[-1] == ".ends"
 

@@ -37,8 +37,10 @@ C {dasla_ch.sym} 0 0 0 0 {name=XCH1}
 T {first Cherry-Hooper stage} 10 -130 0 0 0.2 0.2 {}
 C {dasla_ch.sym} 360 0 0 0 {name=XCH2}
 T {second Cherry-Hooper stage} 370 -130 0 0 0.2 0.2 {}
-C {lab_wire.sym} 200 -20 0 0 {name=l1 lab=midp}
-C {lab_wire.sym} 200 20 0 0 {name=l2 lab=midn}
+N 200 -20 200 -60 {lab=midp}
+N 240 20 240 60 {lab=midn}
+C {opin.sym} 200 -60 3 0 {name=p8 lab=midp}
+C {opin.sym} 240 60 1 0 {name=p9 lab=midn}
 C {lab_pin.sym} 20 100 3 0 {name=l3 lab=ch1_s1}
 C {lab_pin.sym} 40 100 3 0 {name=l4 lab=ch1_s2}
 C {lab_pin.sym} 380 100 3 0 {name=l5 lab=ch2_s1}

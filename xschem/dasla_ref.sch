@@ -14,6 +14,9 @@ C {opin.sym} -1400 -780 0 0 {name=p4 lab=tap_hi}
 C {lab_pin.sym} -1350 -780 0 1 {name=l4 lab=tap_hi}
 C {opin.sym} -1400 -740 0 0 {name=p5 lab=tap_lo}
 C {lab_pin.sym} -1350 -740 0 1 {name=l5 lab=tap_lo}
+C {opin.sym} -1400 -700 0 0 {name=p6 lab=vpg}
+C {lab_pin.sym} -1350 -700 0 1 {name=l200 lab=vpg}
+T {vpg, the mirror gate line, also biases the copy of I_ref in dasla_los} -1400 -680 0 0 0.2 0.2 {}
 T {Banba bandgap: I_ref = V_BE / R1 + V_T ln 8 / R2, about 6 uA a branch at tt} -1400 -1000 0 0 0.2 0.2 {}
 T {vsw = vdd - V_sw and tap_hi - tap_lo are copies of I_ref in res_high_po, so each is a resistor ratio times a flat voltage} -1400 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -1000 -800 0 0 {name=RDA W=1.41 L=220 model=res_high_po spiceprefix=X mult=1}
