@@ -6,7 +6,7 @@ export PDK_ROOT
 XSCHEMRC := xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/dasla_los.spice
 
 include cosim.mk
 
@@ -71,6 +71,11 @@ $(BUILD)/netlist/%.spice: xschem/%.sch | kit
 	  tail -n 20 $(@D)/$*.log; \
 	  echo "$@: no netlist, xschem exit $$(cat $(@D)/$*.status), log in $(@D)/$*.log" >&2; \
 	  echo "command: $(XSCHEM_NETLIST)" >&2; rm -f $@; exit 1; }
+
+# The loss-of-signal detector is a hand-written subcircuit.
+$(BUILD)/netlist/dasla_los.spice: spice/dasla_los.sp
+	@mkdir -p $(@D)
+	cp $< $@
 
 # The core netlist carries its Cherry-Hooper stage inline.
 $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
