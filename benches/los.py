@@ -28,7 +28,8 @@ SEARCH_STEPS = 5
 # from a small step.
 PRESET_RATIO = 10 ** (1.5 / 20)
 PRESET = 50e-9
-TEST = 100e-9
+TEST = 100e-9                        # a deassert decision takes under 30 ns
+TEST_ASSERT = 250e-9                 # an assert decision took up to 140 ns at 5 dB below the level
 TIMING_SPAN_DB = 10.0
 TIMING_STEPS = (100e-9, 300e-9, 500e-9)
 
@@ -258,7 +259,7 @@ def main():
         change = mid_bit(PRESET)
         preset = PRESET_RATIO * max(pins, deassert)
         schedule = [(0, 0.0), (start, preset * gain), (change, pins * gain)]
-        lost, _ = block(f"assert_{count['runs']}", schedule, change + TEST)
+        lost, _ = block(f"assert_{count['runs']}", schedule, change + TEST_ASSERT)
         return not lost
 
     deassert, _ = bisect(deasserts, *DEASSERT_BRACKET, SEARCH_STEPS)

@@ -324,6 +324,10 @@ No draw misses trim_drift. With res_generic_po loads (an earlier tree), 8 of 100
 
 Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, so each draw number names a different set of devices than in earlier runs.
 
+## Loss of signal
+
+dasla_los is built and benched alone (`doc/los.md`); it is not yet in the SPICE top. It adds the ports midp and midn to dasla_core and vpg to dasla_ref. At the five corners with the core extracted it asserts at 4.82 to 6.17 mVpp and deasserts at 6.96 to 7.89 mVpp at the pins within 140 ns, at 0.390 mW at tt, but its hysteresis is 1.60 dB at ss_cold and its mismatch spread misses the draw rows (`signoff/pending`).
+
 ## Layout of the repository
 
 | Path | Contents |

@@ -329,3 +329,29 @@ With the reference's devices added to the headroom bench's list, `signoff sim si
 
 With the reference's mirror copies at 64/4 um, `make datasheet-runs` gave no model_bandwidth or model_gain value at ss_cold and ff_cold. In the input stage's fit deck, one operating point printed "Dynamic gmin stepping failed" and then "True gmin stepping completed": ngspice's next fallback had converged, but the bench stopped on any log line with "failed" in it.
 - Fix: `benches/model_fit.py` counts a failed gmin or source stepping only when the next stepping that ngspice reports does not complete, and it counts every transient operating point, ngspice's last fallback, which leaves latches where they land. Tests in `tests/test_model_fit_log.py` hold both cases. `signoff sim signoff/dasla.toml model --corner ss_cold,ff_cold` then gives 2.09 and 2.19% on model_bandwidth.
+
+## Loss-of-signal detector: source followers that shifted the rectifier's common mode
+
+The first dasla_los tapped mid with two lvt source followers (30 uA each) and coupled them to a rectifier of four matched devices on one tail, two on the coupled signal and two on the replica's DC threshold. That rectifier compares the two pairs' currents, so it reads any difference between the two pairs' gate common modes, about 1.2 dB per millivolt at tt. A 100 mVpp PRBS7 at mid made the followers slew on falling edges and lifted their output common mode by 1.2 mV within 5 ns, which reached the signal pair through the coupling and decayed over microseconds (plain ngspice on a copy of the block deck at tt, with gear integration and 50 ps steps). The assert and deassert levels then moved by up to 1.5 dB with the length of the test (4.75 and 7.77 mVpp after 120 ns, 6.46 and 6.43 mVpp after 400 ns).
+- A resistor between each follower and its coupling capacitor cut the shift to 0.2 mV, but lowered the signal at the rectifier so far that at ff_hot the rectifier ran in its square-law region and the comparator took over 200 ns to decide.
+- Four half-size capacitors that fed only the followers' common mode to the threshold pair loaded the followers with 0.9 pF per side and were dropped.
+- Fix: the tap is a differential pair with resistor loads (4/0.15 um lvt, 4 kohm, 100 uA tail), whose output common mode does not move with the signal, and it gives the rectifier about 8 dB of gain. The rectifier's devices are smaller (8/1 um), so the tap's bandwidth holds.
+
+## Loss-of-signal detector: false drift from trapezoidal integration
+
+The block deck of the los bench first ran with ngspice's default trapezoidal integration at steps of up to 200 ps. Over 4 us of constant PRBS7 the coupled nodes' common mode rose steadily to 2.1 mV over their bias, as if 13 nA flowed into them, and LOS deasserted after 500 ns at a level where it otherwise stayed high. The devices there carry no gate current (igs, igd and igb read 0) and the hold switch leaks 0.5 pA. The same deck with gear integration, reltol 1e-4 and 50 ps steps gave a common-mode step that decays instead.
+- Fix: the block decks of `benches/los.py` use gear integration, which costs no more time at 200 ps steps.
+
+## Loss-of-signal detector: comparator too slow near the threshold
+
+With the current comparator's output node left at high impedance, a current difference of 0.3 dB of signal (about 30 nA) took several hundred ns to slew that node to an inverter's threshold, so a level search with 120 ns tests put the two levels 0.5 dB apart from one with 300 ns tests.
+- Fix: the first inverter has a 300 kohm feedback resistor, a transimpedance stage that holds the comparison node at its trip point, and three inverters follow. The deassert decision at 5 dB over the level takes 18 to 25 ns and the assert decision 63 to 140 ns (los bench, five corners).
+
+## Loss-of-signal detector: threshold that over-tracked the gain
+
+The first replica copied the tap buffer's gm R as well as the input pair's and CH1's transconductor's, each at L = 2 um and the real device's current per square. Against the gain from the pins to mid it over-tracked: the assert level was 6.86 mVpp at ss_cold against 5.05 mVpp at tt, and 4.47 mVpp at ss_hot and ff_hot (schematic core, scratch runs of the los bench). A long replica's gm follows mobility more than a velocity-saturated 0.15 um device does.
+- Fix: the tap's stage is left out of the replica, which then spans the corners within one step of the level search, and its loads take the gain back. Lengthening the replica to L = 4 um for matching gave an assert level of 8 mVpp at ss_cold again and was not kept.
+
+## Loss-of-signal detector: mismatch spread over its budget
+
+On 20 draws at tt, `signoff sim signoff/dasla.toml los --corner tt --samples 20` gave assert levels of 3.0 to 6.55 mVpp and hysteresis of 2.16 to 5.11 dB, and at ff_hot 3.14 to 8.0 mVpp and deassert levels up to 10.49 mVpp, with two draws that never met both timing steps (see doc/los.md). The hand budget in `spice/dasla_los.sp` puts the mismatch near 12% of the threshold (1 dB) at 1 sigma, three times the budget, from the replica pairs (6.6 and 7.3%) and the rectifier (6.5%). Larger replica and rectifier devices at the same current moved the tracking instead (the L = 4 um replica above; rectifier devices of 16/1 um raised the levels by 1.4 dB and left 1 dB of hysteresis at ss_cold). The draw rows stay in `signoff/pending`.
