@@ -24,10 +24,10 @@ Five corners, core extracted (`signoff sim signoff/dasla.toml los --corner tt,ss
 | tt | 24.39 dB | 4.82 mVpp | 6.96 mVpp | 3.18 dB | 84 ns | 18 ns | 0.390 mW |
 | ss_cold | 26.93 dB | 6.17 mVpp | 7.41 mVpp | 1.60 dB | 140 ns | 24 ns | 0.301 mW |
 | ss_hot | 24.78 dB | 4.97 mVpp | 6.96 mVpp | 2.91 dB | 140 ns | 21 ns | 0.339 mW |
-| ff_cold | 23.24 dB | 5.45 mVpp | 7.89 mVpp | 3.21 dB | 63 ns | 20 ns | 0.375 mW |
+| ff_cold | 23.24 dB | 5.45 mVpp | 7.89 mVpp | 3.21 dB | 65 ns | 20 ns | 0.375 mW |
 | ff_hot | 20.85 dB | 5.29 mVpp | 7.89 mVpp | 3.48 dB | 86 ns | 17 ns | 0.415 mW |
 
-The times come from the run before the assert test was lengthened to 250 ns; the levels of that run were the same except at tt. The levels span 4.82 to 6.17 mVpp while the gain to mid spans 6.1 dB, so the replica tracks the gain to within about +1.1 dB and -0.3 dB of tt. The search steps are 0.27 dB. Hysteresis is under its 2 dB row at ss_cold.
+The levels span 4.82 to 6.17 mVpp while the gain to mid spans 6.1 dB, so the replica tracks the gain to within about +1.1 dB and -0.3 dB of tt. The search steps are 0.27 dB. Hysteresis is under its 2 dB row at ss_cold.
 
 Mismatch, 20 draws a corner, from the bench before the assert test was lengthened to 250 ns (100 ns, runs build/los_tt_draws and build/los_ffhot_draws):
 
@@ -41,3 +41,5 @@ Two ff_hot draws (6 and 7) stopped because LOS did not follow both timing steps.
 The reference's loop with a dummy of the new copy on vpg gives 80.3 degrees of phase margin and one operating point at tt, and the start-up bench 1.31 us at most at tt (`signoff sim signoff/dasla.toml ref_loop startup --corner tt`).
 
 The capacitance that the tap adds to mid and the chain's bandwidth with it in place were not run; the buffer's gates are estimated at about 7 fF a side. A los run costs 20 to 34 CPU seconds at a corner or draw on the loaded machine (cpu_s, the bench's own figure), so 45 runs are 15 to 25 CPU minutes, over the 12 minutes budgeted.
+
+The planted fault (tests/faults/los_step_swapped.patch) swaps the step switches, and a scratch run of the los bench at tt on the schematic core gave 0.51 dB of hysteresis with it (6.36 and 6.74 mVpp), under the 2 dB row.
