@@ -348,10 +348,10 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 | dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads of four res_high_po 5.73 x 12.43 um in parallel, 110-unit tail (3 mA at tt), half of each termination body as a capacitor at each end |
 | dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair driven by the reference's taps, so the input-referred step holds over temperature and supply |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
-| dasla_core | vdd vss vbn inp inn outp outn | two dasla_ch with midp and midn between them, drawn in `layout/dasla_core.tcl` |
+| dasla_core | vdd vss vbn inp inn outp outn midp midn | two dasla_ch, with midp and midn between them brought out for the loss-of-signal tap, drawn in `layout/dasla_core.tcl` |
 | dasla_driver | vdd vss vtail vcas vsw inp inn outp outn rp | CML pair, 99 ohm loads, cascoded 48-finger tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs; beside it the swing loop's replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 12-finger tail and cascode) with its load output rp; drawn in `layout/dasla_driver.tcl` |
 | dasla_swing | vdd vss vbn vsw vtail vcas rp | a loop amplifier that drives vtail until the replica's load drop, vdd - rp, equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by one 8 um tail finger on vtail, with a 40 x 40 um MIM capacitor |
-| dasla_ref | vdd vss vsw tap_hi tap_lo | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps |
+| dasla_ref | vdd vss vsw tap_hi tap_lo vpg | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps; vpg is its mirror gate line, for the copy of I_ref in dasla_los |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
@@ -395,6 +395,10 @@ The cal bench's second reading and the offset jitter row, from the ext run (20 d
 No draw misses trim_drift. With res_generic_po loads (an earlier tree), 8 of 100 draws did (1.394 mV at most, ff_hot draw 2), although the trim step moved by at most 1.4%. The kit draws a transistor's mismatch only as a threshold shift, which moves a pair's offset by the same voltage at every temperature, and a resistor's as a change of its value. A load mismatch dR/R makes an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so the loads' share of the offset grew by about a third from -40 to 85 C. Rerunning copies of dc_offset runs with the mismatch of one group of devices taken out showed that the first-stage loads of CH1 and the input stage's loads gave nearly all of the drift (failure notes, "Load resistor mismatch behind the offset's drift"). Those loads, and the rest of the Cherry-Hooper loads, are now res_high_po 5.73 um wide, whose pair mismatch is 0.56% for the 525 ohm loads against 2.0% before and 0.23% for the input stage's four parallel loads against 1.07%. Over 40 draws at ff_hot, the drift of the offset at code 32 from -40 to 85 C fell from 0.472 to 0.227 mV sigma (1.512 to 0.555 mV at worst), and the untrimmed offset from 3.71 to 3.09 mV sigma.
 
 Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, so each draw number names a different set of devices than in earlier runs.
+
+## Loss of signal
+
+dasla_los is built and benched alone (`doc/los.md`); it is not yet in the SPICE top. It adds the ports midp and midn to dasla_core and vpg to dasla_ref. At the five corners with the core extracted it asserts at 4.82 to 6.17 mVpp and deasserts at 6.96 to 7.89 mVpp at the pins within 140 ns, at 0.390 mW at tt, but its hysteresis is 1.60 dB at ss_cold and its mismatch spread misses the draw rows (`signoff/pending`).
 
 ## Layout of the repository
 
