@@ -272,6 +272,46 @@ Findings 32 to 41 were made on the landed swing loop and gm-tracking trim, from 
      - The start-up compares the 1x pnp's emitter (va) with V_BE of a small pnp plus a V_GS, and through an inverter pulls the mirror gates down until va has passed that level. Settled, the pull carries at most 3 pA and the sense device 4 to 31 nA into va.
      - ref_startup row (5 corners, both supplies, ramps of 1 and 100 us with IREF after VDD: 1.47 us at most) and ref_startup_mismatch row (20 draws at ss_cold and ff_cold: 1.49 us at most); ref_operating_points row (exactly one DC solution at every corner and supply); ref_loop_stability row (76.8 degrees least)
 
+Review of loss of signal and the drawn driver
+---------------------------------------------
+
+Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacitance that the gain path carries and the CI budget. The detector dasla_los is built and measured on its own bench (``benches/los.py``, with the pins-to-mid gain of the same corner and draw), and the driver is drawn with the swing replica beside it; the detector is not yet placed in the analog top, so the rows that need it in place stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 27
+     - A full-wave rectifier reads a DC offset at the pins as a signal of twice its size, so LOS would never assert after the light goes.
+     - LOS never asserts
+     - The tap is AC-coupled through 1 pF and 600 kohm (600 ns), held at its bias while cal_short is high.
+     - los_assert, los_deassert and los_hysteresis rows at five corners and on 20 draws at tt and ff_hot. Not yet run after a calibration with +2 mV at the pins, which needs the detector in the top (pending row los_in_place).
+   * - 28
+     - Every addition loads the gain path, and the locked bandwidth row would fall under 1.7 GHz.
+     - breaks the locked bandwidth row
+     - The drawn driver is in every chain bench as its extraction. Its tails are 8 um fingers, and its end dummies no longer share their diffusion with the pair's source, which Magic gave the junction of the whole net. The detector's tap is not yet on mid.
+     - bandwidth row with the core and driver extracted; ``make bodies`` for the driver's resistor bodies ('tool:' row); the tap's mid capacitance is in the pending row los_in_place
+   * - 37
+     - gm at fixed tail current moves the pins-to-mid gain by -2.6 to +2.5 dB, so a threshold of I R products misses the window.
+     - the LOS rows cannot hold
+     - The threshold is a step from a copy of the reference's current driven through replicas of the input pair and CH1's transconductor, and LOS switches the step between 5 and 7 units.
+     - los rows at five corners: assert 4.82 to 6.17 mVpp, deassert 6.96 to 7.89 mVpp; hysteresis 1.60 dB at ss_cold misses its 2 dB, and the 20 draws spread about three times the mismatch budget (pending rows, failure notes)
+   * - 38
+     - Each search step moves mid by more than a signal, so LOS would drop during every calibration.
+     - false signal-present pulses in calibration
+     - cal_short forces LOS high and holds the coupled nodes at their bias.
+     - the detector's own bench; the link bench's LOS trace waits for the detector in the top (pending row los_in_place)
+   * - 40
+     - The new parts would take CI past 200 CPU minutes.
+     - CI past its budget
+     - dc_offset searches by dc sweeps out of ngspice's HSPICE mode, each point starting from the one before (a third of its CPU); the driver's tails are drawn with 8 um fingers (the chain's netlist from 960 to 774 devices).
+     - ``.ci/run`` prints its CPU time; the README's table; the pending row ci_cpu_minutes
+
 Model, logic and flow as built
 ------------------------------
 

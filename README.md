@@ -22,11 +22,11 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) is drawn and every whole-chain bench simulates its extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
+The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) and the output driver with the swing loop's replica (dasla_driver) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
 - **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (28 min 38 s, 154.5 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled and at ss_cold and ff_cold for startup. `make datasheet-runs` repeats the same benches with the same seeds and gave the same figures.
-- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs`, where the core is its schematic without wire loads. The margins we hold before extraction are judged here.
-- **core**: `signoff run signoff/dasla_core.toml` in the same CI run, the drawn core alone (DRC, LVS, extraction and its own AC row).
+- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of the tree before the driver was drawn, where the core and the driver are their schematics. The margins we hold before extraction are judged here; that run was not repeated on this tree.
+- **core** and **driver**: `signoff run signoff/dasla_core.toml` and `signoff run signoff/dasla_driver.toml` in the same CI run, each drawn block alone (DRC, LVS, extraction and its own AC row).
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
