@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/dasla_los.spice
 
 include cosim.mk
 
-.PHONY: all help kit bodies setup netlists stimuli headers layout layout-png model test link check clean crossings
+.PHONY: all help kit bodies setup netlists stimuli headers layout merged layout-png model test link check clean crossings
 
 # A recipe that fails leaves no half-written target for the next make to trust.
 .DELETE_ON_ERROR:
@@ -18,7 +18,7 @@ include cosim.mk
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 HEADERS := $(CORNERS:%=$(BUILD)/hdr/%.sp)
 
-all: netlists stimuli cosim headers layout model
+all: netlists stimuli cosim headers layout merged model
 
 # TARGETS
 # Times were measured on this machine with 8 cores. Where none was, the cost is the runs made.
@@ -30,6 +30,7 @@ help:
 	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, build/link: sim log and eye' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
 	  layout '5 s' 'build/layout/dasla_core.gds, build/layout/dasla_driver.gds' \
+	  merged '10 s' 'build/extracted, build/merged: the drawn blocks extracted, fingers merged' \
 	  layout-png '5 s' 'doc/dasla_layout.png' \
 	  bodies '1 ac run at ss_hot, 10 s' 'build/bodies: the chain AC with res_generic_po bodies on the extraction' \
 	  model '2 s' 'build/model/dasla_la.osdi' \
@@ -106,6 +107,24 @@ $(BUILD)/layout/%.gds: layout/%.tcl | kit
 
 # Both scripts write the kit's device cells into one folder, so they run one after the other.
 $(BUILD)/layout/dasla_driver.gds: | $(BUILD)/layout/dasla_core.gds
+
+# EXTRACTION WITH MERGED FINGERS
+# Every chain bench simulates the drawn blocks from build/merged (signoff/dasla.toml,
+# key extracted): Magic's extraction of each block, as `signoff extract` writes it from
+# the block's own configuration, with each set of parallel fingers written as one
+# instance (layout/merge_fingers.py). The circuit and its capacitance are unchanged;
+# ngspice evaluates 30 instances in place of 515.
+MERGED := $(DRAWN:%=$(BUILD)/merged/%.spice)
+
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice signoff/%.toml layout/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* >$(@D)/$*.extract.log 2>&1 || { cat $(@D)/$*.extract.log; exit 1; }
+	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
+# signoff extract writes both blocks' files into one folder, so they run one after the other.
+$(BUILD)/merged/dasla_driver.spice: | $(BUILD)/merged/dasla_core.spice
 
 layout-png: doc/dasla_layout.png
 
