@@ -98,7 +98,7 @@ DRAWN_GDS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(DRAWN_GDS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl | kit
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl | kit
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1

@@ -40,146 +40,17 @@ if {$m12_fingers % 4 || $m34_fingers % 4 || $m34_fingers < 8 || $m12_fingers < $
 }
 
 # HELPERS
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {kind x y} {
-    set half [dict get {via1 0.13 via2 0.14} $kind]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::${kind}_draw
-}
-
-proc stack {x y} {via via1 $x $y ; via via2 $x $y}
-
-proc column {x y1 y2} {rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
-
-proc tap_strip {x1 x2 y} {
-    global tap_h
-    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
-    sky130::subconn_draw
-    sky130::mcon_draw
-}
-
-# Units of a row, one letter a finger, with a dummy finger at each end.
-proc fingers {pattern unit} {
-    set owners D
-    foreach letter [split $pattern ""] {append owners [string repeat $letter $unit]}
-    return ${owners}D
-}
-
-# Splits a list of net and position pairs into runs of one net.
-proc runs {pairs} {
-    set result {}
-    foreach {net x} $pairs {
-        if {[llength $result] && [lindex $result end 0] eq $net} {
-            lset result end 2 $x
-        } else {
-            lappend result [list $net $x $x]
-        }
-    }
-    return $result
-}
-
-# One generated device holds a whole row. Each finger's gate and each diffusion
-# contact is wired here, so one row can hold several devices. A lane slot may hold
-# several nets, each drawn only over its own contacts.
-proc mos_row {name device l w owners gates drains source lanes y {options {}}} {
-    global row lane_gap
-    # The kit generator puts contacts at a pitch of max(l, 0.19) + 0.29 and gate contacts
-    # 0.275 beyond the diffusion, alternating bottom and top below l = 0.26.
-    set nf [string length $owners]
-    set pitch [expr {max($l, 0.19) + 0.29}]
-    set split [expr {$l < 0.26}]
-    set cell [magic::gencell_makecell sky130::$device w $w l $l nf $nf guard 0 {*}$options]
-    getcell $cell child 0 0 parent 0um [um $y]
-
-    set x0 [expr {-$nf * $pitch / 2.0}]
-    set row($name,x1) [expr {-$x0}]
-    set row($name,pitch) $pitch
-    set row($name,top) [expr {$y + $w / 2.0 + 0.275}]
-    set row($name,bottom) [expr {$y - $w / 2.0 - 0.275}]
-
-    # contacts to metal2 lanes
-    set contacts {}
-    for {set k 1} {$k < $nf} {incr k} {
-        set net $source
-        if {$k % 2 == 0} {set net [dict get $drains [string index $owners [expr {$k - 1}]]]}
-        lappend contacts $net [expr {$x0 + $k * $pitch}]
-    }
-    set count [llength $lanes]
-    set height [expr {min(1.0, double($w) / $count - $lane_gap)}]
-    set row($name,lane_h) $height
-    foreach slot $lanes index [lsearch -all $lanes *] {
-        set ly [expr {$y + ($index - ($count - 1) / 2.0) * $w / $count}]
-        set pairs {}
-        foreach {net x} $contacts {
-            if {$net ni $slot} continue
-            set row($name,$net) $ly
-            via via1 $x $ly
-            lappend pairs $net $x
-        }
-        foreach run [runs $pairs] {
-            lassign $run net x1 x2
-            rect m2 [expr {$x1 - 0.2}] [expr {$ly - $height / 2}] [expr {$x2 + 0.2}] [expr {$ly + $height / 2}]
-        }
-    }
-
-    # outer contacts strapped to the next source contact, over the dummy gate
-    set sy $row($name,$source)
-    foreach k [list 0 [expr {$nf - 1}]] {
-        set xk [expr {$x0 + $k * $pitch}]
-        rect m1 [expr {$xk - 0.115}] [expr {$sy - 0.13}] [expr {$xk + $pitch + 0.115}] [expr {$sy + 0.13}]
-    }
-
-    # gate lanes in metal1 over runs of pads with one net
-    foreach side {top bottom} {
-        set pairs {}
-        for {set i 1} {$i < $nf - 1} {incr i} {
-            set padside [expr {$split && $i % 2 == 0 ? "bottom" : "top"}]
-            if {$padside ne $side} continue
-            lappend pairs [dict get $gates [string index $owners $i]] [expr {$x0 + ($i + 0.5) * $pitch}]
-        }
-        set py $row($name,$side)
-        foreach run [runs $pairs] {
-            lassign $run net x1 x2
-            rect m1 [expr {$x1 - 0.145}] [expr {$py - 0.115}] [expr {$x2 + 0.145}] [expr {$py + 0.115}]
-            lappend row($name,$net,$side) $x1 $x2
-        }
-    }
-
-    # dummy gates tied to their outer contact, strapped over its whole length
-    foreach i [list 0 [expr {$nf - 1}]] k [list 0 $nf] {
-        set side [expr {$split && $i % 2 == 0 ? "bottom" : "top"}]
-        set xk [expr {$x0 + $k * $pitch}]
-        set px [expr {$x0 + ($i + 0.5) * $pitch}]
-        set py $row($name,$side)
-        rect m1 [expr {$xk - 0.115}] [expr {min($py, $y - $w / 2.0)}] [expr {$xk + 0.115}] [expr {max($py, $y + $w / 2.0)}]
-        rect m1 [expr {min($xk, $px) - 0.115}] [expr {$py - 0.115}] [expr {max($xk, $px) + 0.115}] [expr {$py + 0.115}]
-    }
-}
+# Every dummy is strapped to its row's source.
+set dummy_hold 0
+source ../../layout/draw.tcl
 
 # Joins a gate's top and bottom lanes at the row end on one side, then runs up to a bus.
 proc end_gate {name net s} {
-    global row bus reach edge_out
-    set xe [expr {$s * ($row($name,x1) + $edge_out)}]
-    set bus_y $bus($net)
+    global bus reach
+    lassign [end_join $name $net $s] xe low high
     lappend reach($net) $xe
-    set ys {}
-    foreach side {top bottom} {
-        if {![info exists row($name,$net,$side)]} continue
-        set ends $row($name,$net,$side)
-        set xo [expr {$s < 0 ? [lindex $ends 0] - 0.145 + 0.18 : [lindex $ends end] + 0.145 - 0.18}]
-        via via1 $xo $row($name,$side)
-        rect m2 [expr {min($xo, $xe) - 0.13}] [expr {$row($name,$side) - 0.18}] [expr {max($xo, $xe) + 0.13}] [expr {$row($name,$side) + 0.18}]
-        lappend ys $row($name,$side)
-    }
-    lappend ys $bus_y
-    rect m2 [expr {$xe - 0.18}] [expr {[tcl::mathfunc::min {*}$ys] - 0.18}] [expr {$xe + 0.18}] [expr {[tcl::mathfunc::max {*}$ys] + 0.18}]
+    set bus_y $bus($net)
+    rect m2 [expr {$xe - 0.18}] [expr {min($low, $bus_y) - 0.18}] [expr {$xe + 0.18}] [expr {max($high, $bus_y) + 0.18}]
 }
 
 # Joins a gate's top and bottom lanes through metal3 inside the row, then runs up to a bus.
@@ -191,11 +62,6 @@ proc inner_gate {name net x} {
     drop $x [list $row($name,bottom) $bus($net)]
 }
 
-# A metal3 column from one lane or bus to others, with a via2 on each.
-proc drop {x ys} {
-    foreach y $ys {via via2 $x $y}
-    column $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-}
 
 # STAGE
 cellname create dasla_ch
@@ -217,7 +83,7 @@ for {set r 0} {$r < $tail_rows} {incr r} {
     set pattern [string repeat [expr {$r % 2 ? "BAAB" : "ABBA"}] [expr {$tail_units / 4}]]
     set centre [expr {$y + $row_gap + $tail_finger_w / 2.0 + 0.44}]
     mos_row tail$r sky130_fd_pr__nfet_01v8 $tail_l $tail_finger_w [fingers $pattern 2] \
-        {A vbn B vbn} {A s1 B s2} vss {vss s1 s2} $centre
+        {A vbn B vbn} {A s1 B s2} vss {vss s1 s2} 0 $centre
     lappend tails tail$r
     set y [expr {$centre + $tail_finger_w / 2.0 + 0.44 + $row_gap}]
     lappend taps $y
@@ -225,7 +91,7 @@ for {set r 0} {$r < $tail_rows} {incr r} {
 }
 set centre [expr {$y + $row_gap + $pair_finger_w / 2.0 + 0.44}]
 mos_row p1 sky130_fd_pr__nfet_01v8_lvt $pair_l $pair_finger_w $m12 \
-    {A inp B inn} {A xn B xp} s1 {s1 {xn xp}} $centre $pair_metal
+    {A inp B inn} {A xn B xp} s1 {s1 {xn xp}} 0 $centre $pair_metal
 set y [expr {$centre + $pair_finger_w / 2.0 + 0.44 + $row_gap}]
 lappend taps $y
 set y [expr {$y + $tap_h + $row_gap}]
@@ -236,7 +102,7 @@ lappend taps $y
 set y [expr {$y + $tap_h}]
 set centre [expr {$y + $row_gap + $pair_finger_w / 2.0 + 0.44}]
 mos_row p2 sky130_fd_pr__nfet_01v8_lvt $pair_l $pair_finger_w $m34 \
-    {A xn B xp} {A outp B outn} s2 {s2 {outp outn}} $centre $pair_metal
+    {A xn B xp} {A outp B outn} s2 {s2 {outp outn}} 0 $centre $pair_metal
 set y [expr {$centre + $pair_finger_w / 2.0 + 0.44 + $row_gap}]
 lappend taps $y
 set y [expr {$y + $tap_h + $row_gap}]
@@ -414,11 +280,6 @@ drop [expr {$joint - 1.0}] [list $bus(inp) $bus(outp)]
 drop [expr {$joint + 1.0}] [list $bus(inn) $bus(outn)]
 
 # PORTS
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name center $layer
-    port make
-}
 set right [expr {3 * $half_w}]
 pin vdd m1 -$half_w $vdd_y [expr {-$half_w + 2}] [expr {$vdd_y + $rail_h}]
 pin vss m1 -$half_w 0 [expr {-$half_w + 2}] $rail_h
