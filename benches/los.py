@@ -126,16 +126,7 @@ def chain_deck(corner):
 .include {corner.header}
 .include {corner.netlist}
 
-* SUPPLY, REFERENCE AND 50 OHM SOURCE
-vdd VDD 0 {{vdd}}
-iref VDD IREF 100u
-vcm cm 0 {{vicm}}
-vdrive drive 0 dc 0 ac 1
-esp sp cm drive 0 0.5
-esn sn cm drive 0 -0.5
-rsp sp INP 50
-rsn sn INN 50
-* A differential current of 10 mA a quarter period behind the drive gives mid's
+{model_fit.SOURCE}* A differential current of 10 mA a quarter period behind the drive gives mid's
 * output resistance in the imaginary part of the same AC. At 1 MHz the response
 * to the drive is real to 0.1%, and the current reaches the pins 1000 times less
 * than the 0.3 dB that 1 A at 10 MHz moved the gain.

@@ -163,6 +163,19 @@ CONTROL_START = "set num_threads=1\nset wr_singlescale\n"
 
 # BLOCK DECKS
 
+# The pins driven by a differential AC source through 50 ohm a side.
+SOURCE = """* SUPPLY, REFERENCE AND 50 OHM SOURCE
+vdd VDD 0 {vdd}
+iref VDD IREF 100u
+vcm cm 0 {vicm}
+vdrive drive 0 dc 0 ac 1
+esp sp cm drive 0 0.5
+esn sn cm drive 0 -0.5
+rsp sp INP 50
+rsn sn INN 50
+"""
+
+
 def input_deck(corner):
     # KLU gives wrong .noise results, so this deck asks for the Sparse solver.
     return f"""DASLA model fit, input stage with bias and trim DAC at code 32, loaded by the core
@@ -170,16 +183,7 @@ def input_deck(corner):
 .include {corner.netlist}
 .option sparse
 
-* SUPPLY, REFERENCE AND 50 OHM SOURCE
-vdd VDD 0 {{vdd}}
-iref VDD IREF 100u
-vcm cm 0 {{vicm}}
-vdrive drive 0 dc 0 ac 1
-esp sp cm drive 0 0.5
-esn sn cm drive 0 -0.5
-rsp sp INP 50
-rsn sn INN 50
-
+{SOURCE}
 * BLOCKS
 xbias VDD 0 IREF vbn dasla_bias
 xref VDD 0 vsw tap_hi tap_lo vpg dasla_ref
