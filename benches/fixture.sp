@@ -16,7 +16,7 @@ rsn sn INN 50
 cop OUTP 0 50f
 con OUTN 0 50f
 
-xdut VDD 0 INP INN OUTP OUTN IREF CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LATCH_CLK COMP dasla
+xdut VDD 0 INP INN OUTP OUTN IREF CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LATCH_CLK COMP LOS dasla
 
 * LATCH START
 * The SR pair of the latch has a metastable DC solution. The .nodeset steers the

@@ -1,6 +1,6 @@
 * DASLA analog top
 
-.subckt dasla VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LATCH_CLK COMP
+.subckt dasla VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LATCH_CLK COMP LOS
 
 * BIAS AND REFERENCE
 xbias VDD VSS IREF vbn dasla_bias
@@ -17,5 +17,8 @@ xcore VDD VSS vbn x1p x1n x3p x3n midp midn dasla_core
 xswing VDD VSS vbn vsw vtail vcas rp dasla_swing
 xdriver VDD VSS vtail vcas vsw x3p x3n OUTP OUTN rp dasla_driver
 xlatch VDD VSS LATCH_CLK OUTP OUTN COMP dasla_latch
+
+* LOSS OF SIGNAL
+xlos VDD VSS vbn CAL_SHORT midp midn LOS vpg dasla_los
 
 .ends dasla

@@ -353,7 +353,7 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 | dasla_swing | vdd vss vbn vsw vtail vcas rp | a loop amplifier that drives vtail until the replica's load drop, vdd - rp, equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by one 8 um tail finger on vtail, with a 40 x 40 um MIM capacitor |
 | dasla_ref | vdd vss vsw tap_hi tap_lo vpg | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps; vpg is its mirror gate line, for the copy of I_ref in dasla_los |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
-| dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP | analog top, `spice/dasla.sp` |
+| dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP LOS | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
 
 A higher code lowers V(OUTP) - V(OUTN). While cal_short is high the extra half unit on outn raises V(OUTP) - V(OUTN) by half an LSB, so the search ends on the code nearest to zero offset.
