@@ -139,13 +139,16 @@ $(BUILD)/model/dasla_la.osdi: model/dasla_la.va
 	openvaf $< -o $@ >$(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 
 # PRBS STIMULI
-stimuli: $(BUILD)/stim/prbs7_lead.sp $(BUILD)/stim/prbs7_link.sp
+stimuli: $(BUILD)/stim/prbs7_lead.sp $(BUILD)/stim/prbs7_link.sp $(BUILD)/stim/prbs7_cid.sp
 
-$(BUILD)/stim/prbs7_lead.sp: benches/make_stimulus.py Makefile
+$(BUILD)/stim/prbs7_lead.sp: benches/make_stimulus.py python/dasla_meas/stimulus.py Makefile
 	python3 $< $@ --settle 0.5n --lead 8 --patterns 1
 
-$(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py Makefile
-	python3 $< $@ --settle 1800n --patterns 2
+$(BUILD)/stim/prbs7_link.sp: benches/make_stimulus.py python/dasla_meas/stimulus.py Makefile
+	python3 $< $@ --settle 1749.2n --patterns 3 --idle
+
+$(BUILD)/stim/prbs7_cid.sp: benches/make_stimulus.py python/dasla_meas/stimulus.py Makefile
+	python3 $< $@ --settle 30n --patterns 2 --idle --cid 72
 
 # CORNER HEADERS FOR PLAIN NGSPICE
 headers: $(HEADERS)

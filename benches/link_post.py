@@ -7,13 +7,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from dasla_meas import (DataError, bit_errors, eye_opening, log_figures, parse_quantity, plot_eye,  # noqa: E402
-                        pwl_crossing, read_bits, read_waveform)
+from dasla_meas import (DataError, bit_errors, eye_opening, log_figures, los_figures, parse_quantity,  # noqa: E402
+                        plot_eye, pwl_crossing, read_bits, read_waveform, read_wrdata)
 
 LOGIC_THRESHOLD = 0.9  # V, where the link and cal decks read CAL_EN and CAL_DONE
 
 
-def summary(run, result, eye, ui, start, stop):
+def read_los(path):
+    time, (los, short, done) = read_wrdata(path, 3)
+    return los_figures(time, los, short, done, LOGIC_THRESHOLD)
+
+
+def los_lines(los):
+    return [f"los_during_cal = {int(los.during_cal)}",
+            f"los_valid_after_cal_ns = {los.low_after_done * 1e9:.1f}",
+            f"los_toggles = {los.toggles}"]
+
+
+def summary(run, result, eye, ui, start, stop, los):
     """Lines for the integrator from the run folder's log and deck, beside the figures of the data."""
     figures = log_figures(run / "run.log", ["vin_pins_mvpp", "final_code", "done_at"])
     enable_at = pwl_crossing(run / "run.sp", "venable", LOGIC_THRESHOLD)
@@ -24,8 +35,10 @@ def summary(run, result, eye, ui, start, stop):
         ("bit errors", f"{result.errors} of {result.compared} bits, {start * 1e9:g} to {stop * 1e9:g} ns"),
         ("eye height", f"{eye.height * 1e3:.1f} mV"),
         ("eye width", f"{eye.width:.3f} UI, {eye.width * ui * 1e12:.1f} ps"),
+        ("LOS in calibration", "high throughout" if los.during_cal else "low at some point"),
+        ("LOS low", f"{los.low_after_done * 1e9:.1f} ns after CAL_DONE, {los.toggles} edges after"),
     ]
-    return [f"link run {run}"] + [f"  {name:<18} {value}" for name, value in rows]
+    return [f"link run {run}"] + [f"  {name:<20} {value}" for name, value in rows]
 
 
 def main():
@@ -46,6 +59,7 @@ def main():
         data = args.run / "link.dat"
     else:
         data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "link.dat"
+    los_data = data.with_name("link_los.dat")
 
     try:
         sent, origin, ui = read_bits(args.bits)
@@ -53,15 +67,16 @@ def main():
             raise DataError(f"window starts at {args.start:g} s, before the first bit at {origin:g} s")
         time, volts = read_waveform(data)
         result = bit_errors(time, volts, sent, origin, ui, args.start, args.stop)
+        los = read_los(los_data)
         if args.run:
             eye = eye_opening(time, volts, origin, ui, args.start, args.stop)
-            lines = summary(args.run, result, eye, ui, args.start, args.stop)
+            lines = summary(args.run, result, eye, ui, args.start, args.stop, los)
         else:
-            lines = [f"bit_errors = {result.errors}", f"latency_ui = {result.latency:.3f}"]
+            lines = [f"bit_errors = {result.errors}", f"latency_ui = {result.latency:.3f}"] + los_lines(los)
         if args.eye:
             plot_eye(args.eye, time, volts, origin, ui, args.start, args.stop, title="link")
             if args.run:
-                lines.append(f"  {'eye diagram':<18} {args.eye}")
+                lines.append(f"  {'eye diagram':<20} {args.eye}")
     except DataError as error:
         sys.exit(f"link_post: {error}")
 

@@ -232,17 +232,55 @@ def test_prbs_post_fails_on_bad_data(tmp_path, content, message):
     assert run.stdout == ""
 
 
+def save_los(path, los_falls=(12e-9,), end=STOP):
+    """LOS, CAL_SHORT and CAL_DONE as the link deck writes them: calibration from 2 to 8 ns, done at 10 ns."""
+    time = np.arange(0.0, end, 0.1e-9)
+
+    def logic(changes, level):
+        trace = np.full(time.size, level)
+        for moment in changes:
+            trace = np.where(time >= moment, 1.8 - trace, trace)
+        return trace
+
+    columns = [logic(los_falls, 1.8), logic((2e-9, 8e-9), 0.0), logic((10e-9,), 0.0)]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]), fmt=" %.10e")
+
+
 def test_link_post_counts_errors_and_writes_the_eye(tmp_path):
     received = SENT.copy()
     received[[100, 101]] ^= 1
     time, values = nrz(received, delay=1.7 * UI)
     save(tmp_path / "link.dat", time, values)
+    save_los(tmp_path / "link_los.dat")
     write_bits(tmp_path / "prbs7.bits", SENT, ORIGIN, UI, "test")
     run = run_post("link_post.py", tmp_path, "--bits", "prbs7.bits", "--start", "22n", "--stop", "120n", "--eye", "eye.png")
     assert run.returncode == 0, run.stderr
     result = figures(run.stdout)
-    assert result == {"bit_errors": 2, "latency_ui": pytest.approx(1.7, abs=0.01)}
+    assert result == {"bit_errors": 2, "latency_ui": pytest.approx(1.7, abs=0.01), "los_during_cal": 1,
+                      "los_valid_after_cal_ns": pytest.approx(2.0, abs=0.1), "los_toggles": 0}
     assert (tmp_path / "eye.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_link_post_counts_los_toggles(tmp_path):
+    time, values = nrz(SENT, delay=1.7 * UI)
+    save(tmp_path / "link.dat", time, values)
+    save_los(tmp_path / "link_los.dat", los_falls=(12e-9, 50e-9, 60e-9))
+    write_bits(tmp_path / "prbs7.bits", SENT, ORIGIN, UI, "test")
+    run = run_post("link_post.py", tmp_path, "--bits", "prbs7.bits", "--start", "22n", "--stop", "120n")
+    assert run.returncode == 0, run.stderr
+    result = figures(run.stdout)
+    assert result["los_toggles"] == 2
+    assert result["los_valid_after_cal_ns"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_link_post_fails_when_los_never_deasserts(tmp_path):
+    time, values = nrz(SENT, delay=1.7 * UI)
+    save(tmp_path / "link.dat", time, values)
+    save_los(tmp_path / "link_los.dat", los_falls=())
+    write_bits(tmp_path / "prbs7.bits", SENT, ORIGIN, UI, "test")
+    run = run_post("link_post.py", tmp_path, "--bits", "prbs7.bits", "--start", "22n", "--stop", "120n")
+    assert run.returncode != 0
+    assert "LOS is high at the end" in run.stderr
 
 
 def test_link_post_fails_without_the_sent_bits(tmp_path):
@@ -274,6 +312,7 @@ def link_folder(folder, log=LINK_LOG, deck=LINK_DECK, data=None):
     received[[100, 101]] ^= 1
     time, values = nrz(received, delay=1.7 * UI, shifts=every(3, 40e-12))
     save(folder / "link.dat", time, values)
+    save_los(folder / "link_los.dat")
     if data is not None:
         (folder / "link.dat").write_text(data)
     for name, text in (("run.log", log), ("run.sp", deck)):
@@ -295,6 +334,8 @@ def test_link_summary_of_a_known_run(tmp_path):
     assert rows["eye height"] == "400.0 mV"
     assert rows["eye width"] == "0.900 UI, 360.0 ps"
     assert rows["eye diagram"] == "eye.png"
+    assert rows["LOS in calibration"] == "high throughout"
+    assert rows["LOS low"] == "2.0 ns after CAL_DONE, 0 edges after"
     assert (tmp_path / "eye.png").read_bytes()[:4] == b"\x89PNG"
 
 

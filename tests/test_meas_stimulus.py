@@ -85,6 +85,16 @@ def test_pwl_times_increase_and_line_reads_back():
     assert np.allclose(np.array(numbers, float).reshape(-1, 2), points, rtol=1e-12, atol=0)
 
 
+def test_idle_level_before_the_first_bit():
+    bits = [1, 0, 1, 0]
+    points = pwl_points(bits, START, UI, 30e-12, idle=0.0)
+    assert level_at(points, 0.0) == 0.0
+    assert level_at(points, START - UI / 2) == 0.0
+    assert level_at(points, START + UI / 2) == 0.5
+    assert time_at(points, 0.25, START) == pytest.approx(START, abs=1e-16)
+    assert np.all(np.diff([time for time, _ in points]) > 0)
+
+
 def test_pwl_rejects_a_ramp_that_does_not_fit():
     with pytest.raises(ValueError, match="ramp"):
         pwl_points([0, 1], START, 40e-12, 30e-12)
@@ -125,6 +135,28 @@ def test_make_stimulus_rejects_a_lead_longer_than_the_pattern(tmp_path):
     run = make_stimulus(tmp_path, "long.sp", "--settle", "2n", "--lead", "128", "--patterns", "1")
     assert run.returncode != 0
     assert "lead" in run.stderr
+
+
+def test_make_stimulus_identical_digits_are_exactly_cid_long(tmp_path):
+    run = make_stimulus(tmp_path, "cid.sp", "--settle", "30n", "--patterns", "2", "--idle", "--cid", "72")
+    assert run.returncode == 0, run.stderr
+    bits, start, ui = read_bits(tmp_path / "cid.bits")
+    text = "".join(map(str, bits))
+    marks = dict(line.split()[1::2] for line in (tmp_path / "cid.sp").read_text().splitlines() if line.startswith(".csparam"))
+    for name, level in (("ones", "1"), ("zeros", "0")):
+        first = round((float(marks[f"cid_{name}_from"]) - start) / ui)
+        last = round((float(marks[f"cid_{name}_to"]) - start) / ui)
+        assert last - first == 72
+        assert text[first:last] == level * 72
+        assert text[first - 1] != level and text[last] != level
+    assert text.startswith("".join(map(str, prbs(7))) * 2)
+    assert text.endswith("".join(map(str, prbs(7))) * 2)
+
+
+def test_make_stimulus_rejects_a_cid_shorter_than_the_pattern_run(tmp_path):
+    run = make_stimulus(tmp_path, "short.sp", "--settle", "30n", "--patterns", "1", "--cid", "4")
+    assert run.returncode != 0
+    assert "cid" in run.stderr
 
 
 def test_make_stimulus_prbs15(tmp_path):

@@ -1,6 +1,7 @@
 from .errors import DataError
 from .eye import Eye, eye_opening, eye_title, plot_eye
 from .link import LinkResult, bit_errors, sample_bits
+from .los import LosResult, high_spans, los_figures, settles_low
 from .prbs import prbs
 from .response import (bandwidth, fit_two_poles, gain_at, limit_amplitude, two_pole_bandwidth,
                        two_pole_response, white_equivalent)
