@@ -43,6 +43,8 @@ help:
 	  datasheet-pins '21 runs, 2 at a time, 2.5 min' 'doc/runs/pins' \
 	  curve-swing '29 prbs runs of about 50 s, 2 at a time, 13 min' 'doc/runs/curve_swing, build/curves, doc/curve_swing.png' \
 	  curve-temperature '5 ac runs, 20 s' 'doc/runs/curve_temperature, build/curves, doc/curve_temperature.png' \
+	  curve-los '1 los run at tt, 30 s' 'doc/runs/curve_los, build/curves, doc/curve_los.png' \
+	  datasheet-los 'los at 5 corners and 40 draws, link at 5 corners, los_cid, 3 at a time, 8 min' 'doc/runs/los' \
 	  timing '10 startup runs and link at tt, 2 min' 'doc/runs/timing, build/curves, doc/timing.png' \
 	  clock-stop-check '7 s' 'build/cosim/clock_stop.log, CLK stopped after CAL_DONE' \
 	  clean '1 s' 'removes build/'

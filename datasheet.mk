@@ -6,7 +6,7 @@ DATASHEET_FLOW_RUN := $(BUILD)/signoff/datasheet_flow
 DATASHEET_SCHEMATIC_RUN := $(BUILD)/signoff/datasheet_schematic
 DATASHEET_CORE_RUN := $(BUILD)/signoff/dasla_core
 
-.PHONY: datasheet datasheet-runs datasheet-pins curve-swing curve-temperature timing
+.PHONY: datasheet datasheet-runs datasheet-pins datasheet-los curve-swing curve-temperature curve-los timing
 
 # DATASHEET RUNS
 # Every bench at every corner again, about as long as the sign-off itself. The
@@ -43,6 +43,17 @@ datasheet-pins: all
 	mkdir -p doc/runs/pins
 	cp $(DATASHEET_PINS_RUN)/spec/table.md $(DATASHEET_PINS_RUN)/spec/values.csv doc/runs/pins/
 
+# LOSS OF SIGNAL
+# The detector's own bench at every corner and draw, the link bench for LOS in
+# place and the run of identical digits at tt. The datasheet takes every LOS row
+# from this run.
+DATASHEET_LOS_RUN := $(BUILD)/signoff/datasheet_los
+
+datasheet-los: all
+	-signoff sim signoff/dasla.toml los los_cid link -j 3 --out $(DATASHEET_LOS_RUN)
+	mkdir -p doc/runs/los
+	cp $(DATASHEET_LOS_RUN)/spec/table.md $(DATASHEET_LOS_RUN)/spec/values.csv doc/runs/los/
+
 # CURVES
 # Swing against the amplitude at the pins, at tt and 1.8 V on nine points and at
 # the other corners and 1.71 V on five. vos_pins is set so that every prbs row
@@ -69,6 +80,13 @@ curve-temperature: all
 	cp $(CURVE_RUN)_temperature/spec/values.csv doc/runs/curve_temperature/
 	python3 doc/curves.py temperature doc/runs/curve_temperature/values.csv $(BUILD)/curves/temperature.csv \
 	  doc/curve_temperature.png
+
+# LOS against the amplitude at the pins, from the bisection tests of the los bench at tt.
+curve-los: all
+	-signoff sim signoff/dasla.toml los --corner tt --samples 0 --out $(CURVE_RUN)_los
+	mkdir -p doc/runs/curve_los
+	cp $(CURVE_RUN)_los/spec/values.csv doc/runs/curve_los/
+	python3 doc/curves.py los $(CURVE_RUN)_los/spec $(BUILD)/curves/los.csv doc/curve_los.png
 
 # TIMING DIAGRAM
 # Power-up from the startup bench at every corner and supply end, calibration

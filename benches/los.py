@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import csv
 import math
 import resource
 import sys
@@ -227,6 +228,16 @@ echo "los_end = $&los_level"
 
 # RUNS
 
+def write_steps(path, steps, level, deassert):
+    """Each bisection test, LOS at its end, and the two levels found, for the datasheet's transfer plot."""
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["test", "pins_mvpp", "los"])
+        writer.writerows((test, f"{pins * 1e3:.4g}", int(lost)) for test, pins, lost in steps)
+        writer.writerow(["assert_level", f"{level * 1e3:.4g}", ""])
+        writer.writerow(["deassert_level", f"{deassert * 1e3:.4g}", ""])
+
+
 def main():
     corner = model_fit.corner_from_environment()
     bits = prbs(7, int(1.2e-6 / UI))
@@ -249,9 +260,12 @@ def main():
 
     start = mid_bit(2 * UI)
 
+    steps = []
+
     def deasserts(pins):
         """LOS falls when the signal rises from nothing to pins."""
         lost, _ = block(f"deassert_{count['runs']}", [(0, 0.0), (start, pins * gain)], TEST)
+        steps.append(("rising", pins, lost))
         return not lost
 
     def stays_deasserted(pins):
@@ -260,10 +274,12 @@ def main():
         preset = PRESET_RATIO * max(pins, deassert)
         schedule = [(0, 0.0), (start, preset * gain), (change, pins * gain)]
         lost, _ = block(f"assert_{count['runs']}", schedule, change + TEST_ASSERT)
+        steps.append(("falling", pins, lost))
         return not lost
 
     deassert, _ = bisect(deasserts, *DEASSERT_BRACKET, SEARCH_STEPS)
     level, _ = bisect(stays_deasserted, *ASSERT_BRACKET, SEARCH_STEPS)
+    write_steps(corner.folder / "steps.csv", steps, level, deassert)
 
     # Assert and deassert times after 10 dB steps placed equidistant in dB about the levels.
     centre = math.sqrt(level * deassert) * gain

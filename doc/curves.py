@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
@@ -159,31 +160,34 @@ def timing(startup_run, link_run, data, png):
 
     shown = startup_run / "startup" / "tt_vdd_1.71" if (startup_run / "startup" / "tt_vdd_1.71").is_dir() else folders[0]
     ramp_time, (vdd, iref_pin, relative, vtail, vbt) = read_wrdata(shown / "startup_1us.dat", 5)
-    link_time, traces = read_wrdata(link_run / "link" / "tt" / "link_timing.dat", 10)
+    link_time, traces = read_wrdata(link_run / "link" / "tt" / "link_timing.dat", 11)
     reset, enable, short, done = traces[:4]
+    los = traces[10]
     supply = vdd.max()
-    codes = [code_value([logic_level(volts, supply) for volts in bits]) for bits in traces[4:].T]
+    codes = [code_value([logic_level(volts, supply) for volts in bits]) for bits in traces[4:10].T]
     # A code read while its bits switch is drawn as the code before it.
     held = []
     for code in codes:
         held.append(held[-1] if code is None and held else (float("nan") if code is None else code))
     codes = held
 
-    figure, axes = plt.subplots(5, 2, figsize=(9, 6), sharex="col", gridspec_kw={"hspace": 0.15})
+    figure, axes = plt.subplots(6, 2, figsize=(9, 7), sharex="col", gridspec_kw={"hspace": 0.15})
     left = [(vdd, "VDD (V)"), (iref_pin, "IREF pin (V)"), (relative, "I_ref / final"),
             (vtail, "vtail (V)"), (vbt, "trim vbt (V)")]
-    for (trace, label), panel in zip(left, axes[:, 0]):
+    for (trace, label), panel in zip(left, axes[:5, 0]):
         panel.plot(ramp_time * 1e6, trace, color="tab:blue")
         panel.set_ylabel(label, fontsize=8)
     axes[2, 0].set_ylim(0, 1.2)
     ready = waits[shown.name]["ready_after_vdd_us"] + ramp_time[(vdd >= 0.9 * supply).argmax()] * 1e6
-    for panel in axes[:, 0]:
+    for panel in axes[:5, 0]:
         panel.axvline(ready, color="tab:red", linewidth=0.8)
     axes[0, 0].set_title(f"Power-up, startup run {shown.name}, 1 us ramp", fontsize=9)
-    axes[-1, 0].set_xlabel("time (us)")
+    axes[4, 0].set_xlabel("time (us)")
+    axes[4, 0].xaxis.set_tick_params(labelbottom=True)
+    axes[5, 0].set_visible(False)
 
     right = [(reset, "RST_N (V)"), (enable, "CAL_EN (V)"), (short, "CAL_SHORT (V)"), (codes, "code"),
-             (done, "CAL_DONE (V)")]
+             (done, "CAL_DONE (V)"), (los, "LOS (V)")]
     for (trace, label), panel in zip(right, axes[:, 1]):
         if label == "code":
             panel.step(link_time * 1e6, trace, where="post", color="tab:blue")
@@ -191,9 +195,9 @@ def timing(startup_run, link_run, data, png):
         else:
             panel.plot(link_time * 1e6, trace, color="tab:blue")
         panel.set_ylabel(label, fontsize=8)
-    axes[0, 1].set_title("Calibration, link run at tt", fontsize=9)
+    axes[0, 1].set_title("Calibration and loss of signal, link run at tt", fontsize=9)
     axes[-1, 1].set_xlabel("time (us)")
-    axes[-1, 1].set_xlim(0, 1.7)
+    axes[-1, 1].set_xlim(0, link_time[-1] * 1e6)
     for panel in axes.flat:
         panel.grid(True, alpha=0.3)
         panel.tick_params(labelsize=7)
@@ -204,10 +208,64 @@ def timing(startup_run, link_run, data, png):
     return waits
 
 
+# LOSS OF SIGNAL AGAINST INPUT AMPLITUDE
+def read_steps(steps):
+    """Bisection tests of one los run folder as [(test, pins_mvpp, los)], and the assert and deassert levels."""
+    try:
+        handle = steps.open(newline="")
+    except OSError as error:
+        raise DataError(f"cannot read {steps}: {error.strerror}") from error
+    tests, levels = [], {}
+    with handle:
+        for record in csv.DictReader(handle):
+            try:
+                amplitude = float(record["pins_mvpp"])
+                if record["test"].endswith("_level"):
+                    levels[record["test"]] = amplitude
+                else:
+                    tests.append((record["test"], amplitude, int(record["los"])))
+            except (KeyError, TypeError, ValueError):
+                raise DataError(f"{steps}: unreadable row {record}") from None
+    if not tests or set(levels) != {"assert_level", "deassert_level"}:
+        raise DataError(f"{steps} holds no tests or lacks a level")
+    return tests, levels["assert_level"], levels["deassert_level"]
+
+
+def los_transfer(los_run, data, png):
+    tests, assert_level, deassert_level = read_steps(los_run / "los" / "tt" / "steps.csv")
+    write_csv(data, ["test", "pins_mvpp", "los"], tests + [("assert_level", assert_level, ""),
+                                                            ("deassert_level", deassert_level, "")])
+    low = min([amplitude for _, amplitude, _ in tests] + [assert_level]) / 1.2
+    high = max([amplitude for _, amplitude, _ in tests] + [deassert_level]) * 1.2
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.semilogx([low, deassert_level, deassert_level, high], [1, 1, 0, 0], color="tab:blue",
+                  label=f"rising, deasserts at {deassert_level:.2f} mVpp")
+    axes.semilogx([high, assert_level, assert_level, low], [0.02, 0.02, 0.98, 0.98], color="tab:orange",
+                  linestyle="--", label=f"falling, asserts at {assert_level:.2f} mVpp")
+    for test, colour, marker in (("rising", "tab:blue", "o"), ("falling", "tab:orange", "s")):
+        points = [(amplitude, los) for name, amplitude, los in tests if name == test]
+        axes.semilogx([amplitude for amplitude, _ in points], [los for _, los in points], marker, color=colour,
+                      fillstyle="none", label=f"{test} signal, bisection tests")
+    axes.set_yticks([0, 1])
+    axes.set_ylim(-0.2, 1.2)
+    plain = matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}")
+    axes.xaxis.set_major_formatter(plain)
+    axes.xaxis.set_minor_formatter(plain)
+    axes.set_xlabel("input amplitude at the pins (mVpp)")
+    axes.set_ylabel("LOS")
+    axes.set_title("LOS against amplitude, PRBS7 at 2.5 Gb/s, tt, los bench, core extracted", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="center left")
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, inputs in (("swing", ["values"]), ("temperature", ["values"]), ("timing", ["startup", "link"])):
+    for name, inputs in (("swing", ["values"]), ("temperature", ["values"]), ("timing", ["startup", "link"]),
+                         ("los", ["run"])):
         command = commands.add_parser(name)
         for argument in inputs:
             command.add_argument(argument, type=Path)
@@ -220,6 +278,8 @@ def main():
             swing(arguments.values, arguments.data, arguments.png)
         elif arguments.command == "temperature":
             temperature(arguments.values, arguments.data, arguments.png)
+        elif arguments.command == "los":
+            los_transfer(arguments.run, arguments.data, arguments.png)
         else:
             waits = timing(arguments.startup, arguments.link, arguments.data, arguments.png)
             for folder, figures in waits.items():

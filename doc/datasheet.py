@@ -19,6 +19,8 @@ RUNS = {
     "logic": "signoff sim of the logic bench, the RTL around the model and the Icarus reset test, no transistor corner",
     "flow": "signoff sim of the flow bench, the stock OpenROAD flow at its own slow and fast corners",
     "model_spread": "make model-spread, 200 offsets through the model and the logic at tt",
+    "los": "make datasheet-los, signoff sim of the los, los_cid and link benches, every corner and draw, "
+           "the core extracted",
 }
 
 # Runs of the pin and interface figures, the curves and the timing diagram. The
@@ -30,6 +32,7 @@ OPTIONAL_RUNS = {
     "curve_temperature": "make curve-temperature, signoff sim of the ac bench from -40 to 85 C at tt, "
                          "the core extracted",
     "timing": "make timing, waits read from the startup bench's 1 us ramp at every corner and supply end",
+    "curve_los": "make curve-los, signoff sim of the los bench at tt, the core extracted",
 }
 INTERFACE_BENCHES = ("pins", "logic_pins")
 INTERFACE_ROWS = ("power_corners",)
@@ -42,6 +45,7 @@ SOURCES = {
     "logic.unknown_outputs": "RTL and gate netlist (Icarus)",
     "flow": "routed logic (OpenROAD)",
     "core_ac": "extraction (core alone)",
+    "los": "detector at mid, gain to mid with the core extracted",
     "dasla_core": "layout",
 }
 
@@ -132,11 +136,26 @@ def run_of(spec):
     if spec["config"] == "signoff/dasla_core.toml":
         return "core"
     bench = spec["figure"].split(".")[0]
+    if bench in ("los", "los_cid") or spec["figure"].startswith("link.los_"):
+        return "los"
     return bench if bench in ("logic", "flow") else "extracted"
 
 
 def is_interface(spec):
     return spec["figure"].split(".")[0] in INTERFACE_BENCHES or spec["name"] in INTERFACE_ROWS
+
+
+def unmeasured(run):
+    """Rows, by their about text, that signoff's table.md of a run marks as not measured."""
+    path = ROOT / "doc/runs" / run / "table.md"
+    if not path.is_file():
+        return set()
+    rows = set()
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) > 2 and cells[-1].startswith("not measured"):
+            rows.add(cells[0])
+    return rows
 
 
 def spec_table(specs, runs):
@@ -149,10 +168,15 @@ def spec_table(specs, runs):
             continue
         run = run_of(spec)
         values = runs[run].get(spec["name"])
+        about = spec.get("about", spec["name"])
+        # A row that signoff itself reports as not measured, because some of its runs failed, is listed as such.
+        if not values and about in unmeasured(run):
+            lines.append(f"| {about} | {limit_text(spec)} | | | | {spec.get('unit', '')} | not measured | {run} "
+                         f"| {source_of(spec)} |")
+            continue
         if not values:
             fail(f"row {spec['name']} has no value in doc/runs/{run}/values.csv")
         low, typical, high = spread(values)
-        about = spec.get("about", spec["name"])
         lines.append(
             f"| {about} | {limit_text(spec)} | {number(low)} | {number(typical)} | {number(high)} "
             f"| {spec.get('unit', '')} | {status(spec, low, high)} | {run} | {source_of(spec)} |"

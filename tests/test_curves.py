@@ -70,3 +70,21 @@ def test_timing_without_the_link_run_fails(tmp_path):
     (tmp_path / "startup").mkdir()
     with pytest.raises(DataError, match="startup_1us.dat"):
         curves.timing(tmp_path, tmp_path, tmp_path / "timing.csv", tmp_path / "timing.png")
+
+
+def test_los_transfer_reads_the_bisection_tests(tmp_path):
+    folder = tmp_path / "los" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "steps.csv").write_text("test,pins_mvpp,los\nrising,6.6,0\nrising,5.2,1\nfalling,4.9,0\nfalling,3.8,1\n"
+                                      "assert_level,4.3,\ndeassert_level,5.9,\n")
+    tests, assert_level, deassert_level = curves.read_steps(folder / "steps.csv")
+    assert tests == [("rising", 6.6, 0), ("rising", 5.2, 1), ("falling", 4.9, 0), ("falling", 3.8, 1)]
+    assert (assert_level, deassert_level) == (4.3, 5.9)
+    curves.los_transfer(tmp_path, tmp_path / "los.csv", tmp_path / "los.png")
+    assert (tmp_path / "los.png").stat().st_size > 0
+
+
+def test_los_transfer_without_levels_fails(tmp_path):
+    (tmp_path / "steps.csv").write_text("test,pins_mvpp,los\nrising,6.6,0\n")
+    with pytest.raises(DataError, match="lacks a level"):
+        curves.read_steps(tmp_path / "steps.csv")

@@ -79,7 +79,7 @@ The gain core is drawn and extracted. The other leaf blocks are simulated from t
 
 ![Power-up and calibration timing](timing.png)
 
-The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red line marks the point where the reference and both loops have settled. The right column is the link bench at tt from its operating point, where the bench releases RST_N at 20 ns and raises CAL_EN at 60 ns (run timing, both from `make timing`).
+The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red line marks the point where the reference and both loops have settled. The right column is the link bench at tt from its operating point, where the bench releases RST_N at 20 ns and raises CAL_EN at 60 ns (run timing, both from `make timing`). LOS is forced high while CAL_SHORT is high. The pins carry no signal until 1749.2 ns, when PRBS7 at 10 mVpp starts, and LOS falls about 23 ns later and stays low. Before the search LOS reads the change from the code at the operating point to code 32 at reset as a signal, so it is not valid until CAL_SHORT has risen once.
 
 {timing}
 
@@ -101,6 +101,10 @@ The output swing of the prbs bench against the amplitude at the pins, PRBS7 at 2
 ![Gain and bandwidth against temperature](curve_temperature.png)
 
 The gain and -3 dB bandwidth of the ac bench from -40 to 85 C at tt process, 1.8 V and vicm 1.2 V (run curve_temperature, transistors with the core extracted).
+
+![LOS against input amplitude](curve_los.png)
+
+LOS against the amplitude at the pins at tt, with the signal rising from nothing and falling from above the deassert level. The points are the bisection tests of the los bench, each LOS at the end of its test, and the lines join the levels it found (run curve_los, the detector driven at mid through mid's own resistance, with the gain to mid from the chain with the core extracted).
 
 ## Plots
 

@@ -109,10 +109,12 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 - **logic**: signoff sim of the logic bench, the RTL around the model and the Icarus reset test, no transistor corner.
 - **flow**: signoff sim of the flow bench, the stock OpenROAD flow at its own slow and fast corners.
 - **model_spread**: make model-spread, 200 offsets through the model and the logic at tt.
+- **los**: make datasheet-los, signoff sim of the los, los_cid and link benches, every corner and draw, the core extracted.
 - **pins**: make datasheet-pins, signoff sim of the pins, logic_pins and power benches at every corner, the core extracted.
 - **curve_swing**: make curve-swing, signoff sim of the prbs bench over the input amplitude, the core extracted.
 - **curve_temperature**: make curve-temperature, signoff sim of the ac bench from -40 to 85 C at tt, the core extracted.
 - **timing**: make timing, waits read from the startup bench's 1 us ramp at every corner and supply end.
+- **curve_los**: make curve-los, signoff sim of the los bench at tt, the core extracted.
 
 | Row | Limit | Min | Typ | Max | Unit | Status | Run | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -153,6 +155,19 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | Start-up time of the reference from VDD at 90%, ramps of 1 and 100 us | 5 max | 0.8494 | 1.255 | 1.47 | us | met | extracted | transistors, core extracted |
 | Start-up time of the reference from VDD at 90%, every draw | 5 max | 1.045 |  | 1.487 | us | met | extracted | transistors, core extracted |
 | Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched, every draw | 50 min | 72.33 | 123.6 | 175.4 | mV | met | extracted | transistors, core extracted |
+| LOS assert level at the pins, signal falling | 3.5 to 7 | 4.824 | 4.824 | 6.165 | mV | met | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert level at the pins, signal rising | 9.5 max | 6.955 | 6.955 | 7.893 | mV | met | los | detector at mid, gain to mid with the core extracted |
+| LOS hysteresis, 20 log of deassert over assert level | 2 to 6 | 1.597 | 3.177 | 3.477 | dB | missed | los | detector at mid, gain to mid with the core extracted |
+| LOS assert time after a 10 dB step down | 1 max | 0.06538 | 0.08418 | 0.1403 | us | met | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert time after a 10 dB step up | 1 max | 0.01736 | 0.01848 | 0.02401 | us | met | los | detector at mid, gain to mid with the core extracted |
+| LOS assert level at the pins, every draw | 3.5 to 7 | | | | mV | not measured | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert level at the pins, every draw | 9.5 max | | | | mV | not measured | los | detector at mid, gain to mid with the core extracted |
+| LOS hysteresis, every draw | 2 to 6 | | | | dB | not measured | los | detector at mid, gain to mid with the core extracted |
+| Supply power of the loss-of-signal detector, idle | 0.5 max | 0.3897 | 0.3897 | 0.3897 | mW | met | los | detector at mid, gain to mid with the core extracted |
+| LOS high throughout calibration, 1 if so | 1 min | 1 | 1 | 1 |  | met | los | transistors, core extracted |
+| LOS edges after its first fall following CAL_DONE, PRBS7 at 10 mVpp | 0 max | 0 | 0 | 0 |  | met | los | transistors, core extracted |
+| CAL_DONE to LOS low for good, data arriving 1749.2 ns into the run | no limit | 322.1 | 322.1 | 354.6 | ns | measured | los | transistors, core extracted |
+| LOS edges through 72 identical bits each way at 10 mVpp, after its first fall | 0 max | 0 | 0 | 0 |  | met | los | transistors, core extracted |
 | Effective capacitance of each side of x1, the input stage output | no limit | 196.4 |  | 196.4 | fF | measured | extracted | transistors, core extracted |
 | Effective capacitance of each side of mid, between the Cherry-Hooper stages | no limit | 92.3 |  | 92.3 | fF | measured | extracted | transistors, core extracted |
 | Effective capacitance of each side of x3, the core output | no limit | 84.85 |  | 84.85 | fF | measured | extracted | transistors, core extracted |
@@ -189,7 +204,7 @@ The gain core is drawn and extracted. The other leaf blocks are simulated from t
 
 ![Power-up and calibration timing](timing.png)
 
-The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red line marks the point where the reference and both loops have settled. The right column is the link bench at tt from its operating point, where the bench releases RST_N at 20 ns and raises CAL_EN at 60 ns (run timing, both from `make timing`).
+The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red line marks the point where the reference and both loops have settled. The right column is the link bench at tt from its operating point, where the bench releases RST_N at 20 ns and raises CAL_EN at 60 ns (run timing, both from `make timing`). LOS is forced high while CAL_SHORT is high. The pins carry no signal until 1749.2 ns, when PRBS7 at 10 mVpp starts, and LOS falls about 23 ns later and stays low. Before the search LOS reads the change from the code at the operating point to code 32 at reset as a signal, so it is not valid until CAL_SHORT has risen once.
 
 | Event | Time | Run |
 |---|---|---|
@@ -217,6 +232,10 @@ The output swing of the prbs bench against the amplitude at the pins, PRBS7 at 2
 ![Gain and bandwidth against temperature](curve_temperature.png)
 
 The gain and -3 dB bandwidth of the ac bench from -40 to 85 C at tt process, 1.8 V and vicm 1.2 V (run curve_temperature, transistors with the core extracted).
+
+![LOS against input amplitude](curve_los.png)
+
+LOS against the amplitude at the pins at tt, with the signal rising from nothing and falling from above the deassert level. The points are the bisection tests of the los bench, each LOS at the end of its test, and the lines join the levels it found (run curve_los, the detector driven at mid through mid's own resistance, with the gain to mid from the chain with the core extracted).
 
 ## Plots
 
