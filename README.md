@@ -353,6 +353,7 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 | dasla_swing | vdd vss vbn vsw vtail vcas rp | a loop amplifier that drives vtail until the replica's load drop, vdd - rp, equals V_sw = vdd - vsw, and the cascode gate line vcas for the replica and the driver: a narrow diode (four fingers of W 0.48 um, L 1.5 um) fed through a PMOS mirror by one 8 um tail finger on vtail, with a 40 x 40 um MIM capacitor |
 | dasla_ref | vdd vss vsw tap_hi tap_lo vpg | Banba bandgap on the kit's pnp at 1:8 with a start-up, giving vsw and the trim replica's taps; vpg is its mirror gate line, for the copy of I_ref in dasla_los |
 | dasla_latch | vdd vss clk inp inn comp | StrongARM latch with a NOR SR latch that holds comp through reset |
+| dasla_los | vdd vss vbn cal_short inp inn los vpg | loss-of-signal detector on mid, hand-written in `spice/dasla_los.sp` (`doc/los.md`) |
 | dasla | VDD VSS INP INN OUTP OUTN IREF CAL_SHORT CODE5..CODE0 LATCH_CLK COMP LOS | analog top, `spice/dasla.sp` |
 | dasla_cal | clk rst_n cal_en comp, code[5:0] cal_short latch_clk cal_done | successive-approximation search, `rtl/dasla_cal.sv` |
 
@@ -398,7 +399,7 @@ Adding the mismatch instances of the DAC's replica, the swing cell and the refer
 
 ## Loss of signal
 
-dasla_los is built and benched alone (`doc/los.md`); it is not yet in the SPICE top. It adds the ports midp and midn to dasla_core and vpg to dasla_ref. At the five corners with the core extracted it asserts at 4.82 to 6.17 mVpp and deasserts at 6.96 to 7.89 mVpp at the pins within 140 ns, at 0.390 mW at tt, but its hysteresis is 1.60 dB at ss_cold and its mismatch spread misses the draw rows (`signoff/pending`).
+dasla_los (`doc/los.md`) is placed in the SPICE top on midp and midn of dasla_core, with vpg from dasla_ref, and drives the top's LOS port. The tap adds 4.6 fF to each side of mid and takes the chain's least bandwidth from 1.883 to 1.872 GHz (ss_hot, 1.71 V, vicm 1.1 V). In the link bench LOS is high throughout calibration and falls 23 to 56 ns after the data arrives, with no edge after it at any corner, and 72 identical bits each way at 10 mVpp leave it low at tt. On its own bench, at the five corners with the core extracted it asserts at 4.82 to 6.17 mVpp and deasserts at 6.96 to 7.89 mVpp at the pins within 140 ns, at 0.390 mW at tt, but its hysteresis is 1.60 dB at ss_cold and its mismatch spread misses the draw rows (`signoff/pending`).
 
 ## Layout of the repository
 

@@ -40,6 +40,49 @@ Two ff_hot draws (6 and 7) stopped because LOS did not follow both timing steps.
 
 The reference's loop with a dummy of the new copy on vpg gives 80.3 degrees of phase margin and one operating point at tt, and the start-up bench 1.31 us at most at tt (`signoff sim signoff/dasla.toml ref_loop startup --corner tt`).
 
-The capacitance that the tap adds to mid and the chain's bandwidth with it in place were not run; the buffer's gates are estimated at about 7 fF a side. A los run costs 20 to 34 CPU seconds at a corner or draw on the loaded machine (cpu_s, the bench's own figure), so 45 runs are 15 to 25 CPU minutes, over the 12 minutes budgeted.
+A los run costs 20 to 34 CPU seconds at a corner or draw on the loaded machine (cpu_s, the bench's own figure), so 45 runs are 15 to 25 CPU minutes, over the 12 minutes budgeted.
 
 The planted fault (tests/faults/los_step_swapped.patch) swaps the step switches, and a scratch run of the los bench at tt on the schematic core gave 0.51 dB of hysteresis with it (6.36 and 6.74 mVpp), under the 2 dB row.
+
+## In place
+
+dasla_los is placed in the analog top (`spice/dasla.sp`, instance xlos) on midp and midn of dasla_core, with vbn from dasla_bias, vpg from dasla_ref and CAL_SHORT from the logic, and LOS is a port of dasla. Every chain bench therefore carries the detector. The figures below have the core and the driver extracted and the other leaves as schematics.
+
+The tap loads mid with the buffer pair's gates. At the point of least bandwidth (ss_hot, 1.71 V, vicm 1.1 V) we ran the ac and node_caps benches on the tree before and after the placement:
+
+| Figure | Without the tap | With the tap | Runs |
+|---|---|---|---|
+| -3 dB bandwidth of the chain | 1.8828 GHz | 1.8723 GHz | build/runs/ac_base, build/runs/ac_tap |
+| Gain of the chain | 42.126 dB | 42.126 dB | the same |
+| Capacitance of each side of mid at 2 GHz | 92.69 fF | 97.32 fF | build/runs/node_caps_base, build/runs/node_caps_tap |
+
+The command was `signoff sim signoff/dasla.toml ac --corner ss_hot --at vdd=1.71 --at vicm=1.1` (and node_caps at the same point). The tap adds 4.6 fF to each side of mid, under the 7 fF we estimated, and costs 10.5 MHz of bandwidth, which leaves 72 MHz over the 1.8 GHz design target.
+
+### Link bench
+
+The link bench (`benches/link.sp`) saves LOS, and `benches/link_post.py` reads it with CAL_SHORT and CAL_DONE:
+
+- los_during_cal is 1 when LOS is high at every point while CAL_SHORT is high, from 5 ns after its rising edge.
+- los_valid_after_cal_ns is the time from CAL_DONE to the LOS fall after which it stays low.
+- los_toggles counts LOS edges after its first fall following CAL_DONE, up to the end of the run.
+
+A LOS that ends the run high fails the bench, so the toggle count cannot pass on a detector that never deasserts. The pins carry no signal (zero differential) until 1749.2 ns, one PRBS7 period before the compared window, and the run still ends at 1902 ns. Data from 1495.2 ns, just after CAL_DONE, gave 2.6 times the points of the old run and two to three times its CPU time, while this start adds 26% of points and 28% of CPU time (plain ngspice on copies of the tt run deck at the same moment: 21.9 CPU-s before, 28.1 CPU-s after). LOS is then low for the last 97 ns (ss_cold) to 129 ns (tt) of the run, three to four time constants of the 35 ns filter but a fraction of the 600 ns coupling. With the pins at zero before the data there is no DC step for the coupling to settle, only the residual offset and the calibration unit's half LSB that leave the chain when CAL_SHORT falls, together under 1 mV at the pins against the data's 5 mV peak.
+
+| Corner | Bit errors | los_during_cal | los_valid_after_cal_ns | LOS after the data starts | los_toggles |
+|---|---|---|---|---|---|
+| tt | 0 | 1 | 322.1 | 23.4 ns | 0 |
+| ss_cold | 0 | 1 | 354.6 | 55.9 ns | 0 |
+| ss_hot | 0 | 1 | 328.8 | 30.1 ns | 0 |
+| ff_cold | 0 | 1 | 336.3 | 37.6 ns | 0 |
+| ff_hot | 0 | 1 | 327.3 | 28.6 ns | 0 |
+
+The runs are `signoff sim signoff/dasla.toml link --corner tt` (build/runs/link_los_tt) and the same at the four other corners (build/runs/link_los_corners). CAL_DONE rises at 1450.5 ns at every corner, so the data arrives 298.7 ns after it. ss_cold deasserts slowest because its deassert level (7.41 mVpp) is closest to the 10 mVpp of the data. The search ends on code 32 at every corner, as before.
+
+CAL_SHORT falls 200 ns before CAL_DONE, when the logic releases the input for its last two cycles. From then on LOS follows the pins, and it stays high until the data arrives. Before the search LOS is not valid: the logic's outputs start at code 0 in the operating point and reset loads code 32 within 1 ns, a step of 32 codes at mid that the detector takes for a signal, so LOS falls at 13 ns and rises again with CAL_SHORT at 352 ns.
+
+### Consecutive identical digits
+
+The los_cid bench (`benches/los_cid.sp`, post `benches/los_cid_post.py`) starts from the calibrated state at tt without the search: code 32, where the link bench's search ends there, is held by sources, and CAL_SHORT is high in the operating point and falls at 20 ns. PRBS7 at 10 mVpp starts at 30 ns. After two periods come 72 ones, two periods, 72 zeros and two more periods (`build/stim/prbs7_cid.sp`, `make_stimulus.py --cid 72`, where the pattern's own bits next to each run count towards its 72). The post fails unless LOS is low before the first run, and it counts LOS edges from its first fall to the end at 392 ns.
+
+At tt LOS falls at 52 ns and makes no edge after it (`signoff sim signoff/dasla.toml los_cid --corner tt`, build/runs/los_cid_tt, 20.3 CPU-s). A run of 28.8 ns holds the coupled level, which droops by under 5% in the 600 ns coupling, so the rectifier sees nearly the level of the data.
+
