@@ -388,6 +388,15 @@ With the current comparator's output node left at high impedance, a current diff
 The first replica copied the tap buffer's gm R as well as the input pair's and CH1's transconductor's, each at L = 2 um and the real device's current per square. Against the gain from the pins to mid it over-tracked: the assert level was 6.86 mVpp at ss_cold against 5.05 mVpp at tt, and 4.47 mVpp at ss_hot and ff_hot (schematic core, scratch runs of the los bench). A long replica's gm follows mobility more than a velocity-saturated 0.15 um device does.
 - Fix: the tap's stage is left out of the replica, which then spans the corners within one step of the level search, and its loads take the gain back. Lengthening the replica to L = 4 um for matching gave an assert level of 8 mVpp at ss_cold again and was not kept.
 
+## Loss-of-signal detector: hysteresis compressed at ss_cold
+
+With the assert threshold on five units of the step (23.5 mV of drive into the replica) and the deassert threshold on seven (32.9 mV), the hysteresis was 2.91 to 3.48 dB at four corners but 1.60 dB at ss_cold (assert 6.17, deassert 7.41 mVpp; `signoff sim signoff/dasla.toml los --corner ss_cold`). The replica's L = 2 um lvt pairs run near weak inversion when cold, where a 33 mV drive already sits on the bend of tanh, so the larger drive comes out relatively smaller and the two thresholds close up.
+- Fix: four units for the assert threshold and six for the deassert, a ratio of 3.5 dB, with a 5.3 mV unit and longer CH1 replica loads (L 488 um) so that the levels stay near 4.7 and 7 mVpp at tt. The filter capacitor went from 35 x 35 um to 15 x 15 um, 22 ns instead of 35 ns with the diode, which brought the assert time from 140 ns to 48 ns at most. The hysteresis is 3.16 to 3.97 dB at the five corners and 2.15 to 5.07 dB over 20 draws at each (doc/los.md, "Results").
+
 ## Loss-of-signal detector: mismatch spread over its budget
 
-On 20 draws at tt, `signoff sim signoff/dasla.toml los --corner tt --samples 20` gave assert levels of 3.0 to 6.55 mVpp and hysteresis of 2.16 to 5.11 dB, and at ff_hot 3.14 to 8.0 mVpp and deassert levels up to 10.49 mVpp, with two draws that never met both timing steps (see doc/los.md). The hand budget in `spice/dasla_los.sp` puts the mismatch near 12% of the threshold (1 dB) at 1 sigma, three times the budget, from the replica pairs (6.6 and 7.3%) and the rectifier (6.5%). Larger replica and rectifier devices at the same current moved the tracking instead (the L = 4 um replica above; rectifier devices of 16/1 um raised the levels by 1.4 dB and left 1 dB of hysteresis at ss_cold). The draw rows stay in `signoff/pending`.
+Three designs were tried against the draw rows (20 draws at tt and at ff_hot, assert 3.5 to 7 mVpp, deassert at most 9.5 mVpp):
+1. The first replica and rectifier: 20 draws at tt gave assert levels of 3.0 to 6.55 mVpp and hysteresis of 2.16 to 5.11 dB, and at ff_hot 3.14 to 8.0 mVpp and deassert levels up to 10.49 mVpp, with two draws that never met both timing steps. The hand budget in `spice/dasla_los.sp` puts the mismatch near 12% of the threshold (1 dB) at 1 sigma, three times the budget, from the replica pairs (6.6 and 7.3%) and the rectifier (6.5%).
+2. Larger replica and rectifier devices at the same current moved the tracking instead: the L = 4 um replica gave 8 mVpp at ss_cold (above), and rectifier devices of 16/1 um raised the levels by 1.4 dB and left 1 dB of hysteresis at ss_cold.
+3. The six-over-four step of the entry above: every draw at tt meets the assert and deassert rows (3.89 to 6.55 and 5.94 to 8.41 mVpp) and every draw at the five corners meets the hysteresis row, but draw 4 at ff_hot ends both searches on their upper edges (over 8 and 11 mVpp) and the spread at ff_hot is still 1.04 mVpp at 1 sigma on the assert level.
+The assert and deassert draw rows stay in `signoff/pending` with these figures. Closing them needs a detector whose own offset is trimmed, for example nulled while cal_short holds the coupling, or replica and rectifier devices of about four times the area at the same tracking, which the 0.5 mW budget does not leave room for.

@@ -1,6 +1,6 @@
 # Loss-of-signal detector
 
-dasla_los (`spice/dasla_los.sp`) senses mid, between the two Cherry-Hooper stages, and drives LOS high when the signal at the pins falls below its assert level. A differential pair with resistor loads buffers mid, so mid carries only that pair's gates, and it gives the rectifier about 8 dB of gain with an output common mode that does not move with the signal. The buffer's outputs are AC-coupled (1 pF, 600 kohm, 600 ns) onto two of four matched lvt devices that share one tail. The other two take a DC threshold from a gain replica: a copy of I_ref (mirror gate line vpg of dasla_ref) in a res_high_po string gives a flat step, which drives copies of the input pair and of CH1's transconductor at their current per square with loads of the chain's resistor kind. Whichever pair carries more than half of the tail decides, after a 35 ns filter, a current comparator and a transimpedance inverter. LOS selects five or seven units of the step, which is the hysteresis. While cal_short is high LOS is forced high and the coupled nodes are held at their bias.
+dasla_los (`spice/dasla_los.sp`) senses mid, between the two Cherry-Hooper stages, and drives LOS high when the signal at the pins falls below its assert level. A differential pair with resistor loads buffers mid, so mid carries only that pair's gates, and it gives the rectifier about 8 dB of gain with an output common mode that does not move with the signal. The buffer's outputs are AC-coupled (1 pF, 600 kohm, 600 ns) onto two of four matched lvt devices that share one tail. The other two take a DC threshold from a gain replica: a copy of I_ref (mirror gate line vpg of dasla_ref) in a res_high_po string gives a flat step, which drives copies of the input pair and of CH1's transconductor at their current per square with loads of the chain's resistor kind. Whichever pair carries more than half of the tail decides, after a 22 ns filter, a current comparator and a transimpedance inverter. LOS selects four or six units of the step, which is the hysteresis. While cal_short is high LOS is forced high and the coupled nodes are held at their bias.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -17,26 +17,27 @@ dasla_los (`spice/dasla_los.sp`) senses mid, between the two Cherry-Hooper stage
 
 ## Results
 
-Five corners, core extracted (`signoff sim signoff/dasla.toml los --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, run folder build/los_corners):
+Five corners and 20 draws at each, core and driver extracted, the other leaves as schematics (`signoff sim signoff/dasla.toml los --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, 105 runs):
 
 | Corner | Gain to mid | Assert | Deassert | Hysteresis | Assert time | Deassert time | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 24.39 dB | 4.82 mVpp | 6.96 mVpp | 3.18 dB | 84 ns | 18 ns | 0.390 mW |
-| ss_cold | 26.93 dB | 6.17 mVpp | 7.41 mVpp | 1.60 dB | 140 ns | 24 ns | 0.301 mW |
-| ss_hot | 24.78 dB | 4.97 mVpp | 6.96 mVpp | 2.91 dB | 140 ns | 21 ns | 0.339 mW |
-| ff_cold | 23.24 dB | 5.45 mVpp | 7.89 mVpp | 3.21 dB | 65 ns | 20 ns | 0.375 mW |
-| ff_hot | 20.85 dB | 5.29 mVpp | 7.89 mVpp | 3.48 dB | 86 ns | 17 ns | 0.415 mW |
+| tt | 24.39 dB | 4.68 mVpp | 6.96 mVpp | 3.44 dB | 36 ns | 20 ns | 0.389 mW |
+| ss_cold | 26.93 dB | 4.27 mVpp | 6.74 mVpp | 3.97 dB | 41 ns | 25 ns | 0.299 mW |
+| ss_hot | 24.78 dB | 4.54 mVpp | 6.53 mVpp | 3.16 dB | 48 ns | 22 ns | 0.339 mW |
+| ff_cold | 23.24 dB | 5.62 mVpp | 8.41 mVpp | 3.49 dB | 34 ns | 19 ns | 0.373 mW |
+| ff_hot | 20.85 dB | 5.62 mVpp | 8.15 mVpp | 3.22 dB | 37 ns | 16 ns | 0.416 mW |
 
-The levels span 4.82 to 6.17 mVpp while the gain to mid spans 6.1 dB, so the replica tracks the gain to within about +1.1 dB and -0.3 dB of tt. The search steps are 0.27 dB. Hysteresis is under its 2 dB row at ss_cold.
+The levels span 4.27 to 5.62 mVpp while the gain to mid spans 6.1 dB, so the replica tracks the gain to within about -0.8 dB and +1.6 dB of tt. The search steps are 0.27 dB.
 
-Mismatch, 20 draws a corner, from the bench before the assert test was lengthened to 250 ns (100 ns, runs build/los_tt_draws and build/los_ffhot_draws):
-
-| Corner | Assert | Deassert | Hysteresis |
+| Corner, 20 draws | Assert | Deassert | Hysteresis |
 |---|---|---|---|
-| tt | 3.0 to 6.55 mVpp | 5.40 to 8.41 mVpp | 2.16 to 5.11 dB |
-| ff_hot, 18 draws | 3.14 to 8.0 mVpp | 6.33 to 10.49 mVpp | 1.91 to 6.08 dB |
+| tt | 3.89 to 6.55 mVpp | 5.94 to 8.41 mVpp | 2.16 to 3.95 dB |
+| ss_cold | 3.55 to 5.45 mVpp | 5.75 to 7.89 mVpp | 3.21 to 4.48 dB |
+| ss_hot | 3.55 to 6.36 mVpp | 5.75 to 8.15 mVpp | 2.15 to 4.19 dB |
+| ff_cold | 4.68 to 7.64 mVpp | 7.41 to 10.16 mVpp | 2.48 to 4.27 dB |
+| ff_hot | 3.89 to 8 mVpp | 6.74 to 11 mVpp | 2.68 to 5.07 dB |
 
-Two ff_hot draws (6 and 7) stopped because LOS did not follow both timing steps. The mismatch is about 1 dB at 1 sigma, three times the budget written in the netlist, and the draw rows are not met.
+The draw rows hold tt and ff_hot, where the spread is widest (assert sigma 0.62 and 1.04 mVpp). Draw 4 at ff_hot ends both searches on the upper edge of their brackets (8 and 11 mVpp), so its levels lie above them, and it misses the assert and deassert draw rows; every other draw at tt and ff_hot meets them. The hysteresis meets its row on every draw. ff_cold, which no draw row holds, reaches 7.64 and 10.16 mVpp. The mismatch is about 1.1 dB at 1 sigma at tt, three times the budget written in the netlist.
 
 The reference's loop with a dummy of the new copy on vpg gives 80.3 degrees of phase margin and one operating point at tt, and the start-up bench 1.31 us at most at tt (`signoff sim signoff/dasla.toml ref_loop startup --corner tt`).
 
