@@ -281,25 +281,39 @@ def main():
     half = corner.vdd / 2
     deassert_time = first_crossing(time, los, up, half, rising=False)
     assert_time = first_crossing(time, los, down, half, rising=True)
+    # A level on an edge of its bracket lies beyond it, so the hysteresis between the two
+    # is unknown, and a timing test that LOS does not follow gives no time. Each is left
+    # out of the report with its reason on stderr, which the rows that read it count as a
+    # run without a value; the levels are still reported.
+    missing = []
     if los[np.searchsorted(time, up) - 1] < half:
-        raise DataError("timing: LOS was low before the step up, at the lower level")
-    if deassert_time is None or assert_time is None:
-        raise DataError("timing: LOS did not follow both 10 dB steps within the run")
+        missing.append("timing: LOS was low before the step up, at the lower level")
+    elif deassert_time is None or assert_time is None:
+        missing.append("timing: LOS did not follow both 10 dB steps within the run")
+    timed = not missing
+    edges = [f"{name} level on the bracket edge {value * 1e3:g} mVpp"
+             for name, value, bracket in (("assert", level, ASSERT_BRACKET), ("deassert", deassert, DEASSERT_BRACKET))
+             if value in bracket]
+    if edges:
+        missing.append("hysteresis: " + ", ".join(edges))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    model_fit.report({
+    figures = {
         "gain_to_mid_db": 20 * math.log10(gain),
         "mid_source_ohm": source,
         "assert_mvpp": level * 1e3,
         "deassert_mvpp": deassert * 1e3,
-        "hysteresis_db": 20 * math.log10(deassert / level),
-        "assert_mid_mvpp": level * gain * 1e3,
-        "assert_time_us": assert_time * 1e6,
-        "deassert_time_us": deassert_time * 1e6,
-        "power_mw": power,
-        "block_runs": count["runs"],
-        "cpu_s": usage.ru_utime + usage.ru_stime,
-    })
+    }
+    if not edges:
+        figures["hysteresis_db"] = 20 * math.log10(deassert / level)
+    figures["assert_mid_mvpp"] = level * gain * 1e3
+    if timed:
+        figures["assert_time_us"] = assert_time * 1e6
+        figures["deassert_time_us"] = deassert_time * 1e6
+    figures.update({"power_mw": power, "block_runs": count["runs"], "cpu_s": usage.ru_utime + usage.ru_stime})
+    model_fit.report(figures)
+    for reason in missing:
+        print(f"los: {reason}; not reported", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -49,8 +49,13 @@ XRS5 st4 st5 vss sky130_fd_pr__res_high_po W=1.41 L=2.9
 XRS6 st5 st6 vss sky130_fd_pr__res_high_po W=1.41 L=2.9
 XRSB st6 vss vss sky130_fd_pr__res_high_po W=0.69 L=420 ; sets the replica's input common mode near 1.15 V
 * Assert threshold on four units while LOS is low, deassert on six while it is high.
+* Transmission gates, so that drive is held at every level of LOS, the middle of a transition
+* included: with PMOS switches alone drive floated when both were near off, and the chain's
+* operating point at ff_cold then failed every gmin and source step.
 XMSS st4 los drive vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMSSN st4 losb drive vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMSB st6 losb drive vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMSBN st6 los drive vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * GAIN REPLICA, INPUT PAIR
 * The input pair's current per square, at L = 2 for matching; loads of the chain's resistor kind.
