@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import csv
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -30,9 +31,9 @@ SEARCH_STEPS = 5
 PRESET_RATIO = 10 ** (1.5 / 20)
 PRESET = 50e-9
 TEST = 100e-9                        # a deassert decision takes under 30 ns
-TEST_ASSERT = 250e-9                 # an assert decision took up to 140 ns at 5 dB below the level
+TEST_ASSERT = 150e-9                 # an assert decision takes under 50 ns at 5 dB below the level
 TIMING_SPAN_DB = 10.0
-TIMING_STEPS = (100e-9, 300e-9, 500e-9)
+TIMING_STEPS = (100e-9, 250e-9, 400e-9)
 
 
 # STIMULUS
@@ -272,32 +273,12 @@ def main():
     level, _ = bisect(stays_deasserted, *ASSERT_BRACKET, SEARCH_STEPS)
     write_steps(corner.folder / "steps.csv", steps, level, deassert)
 
-    # Assert and deassert times after 10 dB steps placed equidistant in dB about the levels.
-    centre = math.sqrt(level * deassert) * gain
-    high, low = centre * 10 ** (TIMING_SPAN_DB / 40), centre / 10 ** (TIMING_SPAN_DB / 40)
-    up, down, stop = (mid_bit(time) for time in TIMING_STEPS)
-    _, power = block("timing", [(0, 0.0), (start, low), (up, high), (down, low)], stop, record=True)
-    time, (los,) = read_wrdata(corner.folder / "timing" / "los.dat", 1)
-    half = corner.vdd / 2
-    deassert_time = first_crossing(time, los, up, half, rising=False)
-    assert_time = first_crossing(time, los, down, half, rising=True)
     # A level on an edge of its bracket lies beyond it, so the hysteresis between the two
-    # is unknown, and a timing test that LOS does not follow gives no time. Each is left
-    # out of the report with its reason on stderr, which the rows that read it count as a
-    # run without a value; the levels are still reported.
-    missing = []
-    if los[np.searchsorted(time, up) - 1] < half:
-        missing.append("timing: LOS was low before the step up, at the lower level")
-    elif deassert_time is None or assert_time is None:
-        missing.append("timing: LOS did not follow both 10 dB steps within the run")
-    timed = not missing
+    # is unknown; it is left out of the report with its reason on stderr, which the rows
+    # that read it count as a run without a value. The levels are still reported.
     edges = [f"{name} level on the bracket edge {value * 1e3:g} mVpp"
              for name, value, bracket in (("assert", level, ASSERT_BRACKET), ("deassert", deassert, DEASSERT_BRACKET))
              if value in bracket]
-    if edges:
-        missing.append("hysteresis: " + ", ".join(edges))
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "gain_to_mid_db": 20 * math.log10(gain),
         "mid_source_ohm": source,
@@ -307,13 +288,40 @@ def main():
     if not edges:
         figures["hysteresis_db"] = 20 * math.log10(deassert / level)
     figures["assert_mid_mvpp"] = level * gain * 1e3
-    if timed:
-        figures["assert_time_us"] = assert_time * 1e6
-        figures["deassert_time_us"] = deassert_time * 1e6
-    figures.update({"power_mw": power, "block_runs": count["runs"], "cpu_s": usage.ru_utime + usage.ru_stime})
+    missing = ["hysteresis: " + ", ".join(edges)] if edges else []
+
+    # Assert and deassert times after 10 dB steps placed equidistant in dB about the levels,
+    # and the detector's idle power, at the corners only: no row reads them on a mismatch
+    # draw, and the run costs an eighth of the bench.
+    if not mismatch_draw(corner):
+        centre = math.sqrt(level * deassert) * gain
+        high, low = centre * 10 ** (TIMING_SPAN_DB / 40), centre / 10 ** (TIMING_SPAN_DB / 40)
+        up, down, stop = (mid_bit(time) for time in TIMING_STEPS)
+        _, power = block("timing", [(0, 0.0), (start, low), (up, high), (down, low)], stop, record=True)
+        time, (los,) = read_wrdata(corner.folder / "timing" / "los.dat", 1)
+        half = corner.vdd / 2
+        deassert_time = first_crossing(time, los, up, half, rising=False)
+        assert_time = first_crossing(time, los, down, half, rising=True)
+        # A timing test that LOS does not follow gives no time, which is left out as above.
+        if los[np.searchsorted(time, up) - 1] < half:
+            missing.append("timing: LOS was low before the step up, at the lower level")
+        elif deassert_time is None or assert_time is None:
+            missing.append("timing: LOS did not follow both 10 dB steps within the run")
+        else:
+            figures["assert_time_us"] = assert_time * 1e6
+            figures["deassert_time_us"] = deassert_time * 1e6
+        figures["power_mw"] = power
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.update({"block_runs": count["runs"], "cpu_s": usage.ru_utime + usage.ru_stime})
     model_fit.report(figures)
     for reason in missing:
         print(f"los: {reason}; not reported", file=sys.stderr)
+
+
+def mismatch_draw(corner):
+    """Whether the run is a mismatch draw, from the kit's switch in the run's header."""
+    return re.search(r"^\.param MC_MM_SWITCH=1\b", corner.header.read_text(), re.M) is not None
 
 
 if __name__ == "__main__":

@@ -275,7 +275,7 @@ Findings 32 to 41 were made on the landed swing loop and gm-tracking trim, from 
 Review of loss of signal and the drawn driver
 ---------------------------------------------
 
-Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacitance that the gain path carries and the CI budget. The detector dasla_los is built and measured on its own bench (``benches/los.py``, with the pins-to-mid gain of the same corner and draw), and the driver is drawn with the swing replica beside it; the detector is not yet placed in the analog top, so the rows that need it in place stay in ``signoff/pending``.
+Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacitance that the gain path carries and the CI budget. The detector dasla_los is built, measured on its own bench (``benches/los.py``, with the pins-to-mid gain of the same corner and draw) and placed in the analog top on mid, and the driver is drawn with the swing replica beside it. The figures are from the clean-clone CI of the README (section CI).
 
 .. list-table::
    :header-rows: 1
@@ -290,27 +290,27 @@ Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacita
      - A full-wave rectifier reads a DC offset at the pins as a signal of twice its size, so LOS would never assert after the light goes.
      - LOS never asserts
      - The tap is AC-coupled through 1 pF and 600 kohm (600 ns), held at its bias while cal_short is high.
-     - los_assert, los_deassert and los_hysteresis rows at five corners and on 20 draws at tt and ff_hot. Not yet run after a calibration with +2 mV at the pins, which needs the detector in the top (pending row los_in_place).
+     - los_assert, los_deassert and los_hysteresis rows at five corners and on 20 draws at tt and ff_hot; in place, the link bench's los_toggles row (0 edges after calibration at every corner, with the TIA's offset and the trimmed residual at the pins) and los_cid_toggles (72 identical bits each way at tt). A run after a calibration with +2 mV added at the pins was not made.
    * - 28
      - Every addition loads the gain path, and the locked bandwidth row would fall under 1.7 GHz.
      - breaks the locked bandwidth row
-     - The drawn driver is in every chain bench as its extraction. Its tails are 8 um fingers, and its end dummies no longer share their diffusion with the pair's source, which Magic gave the junction of the whole net. The detector's tap is not yet on mid.
-     - bandwidth row with the core and driver extracted; ``make bodies`` for the driver's resistor bodies ('tool:' row); the tap's mid capacitance is in the pending row los_in_place
+     - The drawn driver is in every chain bench as its extraction. Its tails are 8 um fingers, and its end dummies no longer share their diffusion with the pair's source, which Magic gave the junction of the whole net. The detector's tap is a 4/0.15 um lvt pair on mid, 4.6 fF a side.
+     - bandwidth row with the core, the driver and the tap in place: 1.871 GHz least (ss_hot, 1.71 V, vicm 1.1 V); mid_capacitance 97.4 fF; ``make bodies`` for the driver's resistor bodies ('tool:' row)
    * - 37
      - gm at fixed tail current moves the pins-to-mid gain by -2.6 to +2.5 dB, so a threshold of I R products misses the window.
      - the LOS rows cannot hold
-     - The threshold is a step from a copy of the reference's current driven through replicas of the input pair and CH1's transconductor, and LOS switches the step between 5 and 7 units.
-     - los rows at five corners: assert 4.82 to 6.17 mVpp, deassert 6.96 to 7.89 mVpp; hysteresis 1.60 dB at ss_cold misses its 2 dB, and the 20 draws spread about three times the mismatch budget (pending rows, failure notes)
+     - The threshold is a step from a copy of the reference's current driven through replicas of the input pair and CH1's transconductor, and LOS switches the step between 4 and 6 units through transmission gates.
+     - los rows at five corners: assert 4.68 to 5.80 mVpp, deassert 6.96 to 8.68 mVpp, hysteresis 3.18 to 3.72 dB, all met; the 20 draws at tt and ff_hot spread about three times the mismatch budget and miss the three draw rows (pending rows, failure notes)
    * - 38
      - Each search step moves mid by more than a signal, so LOS would drop during every calibration.
      - false signal-present pulses in calibration
      - cal_short forces LOS high and holds the coupled nodes at their bias.
-     - the detector's own bench; the link bench's LOS trace waits for the detector in the top (pending row los_in_place)
+     - the link bench's los_forced_in_cal row (LOS high throughout CAL_SHORT at every corner) and los_toggles; the LOS trace in the datasheet's timing diagram
    * - 40
      - The new parts would take CI past 200 CPU minutes.
      - CI past its budget
-     - dc_offset searches by dc sweeps out of ngspice's HSPICE mode, each point starting from the one before (a third of its CPU); the driver's tails are drawn with 8 um fingers (the chain's netlist from 960 to 774 devices).
-     - ``.ci/run`` prints its CPU time; the README's table; the pending row ci_cpu_minutes
+     - dc_offset searches by dc sweeps out of ngspice's HSPICE mode, each point starting from the one before (a third of its CPU); the driver's tails are drawn with 8 um fingers; the chain simulates the drawn blocks' extraction with parallel fingers merged into single kit instances (515 fingers to 30 instances).
+     - ``.ci/run`` prints its CPU time: 105.3 CPU minutes and 15 min 51 s on 8 cores, with the runs and CPU per bench in the README
 
 Model, logic and flow as built
 ------------------------------
@@ -327,7 +327,7 @@ Model, logic and flow as built
      - model bench at five corners; ``tests/test_model_card.py``
    * - Model fit (``benches/model_fit.py``)
      - Input stage with bias and DAC loaded by the core, core loaded by the driver, driver loaded by 50 fF and the latch. Two poles fitted to the product of the block responses, limit from a DC sweep of the driver, trim step from codes 0 and 63, noise from ``.noise`` on the Sparse solver.
-     - model_bandwidth row (2.06 to 2.39 %); project row model_gain (35.11 dB least, at ff_hot) and its planted slip ``tests/faults/input_loads_short.patch`` (each input load drawn at the length of a single 200 ohm load), which carries the fitted gain to 23.17 dB at ff_hot and under 32 dB at four corners
+     - model_bandwidth row (1.42 to 1.94 %); project row model_gain (35.26 dB least, at ff_hot) and its planted slip ``tests/faults/input_loads_short.patch`` (each input load drawn at the length of a single 200 ohm load), which carries the fitted gain to 23.32 dB at ff_hot and under 32 dB at four corners
    * - Model eye (``benches/model_eye.py``)
      - 2^15-1 PRBS at 10 mVpp with a seeded trrandom source sized from the fitted noise density over the model's bandwidth.
      - model_eye stretch row at tt: 0.965 UI

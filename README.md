@@ -24,50 +24,59 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) and the output driver with the swing loop's replica (dasla_driver) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (28 min 38 s, 154.5 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled and at ss_cold and ff_cold for startup. `make datasheet-runs` repeats the same benches with the same seeds and gave the same figures.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (15 min 51 s, 105.3 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold and ff_cold for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of the tree before the driver was drawn, where the core and the driver are their schematics. The margins we hold before extraction are judged here; that run was not repeated on this tree.
 - **core** and **driver**: `signoff run signoff/dasla_core.toml` and `signoff run signoff/dasla_driver.toml` in the same CI run, each drawn block alone (DRC, LVS, extraction and its own AC row).
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
-| Small-signal gain | 32 dB min | 35.10 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.03 dB | 34.22 to 47.62 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
-| -3 dB bandwidth | 1.7 GHz min | 1.921 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 3.010 GHz | 2.169 to 3.450 GHz | 1.8 GHz extracted, met |
+| Small-signal gain | 32 dB min | 35.24 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.18 dB | 34.22 to 47.62 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
+| -3 dB bandwidth | 1.7 GHz min | 1.871 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 2.922 GHz | 2.169 to 3.450 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 363.8 (ff_hot, 1.71 V, 10 mVpp) to 426.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.8 to 432.3 mVpp | 320 to 480 mVpp, met |
-| Settled amplitude at the eye centre | | 363.5 to 390.2 mV | 353.3 to 389.3 mV | 320 to 480 mV, met |
-| Settled level by DC, 20 draws a corner, both supplies | | 362.8 (ff_cold, 1.71 V) to 419.7 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
-| Settled level by DC without mismatch | | 377.4 (ff_cold, 1.71 V) to 388.1 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
-| Edge overshoot over the settled level | stretch, 12% max | 0.0 to 9.7% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.4% | met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 365.1 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.8 to 432.3 mVpp | 320 to 480 mVpp, met |
+| Settled amplitude at the eye centre | | 364.7 to 390.5 mV | 353.3 to 389.3 mV | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 353.9 (ff_cold, 1.71 V, draw 14) to 405.9 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
+| Settled level by DC without mismatch | | 378.0 (ff_cold, 1.71 V) to 388.2 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
+| Edge overshoot over the settled level | stretch, 12% max | 0.1 to 11.0% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.4% | met |
 | Least Vds - Vdsat over the 69 devices meant to be saturated | | 62.2 mV (trim DAC loop amplifier tail, ss_cold, 1.71 V) | | 50 mV min, met |
-| Driver and replica stacks fully switched, least Vds - Vdsat | | 83.1 mV (ss_cold, 1.71 V) | | 50 mV min, met |
-| The same, 20 draws a corner, both supplies | | 72.3 mV (ss_cold, 1.71 V, draw 14) | | 50 mV min, met |
-| Swing loop phase margin | | 67.3 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
+| Driver and replica stacks fully switched, least Vds - Vdsat | | 91.8 mV (ss_cold, 1.71 V) | | 50 mV min, met |
+| The same, 20 draws a corner, both supplies | | 79.8 mV (ss_cold, 1.71 V, draw 16) | | 50 mV min, met |
+| Swing loop phase margin | | 66.5 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | Trim DAC replica loop phase margin | | 71.3 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
-| Reference loop phase margin | | 76.8 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
+| Reference loop phase margin | | 78.8 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | DC solutions of the reference loop | | 1 at every corner and supply | | exactly 1, met |
 | Reference start-up, VDD at 90% to I_ref within 1%, ramps of 1 and 100 us | | 1.47 us (ss_cold, 1.71 V); 1.49 us at most over 40 draws | | 5 us max, met |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.55 ps (ss_cold) | 0.22 ps | |
-| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.3 ps (ss_cold) | 31.6 ps | 60 ps max, met |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.72 ps (ss_cold) | 0.22 ps | |
+| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.8 ps (ss_cold) | 31.6 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.62 to 2.73 mV | | |
-| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.415 mV (ff_cold, draw 10) | | |
-| Trimmed offset read again at the other end of the temperature range | | 0.574 mV (ff_cold, draw 19), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.33 to 2.38 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.624 mV (ff_hot, draw 2) | | |
+| Trimmed offset read again at the other end of the temperature range | | 0.721 mV (ff_hot, draw 2), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
 | Input-referred trim step, change over -40 to 85 C | | -1.83 to +2.12% | | 3.5% max, met |
 | Input-referred trim step, change from 1.71 to 1.89 V | | +0.87 to +1.33% | | 3.5% max, met |
-| Final trim code, 20 draws a corner | 1 to 62 | 24 to 40 | | |
+| Final trim code, 20 draws a corner | 1 to 62 | 23 to 41 | | |
 | Calibration time | 2 us max | 1.39 us | | |
-| Supply power, tt | 30 mW max | 27.87 mW | | 29 mW max, met |
-| Input-referred noise to 2 GHz, tt | 400 uVrms max | 114 uVrms | | |
+| Supply power, tt | 30 mW max | 28.26 mW, 0.39 mW of it the loss-of-signal detector | | 29 mW max, met |
+| Input-referred noise to 2 GHz, tt | 400 uVrms max | 113 uVrms | | |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
-| Model bandwidth against the chain | 10% max | 2.06 to 2.39% | | |
+| Model bandwidth against the chain | 10% max | 1.42 to 1.94% | | |
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
 | Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
+| Driver alone, -3 dB bandwidth (driver) | | 7.63 GHz (ss_hot) | | 6 GHz min, met |
+| Driver area (driver) | | 3034 um2, 53.18 x 57.05 um | | |
+| LOS assert level at the pins | | 4.68 (ss_cold) to 5.80 mVpp | | 3.5 to 7 mVpp, met |
+| LOS deassert level at the pins | | 6.96 to 8.68 mVpp (ff_cold) | | 9.5 mVpp max, met |
+| LOS hysteresis | | 3.18 (ss_hot) to 3.72 dB | | 2 to 6 dB, met |
+| LOS levels over 20 draws at tt and ff_hot | | assert under 3 to over 8 mVpp, deassert 5.94 to over 11 mVpp, hysteresis 2.20 to 6.91 dB (ff_hot) | | the rows above on every draw, missed (`signoff/pending`) |
+| LOS assert and deassert time after a 10 dB step | | 46 ns (ss_hot) and 26 ns (ss_cold) at most | | 1 us max, met |
+| LOS edges after calibration, PRBS7 at 10 mVpp; 72 identical bits at tt | | 0 at every corner; 0 | | 0, met |
+| LOS valid after CAL_DONE, data arriving 298.7 ns after it | | 323.8 to 342.5 ns (ff_cold) | | |
 
-The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.6 mV at 1.71 V and 384.8 mV at 1.89 V by DC at tt, 377.4 to 388.1 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 12.1 to 13.7 mV sigma, and the least and greatest draws keep 42.8 and 60.3 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.574 mV at most.
+The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 11.2 to 12.4 mV sigma, and the least and greatest draws keep 33.9 and 74.1 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.721 mV at most.
 
-Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 2.4 to 2.6 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 72.3 mV on every draw. Supply power is 27.87 mW at tt, of which the reference takes about 0.07 mW. The untrimmed offset is 2.6 to 2.7 mV sigma, and the trim range covers every draw with at least 23 codes to spare. `signoff/pending` holds the CI's CPU time (section CI) and the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver").
+Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.3 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 79.8 mV on every draw. The headroom bench does not yet list the loss-of-signal detector's devices. Supply power is 28.26 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.3 to 2.4 mV sigma, and the trim range covers every draw with at least 21 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
 
-The extracted core gives more gain than its schematic, 35.10 against 34.22 dB at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
+The extracted core gives more gain than its schematic, 35.24 (ext) against 34.22 dB (sch) at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. The chain's benches simulate that netlist with each set of parallel fingers merged into one kit instance (`layout/merge_fingers.py`), which keeps each finger's width and so the same squares. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
 The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 144 mV above its saturation voltage there (headroom bench, same run).
 
@@ -121,13 +130,13 @@ The model bench (`benches/model.py`) fits these at each corner from three block 
 
 | Corner | Model gain | Chain gain | Model bandwidth | Chain bandwidth | Error | Poles | Limit | LSB | Noise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 41.85 dB | 41.85 dB | 2.338 GHz | 2.387 GHz | 2.06 % | 3.64 GHz twice | 192.2 mV | 0.661 mV | 2.76 nV/rtHz |
-| ss_cold | 47.16 dB | 47.16 dB | 2.032 GHz | 2.076 GHz | 2.09 % | 3.16 GHz twice | 191.8 mV | 0.644 mV | 2.48 nV/rtHz |
-| ss_hot | 42.09 dB | 42.09 dB | 1.941 GHz | 1.983 GHz | 2.10 % | 3.02 GHz twice | 193.6 mV | 0.644 mV | 3.30 nV/rtHz |
-| ff_cold | 40.37 dB | 40.37 dB | 2.900 GHz | 2.965 GHz | 2.19 % | 4.52 GHz twice | 189.0 mV | 0.651 mV | 2.14 nV/rtHz |
-| ff_hot | 35.11 dB | 35.11 dB | 2.566 GHz | 2.629 GHz | 2.39 % | 4.00 GHz twice | 191.9 mV | 0.671 mV | 3.18 nV/rtHz |
+| tt | 42.00 dB | 42.00 dB | 2.280 GHz | 2.321 GHz | 1.78 % | 3.55 GHz twice | 192.4 mV | 0.661 mV | 2.76 nV/rtHz |
+| ss_cold | 47.32 dB | 47.32 dB | 1.985 GHz | 2.022 GHz | 1.86 % | 3.09 GHz twice | 191.9 mV | 0.644 mV | 2.48 nV/rtHz |
+| ss_hot | 42.21 dB | 42.21 dB | 1.892 GHz | 1.928 GHz | 1.86 % | 2.95 GHz twice | 193.6 mV | 0.644 mV | 3.30 nV/rtHz |
+| ff_cold | 40.56 dB | 40.56 dB | 2.823 GHz | 2.879 GHz | 1.94 % | 4.40 GHz twice | 189.4 mV | 0.651 mV | 2.14 nV/rtHz |
+| ff_hot | 35.26 dB | 35.26 dB | 2.520 GHz | 2.556 GHz | 1.42 % | 3.92 GHz twice | 192.2 mV | 0.671 mV | 3.18 nV/rtHz |
 
-The swing loop holds the limit at 189 to 194 mV over the corners, where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 2 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws each of the four parallel loads on each side of the input stage at the length of a single 200 ohm load, and the fit then gives 23.2 to 36.1 dB, under 32 dB at four corners (faults check of the ext run).
+The swing loop holds the limit at 189 to 194 mV over the corners (model runs of the clean-clone CI), where a fixed tail gave 145 to 219 mV. The product of the block responses matches the chain within 0.1 %, and the 1.4 to 1.9 % error is what two poles leave of a chain with more of them. The project row model_gain holds the fitted gain to 32 dB, so that a slip in a schematic block shows in the model. The planted slip draws each of the four parallel loads on each side of the input stage at the length of a single 200 ohm load, and the fit then gives 23.3 to 36.3 dB, under 32 dB at four corners (faults check of the ext run).
 
 The model eye bench (`benches/model_eye.py`) fits the model at tt, adds a trrandom source with a fixed seed at the input, sized from the fitted density over the model's bandwidth (134 uVrms), and sends a 2^15-1 PRBS at 10 mVpp and 2.5 Gb/s for 13.1 us. It gives 0.965 UI of eye opening at tt (ext run, model), the same as before the resistor noise check, since the fitted density (2.76 nV/rtHz at tt) is unchanged.
 
@@ -190,15 +199,17 @@ The node_caps bench injects a differential AC current into each node pair of the
 
 Every resistor of the input stage and of the drawn core is res_high_po, whose kit model carries its body capacitance to the substrate (106 aF/um2 over w(l + 2.08) um2, half at each end), so the extracted core and the input stage's schematic count their bodies without help; Magic adds the contact heads on top. The other schematic leaves (terminations, bias and DAC) use res_generic_po, which the kit models with no capacitance, and carry half of each body as a capacitor at each end (106 aF/um2 and 16 aF/um of edge, Magic's poly values).
 
-| Node, each side | Main loads | ext run |
+| Node, each side | Main loads | ext run of the tree before the drawn driver; this tree's CI after the semicolon |
 |---|---|---|
-| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.4 fF |
-| mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies | 92.3 fF |
-| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 84.8 fF |
-| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 204.8 fF |
-| Chain bandwidth at that point | | 1.921 GHz |
+| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.5 fF |
+| mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies, the loss-of-signal tap's gates | 92.3 fF; 97.4 fF with the tap |
+| x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 84.8 fF; 99.1 fF with the drawn driver |
+| driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 204.8 fF; 222.0 fF with the drawn driver |
+| Chain bandwidth at that point | | 1.921 GHz; 1.871 GHz with the drawn driver and the tap |
 
 The trim DAC's gm replica and the reference add nothing on x1, because the DAC's outputs are as they were, and the swing loop and the cascode line hang on the tail and cascode gates, away from the signal. Against the tree before the reference and the cascode line, x1 gained 0.1 fF, x3 0.6 fF and the driver output 1.1 fF, and the least bandwidth fell from 1.924 to 1.921 GHz, so the 1.8 GHz floor keeps 121 MHz. The res_high_po loads had added 8.2 fF on x1, 3.9 fF on mid and 2.5 fF on x3 against the res_generic_po loads with their bodies counted, and raised the least bandwidth from 1.896 to 1.924 GHz; the loads fall less with temperature than res_generic_po, which lowers the gain at the hot corners (failure notes, "Load resistor mismatch behind the offset's drift").
+
+The loss-of-signal tap hangs the gates of a 4/0.15 um lvt pair on mid. The node_caps and ac benches at the point of least bandwidth, run on the tree just before and just after the placement, gave 92.69 and 97.32 fF on each side of mid and 1.883 and 1.872 GHz, so the tap costs 4.6 fF a side and 11 MHz. The clean-clone CI of this tree, with the drawn driver and the present detector, gives 97.42 fF and 1.871 GHz, 71 MHz over the 1.8 GHz floor.
 
 ## Drawn output driver
 
@@ -256,7 +267,7 @@ Every extracted finger is a device of its own, evaluated at every Newton iterati
 | Drawn, 8 um tails | 774 | 4110 | 8.52, 9.91, 9.94 |
 | Drawn, 2 um tails | 960 | | 13.63, 14.71, 21.79 |
 
-The 8 um tails take the extracted driver from 293 to 107 MOS devices and the run from a median of 14.7 to 9.9 CPU-s. The extracted driver still adds about 30% to the chain's run (least 8.52 against 6.57 CPU-s, medians 9.91 against 7.26), against a 15% target: 97 more instances and 7% more iterations. The spread between repeats of one folder is as large as that difference, so these figures are only a guide. Merging the cascode fingers to 20 um would save five devices and make the cell 10 um taller, and was not done.
+The 8 um tails take the extracted driver from 293 to 107 MOS devices and the run from a median of 14.7 to 9.9 CPU-s. The extracted driver still adds about 30% to the chain's run (least 8.52 against 6.57 CPU-s, medians 9.91 against 7.26), against a 15% target: 97 more instances and 7% more iterations. The spread between repeats of one folder is as large as that difference, so these figures are only a guide. Merging the cascode fingers to 20 um would save five devices and make the cell 10 um taller, and was not done. These figures are from the unmerged extraction; the chain now simulates both drawn blocks with their parallel fingers merged into single kit instances, 30 in all (section CI).
 
 Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s, on the driver with 2 um tails, whose load bank is the same).
 
@@ -272,7 +283,7 @@ The datasheet's pin table, electrical interface, supply power, timing and curves
 
 - `benches/pins.sp` runs the whole chain (core extracted) at each corner: the output common mode and differential output impedance, the differential input resistance (also with CAL_SHORT high) and capacitance, the IREF pin voltage at 90, 100 and 110 uA, and one 15 ns transient for the 20 to 80% output edges into 50 fF at 10 and 500 mVpp. It takes 20 to 38 s a run (mean 26 s over the five corners).
 - `benches/logic_pins.sp` simulates the first cells behind CLK, RST_N and CAL_EN in the routed logic (clkbuf_8 and clkdlybuf4s15_1) for their thresholds, and the CAL_DONE drivers (buf_2 of the simulated logic and the routed clkdlybuf4s15_1) forced 10 and 200 mV from each rail. It takes 2 to 4 s a run.
-- The project row power_corners runs the power bench at every corner and both supply ends (9 to 20 s a run). Power reaches 33.66 mW at ff_hot, 1.89 V. The specification limits it at typical only, where it is 27.87 mW.
+- The project row power_corners runs the power bench at every corner and both supply ends (9 to 20 s a run). Power reaches 34.14 mW at ff_hot, 1.89 V (clean-clone CI, detector in place). The specification limits it at typical only, where it is 28.26 mW.
 
 Every new row is a stretch row without limits. The figures are in the datasheet (run pins, `make datasheet-pins`): output common mode 1.61 to 1.70 V, output impedance 160 to 239 ohm, edges 35 to 66 ps at 10 mVpp and 21 to 32 ps at 500 mVpp, input resistance 80 to 118 ohm and capacitance 238 to 254 fF between the pins, IREF at 1.06 to 1.16 V with 2.2 to 3.2 kohm incremental resistance, logic thresholds 0.75 to 0.82 V. The CAL_DONE cells are weak: 33 to 89 uA out at 0.2 V below VDD.
 
@@ -280,28 +291,32 @@ Every new row is a stretch row without limits. The figures are in the datasheet 
 
 ## CI
 
-`.ci/run` builds the netlists, the layout and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml` and `signoff/dasla_core.toml`, prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 28 min 38 s and 154.5 CPU minutes on this machine's 8 cores, while other jobs shared the machine (the clean-clone CI of the tree before the last cost changes took 21 min 43 s on the idle machine). Both configurations end in SIGNOFF PASS. The 130 CPU minutes we hold CI to is missed, and stands in `signoff/pending` (failure notes, "CI over its CPU budget"). The extracted core is the largest single cost: on a copy of one dc_offset run, its 408 finger devices made two operating points and the parsing of the netlist take 3.9 CPU-s, against 1.0 CPU-s with the core's schematic.
+`.ci/run` builds the netlists, the layout, the merged extraction and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml`, `signoff/dasla_core.toml` and `signoff/dasla_driver.toml`, prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 15 min 51 s and 105.3 CPU minutes on this machine's 8 cores, with no other job running. `dasla` ends in SIGNOFF OPEN, whose only failures are the three draw rows of the loss-of-signal detector in `signoff/pending`, and both drawn blocks in SIGNOFF PASS. At that rate a machine of 2 cores would take a little under an hour.
 
-The runs below are those of that CI run. The CPU column shares out the measured CPU time, less about 1.5 minutes for `make test`, in proportion to each bench's run folders' file times (start of the command to its last file, 8 runs at a time), so it is an estimate per bench and exact only in total.
+The chain simulates each drawn block's extraction with its parallel fingers merged into one kit instance (`make merged`, `layout/merge_fingers.py`): 408 core fingers become 17 instances and 107 driver fingers 13, with m and mult set to the finger count and each finger's width kept, so the kit's mismatch scales with the whole area as it did per finger. Netgen matches the merged netlist to the schematic, and the ac bench at tt and ff_hot gave the same figures to five digits as the unmerged netlist. A cal run at tt fell from about 47 to 16 CPU-s and a prbs run from about 86 to 19 CPU-s. Merging also changes which device each mismatch draw falls on, so the draws of this run are not those of the runs before it.
+
+The runs below are those of that CI run. The time column is the sum over each bench's run folders of the time from the start of the command to its last file, scaled by 0.952 so that the whole table adds up to the measured CPU time less 2.1 minutes for `make test` (its CPU time on a separate clean clone). Runs that share the 8 cores with more than 8 others take longer than their CPU time, so the column is an estimate per bench and exact only in total.
 
 | Bench | Runs | Wall per run | CPU time |
 |---|---|---|---|
-| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 53 s | 61 min |
-| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 61 s | 21 min |
-| dc_offset | 100 (20 draws, 5 corners) | 16 s | 18 min |
-| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 5.4 s | 14 min |
-| link | 5 | 139 s | 8.0 min |
-| startup | 50 (20 ramps at 5 corners, 20 draws at ss_cold and ff_cold) | 7.6 s | 4.4 min |
-| model, model_eye | 5 and 1 | 34 and 81 s | 2.9 min |
-| ref_loop | 10 | 14 s | 1.6 min |
-| logic, flow | 1 each | 107 and 92 s | 2.2 min |
-| dac | 5 | 20 s | 1.2 min |
-| headroom, ac | 20 each | 4.0 and 3.2 s | 1.7 min |
-| swing_loop, dac_loop, power, noise, node_caps | 10, 10, 1, 1, 1 | 1 to 10 s | 0.5 min |
-| faults | the gain row (22 runs), the calibration-step row (6), the two model rows (7 each) and the logic bench (2) | | 16 min |
-| dasla_core.toml | DRC, LVS, extraction, 3 core AC runs and its LVS fault | | 0.2 min |
+| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 18.1 s | 28.7 min |
+| los | 45 (5 corners, 20 draws at tt and ff_hot; 11 block runs and a chain run each) | 25.0 s | 17.8 min |
+| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 21.6 s | 10.3 min |
+| dc_offset | 100 (20 draws, 5 corners) | 4.5 s | 7.1 min |
+| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 2.0 s | 7.0 min |
+| startup | 50 (20 ramps at 5 corners, 20 draws at ss_cold and ff_cold) | 4.9 s | 3.8 min |
+| link | 5 | 33.8 s | 2.7 min |
+| logic, flow | 1 each | 85 and 69 s | 2.5 min |
+| model, model_eye | 5 and 1 | 18 and 56 s | 2.3 min |
+| ref_loop | 10 | 11.6 s | 1.8 min |
+| dac | 5 | 15.4 s | 1.2 min |
+| pins, logic_pins | 5 each | 11.0 and 4.6 s | 1.2 min |
+| power, headroom, ac | 11, 20, 20 | 1.9 to 4.6 s | 2.0 min |
+| los_cid, dac_loop, swing_loop, node_caps, noise | 1, 10, 10, 1, 1 | 0.7 to 16 s | 0.6 min |
+| faults | the gain row (20 runs), the calibration-step row (5), the two model rows (5 each), the logic bench (1) and the LOS hysteresis row (5) | | 13.9 min |
+| dasla_core.toml, dasla_driver.toml | DRC, LVS, extraction, 3 AC runs each | | 0.1 min |
 
-cal, prbs and dc_offset are two thirds of it.
+The loss-of-signal work costs about 22 CPU minutes of it: the los bench (17.8), its planted fault (3.7), los_cid (0.3) and the longer link run (about 0.6). That was over the 20 minutes budgeted for it. Since that run the los bench leaves the timing run out on mismatch draws, where no row reads it, and shortens the assert test to 150 ns; the same draws then gave the same levels at about 16 instead of 24 CPU-s a draw (`signoff sim signoff/dasla.toml los --corner tt,ff_hot`), which brings the loss-of-signal work to about 17 CPU minutes.
 
 ## Sign-off
 
@@ -399,7 +414,11 @@ Adding the mismatch instances of the DAC's replica, the swing cell and the refer
 
 ## Loss of signal
 
-dasla_los (`doc/los.md`) is placed in the SPICE top on midp and midn of dasla_core, with vpg from dasla_ref, and drives the top's LOS port. The tap adds 4.6 fF to each side of mid and takes the chain's least bandwidth from 1.883 to 1.872 GHz (ss_hot, 1.71 V, vicm 1.1 V). In the link bench LOS is high throughout calibration and falls 23 to 56 ns after the data arrives, with no edge after it at any corner, and 72 identical bits each way at 10 mVpp leave it low at tt. On its own bench, at the five corners with the core extracted it asserts at 4.82 to 6.17 mVpp and deasserts at 6.96 to 7.89 mVpp at the pins within 140 ns, at 0.390 mW at tt, but its hysteresis is 1.60 dB at ss_cold and its mismatch spread misses the draw rows (`signoff/pending`).
+dasla_los (`spice/dasla_los.sp`, notes in `doc/los.md`) sits in the SPICE top on midp and midn of dasla_core, between the two Cherry-Hooper stages, takes vpg from dasla_ref and CAL_SHORT from the logic, and drives the top's LOS port, high when the signal is lost. A 4/0.15 um lvt pair buffers mid, a 1 pF and 600 kohm coupling (600 ns) removes the TIA's offset and the trimmed residual, and four matched devices on one tail compare the coupled signal with a DC threshold. The threshold is a step from a copy of the reference's current driven through replicas of the input pair and of CH1's transconductor at their current per square, so it follows gm and I R as the gain from the pins to mid does; LOS selects four units of the step (assert) or six (deassert) through transmission gates. A 22 ns filter, a current comparator and a transimpedance inverter give a CMOS output. While CAL_SHORT is high LOS is forced high and the coupled nodes are held at their bias, because every code step of the search moves mid like a signal.
+
+Spread budget at the pins, written beside the devices in the netlist: the replica leaves about +/-0.7 dB of tracking over the corners, and detector and replica mismatch were budgeted at +/-0.8 dB at 3 sigma. The corners meet it: the los bench (clean-clone CI, core and driver extracted) gives assert levels of 4.68 to 5.80 mVpp, deassert levels of 6.96 to 8.68 mVpp and 3.18 to 3.72 dB of hysteresis, while the gain from the pins to mid spans 6.1 dB; LOS follows a 10 dB step within 46 ns, and the detector draws 0.39 mW at tt. The mismatch does not: by the hand budget in the netlist it is about 13% of the threshold at 1 sigma, three times the budget, from the two replica pairs and the rectifier, and 20 draws at tt give assert levels of 3.34 to 6.97 mVpp (0.84 mVpp sigma), and at ff_hot from under 3 to over 8 mVpp. The three draw rows stay in `signoff/pending` with three recorded designs (failure notes, "Loss-of-signal detector: mismatch spread over its budget"); closing them needs the detector's own offset trimmed.
+
+In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the gain path"). In the link bench LOS is high throughout calibration, falls 25 to 44 ns after the data arrives, 324 to 343 ns after CAL_DONE, and makes no edge after it at any corner; 72 identical bits each way at 10 mVpp leave it low at tt (los_cid). Before the first search LOS is not valid, since reset moves the code and so mid; the datasheet's timing diagram shows it.
 
 ## Layout of the repository
 

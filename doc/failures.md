@@ -400,3 +400,12 @@ Three designs were tried against the draw rows (20 draws at tt and at ff_hot, as
 2. Larger replica and rectifier devices at the same current moved the tracking instead: the L = 4 um replica gave 8 mVpp at ss_cold (above), and rectifier devices of 16/1 um raised the levels by 1.4 dB and left 1 dB of hysteresis at ss_cold.
 3. The six-over-four step of the entry above: every draw at tt meets the assert and deassert rows (3.89 to 6.55 and 5.94 to 8.41 mVpp) and every draw at the five corners meets the hysteresis row, but draw 4 at ff_hot ends both searches on their upper edges (over 8 and 11 mVpp) and the spread at ff_hot is still 1.04 mVpp at 1 sigma on the assert level.
 The assert and deassert draw rows stay in `signoff/pending` with these figures. Closing them needs a detector whose own offset is trimmed, for example nulled while cal_short holds the coupling, or replica and rectifier devices of about four times the area at the same tracking, which the 0.5 mW budget does not leave room for.
+
+## Loss-of-signal detector: operating points lost with LOS in the top
+
+With dasla_los placed on mid, the clean-clone CI lost three of 200 DC searches (cal at ff_cold and ff_hot draw 11, dc_offset at ff_cold draw 16): at ff_cold gmin stepping and source stepping failed at every DC point of the cal run, ngspice's transient fallback then left the latch away from comp = 0, and the search stopped. The same run deck without the detector's instance converged by gmin stepping at every point (plain ngspice on a copy of the run folder). The step switches were PMOS only, so while LOS and its inverse sat near the middle of the supply in gmin stepping both were nearly off and the replica's input, drive, floated; 10 Mohm from drive to the step string let gmin stepping converge, 100 Mohm did not.
+- Fix: each step switch is a transmission gate (an nfet_01v8_lvt of the same size beside each PMOS), so drive is held at every level of LOS. Each of the three failing run decks then converged without the fallback and gave its search's figures (offsets 3.51, 3.57 and -1.77 mV), and the los rows over the five corners kept the same least and greatest figures (`signoff sim signoff/dasla.toml los --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`).
+
+## Model benches without the detector
+
+The model and model_eye benches list the leaf blocks they simulate, and dasla_los was left out of their lists when it went into the top, so ngspice stopped on an unknown subcircuit at every corner (clean-clone CI). Both lists now hold it.
