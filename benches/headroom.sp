@@ -54,6 +54,15 @@ set saturated = ( $saturated xdut.xref.xmpt pfet_01v8_lvt xdut.xref.xmpx pfet_01
 set saturated = ( $saturated xdut.xref.xmia nfet_01v8_lvt xdut.xref.xmib nfet_01v8_lvt )
 set saturated = ( $saturated xdut.xref.xmlo pfet_01v8_lvt xdut.xref.xmld pfet_01v8_lvt )
 set saturated = ( $saturated xdut.xref.xmnt nfet_01v8 xdut.xref.xmtd nfet_01v8 xdut.xref.xmns nfet_01v8 xdut.xref.xmnsd nfet_01v8 )
+
+* loss-of-signal detector, dasla_los
+set saturated = ( $saturated xdut.xlos.xmap nfet_01v8_lvt xdut.xlos.xman nfet_01v8_lvt xdut.xlos.xmat nfet_01v8 )
+set saturated = ( $saturated xdut.xlos.xmpr pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xlos.xmr1p nfet_01v8_lvt xdut.xlos.xmr1n nfet_01v8_lvt xdut.xlos.xmr1t nfet_01v8 )
+set saturated = ( $saturated xdut.xlos.xmr2p nfet_01v8_lvt xdut.xlos.xmr2n nfet_01v8_lvt xdut.xlos.xmr2t nfet_01v8 )
+set saturated = ( $saturated xdut.xlos.xmsp nfet_01v8_lvt xdut.xlos.xmsn nfet_01v8_lvt xdut.xlos.xmtp nfet_01v8_lvt xdut.xlos.xmtn nfet_01v8_lvt )
+set saturated = ( $saturated xdut.xlos.xmwt nfet_01v8 xdut.xlos.xmda pfet_01v8_lvt xdut.xlos.xmdb pfet_01v8_lvt )
+set saturated = ( $saturated xdut.xlos.xmob pfet_01v8_lvt xdut.xlos.xmnd nfet_01v8 )
 .endc
 
 * STACKS OF THE DRAWN DRIVER

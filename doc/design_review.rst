@@ -249,7 +249,7 @@ Findings 32 to 41 were made on the landed swing loop and gm-tracking trim, from 
    * - 33
      - The trim DAC's loop amplifier tail was in triode at ss_cold, 1.71 V, vicm 1.1 V (-74 mV), and the headroom bench listed neither the DAC's loop nor the cascode-bias devices.
      - hides a device out of saturation
-     - The amplifier's tail is 0.42/0.5 um under an lvt pair of eight 4/1 um fingers, with lvt mirror devices and a 40 x 40 um MIM capacitor on vbt for the loop. The headroom bench lists all 69 devices meant to be saturated, diodes included, with the reference's. The full list found two more misses, both mended: the reference amplifier's tail at ss_hot (-47 mV) and its tap copy at ff_hot (-1.5 mV).
+     - The amplifier's tail is 0.42/0.5 um under an lvt pair of eight 4/1 um fingers, with lvt mirror devices and a 40 x 40 um MIM capacitor on vbt for the loop. The headroom bench lists every device meant to be saturated, diodes included, 88 with the reference's and the loss-of-signal detector's (59.8 mV least, a threshold device of the detector's rectifier at ss_cold). The full list found two more misses, both mended: the reference amplifier's tail at ss_hot (-47 mV) and its tap copy at ff_hot (-1.5 mV).
      - headroom row (every corner, both supplies and common-mode ends: 62.2 mV least, the DAC amplifier's tail at ss_cold, 1.71 V); dac_loop_stability row (71.3 degrees least)
    * - 34
      - The driver and the replica each made their own cascode gate from one tail unit, so their tails' Vds differed by 18.5 mV sigma over 20 draws at ss_cold, 1.71 V, and the driver_headroom row read only runs without mismatch.

@@ -38,7 +38,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Settled level by DC, 20 draws a corner, both supplies | | 353.9 (ff_cold, 1.71 V, draw 14) to 405.9 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
 | Settled level by DC without mismatch | | 378.0 (ff_cold, 1.71 V) to 388.2 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
 | Edge overshoot over the settled level | stretch, 12% max | 0.1 to 11.0% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.4% | met |
-| Least Vds - Vdsat over the 69 devices meant to be saturated | | 62.2 mV (trim DAC loop amplifier tail, ss_cold, 1.71 V) | | 50 mV min, met |
+| Least Vds - Vdsat over the 88 devices meant to be saturated | | 59.8 mV (a threshold device of the LOS rectifier, ss_cold, 1.71 V, vicm 1.3 V) | | 50 mV min, met |
 | Driver and replica stacks fully switched, least Vds - Vdsat | | 91.8 mV (ss_cold, 1.71 V) | | 50 mV min, met |
 | The same, 20 draws a corner, both supplies | | 79.8 mV (ss_cold, 1.71 V, draw 16) | | 50 mV min, met |
 | Swing loop phase margin | | 66.5 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
@@ -74,7 +74,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 
 The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 11.2 to 12.4 mV sigma, and the least and greatest draws keep 33.9 and 74.1 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.721 mV at most.
 
-Every device meant to be saturated, 69 of them with the reference's, keeps at least 62.2 mV over its saturation voltage; listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.3 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 79.8 mV on every draw. The headroom bench does not yet list the loss-of-signal detector's devices. Supply power is 28.26 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.3 to 2.4 mV sigma, and the trim range covers every draw with at least 21 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
+Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.3 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 79.8 mV on every draw. Supply power is 28.26 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.3 to 2.4 mV sigma, and the trim range covers every draw with at least 21 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
 
 The extracted core gives more gain than its schematic, 35.24 (ext) against 34.22 dB (sch) at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. The chain's benches simulate that netlist with each set of parallel fingers merged into one kit instance (`layout/merge_fingers.py`), which keeps each finger's width and so the same squares. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
