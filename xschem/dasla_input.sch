@@ -83,14 +83,6 @@ N 450 -130 350 -130 {lab=vss}
 N 650 -250 650 400 {lab=vss}
 N 650 400 720 400 {lab=vss}
 N 720 -160 720 400 {lab=vss}
-N 1100 120 1100 90 {lab=inp}
-N 1100 180 1100 210 {lab=vss}
-N 1250 120 1250 90 {lab=cm}
-N 1250 180 1250 210 {lab=vss}
-N 1100 320 1100 290 {lab=inn}
-N 1100 380 1100 410 {lab=vss}
-N 1250 320 1250 290 {lab=cm}
-N 1250 380 1250 410 {lab=vss}
 N 450 -400 520 -400 {lab=vdd}
 N 450 -340 520 -340 {lab=outp}
 N 520 -400 590 -400 {lab=vdd}
@@ -165,14 +157,6 @@ C {lab_pin.sym} 30 -370 0 0 {name=l912b lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} -60 -370 0 1 {name=RLN4 L=12.43 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -40 -370 0 0 {name=l913b lab=vss}
 T {200 ohm load} 135 -335 0 1 0.2 0.2 {}
-C {capa.sym} 720 -190 0 0 {name=CWP m=1 value=15f}
-T {wire estimate, load resistor and DAC route} 735 -150 0 0 0.2 0.2 {}
-C {capa.sym} 650 -280 0 1 {name=CWN m=1 value=15f}
-T {wire estimate} 635 -245 0 1 0.2 0.2 {}
-C {capa.sym} -130 -100 0 0 {name=CGP m=1 value=5f}
-T {wire estimate, switch to gate} -115 -65 0 0 0.2 0.2 {}
-C {capa.sym} -10 160 0 0 {name=CGN m=1 value=5f}
-T {wire estimate} 5 195 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1300 -20 0 1 {name=l10 lab=cal_short_b}
 C {lab_wire.sym} -680 0 0 0 {name=l11 lab=cm}
 C {lab_pin.sym} -580 -190 0 0 {name=l12 lab=cal_short}
@@ -182,17 +166,9 @@ C {lab_pin.sym} -580 190 0 0 {name=l15 lab=cal_short}
 C {lab_wire.sym} -250 -130 0 0 {name=l16 lab=gp}
 C {lab_wire.sym} -250 130 0 0 {name=l17 lab=gn}
 C {lab_wire.sym} 220 -60 0 0 {name=l18 lab=src}
-C {capa.sym} 1100 150 0 0 {name=CBTP_pin m=1 value=5.6f}
-C {lab_pin.sym} 1100 90 0 1 {name=l309 lab=inp}
-C {lab_pin.sym} 1100 210 0 1 {name=l310 lab=vss}
-C {capa.sym} 1250 150 0 0 {name=CBTP_cm m=1 value=5.6f}
-C {lab_pin.sym} 1250 90 0 1 {name=l311 lab=cm}
-C {lab_pin.sym} 1250 210 0 1 {name=l312 lab=vss}
-C {capa.sym} 1100 350 0 0 {name=CBTN_pin m=1 value=5.6f}
-C {lab_pin.sym} 1100 290 0 1 {name=l313 lab=inn}
-C {lab_pin.sym} 1100 410 0 1 {name=l314 lab=vss}
-C {capa.sym} 1250 350 0 0 {name=CBTN_cm m=1 value=5.6f}
-C {lab_pin.sym} 1250 290 0 1 {name=l315 lab=cm}
-C {lab_pin.sym} 1250 410 0 1 {name=l316 lab=vss}
-T {termination bodies, 10 x 10 um: half of 11.2 fF at each end} 1080 40 0 0 0.2 0.2 {}
-T {Termination bodies at 106 aF/um2 and 16 aF/um of edge, which the kit's res_generic_po leaves out} 1080 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 150 0 0 {name=MDP L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 120 0 0 {name=l320 lab=src}
+C {lab_pin.sym} 1080 150 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 1120 180 0 0 {name=l322 lab=vss}
+C {lab_pin.sym} 1120 150 0 0 {name=l323 lab=vss}
+T {end dummies of the pair row, held off: gate and outer diffusion on vss, inner diffusion on src} 1080 230 0 0 0.2 0.2 {}
