@@ -19,9 +19,9 @@ rsn sn inn 50
 
 * LOAD
 * 100 fF a side stands for CH1's transconductor gate with its Miller part, the DAC's outputs
-* and the route to the core: x1 measured 196.5 fF a side in node_caps, of which about 100 fF
-* were the stage's own pair drains, load bodies and wire estimate, which the extraction
-* now carries itself.
+* and the route to the core. It is the 196.5 fF that node_caps gives on x1 less the 93 fF
+* that the extracted stage puts on each of its own outputs (tt, 2 GHz), which the
+* extraction now carries.
 cop outp 0 100f
 con outn 0 100f
 
