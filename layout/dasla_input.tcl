@@ -39,7 +39,7 @@ if {$tail_fingers % $tail_rows || $tail_per_row % 2} {error "each tail row needs
 if {$pair_fingers % 2} {error "pair fingers must be even"}
 
 # HELPERS
-# Only the pair row's end dummies are held off; the other rows strap theirs to the row's
+# Only the pair row's end dummies are held off. The other rows strap theirs to the row's
 # source, which is a pin, a supply or the decoupled centre node.
 set dummy_hold 0
 source ../../layout/draw.tcl
@@ -127,7 +127,7 @@ for {set r 0} {$r < $tail_rows} {incr r} {
 set tail_edge [expr {$row(tail0,x1) + $edge_out}]
 set tail_tap_w [expr {$row(tail0,x1) + 0.5}]
 
-# tail gates join at both row ends; the left line drops to the vbn pin at the bottom edge
+# tail gates joined at both row ends, the left line down to the vbn pin
 foreach s {-1 1} {
     set ys {}
     foreach name $tails {
@@ -148,7 +148,7 @@ via via2 $vbn_x $vbn_y
 column $vbn_x 0 [expr {$vbn_y + 0.2}]
 
 # PAIR
-# ABBA common centroid with held-off end dummies; its taps strip above it.
+# ABBA common centroid with held-off end dummies and its own tap strip above.
 set y [lindex $tail_taps end]
 set y [expr {$y + $tap_h}]
 set pair_metal {viasrc +40 viadrn -60}
