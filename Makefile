@@ -29,7 +29,7 @@ help:
 	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
 	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, build/link: sim log and eye' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
-	  layout '5 s' 'build/layout/dasla_core.gds, build/layout/dasla_driver.gds' \
+	  layout '10 s' 'build/layout/dasla_core.gds, build/layout/dasla_driver.gds, build/layout/dasla_dac.gds' \
 	  merged '10 s' 'build/extracted, build/merged: the drawn blocks extracted, fingers merged' \
 	  layout-png '5 s' 'doc/dasla_layout.png' \
 	  bodies '1 ac run at ss_hot, 10 s' 'build/bodies: the chain AC with res_generic_po bodies on the extraction' \
@@ -95,7 +95,7 @@ clean:
 # LAYOUT OF THE DRAWN BLOCKS
 # Magic runs each script in the build folder, where it writes every .mag and the GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := dasla_core dasla_driver
+DRAWN := dasla_core dasla_driver dasla_dac
 DRAWN_GDS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(DRAWN_GDS)
@@ -109,6 +109,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl | kit
 
 # Both scripts write the kit's device cells into one folder, so they run one after the other.
 $(BUILD)/layout/dasla_driver.gds: | $(BUILD)/layout/dasla_core.gds
+$(BUILD)/layout/dasla_dac.gds: | $(BUILD)/layout/dasla_driver.gds
 
 # EXTRACTION WITH MERGED FINGERS
 # Every chain bench simulates the drawn blocks from build/merged (signoff/dasla.toml,
@@ -127,6 +128,7 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice signoff/
 
 # signoff extract writes both blocks' files into one folder, so they run one after the other.
 $(BUILD)/merged/dasla_driver.spice: | $(BUILD)/merged/dasla_core.spice
+$(BUILD)/merged/dasla_dac.spice: | $(BUILD)/merged/dasla_driver.spice
 
 layout-png: doc/dasla_layout.png
 
