@@ -590,7 +590,6 @@ foreach x [list $vss_x $vss_right] top [list [lindex $switch_taps end] [lindex $
 }
 foreach y [list [expr {$rail_h / 2 - 0.085}] $band_low $band_tap] {stack $band_vss [expr {$y + 0.085}]}
 column $band_vss [expr {$rail_h / 2 - 0.3}] [expr {$band_tap + 0.4}]
-set cell_h [expr {max($switch_top, $vdd_tap + $tap_h + 0.4) + 0.5}]
 
 # PORTS
 pin vdd m1 [expr {$pwell_x1 + 0.4}] $vdd_tap [expr {$pwell_x1 + 1.0}] [expr {$vdd_tap + $tap_h}]
@@ -611,5 +610,7 @@ pin outn m1 [expr {$well_x1 + 0.4}] $ntap_y [expr {$well_x1 + 1.0}] [expr {$ntap
 # OUTPUT
 writeall force
 gds write dasla_dac.gds
-puts "dasla_dac [format %.2f [expr {$cell_x2 - $cell_x1}]] x [format %.2f $cell_h] um"
+select top cell
+lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+puts "dasla_dac [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
 quit -noprompt
