@@ -6,7 +6,7 @@ export PDK_ROOT
 XSCHEMRC := xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/dasla_los.spice
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/dasla_los.spice $(BUILD)/netlist/dasla_dac_drawn.spice
 
 include cosim.mk
 
@@ -85,6 +85,11 @@ $(BUILD)/netlist/%.spice: xschem/%.sch | kit
 $(BUILD)/netlist/dasla_los.spice: spice/dasla_los.sp
 	@mkdir -p $(@D)
 	cp $< $@
+
+# The drawn DAC's LVS netlist is its schematic without the wire estimates, which the
+# chain keeps while it simulates the DAC's schematic.
+$(BUILD)/netlist/dasla_dac_drawn.spice: $(BUILD)/netlist/dasla_dac.spice
+	grep -v '^Cwire_' $< >$@
 
 # The core netlist carries its Cherry-Hooper stage inline.
 $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym

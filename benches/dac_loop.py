@@ -12,7 +12,10 @@ from dasla_meas import DataError  # noqa: E402
 CELL = "dasla_dac"
 OPEN = "dasla_dac_open"
 UNITS = 13                           # reference units on vbt in the replica's difference branch
-REFERENCE = re.compile(r"^(XMref_\d+) rep_out vbt (.*)$", re.M)
+UNIT_WIDTH = 1.7                     # um of gate width a unit
+# Any kit device with its drain on rep_out and its gate on vbt: the schematic's XMref_N,
+# or the extraction's instances of them, whose fingers carry w and m.
+REFERENCE = re.compile(r"^(X\S+) rep_out vbt (.*)$", re.M)
 SWEEP = "dec 40 1e3 1e10"
 
 
@@ -24,8 +27,10 @@ def open_loop_cell(netlist):
     """
     text = model_fit.subckt_text(netlist, CELL)
     units = REFERENCE.findall(text)
-    if len(units) != UNITS:
-        raise DataError(f"expected {UNITS} reference units on vbt in {CELL}, found {len(units)}")
+    width = sum(gate_width(rest) for _, rest in units)
+    if abs(width - UNITS * UNIT_WIDTH) > 1e-6:
+        raise DataError(f"expected {UNITS} reference units of {UNIT_WIDTH} um on vbt in {CELL}, "
+                        f"found {width:g} um of gate width")
     broken = REFERENCE.sub(r"\1 rep_out vbt_loop \2", text)
     dummies = "".join(f"{name}_dummy dummy_drain vbt {rest}\n" for name, rest in units)
     loop = ("Lbreak vbt vbt_loop 1e6\nCinject vbt_loop inject 1\nvinject inject vss dc 0 ac 1\n"
@@ -33,6 +38,13 @@ def open_loop_cell(netlist):
     header, rest = broken.split("\n", 1)
     header = header.replace(CELL, OPEN, 1)
     return header + "\n" + re.sub(r"^\.ends\b.*$", loop + ".ends", rest, count=1, flags=re.M)
+
+
+def gate_width(parameters):
+    """Gate width of one instance line's parameters, with its finger count m."""
+    values = dict(re.findall(r"\b(w|m)=([0-9.eE+-]+)", parameters, re.I))
+    values = {key.lower(): float(value) for key, value in values.items()}
+    return values["w"] * values.get("m", 1.0)
 
 
 def loop_deck(corner, cell):

@@ -6,7 +6,7 @@ vdrive drive 0 dc 0
 
 * DEVICES MEANT TO BE SATURATED
 * Kit devices, as pairs of instance path and model: those of the schematic blocks,
-* and a finger for each device of the drawn driver's stacks (below). Each is read
+* and copies of the drawn blocks' devices (below). Each is read
 * from its own vds and vdsat. Every device of the bias, the cascode gate
 * line and the two replica loops is listed, diodes included. One device stands for
 * others of its size only where they share drain and source: one sink for each bit,
@@ -14,7 +14,7 @@ vdrive drive 0 dc 0
 * calibration unit carries no current at code 32 and is left out.
 .control
 * input stage and driver
-set saturated = ( xdut.xinput.xmt nfet_01v8 )
+set saturated = ( xinput_tail nfet_01v8 )
 set saturated = ( $saturated xunit_tail nfet_01v8 xunit_cascode nfet_01v8 )
 
 * swing replica, its loop amplifier and the cascode gate line
@@ -64,6 +64,14 @@ set saturated = ( $saturated xdut.xlos.xmsp nfet_01v8_lvt xdut.xlos.xmsn nfet_01
 set saturated = ( $saturated xdut.xlos.xmwt nfet_01v8 xdut.xlos.xmda pfet_01v8_lvt xdut.xlos.xmdb pfet_01v8_lvt )
 set saturated = ( $saturated xdut.xlos.xmob pfet_01v8_lvt xdut.xlos.xmnd nfet_01v8 )
 .endc
+
+* TAIL OF THE DRAWN INPUT STAGE
+* Extraction renumbers the input stage's devices, so its tail is read from one of its
+* 110 fingers here, outside the chain, whose terminals the sources hold at its nets.
+einput_src input_src 0 xdut.xinput.src 0 1
+einput_vbn input_vbn 0 xdut.vbn 0 1
+xinput_tail input_src input_vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * STACKS OF THE DRAWN DRIVER
 * Extraction renumbers the devices, so each device of the driver's and the replica's
