@@ -6,7 +6,7 @@ export PDK_ROOT
 XSCHEMRC := xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/dasla_los.spice
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/dasla_los.spice $(BUILD)/netlist/dasla_dac_drawn.spice
 
 include cosim.mk
 
@@ -25,11 +25,11 @@ all: netlists stimuli cosim headers layout merged model
 help:
 	@printf '%-15s %-34s %s\n' \
 	  target cost writes \
-	  all '20 s' 'build/: netlists, core and driver layouts, stimuli, corner headers, d_cosim library, model' \
+	  all '20 s' 'build/: netlists, core, driver and input stage layouts, stimuli, corner headers, d_cosim library, model' \
 	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
 	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, build/link: sim log and eye' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \
-	  layout '5 s' 'build/layout/dasla_core.gds, build/layout/dasla_driver.gds' \
+	  layout '10 s' 'build/layout/dasla_core.gds, build/layout/dasla_driver.gds, build/layout/dasla_input.gds, build/layout/dasla_dac.gds' \
 	  merged '10 s' 'build/extracted, build/merged: the drawn blocks extracted, fingers merged' \
 	  layout-png '5 s' 'doc/dasla_layout.png' \
 	  bodies '1 ac run at ss_hot, 10 s' 'build/bodies: the chain AC with res_generic_po bodies on the extraction' \
@@ -86,6 +86,11 @@ $(BUILD)/netlist/dasla_los.spice: spice/dasla_los.sp
 	@mkdir -p $(@D)
 	cp $< $@
 
+# The drawn DAC's LVS netlist is its schematic without the wire estimates, which the
+# chain keeps while it simulates the DAC's schematic.
+$(BUILD)/netlist/dasla_dac_drawn.spice: $(BUILD)/netlist/dasla_dac.spice
+	grep -v '^Cwire_' $< >$@
+
 # The core netlist carries its Cherry-Hooper stage inline.
 $(BUILD)/netlist/dasla_core.spice: xschem/dasla_ch.sch xschem/dasla_ch.sym
 
@@ -95,7 +100,7 @@ clean:
 # LAYOUT OF THE DRAWN BLOCKS
 # Magic runs each script in the build folder, where it writes every .mag and the GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := dasla_core dasla_driver
+DRAWN := dasla_core dasla_driver dasla_input dasla_dac
 DRAWN_GDS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(DRAWN_GDS)
@@ -107,8 +112,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl | kit
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 	@tail -1 $(@D)/$*.log
 
-# Both scripts write the kit's device cells into one folder, so they run one after the other.
+# The scripts write the kit's device cells into one folder, so they run one after another.
 $(BUILD)/layout/dasla_driver.gds: | $(BUILD)/layout/dasla_core.gds
+$(BUILD)/layout/dasla_input.gds: | $(BUILD)/layout/dasla_driver.gds
+$(BUILD)/layout/dasla_dac.gds: | $(BUILD)/layout/dasla_input.gds
 
 # EXTRACTION WITH MERGED FINGERS
 # Every chain bench simulates the drawn blocks from build/merged (signoff/dasla.toml,
@@ -125,8 +132,10 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice signoff/
 	signoff extract signoff/$*.toml $* >$(@D)/$*.extract.log 2>&1 || { cat $(@D)/$*.extract.log; exit 1; }
 	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
-# signoff extract writes both blocks' files into one folder, so they run one after the other.
+# signoff extract writes every block's files into one folder, so they run one after another.
 $(BUILD)/merged/dasla_driver.spice: | $(BUILD)/merged/dasla_core.spice
+$(BUILD)/merged/dasla_input.spice: | $(BUILD)/merged/dasla_driver.spice
+$(BUILD)/merged/dasla_dac.spice: | $(BUILD)/merged/dasla_input.spice
 
 layout-png: doc/dasla_layout.png
 
