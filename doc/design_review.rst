@@ -312,6 +312,26 @@ Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacita
      - dc_offset searches by dc sweeps out of ngspice's HSPICE mode, each point starting from the one before (a third of its CPU); the driver's tails are drawn with 8 um fingers; the chain simulates the drawn blocks' extraction with parallel fingers merged into single kit instances (515 fingers to 30 instances).
      - ``.ci/run`` prints its CPU time: 106.4 CPU minutes and 16 min 24 s on 8 cores, with the runs and CPU per bench in the README
 
+Drawn input stage and trim DAC
+------------------------------
+
+Finding 28 bears on these two blocks too, since both hang on x1. Findings 29, 30, 40 and 41 bear on the 5 Gb/s mode, which is not built yet, and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 28
+     - The drawn input stage and DAC replace x1's 15 fF and 3 fF wire estimates with their extracted wiring.
+     - breaks the locked bandwidth row
+     - The input stage's extraction is in every chain bench: x1 210.4 fF a side and 1.820 GHz least (ss_hot, 1.71 V, vicm 1.1 V). The DAC's extraction gave 236 fF and 1.705 GHz, so the chain keeps the DAC's schematic with its estimates until its output buses and replica fingers are redrawn.
+     - bandwidth row and x1_capacitance with the input stage extracted; ``signoff/dasla_input.toml`` and ``signoff/dasla_dac.toml`` (DRC, LVS, one row each); pending row dasla_dac_in_chain
+
 Model, logic and flow as built
 ------------------------------
 

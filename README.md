@@ -22,7 +22,7 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 ## Results
 
-The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core) and the output driver with the swing loop's replica (dasla_driver) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
+The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core), the output driver with the swing loop's replica (dasla_driver) and the input stage (dasla_input) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The trim DAC (dasla_dac) is drawn and checked on its own, but the chain still simulates its schematic (see "Drawn trim DAC"). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
 - **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (16 min 24 s, 106.4 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold and ff_cold for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of this tree, where the core and the driver are their schematics. The margins we hold before extraction are judged here.
@@ -86,9 +86,9 @@ The crossings outside CI are in `doc/crossings.md`, written by `make crossings` 
 
 The eye above is drawn by `make datasheet-runs` (doc/plots.py) from the datasheet run's link bench at tt, with the core extracted. It shows two PRBS7 patterns after the search, folded on the 400 ps unit interval.
 
-![Layouts of dasla_core and dasla_driver](doc/dasla_layout.png)
+![Layouts of dasla_core, dasla_driver, dasla_input and dasla_dac](doc/dasla_layout.png)
 
-The core layout is written by `make layout` (layout/dasla_core.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as res_high_po columns 5.73 um wide, each half in one snake from vdd to vdd with a dummy at its outer end, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
+The plot shows, from the left, the core, the driver, the input stage and the trim DAC, each written by `make layout` (layout/*.tcl, Magic) and plotted by `make layout-png` (layout/plot.py, KLayout). In the core, CH1 is on the left and CH2 on the right. Each stage has its load and feedback resistors at the top as res_high_po columns 5.73 um wide, each half in one snake from vdd to vdd with a dummy at its outer end, its two pairs in common centroid with end dummies below them, and its two tails interdigitated in four rows at the bottom. The right half of each stage's routing is the mirror image of the left.
 
 The calibration logic is taken from `rtl/dasla_cal.sv` to a routed GDS by the stock OpenROAD flow on sky130hd (`flow/`, `make flow`), at a 10 MHz clock with 5% early and late derates. The flow repairs and reports the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together. The signoff bench `flow` runs the same script in its own folder and prints the routing violations of the detailed router and the worst slack of the two corners. The figures below are from `make flow`, which took about one minute on two cores.
 
@@ -271,6 +271,45 @@ The 8 um tails take the extracted driver from 293 to 107 MOS devices and the run
 
 Magic extracts only the contact heads of a res_generic_po and the kit's model has no body capacitance, so the drawn driver's load bodies are missing from every extracted run. This stands as a 'tool:' row in `signoff/pending`. `make bodies` stands in for it: it runs the ac bench at ss_hot, 1.71 V, vicm 1.1 V into `build/bodies/signoff`, reruns that deck in plain ngspice once as it is and once with half of each body of the extracted driver at each end (106 aF/um2 and 16 aF/um of edge, 30.2 fF over the eight segments with the dummies), and writes `build/bodies/bodies.txt`. It gave 1.881 GHz with the bodies against 1.883 GHz without them, and 42.12 dB both times (`make bodies`, 67 s, on the driver with 2 um tails, whose load bank is the same).
 
+## Drawn input stage
+
+`layout/dasla_input.tcl` draws dasla_input, 67.20 x 85.19 um (5725 um2), second from the right in the plot above.
+
+- The 20 x 20 um MIM capacitor sits on the axis at the bottom, with a 10 x 10 um res_generic_po termination on each side. Both terminations take their cm head to one bus, so the two halves share one centre node.
+- The 110-finger tail (2/0.5 um fingers, the bias cell's unit) fills five rows of 22, centred under the pair.
+- The lvt pair is one row in ABBA common centroid, 12 fingers of 5 um a device, with its end dummies held off on vss (MDP in the schematic, so that LVS matches them). Its routing is drawn for the left half and mirrored.
+- The series switches (10 fingers of 10 um) and the hold switches stand mirrored on each side of the tail, one n-well a side.
+- The eight load segments form one bank in the order NPPNNPPN, with a dummy at each end.
+- inp, inn and vbn are pinned on the bottom edge, cal_short on the left and the outputs on the right. The cal_short inverter sits left of the tail and is not mirrored.
+
+The schematic that LVS compares has lost its wire estimates and its termination-body capacitors; the terminations are res_generic_po, so the 'tool:' row for resistor bodies covers them. `signoff run signoff/dasla_input.toml` ends in SIGNOFF PASS with zero DRC errors, an LVS match and a planted fault that LVS catches (a hold switch returned to its pin). Its bench (`benches/input_ac.sp`) drives the stage from 50 ohm a side and loads each output with 100 fF, x1's capacitance less the 93 fF that the extracted stage puts there itself, and holds the -3 dB bandwidth to 3 GHz, which with the core's 2.5 GHz and the driver's 6 GHz keeps the chain near its 1.8 GHz target.
+
+| Corner | -3 dB bandwidth, extracted | Gain, extracted | -3 dB bandwidth, schematic | Gain, schematic |
+|---|---|---|---|---|
+| tt | 4.27 GHz | 8.64 dB | 4.93 GHz | 8.44 dB |
+| ss_hot | 3.63 GHz | 8.94 dB | 4.18 GHz | 8.84 dB |
+| ff_cold | 5.73 GHz | 8.26 dB | 6.54 GHz | 7.93 dB |
+
+The schematic columns are `signoff sim signoff/dasla_input.toml input_ac --schematic`. In the chain, the extracted stage puts 210.4 fF on each side of x1 against 196.5 fF with the schematic and its estimates, and the least bandwidth falls from 1.871 to 1.820 GHz (node_caps and ac at ss_hot, 1.71 V, vicm 1.1 V). The input-referred trim step's change over temperature grew from 2.12 to 3.07 % at ff_cold, 0.43 points inside its row. The trim replica is still a schematic device while the pair it copies is now extracted; what moves the step was not run apart. The headroom bench reads the drawn tail from a copy of one finger held at its nets.
+
+## Drawn trim DAC
+
+`layout/dasla_dac.tcl` draws dasla_dac, 155.01 x 87.41 um (13549 um2), on the right of the plot; the 40 x 40 um bias capacitor takes about 40 % of it.
+
+- The 78 unit sinks stand in a 9 x 9 common-centroid array with bit 0 at its centre. Each bit is 2^k units placed symmetrically about the centre, so every bit's centroid is there. The fixed unit, the half-LSB unit, the replica's 13 reference units and three dummy units are in the array too, with a dummy row above and below and a dummy finger at each row end. A unit is two fingers of 0.85/4.2 um.
+- Each bit's thick-oxide cascode, its outp switch and its outn switch (PMOS, in one well on outn) stand on the bit's own axis, joined by one column. The two switches are of different kinds in the schematic, so they cannot be mirror images.
+- The gm replica pair is ABBA with four 0.94 um fingers a side, to the right of the array, beside the loop amplifier's pair, tails, lvt loads and mirror.
+
+`signoff run signoff/dasla_dac.toml` ends in SIGNOFF PASS with zero DRC errors, an LVS match against the schematic without its wire estimates (`build/netlist/dasla_dac_drawn.spice`, `make netlists`) and a planted fault that LVS catches (bit 0's switch left open). Its bench (`benches/dac_block.sp`) fixes the taps at 1.09 and 1.162 V, holds both outputs 0.3 V under the supply and reads the step from code 32 to 33 and the span from code 0 to 63 over 63 steps, held to 0.98 to 1.02:
+
+| Corner | Step 32 to 33, extracted | Span ratio, extracted | Step, schematic | Span ratio, schematic |
+|---|---|---|---|---|
+| tt | 10.368 uA | 0.99961 | 10.642 uA | 0.99993 |
+| ss_hot | 8.886 uA | 0.99843 | 9.267 uA | 1.00020 |
+| ff_cold | 12.100 uA | 0.99967 | 12.203 uA | 0.99959 |
+
+The chain still simulates the DAC's schematic with its wire estimates. With the DAC's extraction in every chain bench as well as the input stage's (`signoff sim signoff/dasla.toml headroom dac dac_loop ac node_caps`), x1 rose to 236 fF a side and the least bandwidth fell to 1.705 GHz, 5 MHz over the specification's limit; trim_step_drift reached 3.10 %, the DAC loop's phase margin 63.4 degrees, and the replica tail kept only 43.7 mV over its saturation voltage at ss_hot. The output buses that run the array's width to outp and outn, and the replica pair's 0.94 um fingers (a copy of the schematic with only those fingers split gave a 5 % smaller step at tt), are what must change before the DAC joins the chain. That stands in `signoff/pending`.
+
 ## Logic bench
 
 The logic bench (`benches/logic.py`) has two parts that share no results. The first runs dasla_cal through d_cosim around the model with a typical parameter set, in one transient of 201 cases: an offset on every half-LSB boundary and 0.05 LSB to either side, offsets beyond both end codes, restarts and a fall of cal_en during a search, and resets during a search. The bench computes each expected code from the offset it applied, and accepts either neighbour exactly on a boundary. It counts a case as failed when its code or cal_done is wrong, when cal_short or latch_clk is still high when it reads them, or when a reset leaves an output wrong. The second part is a reset test in Icarus Verilog, run once on the RTL and once on a netlist that the bench maps to sky130_fd_sc_hd with Yosys, simulated with the kit's cell models. It counts every output bit still unknown after reset, with rst_n, cal_en and comp unknown at the start and the clock stopped or running. `signoff sim signoff/dasla.toml logic` gives 0 failures and 0 unknown outputs in about 80 s.
@@ -360,8 +399,8 @@ A block deck that fails names its log in `build/tests/` and shows its end, and a
 | Cell | Ports | Contents |
 |---|---|---|
 | dasla_bias | vdd vss iref vbn | degenerated NMOS mirror from IREF (Mdeg four times Mref over a poly resistor) with a PMOS turnaround into a cascoded reference of four tail units, whose drain an lvt cascode and weak diode hold at 0.33 to 0.49 V among the tails' drains, one gate line for every tail; its current rises where the poly loads fall and where the devices run hot, which narrows the gain spread |
-| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads of four res_high_po 5.73 x 12.43 um in parallel, 110-unit tail (3 mA at tt), half of each termination body as a capacitor at each end |
-| dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair driven by the reference's taps, so the input-referred step holds over temperature and supply |
+| dasla_input | vdd vss inp inn cal_short vbn outp outn | 50 ohm terminations to a decoupled centre, series and shunt calibration switches, nfet_01v8_lvt pair, 200 ohm loads of four res_high_po 5.73 x 12.43 um in parallel, 110-unit tail (3 mA at tt), drawn in `layout/dasla_input.tcl` |
+| dasla_dac | vdd vss vbn tap_hi tap_lo cal_short code5..code0 outp outn | six binary-weighted cascoded sinks steered to outp or outn, a fixed unit on outn (code 32 is zero), a half unit on outn while cal_short is high; the sinks' gate comes from a gm replica of the input pair driven by the reference's taps, so the input-referred step holds over temperature and supply, drawn in `layout/dasla_dac.tcl` |
 | dasla_ch | vdd vss vbn inp inn outp outn s1 s2 | modified Cherry-Hooper stage: lvt transconductance pair on 525 ohm loads into an lvt transimpedance pair with 1.5 kohm feedback and 400 ohm loads, all res_high_po 5.73 um wide; s1 and s2 are the two tail sources, brought out only so that benches probe them by name |
 | dasla_core | vdd vss vbn inp inn outp outn midp midn | two dasla_ch, with midp and midn between them brought out for the loss-of-signal tap, drawn in `layout/dasla_core.tcl` |
 | dasla_driver | vdd vss vtail vcas vsw inp inn outp outn rp | CML pair, 99 ohm loads, cascoded 48-finger tail on vtail, cascode gate on vcas from dasla_swing, 6 x 6 um MIM filter capacitors at the outputs; beside it the swing loop's replica half-circuit at 1/4 of the driver (pair device on vsw, four driver loads in series, 12-finger tail and cascode) with its load output rp; drawn in `layout/dasla_driver.tcl` |
@@ -425,7 +464,7 @@ In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the g
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics |
-| `layout/` | Magic scripts of the drawn core and driver, and their plot script |
+| `layout/` | Magic scripts of the drawn core, driver, input stage and trim DAC, their shared drawing procedures, the finger merge of their extraction and the plot script |
 | `spice/` | analog top and the d_cosim wrapper cell of the logic |
 | `rtl/`, `cosim/` | calibration logic and its d_cosim wrapper |
 | `model/` | Verilog-A model of the chain |
@@ -433,5 +472,5 @@ In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the g
 | `benches/` | ngspice decks, their post-processing scripts and the stimulus and corner-header generators |
 | `python/dasla_meas/` | PRBS, pin scaling, eye, swing, jitter and bit-error measurements |
 | `tests/` | pytest suites, block decks in `tests/cases/`, the logic bench, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (the whole chain, the drawn core and the drawn driver), the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole chain and each drawn block), the specification's limits and the pending list |
 | `doc/` | datasheet with its generator, template and run tables, design review findings, design failures, crossings, model spread, plots |

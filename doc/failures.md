@@ -409,3 +409,8 @@ With dasla_los placed on mid, the clean-clone CI lost three of 200 DC searches (
 ## Model benches without the detector
 
 The model and model_eye benches list the leaf blocks they simulate, and dasla_los was left out of their lists when it went into the top, so ngspice stopped on an unknown subcircuit at every corner (clean-clone CI). Both lists now hold it.
+
+## Drawn trim DAC too heavy on x1 for the chain
+
+The first drawn DAC passes DRC, LVS and its own row, but with its extraction in the chain beside the drawn input stage the least bandwidth fell to 1.705 GHz (ss_hot, 1.71 V, vicm 1.1 V), x1 read 236 fF a side against 210 fF with the DAC's schematic, trim_step_drift reached 3.10 % and the replica tail kept 43.7 mV over its saturation voltage at ss_hot (`signoff sim signoff/dasla.toml headroom dac dac_loop ac node_caps` with both layout keys). The outp and outn buses run the whole width of the 9 x 9 unit array, and the replica pair was drawn in 0.94 um fingers where the schematic has one 3.75 um finger; a copy of the tt schematic run with only the replica split that way gave a 5 % smaller step.
+- Not fixed yet: the chain simulates the DAC's schematic with its wire estimates, and the drawn DAC is checked on its own (`signoff/dasla_dac.toml`). The pending row dasla_dac_in_chain holds it.
