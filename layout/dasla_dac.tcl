@@ -157,19 +157,6 @@ proc strip {name device l w owners gates drains top top_y lanes xc y {split 0} {
     }
 }
 
-proc ntap_strip {x1 x2 y} {
-    global tap_h
-    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
-    paint nsc
-    box grow e 0.08um
-    box grow w 0.08um
-    paint li
-    box grow e 0.04um
-    box grow w 0.04um
-    paint nsd
-    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
-    sky130::mcon_draw
-}
 
 # Metal3 columns are kept in a list and checked against each other, so that a
 # misplaced column stops the script rather than shorting two nets.

@@ -152,28 +152,7 @@ drop $replica_x [list $row(replica_cascode,sr) $row(replica_pair,sr)]
 # its lane is carried one pitch out.
 set pitch $row(pair,pitch)
 set end_contact [expr {$pair_fingers + 0.0}]
-foreach s {-1 1} {
-    lassign [end_join pair inp $s] xe y1 y2
-    rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$bus(inp) + 0.18}]
-    lappend reach(inp) $xe
-
-    set x [expr {$s * 2 * $pitch}]
-    stack $x $row(pair,top)
-    stack $x $row(pair,bottom)
-    drop $x [list $row(pair,bottom) $bus(inn)]
-    lappend reach(inn) $x
-
-    set x [expr {$s * 4 * $pitch}]
-    drop $x [list $row(pair,outp) $bus(outp)]
-    lappend reach(outp) $x
-
-    set x [expr {$s * $end_contact * $pitch}]
-    set h [expr {$row(pair,lane_h) / 2}]
-    rect m2 [expr {min($x, $x - $s * $pitch) - 0.2}] [expr {$row(pair,outn) - $h}] \
-        [expr {max($x, $x - $s * $pitch) + 0.2}] [expr {$row(pair,outn) + $h}]
-    drop $x [list $row(pair,outn) $bus(outn)]
-    lappend reach(outn) $x
-}
+abba_pair_routes inp inn $end_contact
 
 # replica pair gate, joined at its right end and out to the right edge as vsw
 lassign [end_join replica_pair vsw 1] xe y1 y2

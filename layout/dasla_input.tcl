@@ -44,19 +44,6 @@ if {$pair_fingers % 2} {error "pair fingers must be even"}
 set dummy_hold 0
 source ../../layout/draw.tcl
 
-proc ntap_strip {x1 x2 y} {
-    global tap_h
-    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
-    paint nsc
-    box grow e 0.08um
-    box grow w 0.08um
-    paint li
-    box grow e 0.04um
-    box grow w 0.04um
-    paint nsd
-    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
-    sky130::mcon_draw
-}
 
 # The kit puts a second gate contact below each finger longer than 0.26 um, whose metal1
 # alone is under the minimum area: the working fingers' pads are joined, the dummies' padded.
@@ -191,28 +178,7 @@ foreach s {-1 1} {
 # PAIR ROUTING, DRAWN FOR THE LEFT AND MIRRORED
 # As in the driver: gp at the row ends, gn two pitches out, outp four pitches out and
 # outn at the end source contact, its lane carried one pitch out.
-foreach s {-1 1} {
-    lassign [end_join pair gp $s] xe y1 y2
-    rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$bus(gp) + 0.18}]
-    lappend reach(gp) $xe
-
-    set x [expr {$s * 2 * $pitch}]
-    stack $x $row(pair,top)
-    stack $x $row(pair,bottom)
-    drop $x [list $row(pair,bottom) $bus(gn)]
-    lappend reach(gn) $x
-
-    set x [expr {$s * 4 * $pitch}]
-    drop $x [list $row(pair,outp) $bus(outp)]
-    lappend reach(outp) $x
-
-    set x [expr {$s * $pair_fingers * $pitch}]
-    set h [expr {$row(pair,lane_h) / 2}]
-    rect m2 [expr {min($x, $x - $s * $pitch) - 0.2}] [expr {$row(pair,outn) - $h}] \
-        [expr {max($x, $x - $s * $pitch) + 0.2}] [expr {$row(pair,outn) + $h}]
-    drop $x [list $row(pair,outn) $bus(outn)]
-    lappend reach(outn) $x
-}
+abba_pair_routes gp gn $pair_fingers
 
 # SWITCHES, DRAWN FOR THE LEFT AND MIRRORED
 # Each side has its series switch row and, above it in the same well, its hold switch row,

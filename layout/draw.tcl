@@ -165,3 +165,45 @@ proc mark {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
 }
+
+proc ntap_strip {x1 x2 y} {
+    global tap_h
+    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
+    paint nsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    box values [um $x1] [um $y] [um $x2] [um [expr {$y + $tap_h}]]
+    sky130::mcon_draw
+}
+
+# Routes of an ABBA pair row for both halves: the near gate joined at the row's ends,
+# the far gate down the middle, and each drain to its bus.
+proc abba_pair_routes {near far end_finger} {
+    global pitch row bus reach
+    foreach s {-1 1} {
+        lassign [end_join pair $near $s] xe y1 y2
+        rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$bus($near) + 0.18}]
+        lappend reach($near) $xe
+
+        set x [expr {$s * 2 * $pitch}]
+        stack $x $row(pair,top)
+        stack $x $row(pair,bottom)
+        drop $x [list $row(pair,bottom) $bus($far)]
+        lappend reach($far) $x
+
+        set x [expr {$s * 4 * $pitch}]
+        drop $x [list $row(pair,outp) $bus(outp)]
+        lappend reach(outp) $x
+
+        set x [expr {$s * $end_finger * $pitch}]
+        set h [expr {$row(pair,lane_h) / 2}]
+        rect m2 [expr {min($x, $x - $s * $pitch) - 0.2}] [expr {$row(pair,outn) - $h}] \
+            [expr {max($x, $x - $s * $pitch) + 0.2}] [expr {$row(pair,outn) + $h}]
+        drop $x [list $row(pair,outn) $bus(outn)]
+        lappend reach(outn) $x
+    }
+}
