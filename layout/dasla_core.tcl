@@ -174,17 +174,8 @@ proc half {s x_net out_net} {
     }
 
     # tail gates to the vbn column and out to the cell edge
-    set ys {}
-    foreach name $tails {
-        set ends $row($name,vbn,top)
-        set xo [expr {$s < 0 ? [lindex $ends 0] + 0.035 : [lindex $ends end] - 0.035}]
-        via via1 $xo $row($name,top)
-        rect m2 [expr {min($xo, $s * $tail_edge) - 0.13}] [expr {$row($name,top) - 0.18}] \
-            [expr {max($xo, $s * $tail_edge) + 0.13}] [expr {$row($name,top) + 0.18}]
-        lappend ys $row($name,top)
-    }
+    set ys [join_tail_gates $s vbn]
     set x [expr {$s * $tail_edge}]
-    rect m2 [expr {$x - 0.18}] [expr {[lindex $ys 0] - 0.18}] [expr {$x + 0.18}] [expr {[lindex $ys end] + 0.18}]
     set y [lindex $ys 0]
     rect m2 [expr {min($x, $s * $half_w)}] [expr {$y - 0.18}] [expr {max($x, $s * $half_w)}] [expr {$y + 0.18}]
 

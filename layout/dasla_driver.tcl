@@ -101,17 +101,8 @@ set half_w [expr {$tail_edge + 1.2}]
 # Tail gates leave both row ends for a metal2 line at each side, which runs out to
 # the left edge as vtail.
 foreach s {-1 1} {
-    set ys {}
-    foreach name $tails {
-        set ends $row($name,vtail,top)
-        set xo [expr {$s < 0 ? [lindex $ends 0] + 0.035 : [lindex $ends end] - 0.035}]
-        via via1 $xo $row($name,top)
-        rect m2 [expr {min($xo, $s * $tail_edge) - 0.13}] [expr {$row($name,top) - 0.18}] \
-            [expr {max($xo, $s * $tail_edge) + 0.13}] [expr {$row($name,top) + 0.18}]
-        lappend ys $row($name,top)
-    }
+    set ys [join_tail_gates $s vtail]
     set x [expr {$s * $tail_edge}]
-    rect m2 [expr {$x - 0.18}] [expr {[lindex $ys 0] - 0.18}] [expr {$x + 0.18}] [expr {[lindex $ys end] + 0.18}]
 }
 set vtail_y $row(tail0,top)
 rect m2 -$half_w [expr {$vtail_y - 0.18}] -$tail_edge [expr {$vtail_y + 0.18}]

@@ -116,17 +116,8 @@ set tail_tap_w [expr {$row(tail0,x1) + 0.5}]
 
 # tail gates joined at both row ends, the left line down to the vbn pin
 foreach s {-1 1} {
-    set ys {}
-    foreach name $tails {
-        set ends $row($name,vbn,top)
-        set xo [expr {$s < 0 ? [lindex $ends 0] + 0.035 : [lindex $ends end] - 0.035}]
-        via via1 $xo $row($name,top)
-        rect m2 [expr {min($xo, $s * $tail_edge) - 0.13}] [expr {$row($name,top) - 0.18}] \
-            [expr {max($xo, $s * $tail_edge) + 0.13}] [expr {$row($name,top) + 0.18}]
-        lappend ys $row($name,top)
-    }
+    set ys [join_tail_gates $s vbn]
     set x [expr {$s * $tail_edge}]
-    rect m2 [expr {$x - 0.18}] [expr {[lindex $ys 0] - 0.18}] [expr {$x + 0.18}] [expr {[lindex $ys end] + 0.18}]
 }
 set vbn_x [expr {-$cap_side / 2.0 - 2.3}]
 set vbn_y $row(tail0,top)

@@ -207,3 +207,21 @@ proc abba_pair_routes {near far end_finger} {
         lappend reach(outn) $x
     }
 }
+
+# Tail gates of every row in tails joined at the row ends on side s to a metal2 line at
+# the tail edge; returns the rows' gate heights.
+proc join_tail_gates {s net} {
+    global row tails tail_edge
+    set ys {}
+    foreach name $tails {
+        set ends $row($name,$net,top)
+        set xo [expr {$s < 0 ? [lindex $ends 0] + 0.035 : [lindex $ends end] - 0.035}]
+        via via1 $xo $row($name,top)
+        rect m2 [expr {min($xo, $s * $tail_edge) - 0.13}] [expr {$row($name,top) - 0.18}] \
+            [expr {max($xo, $s * $tail_edge) + 0.13}] [expr {$row($name,top) + 0.18}]
+        lappend ys $row($name,top)
+    }
+    set x [expr {$s * $tail_edge}]
+    rect m2 [expr {$x - 0.18}] [expr {[lindex $ys 0] - 0.18}] [expr {$x + 0.18}] [expr {[lindex $ys end] + 0.18}]
+    return $ys
+}
