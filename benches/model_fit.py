@@ -231,12 +231,16 @@ echo "x1_code63 = $&x1_code63"
 """
 
 
-def driven_deck(title, corner, common_mode, inputs, blocks, control):
-    """A block fed differentially at a given common mode, with the driver, latch and CDR input after it."""
+def driven_deck(title, corner, common_mode, inputs, blocks, control, includes=None):
+    """A block fed differentially at a given common mode, with the driver, latch and CDR input after it.
+
+    includes replaces the corner's header and netlist lines when given.
+    """
     positive, negative = inputs
+    if includes is None:
+        includes = f".include {corner.header}\n.include {corner.netlist}"
     return f"""{title}
-.include {corner.header}
-.include {corner.netlist}
+{includes}
 
 * SUPPLY, REFERENCE AND DRIVE
 vdd VDD 0 {{vdd}}

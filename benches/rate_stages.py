@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import corner_header  # noqa: E402
-from model_fit import ROOT, SimulationError, read_response, run_deck, write_response  # noqa: E402
+from model_fit import ROOT, SimulationError, driven_deck, read_response, run_deck, write_response  # noqa: E402
 from dasla_meas.response import bandwidth, gain_at  # noqa: E402
 
 REFERENCE = 1e7
@@ -279,39 +279,11 @@ let pins = v(INP) - v(INN)
 
 
 def block_deck(title, config, mode, corner, common_mode, inputs, blocks, vector, name):
-    positive, negative = inputs
     rate_b, tailgate = ("0", "vbn") if mode == "5g" else ("VDD", "0")
     blocks = blocks.replace("RATE_B", rate_b).replace("TAILGATE", tailgate)
-    return f"""DASLA rate study, {title}, {config.name}, {mode}
-{header(corner)}
-.include cells.spice
-
-* SUPPLY, REFERENCE AND DRIVE
-vdd VDD 0 {{vdd}}
-iref VDD IREF 100u
-vcm cm 0 {common_mode:.6f}
-vdrive drive 0 dc 0 ac 1
-ep {positive} cm drive 0 0.5
-en {negative} cm drive 0 -0.5
-
-* BLOCKS AND THE CDR INPUT
-xbias VDD 0 IREF vbn dasla_bias
-xref VDD 0 vsw tap_hi tap_lo vpg dasla_ref
-{blocks}
-xswing VDD 0 vbn vsw vtail vcas rp dasla_swing
-xdriver VDD 0 vtail vcas vsw x3p x3n OUTP OUTN rp dasla_driver
-xlatch VDD 0 LATCH_CLK OUTP OUTN COMP dasla_latch
-vlatch LATCH_CLK 0 0
-cop OUTP 0 50f
-con OUTN 0 50f
-.nodeset v(xlatch.q)=0 v(xlatch.qb)={{vdd}}
-
-.control
-{START}op
-ac {SWEEP}
-{write_response(name, vector)}.endc
-.end
-"""
+    control = f"op\nac {SWEEP}\n{write_response(name, vector)}"
+    return driven_deck(f"DASLA rate study, {title}, {config.name}, {mode}", None, common_mode, inputs, blocks,
+                       control, includes=f"{header(corner)}\n.include cells.spice")
 
 
 def core_deck(config, mode, corner, x1_cm):

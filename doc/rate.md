@@ -6,7 +6,7 @@ No configuration we tried reaches 3.5 GHz at ss_hot. The best that also holds 28
 
 ## How the stages were measured
 
-`benches/rate_stages.py` writes plain ngspice decks for one configuration, mode and corner, and runs at most three ngspice processes at a time, each on one thread in signoff's compatibility mode. The drawn core is simulated from its merged extraction (`build/merged/dasla_core.spice`) and the drawn driver from its own extraction (`build/merged/dasla_driver.spice`), as in every chain bench. The other leaves are their xschem netlists. Each run uses three decks:
+`benches/rate_stages.py` writes plain ngspice decks for one configuration, mode and corner, and runs at most three ngspice processes at a time, each on one thread in signoff's compatibility mode. The drawn core is simulated from its merged extraction (`build/merged/dasla_core.spice`) and the drawn driver from its own extraction (`build/merged/dasla_driver.spice`), as in every chain bench. The other leaves are their xschem netlists, the input stage included: the study was run before the input stage was drawn, and its extraction in the chain brings the 2.5 Gb/s figure of 1.871 GHz down to 1.820 GHz (README, "Drawn input stage"). Each run uses three decks:
 
 - a chain deck (the ac bench's fixture at code 32) gives the input stage's response x1/pins, each stage's current from sense sources on its tails (the driver's on its supply, so its replica is counted), and the common modes of x1 and x3;
 - a core deck drives x1 at that common mode and gives CH1 (mid/x1) and CH2 (x3/mid), with the loss-of-signal tap on mid and the driver, latch and 50 fF after x3;
