@@ -459,6 +459,19 @@ Spread budget at the pins, written beside the devices in the netlist: the replic
 
 In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the gain path"). In the link bench LOS is high throughout calibration, falls 25 to 44 ns after the data arrives, 324 to 343 ns after CAL_DONE, and makes no edge after it at any corner; 72 identical bits each way at 10 mVpp leave it low at tt (los_cid). Before the first search LOS is not valid, since reset moves the code and so mid; the datasheet's timing diagram shows it.
 
+## 5 Gb/s range
+
+The 5 Gb/s mode behind a RATE pin is not built yet. Its targets are at least 28 dB and 3.5 GHz at every corner, the same swing window and at most 45 mW at tt, with the 2.5 Gb/s mode keeping every present figure and at least 1.8 GHz at ss_hot, 1.71 V, vicm 1.1 V. A per-stage study from block benches (`doc/rate.md`, `benches/rate_stages.py`, core and driver extracted, every stage loaded by the next) chose the direction. At ss_hot (gain, -3 dB bandwidth, current):
+
+| Configuration | Input stage | CH1 | CH2 | Driver | Chain, ss_hot | Chain, ff_hot | Power, tt | 2.5 Gb/s, ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| As built | 8.71 dB, 3.14 GHz, 2.75 mA | 15.99 dB, 3.80 GHz, 4.05 mA | 16.07 dB, 3.83 GHz, 4.02 mA | 1.36 dB, 7.52 GHz, 2.02 mA | 42.13 dB, 1.871 GHz | 35.24 dB, 2.626 GHz | 28.31 mW | |
+| Loads at 1/1.5, same tails | 5.70 dB, 4.10 GHz | 10.97 dB, 4.33 GHz | 11.01 dB, 4.23 GHz | 1.38 dB, 7.53 GHz | 29.05 dB, 2.180 GHz | 22.27 dB | 28.57 mW | |
+| Loads at 1/2, tails 2x | 4.68 dB, 4.72 GHz, 3.82 mA | 10.16 dB, 6.18 GHz, 7.97 mA | 10.46 dB, 6.03 GHz, 7.84 mA | 1.36 dB, 7.52 GHz | 26.66 dB, 2.717 GHz | 19.52 dB | 46.12 mW | |
+| Loads 1/1.5 and tails 1.5x through 40 % pfet switches, 15 fF neutralising capacitors | 6.55 dB, 4.34 GHz, 3.50 mA | 13.44 dB, 5.18 GHz, 6.04 mA | 13.62 dB, 4.58 GHz, 5.96 mA | 1.36 dB, 7.52 GHz | 34.97 dB, 2.638 GHz | 28.05 dB, 3.632 GHz | 37.67 mW | 1.991 GHz |
+
+Load switches alone cost the 2.5 Gb/s mode 24 to 53 fF on x1 and 23 to 36 fF on mid and x3 a side, which takes it to 1.45 to 1.61 GHz; more current at the same pair widths raises gm only as its square root. The last row is the only one that holds 28 dB at ff_hot, 45 mW and the 1.8 GHz floor together, because the neutralising capacitors (each core pair's gate to the other side's drain) cancel part of the Miller capacitance in both modes. Its 5 Gb/s bandwidth at ss_hot is 2.64 GHz, 0.86 GHz short of the target, and its ff_hot gain has 0.05 dB of margin before any extraction. The study ran on the input stage's schematic and added no wiring to the rate devices. Capacitive degeneration, active-inductor loads and more stages of lower gain were not tried.
+
 ## Layout of the repository
 
 | Path | Contents |

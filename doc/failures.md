@@ -414,3 +414,9 @@ The model and model_eye benches list the leaf blocks they simulate, and dasla_lo
 
 The first drawn DAC passes DRC, LVS and its own row, but with its extraction in the chain beside the drawn input stage the least bandwidth fell to 1.705 GHz (ss_hot, 1.71 V, vicm 1.1 V), x1 read 236 fF a side against 210 fF with the DAC's schematic, trim_step_drift reached 3.10 % and the replica tail kept 43.7 mV over its saturation voltage at ss_hot (`signoff sim signoff/dasla.toml headroom dac dac_loop ac node_caps` with both layout keys). The outp and outn buses run the whole width of the 9 x 9 unit array, and the replica pair was drawn in 0.94 um fingers where the schematic has one 3.75 um finger; a copy of the tt schematic run with only the replica split that way gave a 5 % smaller step.
 - Not fixed yet: the chain simulates the DAC's schematic with its wire estimates, and the drawn DAC is checked on its own (`signoff/dasla_dac.toml`). The pending row dasla_dac_in_chain holds it.
+
+## Input-stage faults after the stage was drawn
+
+Both planted faults of the input stage patched its schematic, and once the chain simulated the drawn stage's extraction the clean-clone CI refused each patched run (the extraction no longer matched the schematic), so neither fault could be caught.
+- Fix for input_loads_short_model: the patch shortens the loads in the layout script as well (`load_l` 2.14 um), and its build remakes the merged extraction; `signoff sim signoff/dasla.toml model --corner ff_hot` on a patched copy gave a fitted gain of 23.66 dB against the 32 dB row.
+- Not fixed for input_tail_units_dropped: the layout script draws the tail in five rows of 22 fingers, and 10, 20, 22 in one row, 30 and 40 fingers, a 0.42 um finger and a 5 um length each broke its routing (LVS of the patched copy failed). The fault stands in `signoff/pending` until the tail rows take any finger count.
