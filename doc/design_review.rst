@@ -295,7 +295,7 @@ Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacita
      - Every addition loads the gain path, and the locked bandwidth row would fall under 1.7 GHz.
      - breaks the locked bandwidth row
      - The drawn driver is in every chain bench as its extraction. Its tails are 8 um fingers, and its end dummies no longer share their diffusion with the pair's source, which Magic gave the junction of the whole net. The detector's tap is a 4/0.15 um lvt pair on mid, 4.6 fF a side.
-     - bandwidth row with the core, the driver and the tap in place: 1.871 GHz least (ss_hot, 1.71 V, vicm 1.1 V); mid_capacitance 97.4 fF; ``make bodies`` for the driver's resistor bodies ('tool:' row)
+     - bandwidth row with the core, the driver and the tap in place: 1.871 GHz least (ss_hot, 1.71 V, vicm 1.1 V), 1.820 GHz with the drawn input stage too; mid_capacitance 97.4 fF; ``make bodies`` for the driver's resistor bodies ('tool:' row)
    * - 37
      - gm at fixed tail current moves the pins-to-mid gain by -2.6 to +2.5 dB, so a threshold of I R products misses the window.
      - the LOS rows cannot hold
@@ -310,7 +310,7 @@ Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacita
      - The new parts would take CI past 200 CPU minutes.
      - CI past its budget
      - dc_offset searches by dc sweeps out of ngspice's HSPICE mode, each point starting from the one before (a third of its CPU); the driver's tails are drawn with 8 um fingers; the chain simulates the drawn blocks' extraction with parallel fingers merged into single kit instances (515 fingers to 30 instances).
-     - ``.ci/run`` prints its CPU time: 106.4 CPU minutes and 16 min 24 s on 8 cores, with the runs and CPU per bench in the README
+     - ``.ci/run`` prints its CPU time: 108.0 CPU minutes and 16 min 50 s on 8 cores, with the runs and CPU per bench in the README
 
 Drawn input stage and trim DAC
 ------------------------------

@@ -24,57 +24,57 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core), the output driver with the swing loop's replica (dasla_driver) and the input stage (dasla_input) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The trim DAC (dasla_dac) is drawn and checked on its own, but the chain still simulates its schematic (see "Drawn trim DAC"). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (16 min 24 s, 106.4 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold and ff_cold for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (16 min 50 s, 108.0 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold and ff_cold for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of this tree, where the core and the driver are their schematics. The margins we hold before extraction are judged here.
 - **core** and **driver**: `signoff run signoff/dasla_core.toml` and `signoff run signoff/dasla_driver.toml` in the same CI run, each drawn block alone (DRC, LVS, extraction and its own AC row).
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
-| Small-signal gain | 32 dB min | 35.24 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.18 dB | 34.22 to 47.63 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
-| -3 dB bandwidth | 1.7 GHz min | 1.871 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 2.922 GHz | 2.172 to 3.449 GHz | 1.8 GHz extracted, met |
+| Small-signal gain | 32 dB min | 35.52 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.29 dB | 34.22 to 47.63 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
+| -3 dB bandwidth | 1.7 GHz min | 1.820 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 2.872 GHz | 2.172 to 3.449 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 365.1 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.9 to 434.3 mVpp | 320 to 480 mVpp, met |
-| Settled amplitude at the eye centre | | 364.7 to 390.5 mV | 353.3 to 389.5 mV | 320 to 480 mV, met |
-| Settled level by DC, 20 draws a corner, both supplies | | 353.9 (ff_cold, 1.71 V, draw 14) to 405.9 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 367.6 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.9 to 434.3 mVpp | 320 to 480 mVpp, met |
+| Settled amplitude at the eye centre | | 367.3 to 390.7 mV | 353.3 to 389.5 mV | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 355.4 (ff_cold, 1.71 V, draw 20) to 417.7 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
 | Settled level by DC without mismatch | | 378.0 (ff_cold, 1.71 V) to 388.2 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
 | Edge overshoot over the settled level | stretch, 12% max | 0.1 to 11.0% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.8% | met |
 | Least Vds - Vdsat over the 88 devices meant to be saturated | | 59.8 mV (a threshold device of the LOS rectifier, ss_cold, 1.71 V, vicm 1.3 V) | | 50 mV min, met |
 | Driver and replica stacks fully switched, least Vds - Vdsat | | 91.8 mV (ss_cold, 1.71 V) | | 50 mV min, met |
-| The same, 20 draws a corner, both supplies | | 79.8 mV (ss_cold, 1.71 V, draw 16) | | 50 mV min, met |
+| The same, 20 draws a corner, both supplies | | 83.3 mV (ss_cold, 1.71 V, draw 20) | | 50 mV min, met |
 | Swing loop phase margin | | 66.5 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | Trim DAC replica loop phase margin | | 71.3 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
 | Reference loop phase margin | | 78.8 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | DC solutions of the reference loop | | 1 at every corner and supply | | exactly 1, met |
 | Reference start-up, VDD at 90% to I_ref within 1%, ramps of 1 and 100 us | | 1.47 us (ss_cold, 1.71 V); 1.49 us at most over 40 draws | | 5 us max, met |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.72 ps (ss_cold) | 0.29 ps | |
-| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 36.8 ps (ss_cold) | 31.8 ps | 60 ps max, met |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.79 ps (ss_cold) | 0.29 ps | |
+| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 38.0 ps (ss_cold) | 31.8 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.33 to 2.38 mV | | |
-| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.624 mV (ff_hot, draw 2) | | |
-| Trimmed offset read again at the other end of the temperature range | | 0.721 mV (ff_hot, draw 2), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
-| Input-referred trim step, change over -40 to 85 C | | -1.83 to +2.12% | | 3.5% max, met |
-| Input-referred trim step, change from 1.71 to 1.89 V | | +0.87 to +1.33% | | 3.5% max, met |
-| Final trim code, 20 draws a corner | 1 to 62 | 23 to 41 | | |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.37 to 3.44 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.372 mV (ss_cold, draw 13) | | |
+| Trimmed offset read again at the other end of the temperature range | | 0.597 mV (ss_hot, draw 16), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
+| Input-referred trim step, change over -40 to 85 C | | -2.73 to +3.07% | | 3.5% max, met |
+| Input-referred trim step, change from 1.71 to 1.89 V | | +0.79 to +1.31% | | 3.5% max, met |
+| Final trim code, 20 draws a corner | 1 to 62 | 22 to 46 | | |
 | Calibration time | 2 us max | 1.39 us | | |
-| Supply power, tt | 30 mW max | 28.26 mW, 0.39 mW of it the loss-of-signal detector | | 29 mW max, met |
-| Input-referred noise to 2 GHz, tt | 400 uVrms max | 113 uVrms | | |
+| Supply power, tt | 30 mW max | 28.31 mW, 0.39 mW of it the loss-of-signal detector | | 29 mW max, met |
+| Input-referred noise to 2 GHz, tt | 400 uVrms max | 111 uVrms | | |
 | Half-LSB calibration step at code 32 | 0.4 to 0.6 LSB | +0.499 to +0.500 LSB | | |
-| Model bandwidth against the chain | 10% max | 1.42 to 1.94% | | |
+| Model bandwidth against the chain | 10% max | 1.36 to 1.73% | | |
 | Core alone, -3 dB bandwidth (core) | 2.5 GHz min | 2.85 GHz (ss_hot) | | |
 | Core area (core) | | 9624 um2, 143.26 x 67.18 um | | |
 | Driver alone, -3 dB bandwidth (driver) | | 7.63 GHz (ss_hot) | | 6 GHz min, met |
 | Driver area (driver) | | 3034 um2, 53.18 x 57.05 um | | |
-| LOS assert level at the pins | | 4.68 (ss_cold) to 5.80 mVpp | | 3.5 to 7 mVpp, met |
-| LOS deassert level at the pins | | 6.96 to 8.68 mVpp (ff_cold) | | 9.5 mVpp max, met |
-| LOS hysteresis | | 3.18 (ss_hot) to 3.72 dB | | 2 to 6 dB, met |
+| LOS assert level at the pins | | 4.54 (ss_cold) to 5.62 mVpp | | 3.5 to 7 mVpp, met |
+| LOS deassert level at the pins | | 6.96 to 8.41 mVpp (ff_cold) | | 9.5 mVpp max, met |
+| LOS hysteresis | | 2.91 (tt) to 3.98 dB | | 2 to 6 dB, met |
 | LOS levels over 20 draws at tt and ff_hot | | assert under 3 to over 8 mVpp, deassert 5.94 to over 11 mVpp, hysteresis 2.20 to 6.91 dB (ff_hot) | | the rows above on every draw, missed (`signoff/pending`) |
 | LOS assert and deassert time after a 10 dB step | | 46 ns (ss_hot) and 26 ns (ss_cold) at most | | 1 us max, met |
 | LOS edges after calibration, PRBS7 at 10 mVpp; 72 identical bits at tt | | 0 at every corner; 0 | | 0, met |
-| LOS valid after CAL_DONE, data arriving 298.7 ns after it | | 323.8 to 342.5 ns (ff_cold) | | |
+| LOS valid after CAL_DONE, data arriving 298.7 ns after it | | 322.8 to 334.9 ns (ss_cold) | | |
 
-The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 11.2 to 12.4 mV sigma, and the least and greatest draws keep 33.9 and 74.1 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -1.83 to +2.12% from one end of the temperature range to the other. The residual read again at the other end of the temperature range is 0.721 mV at most.
+The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 11.2 to 12.4 mV sigma, and the least and greatest draws keep 33.9 and 74.1 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -2.73 to +3.07% from one end of the temperature range to the other (-1.83 to +2.12% before the input stage was drawn). The residual read again at the other end of the temperature range is 0.597 mV at most.
 
-Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.3 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 79.8 mV on every draw. Supply power is 28.26 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.3 to 2.4 mV sigma, and the trim range covers every draw with at least 21 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
+Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.3 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 79.8 mV on every draw. Supply power is 28.31 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 3.37 to 3.44 mV sigma, against 2.33 to 2.38 mV before the input stage's extraction joined the chain (its draws fall on other devices, and what raised the spread was not run apart), and the trim range covers every draw with at least 16 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
 
 The extracted core gives more gain than its schematic, 35.24 (ext) against 34.22 dB (sch) at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. The chain's benches simulate that netlist with each set of parallel fingers merged into one kit instance (`layout/merge_fingers.py`), which keeps each finger's width and so the same squares. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
@@ -187,8 +187,8 @@ The ref_loop bench (`benches/ref_loop.py`) opens the loop at the mirror gates in
 | Start-up, VDD at 90% to I_ref within 1% | startup, 5 corners, 2 supplies | 0.85 to 1.47 us | 5 us max |
 | The same, 20 draws at ss_cold and at ff_cold | startup | 1.05 to 1.49 us | 5 us max |
 | Swing loop and trim replica at the end of each ramp | startup, every run | vtail within 0.12 mV, the DAC's vbt within 0.7 mV of the DC operating point | |
-| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.87 to +1.33% | 3.5% max |
-| Trim step change over -40 to 85 C | dac, 5 corners | -1.83 to +2.12% | 3.5% max |
+| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.79 to +1.31% | 3.5% max |
+| Trim step change over -40 to 85 C | dac, 5 corners | -2.73 to +3.07% | 3.5% max |
 | V_sw mismatch, sigma | 30 instances in one plain ngspice run at tt, with 32/8 um copies | 0.50% | |
 
 The figures are from the ext run but the last. On the 100 us ramp I_ref is within 1% before VDD reaches 90%, so the 1 us ramp sets the row. The V_sw mismatch is 1.5% at 3 sigma, above the 1% we aimed for. Most of it is the pair's offset, which moves V_sw by about 0.9% a millivolt through the PTAT half of I_ref. That run was made with mirror copies of 32/8 um, the same gate area as the present 64/4 um, and was not repeated (failure notes, "Tap copy of the reference at the edge of triode at ff_hot").
@@ -201,15 +201,15 @@ Every resistor of the input stage and of the drawn core is res_high_po, whose ki
 
 | Node, each side | Main loads | ext run of the tree before the drawn driver; this tree's CI after the semicolon |
 |---|---|---|
-| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.5 fF |
+| x1, input stage output | CH1 transconductor gate and Miller, input pair drains, DAC outputs, four res_high_po load bodies, wire estimate | 196.5 fF; 210.4 fF with the drawn input stage |
 | mid, between the Cherry-Hooper stages | CH2 transconductor gate, CH1 transimpedance drains, feedback and load bodies, the loss-of-signal tap's gates | 92.3 fF; 97.4 fF with the tap |
 | x3, core output | driver pair gate and Miller, CH2 transimpedance drains | 84.8 fF; 99.1 fF with the drawn driver |
 | driver output | 50 fF CDR load, latch input, 6 x 6 um filter capacitor, driver drains, load body | 204.8 fF; 222.0 fF with the drawn driver |
-| Chain bandwidth at that point | | 1.921 GHz; 1.871 GHz with the drawn driver and the tap |
+| Chain bandwidth at that point | | 1.921 GHz; 1.820 GHz with the drawn driver, the tap and the drawn input stage |
 
 The trim DAC's gm replica and the reference add nothing on x1, because the DAC's outputs are as they were, and the swing loop and the cascode line hang on the tail and cascode gates, away from the signal. Against the tree before the reference and the cascode line, x1 gained 0.1 fF, x3 0.6 fF and the driver output 1.1 fF, and the least bandwidth fell from 1.924 to 1.921 GHz, so the 1.8 GHz floor keeps 121 MHz. The res_high_po loads had added 8.2 fF on x1, 3.9 fF on mid and 2.5 fF on x3 against the res_generic_po loads with their bodies counted, and raised the least bandwidth from 1.896 to 1.924 GHz; the loads fall less with temperature than res_generic_po, which lowers the gain at the hot corners (failure notes, "Load resistor mismatch behind the offset's drift").
 
-The loss-of-signal tap hangs the gates of a 4/0.15 um lvt pair on mid. The node_caps and ac benches at the point of least bandwidth, run on the tree just before and just after the placement, gave 92.69 and 97.32 fF on each side of mid and 1.883 and 1.872 GHz, so the tap costs 4.6 fF a side and 11 MHz. The clean-clone CI of this tree, with the drawn driver and the present detector, gives 97.42 fF and 1.871 GHz, 71 MHz over the 1.8 GHz floor.
+The loss-of-signal tap hangs the gates of a 4/0.15 um lvt pair on mid. The node_caps and ac benches at the point of least bandwidth, run on the tree just before and just after the placement, gave 92.69 and 97.32 fF on each side of mid and 1.883 and 1.872 GHz, so the tap costs 4.6 fF a side and 11 MHz. The clean-clone CI with the drawn driver and the present detector gave 97.42 fF and 1.871 GHz; with the drawn input stage as well it gives 97.74 fF and 1.820 GHz, 20 MHz over the 1.8 GHz floor (section "Drawn input stage").
 
 ## Drawn output driver
 
@@ -330,11 +330,11 @@ Every new row is a stretch row without limits. The figures are in the datasheet 
 
 ## CI
 
-`.ci/run` builds the netlists, the layout, the merged extraction and the logic, runs `make test`, then `signoff run` on `signoff/dasla.toml`, `signoff/dasla_core.toml` and `signoff/dasla_driver.toml`, prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 16 min 24 s and 106.4 CPU minutes on this machine's 8 cores, while one other job used up to two cores. `dasla` ends in SIGNOFF OPEN, whose only failures are the three draw rows of the loss-of-signal detector in `signoff/pending`, and both drawn blocks in SIGNOFF PASS. At that rate a machine of 2 cores would take a little under an hour.
+`.ci/run` builds the netlists, the layout, the merged extraction and the logic, runs `make test`, then `signoff run` on every configuration in `signoff/` (the chain and each drawn block), prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 16 min 50 s and 108.0 CPU minutes on this machine's 8 cores. `dasla` ends in SIGNOFF OPEN, whose only failures are the three draw rows of the loss-of-signal detector and the input stage's tail fault in `signoff/pending`, and the four drawn blocks in SIGNOFF PASS. At that rate a machine of 2 cores would take a little under an hour.
 
 The chain simulates each drawn block's extraction with its parallel fingers merged into one kit instance (`make merged`, `layout/merge_fingers.py`): 408 core fingers become 17 instances and 107 driver fingers 13, with m and mult set to the finger count and each finger's width kept, so the kit's mismatch scales with the whole area as it did per finger. Netgen matches the merged netlist to the schematic, and the ac bench at tt and ff_hot gave the same figures to five digits as the unmerged netlist. A cal run at tt fell from about 47 to 16 CPU-s and a prbs run from about 86 to 19 CPU-s. Merging also changes which device each mismatch draw falls on, so the draws of this run are not those of the runs before it.
 
-The runs below are those of that CI run. The time column is the sum over each bench's run folders of the time from the start of the command to its last file, scaled by 0.920 so that the whole table adds up to the measured CPU time less 2.1 minutes for `make test` (its CPU time on a separate clean clone). Runs that share the 8 cores with more than 8 others take longer than their CPU time, so the column is an estimate per bench and exact only in total.
+The runs below are those of the clean-clone CI of the tree just before the input stage and DAC were drawn (16 min 24 s, 106.4 CPU minutes, while one other job used up to two cores); the run above adds the two blocks' own configurations and the input stage's extraction in the chain, 1.6 CPU minutes more in all. The time column is the sum over each bench's run folders of the time from the start of the command to its last file, scaled by 0.920 so that the whole table adds up to the measured CPU time less 2.1 minutes for `make test` (its CPU time on a separate clean clone). Runs that share the 8 cores with more than 8 others take longer than their CPU time, so the column is an estimate per bench and exact only in total.
 
 | Bench | Runs | Wall per run | CPU time |
 |---|---|---|---|
@@ -455,9 +455,9 @@ Adding the mismatch instances of the DAC's replica, the swing cell and the refer
 
 dasla_los (`spice/dasla_los.sp`, notes in `doc/los.md`) sits in the SPICE top on midp and midn of dasla_core, between the two Cherry-Hooper stages, takes vpg from dasla_ref and CAL_SHORT from the logic, and drives the top's LOS port, high when the signal is lost. A 4/0.15 um lvt pair buffers mid, a 1 pF and 600 kohm coupling (600 ns) removes the TIA's offset and the trimmed residual, and four matched devices on one tail compare the coupled signal with a DC threshold. The threshold is a step from a copy of the reference's current driven through replicas of the input pair and of CH1's transconductor at their current per square, so it follows gm and I R as the gain from the pins to mid does; LOS selects four units of the step (assert) or six (deassert) through transmission gates. A 22 ns filter, a current comparator and a transimpedance inverter give a CMOS output. While CAL_SHORT is high LOS is forced high and the coupled nodes are held at their bias, because every code step of the search moves mid like a signal.
 
-Spread budget at the pins, written beside the devices in the netlist: the replica leaves about +/-0.7 dB of tracking over the corners, and detector and replica mismatch were budgeted at +/-0.8 dB at 3 sigma. The corners meet it: the los bench (clean-clone CI, core and driver extracted) gives assert levels of 4.68 to 5.80 mVpp, deassert levels of 6.96 to 8.68 mVpp and 3.18 to 3.72 dB of hysteresis, while the gain from the pins to mid spans 6.1 dB; LOS follows a 10 dB step within 46 ns, and the detector draws 0.39 mW at tt. The mismatch does not: by the hand budget in the netlist it is about 13% of the threshold at 1 sigma, three times the budget, from the two replica pairs and the rectifier, and 20 draws at tt give assert levels of 3.34 to 6.97 mVpp (0.84 mVpp sigma), and at ff_hot from under 3 to over 8 mVpp. The three draw rows stay in `signoff/pending` with three recorded designs (failure notes, "Loss-of-signal detector: mismatch spread over its budget"); closing them needs the detector's own offset trimmed.
+Spread budget at the pins, written beside the devices in the netlist: the replica leaves about +/-0.7 dB of tracking over the corners, and detector and replica mismatch were budgeted at +/-0.8 dB at 3 sigma. The corners meet it: the los bench (clean-clone CI, core, driver and input stage extracted) gives assert levels of 4.54 to 5.62 mVpp, deassert levels of 6.96 to 8.41 mVpp and 2.91 to 3.98 dB of hysteresis, while the gain from the pins to mid spans 6.1 dB; LOS follows a 10 dB step within 46 ns, and the detector draws 0.39 mW at tt. The mismatch does not: by the hand budget in the netlist it is about 13% of the threshold at 1 sigma, three times the budget, from the two replica pairs and the rectifier, and 20 draws at tt give assert levels of 3.34 to 6.97 mVpp (0.84 mVpp sigma), and at ff_hot from under 3 to over 8 mVpp. The three draw rows stay in `signoff/pending` with three recorded designs (failure notes, "Loss-of-signal detector: mismatch spread over its budget"); closing them needs the detector's own offset trimmed.
 
-In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the gain path"). In the link bench LOS is high throughout calibration, falls 25 to 44 ns after the data arrives, 324 to 343 ns after CAL_DONE, and makes no edge after it at any corner; 72 identical bits each way at 10 mVpp leave it low at tt (los_cid). Before the first search LOS is not valid, since reset moves the code and so mid; the datasheet's timing diagram shows it.
+In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the gain path"). In the link bench LOS is high throughout calibration, falls 24 to 36 ns after the data arrives, 323 to 335 ns after CAL_DONE, and makes no edge after it at any corner; 72 identical bits each way at 10 mVpp leave it low at tt (los_cid). Before the first search LOS is not valid, since reset moves the code and so mid; the datasheet's timing diagram shows it.
 
 ## 5 Gb/s range
 
