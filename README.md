@@ -67,7 +67,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | LOS assert level at the pins | | 4.54 (ss_cold) to 5.62 mVpp | | 3.5 to 7 mVpp, met |
 | LOS deassert level at the pins | | 6.96 to 8.41 mVpp (ff_cold) | | 9.5 mVpp max, met |
 | LOS hysteresis | | 2.91 (tt) to 3.98 dB | | 2 to 6 dB, met |
-| LOS levels over 20 draws at tt and ff_hot | | assert under 3 to over 8 mVpp, deassert 5.94 to over 11 mVpp, hysteresis 2.20 to 6.91 dB (ff_hot) | | the rows above on every draw, missed (`signoff/pending`) |
+| LOS levels over 20 draws at tt and ff_hot | | assert under 3 to over 8 mVpp, deassert 5.75 to over 11 mVpp, hysteresis 2.19 to 6.90 dB (ff_hot) | | the rows above on every draw, missed (`signoff/pending`) |
 | LOS assert and deassert time after a 10 dB step | | 46 ns (ss_hot) and 26 ns (ss_cold) at most | | 1 us max, met |
 | LOS edges after calibration, PRBS7 at 10 mVpp; 72 identical bits at tt | | 0 at every corner; 0 | | 0, met |
 | LOS valid after CAL_DONE, data arriving 298.7 ns after it | | 322.8 to 334.9 ns (ss_cold) | | |
