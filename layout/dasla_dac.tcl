@@ -475,12 +475,7 @@ stack $xt $row(rep_pair,top)
 stack $xt $row(rep_pair,bottom)
 link tap_lo $xt [list $row(rep_pair,bottom) $row(rep_pair,top)]
 set tap_hi_y [expr {$row(rep_pair,top) + 0.6}]
-foreach s {-1 1} {
-    lassign [end_join rep_pair tap_hi $s] xe y1 y2
-    rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$tap_hi_y + 0.18}]
-    set tap_hi_x($s) $xe
-}
-rect m2 [expr {$tap_hi_x(-1) - 0.18}] [expr {$tap_hi_y - 0.18}] [expr {$tap_hi_x(1) + 0.18}] [expr {$tap_hi_y + 0.18}]
+lassign [strap_row_ends rep_pair tap_hi $tap_hi_y] tap_hi_x(-1) tap_hi_x(1)
 
 # loop amplifier pair, ABBA, gates on top
 set xc [expr {$band_x + 33.0}]
@@ -496,12 +491,7 @@ set xg [expr {$xc + 0.5 * $p}]
 stack $xg $row(amp_pair,top)
 link rep_ref $xg [list $row(amp_pair,top) rep_ref]
 set join_y [expr {$row(amp_pair,top) + 0.6}]
-foreach s {-1 1} {
-    lassign [end_join amp_pair rep_out $s] xe y1 y2
-    rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$join_y + 0.18}]
-    set join_x($s) $xe
-}
-rect m2 [expr {$join_x(-1) - 0.18}] [expr {$join_y - 0.18}] [expr {$join_x(1) + 0.18}] [expr {$join_y + 0.18}]
+lassign [strap_row_ends amp_pair rep_out $join_y] join_x(-1) join_x(1)
 link rep_out $join_x(1) [list $join_y rep_out]
 set band_x2 [expr {$join_x(1) + 1.0}]
 

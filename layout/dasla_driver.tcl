@@ -237,16 +237,9 @@ foreach net [array names bus] {
 }
 set tap_w [expr {$half_w - 0.5}]
 foreach y $taps {tap_strip -$tap_w $tap_w $y}
-box values [um -$tap_w] 0.3um [um $tap_w] [um [expr {$rail_h - 0.3}]]
-sky130::subconn_draw
-sky130::mcon_draw
-rect m1 -$half_w 0 $half_w $rail_h
-rect m1 -$half_w $vdd_y $half_w [expr {$vdd_y + $rail_h}]
-set cell_h [expr {$vdd_y + $rail_h}]
+set cell_h [supply_rails $tap_w]
 
 # PORTS
-pin vdd m1 -$half_w $vdd_y [expr {-$half_w + 2}] [expr {$vdd_y + $rail_h}]
-pin vss m1 -$half_w 0 [expr {-$half_w + 2}] $rail_h
 pin vtail m2 -$half_w [expr {$vtail_y - 0.18}] [expr {-$half_w + 0.5}] [expr {$vtail_y + 0.18}]
 pin vcas m2 -$half_w [expr {$vcas_y - 0.18}] [expr {-$half_w + 0.5}] [expr {$vcas_y + 0.18}]
 pin vsw m2 [expr {$half_w - 0.5}] [expr {$vsw_y - 0.18}] $half_w [expr {$vsw_y + 0.18}]

@@ -331,16 +331,9 @@ foreach net {outp outn} {
 foreach t $tail_taps {tap_strip -$tail_tap_w $tail_tap_w $t}
 set tap_w [expr {$half_w - 0.5}]
 tap_strip -$tap_w $tap_w $pair_tap
-box values [um -$tap_w] 0.3um [um $tap_w] [um [expr {$rail_h - 0.3}]]
-sky130::subconn_draw
-sky130::mcon_draw
-rect m1 -$half_w 0 $half_w $rail_h
-rect m1 -$half_w $vdd_y $half_w [expr {$vdd_y + $rail_h}]
-set cell_h [expr {$vdd_y + $rail_h}]
+set cell_h [supply_rails $tap_w]
 
 # PORTS
-pin vdd m1 -$half_w $vdd_y [expr {-$half_w + 2}] [expr {$vdd_y + $rail_h}]
-pin vss m1 -$half_w 0 [expr {-$half_w + 2}] $rail_h
 foreach net {inp inn} side {p n} {
     set x $pin_column($side)
     pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.6

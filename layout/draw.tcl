@@ -225,3 +225,30 @@ proc join_tail_gates {s net} {
     rect m2 [expr {$x - 0.18}] [expr {[lindex $ys 0] - 0.18}] [expr {$x + 0.18}] [expr {[lindex $ys end] + 0.18}]
     return $ys
 }
+
+# Substrate strip under the vss rail, the vss and vdd rails and their pins; returns the
+# cell height.
+proc supply_rails {tap_w} {
+    global half_w rail_h vdd_y
+    box values [um -$tap_w] 0.3um [um $tap_w] [um [expr {$rail_h - 0.3}]]
+    sky130::subconn_draw
+    sky130::mcon_draw
+    rect m1 -$half_w 0 $half_w $rail_h
+    rect m1 -$half_w $vdd_y $half_w [expr {$vdd_y + $rail_h}]
+    pin vdd m1 -$half_w $vdd_y [expr {-$half_w + 2}] [expr {$vdd_y + $rail_h}]
+    pin vss m1 -$half_w 0 [expr {-$half_w + 2}] $rail_h
+    return [expr {$vdd_y + $rail_h}]
+}
+
+# Both ends of a row's gate net taken up to one metal2 strap at height y; returns the
+# x of the two ends, left first.
+proc strap_row_ends {name net y} {
+    set ends {}
+    foreach s {-1 1} {
+        lassign [end_join $name $net $s] xe y1 y2
+        rect m2 [expr {$xe - 0.18}] [expr {$y1 - 0.18}] [expr {$xe + 0.18}] [expr {$y + 0.18}]
+        lappend ends $xe
+    }
+    rect m2 [expr {[lindex $ends 0] - 0.18}] [expr {$y - 0.18}] [expr {[lindex $ends 1] + 0.18}] [expr {$y + 0.18}]
+    return $ends
+}
