@@ -62,14 +62,14 @@ Each figure is the value at the corner's own supply and common mode, with the co
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
 | Output common mode, inputs balanced | V | 1.704 | 1.614 | 1.613 | 1.616 | 1.614 | extracted |
-| Differential output impedance, 1 MHz | ohm | 195.5 | 214.1 | 239.2 | 160.3 | 176.3 | extracted |
-| Output rise time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 43.01 | 36.56 | 52.56 | 38.09 | 67.48 | extracted |
-| Output fall time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 43.08 | 36.65 | 52.67 | 38.18 | 67.57 | extracted |
-| Output rise time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 26.85 | 30.16 | 33.66 | 22.17 | 24.8 | extracted |
-| Output fall time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 27.07 | 30.49 | 34.21 | 22.41 | 24.95 | extracted |
+| Differential output impedance, 1 MHz | ohm | 195.5 | 214.1 | 239.2 | 160.3 | 176.6 | extracted |
+| Output rise time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 43.09 | 36.88 | 52.97 | 37.71 | 67.54 | extracted |
+| Output fall time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 43.2 | 36.99 | 53.09 | 37.8 | 67.63 | extracted |
+| Output rise time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 26.73 | 30.06 | 33.64 | 22.19 | 24.75 | extracted |
+| Output fall time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 27.15 | 30.59 | 34.16 | 22.47 | 25.12 | extracted |
 | Differential input resistance, 1 MHz | ohm | 96.94 | 105.8 | 118.2 | 79.76 | 89.1 | extracted |
 | The same while CAL_SHORT is high | ohm | 96.94 | 105.8 | 118.2 | 79.76 | 89.1 | extracted |
-| Differential input capacitance, INP to INN, 1.25 GHz | fF | 247.1 | 237.7 | 254.5 | 251.9 | 244.6 | extracted |
+| Differential input capacitance, INP to INN, 1.25 GHz | fF | 284.5 | 274.7 | 294.3 | 289.8 | 280.7 | extracted |
 | IREF pin voltage at 100 uA | V | 1.107 | 1.111 | 1.158 | 1.058 | 1.095 | extracted |
 | IREF incremental resistance, 90 to 110 uA | ohm | 2699 | 2327 | 3162 | 2207 | 2982 | extracted |
 | CLK threshold, clkbuf_8 of the routed logic | V | 0.8212 | 0.7491 | 0.8107 | 0.7568 | 0.8118 | extracted |
@@ -91,11 +91,11 @@ The differential input capacitance is that between INP and INN. Each pin sees tw
 
 | Corner | Temperature | At 1.71 V | At 1.8 V | At 1.89 V | Run |
 |---|---|---|---|---|---|
-| tt | 27 C | 26.35 | 28.26 | 30.16 | extracted, extracted |
-| ss_cold | -40 C | 22.32 |  | 25.59 | extracted |
-| ss_hot | 85 C | 24.24 |  | 27.81 | extracted |
-| ff_cold | -40 C | 28.05 |  | 32.13 | extracted |
-| ff_hot | 85 C | 29.87 |  | 34.14 | extracted |
+| tt | 27 C | 26.4 | 28.31 | 30.22 | extracted, extracted |
+| ss_cold | -40 C | 22.25 |  | 25.51 | extracted |
+| ss_hot | 85 C | 24.18 |  | 27.75 | extracted |
+| ff_cold | -40 C | 28.25 |  | 32.36 | extracted |
+| ff_hot | 85 C | 30.03 |  | 34.33 | extracted |
 
 Power is in mW, idle data path with the latch clock stopped.
 
@@ -118,43 +118,43 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 
 | Row | Limit | Min | Typ | Max | Unit | Status | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Differential small-signal gain, whole chain | 32 min | 35.24 | 41.95 | 48.18 | dB | met | extracted | transistors, core extracted |
-| -3 dB bandwidth, whole chain | 1.7 min | 1.871 | 2.311 | 2.922 | GHz | met | extracted | transistors, core extracted |
-| First Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 2e-05 | 3e-05 | dB | met | extracted | transistors, core extracted |
-| Second Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 1e-05 | 2e-05 | dB | met | extracted | transistors, core extracted |
-| Differential output swing, inputs of 10 and 500 mVpp | 300 to 500 | 365.1 | 418.5 | 431.2 | mV | met | extracted | transistors, core extracted |
-| Peak-to-peak deterministic jitter at 10 mVpp, trim at mid-code | 60 max | 0.227 | 0.339 | 0.724 | ps | met | extracted | transistors, core extracted |
+| Differential small-signal gain, whole chain | 32 min | 35.52 | 42.16 | 48.29 | dB | met | extracted | transistors, core extracted |
+| -3 dB bandwidth, whole chain | 1.7 min | 1.82 | 2.258 | 2.871 | GHz | met | extracted | transistors, core extracted |
+| First Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 1.5e-05 | 2e-05 | dB | met | extracted | transistors, core extracted |
+| Second Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 2e-05 | 2e-05 | dB | met | extracted | transistors, core extracted |
+| Differential output swing, inputs of 10 and 500 mVpp | 300 to 500 | 367.6 | 418.6 | 431.2 | mV | met | extracted | transistors, core extracted |
+| Peak-to-peak deterministic jitter at 10 mVpp, trim at mid-code | 60 max | 0.232 | 0.352 | 0.786 | ps | met | extracted | transistors, core extracted |
 | Bit errors after start-up calibration, PRBS7 at 10 mVpp, typical | 0 max | 0 | 0 | 0 |  | met | extracted | transistors, core extracted |
 | Bit errors after start-up calibration, PRBS7 at 10 mVpp | 0 max | 0 | 0 | 0 |  | met | extracted | transistors, core extracted |
-| Input-referred offset before trim, sigma of 20 draws | no limit | 2.332 | 2.34 | 2.38 | mV | measured | extracted | transistors, core extracted |
-| Input-referred offset after calibration, every draw | 1.5 max | 0.003555 | 0.1166 | 0.624 | mV | met | extracted | transistors, core extracted |
-| Final trim code, never an end code | 1 to 62 | 23 | 33 | 41 |  | met | extracted | transistors, core extracted |
+| Input-referred offset before trim, sigma of 20 draws | no limit | 3.368 | 3.379 | 3.437 | mV | measured | extracted | transistors, core extracted |
+| Input-referred offset after calibration, every draw | 1.5 max | 0.003563 | 0.1269 | 0.3719 | mV | met | extracted | transistors, core extracted |
+| Final trim code, never an end code | 1 to 62 | 22 | 34 | 46 |  | met | extracted | transistors, core extracted |
 | Calibration done after enable | 2 max | 1.39 | 1.39 | 1.39 | us | met | extracted | transistors, core extracted |
-| Supply power, idle data path, typical | 30 max | 28.26 | 28.26 | 28.26 | mW | met | extracted | transistors, core extracted |
-| Output noise to 2 GHz over midband gain, estimated from .noise | 400 max | 113.5 | 113.5 | 113.5 | uV | met (stretch) | extracted | transistors, core extracted |
-| Model -3 dB bandwidth against the transistors, magnitude of the error | 10 max | 1.416 | 1.783 | 1.936 | % | met | extracted | model |
-| Model eye opening at 10 mVpp, 2^15-1 pattern | 0.7 min | 0.9651 | 0.9651 | 0.9651 | UI | met (stretch) | extracted | model |
+| Supply power, idle data path, typical | 30 max | 28.31 | 28.31 | 28.31 | mW | met | extracted | transistors, core extracted |
+| Output noise to 2 GHz over midband gain, estimated from .noise | 400 max | 111.3 | 111.3 | 111.3 | uV | met (stretch) | extracted | transistors, core extracted |
+| Model -3 dB bandwidth against the transistors, magnitude of the error | 10 max | 1.363 | 1.363 | 1.729 | % | met | extracted | model |
+| Model eye opening at 10 mVpp, 2^15-1 pattern | 0.7 min | 0.9658 | 0.9658 | 0.9658 | UI | met (stretch) | extracted | model |
 | Self-checking bench of the calibration logic around the model | 0 max | 0 | 0 | 0 |  | met | logic | RTL around the model (d_cosim) |
 | Outputs unknown after reset, Icarus | 0 max | 0 | 0 | 0 |  | met | logic | RTL and gate netlist (Icarus) |
 | Routing violations of the calibration logic, stock OpenROAD flow | 0 max | 0 | 0 | 0 |  | met | flow | routed logic (OpenROAD) |
 | Worst setup slack, slow and fast corners, 5% derate | 0 min | 27.04 | 27.04 | 27.04 | ns | met | flow | routed logic (OpenROAD) |
 | Worst hold slack, slow and fast corners, 5% derate | 0 min | 0.164 | 0.164 | 0.164 | ns | met | flow | routed logic (OpenROAD) |
 | Output step of the calibration unit at code 32, in LSB, sign included | 0.4 to 0.6 | 0.4991 | 0.4996 | 0.4998 | LSB | met | extracted | transistors, core extracted |
-| Input-referred trim step, change from one end of the temperature range to the other | -3.5 to 3.5 | -1.834 | 0.3319 | 2.124 | % | met | extracted | transistors, core extracted |
-| Input-referred trim step, change from 1.71 to 1.89 V | -3.5 to 3.5 | 0.8689 | 1.004 | 1.334 | % | met | extracted | transistors, core extracted |
+| Input-referred trim step, change from one end of the temperature range to the other | -3.5 to 3.5 | -2.731 | 0.5248 | 3.07 | % | met | extracted | transistors, core extracted |
+| Input-referred trim step, change from 1.71 to 1.89 V | -3.5 to 3.5 | 0.7946 | 0.964 | 1.309 | % | met | extracted | transistors, core extracted |
 | Phase margin of the trim DAC's gm-replica loop | 60 min | 71.28 | 75.55 | 79.9 | deg | met | extracted | transistors, core extracted |
-| Input-referred offset after calibration, read again at the other end of the temperature range | 1 max | 0.0005178 | 0.135 | 0.7213 | mV | met | extracted | transistors, core extracted |
-| Peak-to-peak deterministic jitter at 10 mVpp with 1.0 mV of DC offset at the pins | 60 max | 25.53 | 31.1 | 36.78 | ps | met | extracted | transistors, core extracted |
-| Differential output swing inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 365.1 | 418.5 | 431.2 | mV | met | extracted | transistors, core extracted |
-| Settled eye-centre amplitude inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 364.7 | 384.9 | 390.5 | mV | met | extracted | transistors, core extracted |
-| Least Vds - Vdsat over the current sources and cascodes that must be saturated | 50 min | 62.21 | 120.7 | 142.7 | mV | met | extracted | transistors, core extracted |
-| Settled differential output of the fully switched driver, DC, every draw | 320 to 480 | 353.9 | 381.8 | 405.9 | mV | met | extracted | transistors, core extracted |
+| Input-referred offset after calibration, read again at the other end of the temperature range | 1 max | 0.004707 | 0.1495 | 0.5969 | mV | met | extracted | transistors, core extracted |
+| Peak-to-peak deterministic jitter at 10 mVpp with 1.0 mV of DC offset at the pins | 60 max | 26.02 | 31.92 | 38.01 | ps | met | extracted | transistors, core extracted |
+| Differential output swing inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 367.6 | 418.6 | 431.2 | mV | met | extracted | transistors, core extracted |
+| Settled eye-centre amplitude inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 367.3 | 385 | 390.7 | mV | met | extracted | transistors, core extracted |
+| Least Vds - Vdsat over the current sources and cascodes that must be saturated | 50 min | 59.78 | 120.7 | 130.6 | mV | met | extracted | transistors, core extracted |
+| Settled differential output of the fully switched driver, DC, every draw | 320 to 480 | 355.4 | 386.6 | 417.7 | mV | met | extracted | transistors, core extracted |
 | Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched | 50 min | 91.82 | 133.3 | 168.7 | mV | met | extracted | transistors, core extracted |
 | Phase margin of the reference's amplifier loop | 60 min | 78.84 | 80.3 | 81.4 | deg | met | extracted | transistors, core extracted |
 | DC solutions of the reference loop over the whole gate range | 1 to 1 | 1 | 1 | 1 |  | met | extracted | transistors, core extracted |
 | Start-up time of the reference from VDD at 90%, ramps of 1 and 100 us | 5 max | 0.8494 | 1.255 | 1.47 | us | met | extracted | transistors, core extracted |
 | Start-up time of the reference from VDD at 90%, every draw | 5 max | 1.045 |  | 1.487 | us | met | extracted | transistors, core extracted |
-| Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched, every draw | 50 min | 79.82 | 132.8 | 181.9 | mV | met | extracted | transistors, core extracted |
+| Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched, every draw | 50 min | 83.3 | 133.1 | 185.4 | mV | met | extracted | transistors, core extracted |
 | LOS assert level at the pins, signal falling | 3.5 to 7 | 4.679 | 4.975 | 5.799 | mV | met | los | detector at mid, gain to mid with the core extracted |
 | LOS deassert level at the pins, signal rising | 9.5 max | 6.955 | 7.179 | 8.678 | mV | met | los | detector at mid, gain to mid with the core extracted |
 | LOS hysteresis, 20 log of deassert over assert level | 2 to 6 | 3.177 | 3.186 | 3.718 | dB | met | los | detector at mid, gain to mid with the core extracted |
@@ -168,13 +168,13 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | LOS edges after its first fall following CAL_DONE, PRBS7 at 10 mVpp | 0 max | 0 | 0 | 0 |  | met | los | transistors, core extracted |
 | CAL_DONE to LOS low for good, data arriving 1749.2 ns into the run | no limit | 323.8 | 323.8 | 342.5 | ns | measured | los | transistors, core extracted |
 | LOS edges through 72 identical bits each way at 10 mVpp, after its first fall | 0 max | 0 | 0 | 0 |  | met | los | transistors, core extracted |
-| Effective capacitance of each side of x1, the input stage output | no limit | 196.5 |  | 196.5 | fF | measured | extracted | transistors, core extracted |
-| Effective capacitance of each side of mid, between the Cherry-Hooper stages | no limit | 97.42 |  | 97.42 | fF | measured | extracted | transistors, core extracted |
-| Effective capacitance of each side of x3, the core output | no limit | 99.07 |  | 99.07 | fF | measured | extracted | transistors, core extracted |
+| Effective capacitance of each side of x1, the input stage output | no limit | 210.4 |  | 210.4 | fF | measured | extracted | transistors, core extracted |
+| Effective capacitance of each side of mid, between the Cherry-Hooper stages | no limit | 97.74 |  | 97.74 | fF | measured | extracted | transistors, core extracted |
+| Effective capacitance of each side of x3, the core output | no limit | 99.08 |  | 99.08 | fF | measured | extracted | transistors, core extracted |
 | Effective capacitance of each side of the driver output, the CDR load included | no limit | 222 |  | 222 | fF | measured | extracted | transistors, core extracted |
 | Phase margin of the swing replica loop | 60 min | 66.45 | 69.18 | 71.62 | deg | met | extracted | transistors, core extracted |
-| Edge overshoot of the limited output, swing over settled amplitude less one | 12 max | 0.052 | 8.725 | 10.96 | % | met (stretch) | extracted | transistors, core extracted |
-| Small-signal gain of the fitted model, from the block benches | 32 min | 35.26 | 42 | 47.32 | dB | met | extracted | model |
+| Edge overshoot of the limited output, swing over settled amplitude less one | 12 max | 0.04 | 8.724 | 10.97 | % | met (stretch) | extracted | transistors, core extracted |
+| Small-signal gain of the fitted model, from the block benches | 32 min | 35.54 | 42.2 | 47.41 | dB | met | extracted | model |
 | -3 dB bandwidth of the core alone, 200 ohm source, 85 fF load per side | 2.5 min | 2.851 | 3.386 | 4.084 | GHz | met | core | extraction (core alone) |
 | Area of the drawn core | no limit | 9624 |  | 9624 | um2 | measured | core | layout |
 
@@ -184,21 +184,21 @@ The gain core is drawn and extracted. The other leaf blocks are simulated from t
 
 | Figure | Unit | Schematic, min | Extracted core, min | Schematic, max | Extracted core, max |
 |---|---|---|---|---|---|
-| Small-signal gain | dB | 34.22 | 35.24 | 47.63 | 48.18 |
-| -3 dB bandwidth | GHz | 2.172 | 1.871 | 3.449 | 2.922 |
-| Output swing | mVpp | 353.9 | 365.1 | 434.3 | 431.2 |
+| Small-signal gain | dB | 34.22 | 35.52 | 47.63 | 48.29 |
+| -3 dB bandwidth | GHz | 2.228 | 1.82 | 3.536 | 2.871 |
+| Output swing | mVpp | 353.9 | 367.6 | 433.3 | 431.2 |
 
 ## Offset, calibration, power and area
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | Area of the drawn core | 9624 um2 | core | layout |
-| Untrimmed input-referred offset, sigma of 20 draws a corner | 2.332 to 2.38 mV | extracted | transistors, core extracted |
-| Residual offset after calibration, 100 draws (20 a corner) | mean magnitude 0.159 mV, largest 0.624 mV | extracted | transistors with the logic, core extracted |
+| Untrimmed input-referred offset, sigma of 20 draws a corner | 3.368 to 3.437 mV | extracted | transistors, core extracted |
+| Residual offset after calibration, 100 draws (20 a corner) | mean magnitude 0.1625 mV, largest 0.3719 mV | extracted | transistors with the logic, core extracted |
 | Residual offset after calibration, 200 draws at tt | mean magnitude 0.1652 mV, largest 0.3276 mV, 0 over 1.5 mV, 0 on an end code | model_spread | model with the logic |
 | Calibration time after enable | 1.39 us | extracted | transistors with the logic, core extracted |
-| Supply power, tt | 28.26 mW | extracted | transistors, core extracted |
-| Input-referred noise to 2 GHz, tt, estimated from .noise | 113.5 uVrms | extracted | transistors, core extracted |
+| Supply power, tt | 28.31 mW | extracted | transistors, core extracted |
+| Input-referred noise to 2 GHz, tt, estimated from .noise | 111.3 uVrms | extracted | transistors, core extracted |
 
 ## Power-up and calibration
 
