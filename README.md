@@ -25,19 +25,19 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core), the output driver with the swing loop's replica (dasla_driver) and the input stage (dasla_input) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The trim DAC (dasla_dac) is drawn and checked on its own, but the chain still simulates its schematic (see "Drawn trim DAC"). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
 - **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (16 min 50 s, 108.0 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold and ff_cold for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
-- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of this tree, where the core and the driver are their schematics. The margins we hold before extraction are judged here.
+- **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of this tree, where the core, the driver and the input stage are their schematics, without the wire estimates that the drawn blocks' schematics have lost. The margins we hold before extraction are judged here.
 - **core** and **driver**: `signoff run signoff/dasla_core.toml` and `signoff run signoff/dasla_driver.toml` in the same CI run, each drawn block alone (DRC, LVS, extraction and its own AC row).
 
 | Figure | Limit | Extracted core (ext) | Schematic (sch) | Design target |
 |---|---|---|---|---|
 | Small-signal gain | 32 dB min | 35.52 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.29 dB | 34.22 to 47.63 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
-| -3 dB bandwidth | 1.7 GHz min | 1.820 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 2.872 GHz | 2.172 to 3.449 GHz | 1.8 GHz extracted, met |
+| -3 dB bandwidth | 1.7 GHz min | 1.820 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 2.872 GHz | 2.228 to 3.536 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 367.6 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.9 to 434.3 mVpp | 320 to 480 mVpp, met |
-| Settled amplitude at the eye centre | | 367.3 to 390.7 mV | 353.3 to 389.5 mV | 320 to 480 mV, met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 367.6 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.9 to 433.3 mVpp | 320 to 480 mVpp, met |
+| Settled amplitude at the eye centre | | 367.3 to 390.7 mV | 353.4 to 389.4 mV | 320 to 480 mV, met |
 | Settled level by DC, 20 draws a corner, both supplies | | 355.4 (ff_cold, 1.71 V, draw 20) to 417.7 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
 | Settled level by DC without mismatch | | 378.0 (ff_cold, 1.71 V) to 388.2 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
-| Edge overshoot over the settled level | stretch, 12% max | 0.1 to 11.0% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.8% | met |
+| Edge overshoot over the settled level | stretch, 12% max | 0.1 to 11.0% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.7% | met |
 | Least Vds - Vdsat over the 88 devices meant to be saturated | | 59.8 mV (a threshold device of the LOS rectifier, ss_cold, 1.71 V, vicm 1.3 V) | | 50 mV min, met |
 | Driver and replica stacks fully switched, least Vds - Vdsat | | 91.8 mV (ss_cold, 1.71 V) | | 50 mV min, met |
 | The same, 20 draws a corner, both supplies | | 83.3 mV (ss_cold, 1.71 V, draw 20) | | 50 mV min, met |
@@ -46,8 +46,8 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Reference loop phase margin | | 78.8 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | DC solutions of the reference loop | | 1 at every corner and supply | | exactly 1, met |
 | Reference start-up, VDD at 90% to I_ref within 1%, ramps of 1 and 100 us | | 1.47 us (ss_cold, 1.71 V); 1.49 us at most over 40 draws | | 5 us max, met |
-| Deterministic jitter at 10 mVpp | 60 ps max | 0.79 ps (ss_cold) | 0.29 ps | |
-| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 38.0 ps (ss_cold) | 31.8 ps | 60 ps max, met |
+| Deterministic jitter at 10 mVpp | 60 ps max | 0.79 ps (ss_cold) | 0.28 ps | |
+| Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 38.0 ps (ss_cold) | 31.0 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
 | Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.37 to 3.44 mV | | |
 | Trimmed offset, 20 draws a corner | 1.5 mV max | 0.372 mV (ss_cold, draw 13) | | |
