@@ -155,18 +155,18 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | Start-up time of the reference from VDD at 90%, ramps of 1 and 100 us | 5 max | 0.8494 | 1.255 | 1.47 | us | met | extracted | transistors, core extracted |
 | Start-up time of the reference from VDD at 90%, every draw | 5 max | 1.045 |  | 1.487 | us | met | extracted | transistors, core extracted |
 | Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched, every draw | 50 min | 83.3 | 133.1 | 185.4 | mV | met | extracted | transistors, core extracted |
-| LOS assert level at the pins, signal falling | 3.5 to 7 | 4.679 | 4.975 | 5.799 | mV | met | los | detector at mid, gain to mid with the core extracted |
-| LOS deassert level at the pins, signal rising | 9.5 max | 6.955 | 7.179 | 8.678 | mV | met | los | detector at mid, gain to mid with the core extracted |
-| LOS hysteresis, 20 log of deassert over assert level | 2 to 6 | 3.177 | 3.186 | 3.718 | dB | met | los | detector at mid, gain to mid with the core extracted |
-| LOS assert time after a 10 dB step down | 1 max | 0.0338 | 0.03533 | 0.04572 | us | met | los | detector at mid, gain to mid with the core extracted |
-| LOS deassert time after a 10 dB step up | 1 max | 0.01587 | 0.01964 | 0.02588 | us | met | los | detector at mid, gain to mid with the core extracted |
-| LOS assert level at the pins, every draw | 3.5 to 7 | 3 | 5.454 | 8 | mV | missed | los | detector at mid, gain to mid with the core extracted |
-| LOS deassert level at the pins, every draw | 9.5 max | 5.938 | 7.647 | 11 | mV | missed | los | detector at mid, gain to mid with the core extracted |
+| LOS assert level at the pins, signal falling | 3.5 to 7 | 4.538 | 4.975 | 5.624 | mV | met | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert level at the pins, signal rising | 9.5 max | 6.955 | 6.955 | 8.408 | mV | met | los | detector at mid, gain to mid with the core extracted |
+| LOS hysteresis, 20 log of deassert over assert level | 2 to 6 | 2.911 | 2.911 | 3.984 | dB | met | los | detector at mid, gain to mid with the core extracted |
+| LOS assert time after a 10 dB step down | 1 max | 0.03411 | 0.0357 | 0.04619 | us | met | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert time after a 10 dB step up | 1 max | 0.01584 | 0.01943 | 0.02608 | us | met | los | detector at mid, gain to mid with the core extracted |
+| LOS assert level at the pins, every draw | 3.5 to 7 | 3 | 5.289 | 8 | mV | missed | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert level at the pins, every draw | 9.5 max | 5.754 | 7.409 | 11 | mV | missed | los | detector at mid, gain to mid with the core extracted |
 | LOS hysteresis, every draw | 2 to 6 | | | | dB | not measured | los | detector at mid, gain to mid with the core extracted |
 | Supply power of the loss-of-signal detector, idle | 0.5 max | 0.3889 | 0.3889 | 0.3889 | mW | met | los | detector at mid, gain to mid with the core extracted |
 | LOS high throughout calibration, 1 if so | 1 min | 1 | 1 | 1 |  | met | los | transistors, core extracted |
 | LOS edges after its first fall following CAL_DONE, PRBS7 at 10 mVpp | 0 max | 0 | 0 | 0 |  | met | los | transistors, core extracted |
-| CAL_DONE to LOS low for good, data arriving 1749.2 ns into the run | no limit | 323.8 | 323.8 | 342.5 | ns | measured | los | transistors, core extracted |
+| CAL_DONE to LOS low for good, data arriving 1749.2 ns into the run | no limit | 322.8 | 322.8 | 334.9 | ns | measured | los | transistors, core extracted |
 | LOS edges through 72 identical bits each way at 10 mVpp, after its first fall | 0 max | 0 | 0 | 0 |  | met | los | transistors, core extracted |
 | Effective capacitance of each side of x1, the input stage output | no limit | 210.4 |  | 210.4 | fF | measured | extracted | transistors, core extracted |
 | Effective capacitance of each side of mid, between the Cherry-Hooper stages | no limit | 97.74 |  | 97.74 | fF | measured | extracted | transistors, core extracted |
