@@ -25,7 +25,7 @@ all: netlists stimuli cosim headers layout merged model
 help:
 	@printf '%-15s %-34s %s\n' \
 	  target cost writes \
-	  all '20 s' 'build/: netlists, core, driver and input stage layouts, stimuli, corner headers, d_cosim library, model' \
+	  all '20 s' 'build/: netlists, layouts of the four drawn blocks, stimuli, corner headers, d_cosim library, model' \
 	  test '1.5 min with all' 'runs the pytest suites, the Verilator logic bench and a d_cosim search' \
 	  link '1 link run at tt, under 2 min' 'build/signoff/dasla.sim.link, build/link: sim log and eye' \
 	  check 'every row, 20 min' 'build/signoff/dasla, the signoff run of the whole chain' \

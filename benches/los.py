@@ -292,7 +292,7 @@ def main():
 
     # Assert and deassert times after 10 dB steps placed equidistant in dB about the levels,
     # and the detector's idle power, at the corners only: no row reads them on a mismatch
-    # draw, and the run costs an eighth of the bench.
+    # draw, where leaving the run out saves about a third of the cost.
     if not mismatch_draw(corner):
         centre = math.sqrt(level * deassert) * gain
         high, low = centre * 10 ** (TIMING_SPAN_DB / 40), centre / 10 ** (TIMING_SPAN_DB / 40)

@@ -171,15 +171,8 @@ foreach s {-1 1} net {outn outp} {
 # Six equal segments of res_generic_po with a dummy at each end: the replica's four
 # on both sides of the driver's two, so that both sets share one centroid.
 set kinds {dummy r1 rln r2 r3 rlp r4 dummy}
-set res_pitch [expr {$res_w + $res_gap}]
-set columns {}
-foreach kind $kinds index [lsearch -all $kinds *] {
-    set x [expr {($index - ([llength $kinds] - 1) / 2.0) * $res_pitch}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $res_w l $res_l nx 1 guard 0]
-    getcell $cell child ll parent [um [expr {$x - $res_w / 2.0}]] [um $bank_y]
-    set top [magic::i2u [lindex [box values] 3]]
-    set res_x($kind) $x
-}
+lassign [resistor_bank sky130_fd_pr__res_generic_po [llength $kinds] $res_l] top columns
+foreach kind $kinds x $columns {set res_x($kind) $x}
 set vdd_y [expr {$top + 1.0}]
 set hw [expr {$res_w / 2.0 - 0.2}]
 set low [expr {$bank_y + 0.9}]

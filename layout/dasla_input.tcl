@@ -288,14 +288,8 @@ foreach net {cal_short cal_short_b} {
 # Eight equal res_high_po segments, four a side, in the order NPPNNPPN with a dummy at each
 # end, so that both loads share the bank's centre.
 set kinds {dummy outn outp outp outn outn outp outp outn dummy}
-set res_pitch [expr {$res_w + $res_gap}]
-foreach kind $kinds index [lsearch -all $kinds *] {
-    set x [expr {($index - ([llength $kinds] - 1) / 2.0) * $res_pitch}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w $res_w l $load_l nx 1 guard 0]
-    getcell $cell child ll parent [um [expr {$x - $res_w / 2.0}]] [um $bank_y]
-    set top [magic::i2u [lindex [box values] 3]]
-    lappend res_x($kind) $x
-}
+lassign [resistor_bank sky130_fd_pr__res_high_po_5p73 [llength $kinds] $load_l] top columns
+foreach kind $kinds x $columns {lappend res_x($kind) $x}
 set vdd_y [expr {$top + 1.0}]
 set hw [expr {$res_w / 2.0 - 0.2}]
 foreach net {outp outn} {

@@ -252,3 +252,19 @@ proc strap_row_ends {name net y} {
     rect m2 [expr {[lindex $ends 0] - 0.18}] [expr {$y - 0.18}] [expr {[lindex $ends 1] + 0.18}] [expr {$y + 0.18}]
     return $ends
 }
+
+# A row of count equal resistor segments of the kit's device, centred on the axis at
+# bank_y; returns the height of their top and the centre of each segment, left first.
+proc resistor_bank {device count length} {
+    global res_w res_gap bank_y
+    set pitch [expr {$res_w + $res_gap}]
+    set centres {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {($index - ($count - 1) / 2.0) * $pitch}]
+        set cell [magic::gencell_makecell sky130::$device w $res_w l $length nx 1 guard 0]
+        getcell $cell child ll parent [um [expr {$x - $res_w / 2.0}]] [um $bank_y]
+        set top [magic::i2u [lindex [box values] 3]]
+        lappend centres $x
+    }
+    return [list $top $centres]
+}
