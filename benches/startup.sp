@@ -1,12 +1,21 @@
 * DASLA start-up of the reference, the swing loop and the trim replica from a supply ramp
 .param ramp=1u
 .param late={ramp + 0.5u}
+.param steady=0
+.param held=0
 
 * SUPPLY AND BENCH REFERENCE
 * The DC values give the operating point, the ramps the transient. IREF arrives
-* 0.5 us after VDD has reached its end.
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-iref vdd iref dc 100u pwl(0 0 {late} 0 {late + 0.2u} 100u)
+* 0.5 us after VDD has reached its end. With steady=1 both are on from the start.
+vsupply vdd 0 dc {vdd} pwl(0 {steady * vdd} {ramp} {vdd})
+iref vdd iref dc 100u pwl(0 {steady * 100u} {late} {steady * 100u} {late + 0.2u} 100u)
+
+* ZERO-CURRENT STATE
+* With held=1 the mirror gate is tied to VDD until the release, so the transient
+* starts from the reference's state with no current and the supply steady.
+shold vpg vdd hold 0 hold_switch
+vhold hold 0 dc 0 pwl(0 {held} 100n {held} 101n 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * BLOCKS
 xbias vdd 0 iref vbn dasla_bias
@@ -37,6 +46,7 @@ set sense = $sense{nfet_01v8}[id]
 save vdd iref xref.sa xref.sn vtail xdac.vbt vsw tap_hi tap_lo
 setplot const
 let worst = 0
+let from_off_us = 0
 
 * DC OPERATING POINT
 op
@@ -59,12 +69,12 @@ echo "taps_dc_mv = $&taps_dc_mv"
 echo "startup_pull_na = $&pull_na"
 echo "startup_sense_na = $&sense_na"
 
-* RAMPS OF 1 AND 100 US
-foreach ramp_us 1 100
-  alterparam ramp = $ramp_us{u}
+* RAMPS OF 100 NS, 1 US AND 100 US
+foreach ramp 100n 1u 100u
+  alterparam ramp = $ramp
   reset
-  let stop = ($ramp_us + 6) * 1e-6
-  let step = $ramp_us * 2e-9
+  let stop = $ramp + 6e-6
+  let step = max($ramp * 2e-3, 2e-9)
   tran $&step $&stop
   let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
   meas tran t90 when v(vdd) = $level rise=1
@@ -81,21 +91,45 @@ foreach ramp_us 1 100
   let pull_gate_end = v(xref.sn)[last]
   let vtail_end = v(vtail)[last]
   let vbt_end = v(xdac.vbt)[last]
-  echo "startup_{$ramp_us}us_ramp_us = $&startup"
-  echo "iref_error_{$ramp_us}us_ramp_pct = $&iref_end_pct"
-  echo "pull_gate_{$ramp_us}us_ramp_v = $&pull_gate_end"
-  echo "vtail_{$ramp_us}us_ramp_v = $&vtail_end"
-  echo "vbt_{$ramp_us}us_ramp_v = $&vbt_end"
+  echo "startup_{$ramp}s_ramp_us = $&startup"
+  echo "iref_error_{$ramp}s_ramp_pct = $&iref_end_pct"
+  echo "pull_gate_{$ramp}s_ramp_v = $&pull_gate_end"
+  echo "vtail_{$ramp}s_ramp_v = $&vtail_end"
+  echo "vbt_{$ramp}s_ramp_v = $&vbt_end"
   let const.worst = max(const.worst, startup)
 
   * Traces for the datasheet's timing diagram (make timing)
   let iref_relative = (v(vdd) - v(xref.sa)) / $drop_dc
-  wrdata startup_{$ramp_us}us.dat v(vdd) v(iref) iref_relative v(vtail) v(xdac.vbt)
+  wrdata startup_{$ramp}s.dat v(vdd) v(iref) iref_relative v(vtail) v(xdac.vbt)
 end
+
+* RELEASE FROM THE ZERO-CURRENT STATE
+* The same rule as for the ramps: a reference still more than 1% off at the end
+* is given the whole time after the release.
+alterparam steady = 1
+alterparam held = 1
+reset
+tran 2n 6.1u
+let released = 100n
+let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
+let last = length(time) - 1
+let held_pct = deviation[0] * 100
+let from_off = (time[last] - released) * 1e6
+if deviation[last] lt 0.01
+  meas tran toff when deviation = 0.01 cross=last
+  let from_off = (toff - released) * 1e6
+end
+let iref_end_pct = deviation[last] * 100
+let pull_gate_end = v(xref.sn)[last]
+echo "held_iref_error_pct = $&held_pct"
+echo "from_off_iref_error_pct = $&iref_end_pct"
+echo "pull_gate_from_off_v = $&pull_gate_end"
+let const.from_off_us = from_off
 
 * FIGURES
 setplot const
 let startup_us = worst
 echo "startup_us = $&startup_us"
+echo "from_off_us = $&from_off_us"
 .endc
 .end

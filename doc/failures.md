@@ -420,3 +420,7 @@ The first drawn DAC passes DRC, LVS and its own row, but with its extraction in 
 Both planted faults of the input stage patched its schematic, and once the chain simulated the drawn stage's extraction the clean-clone CI refused each patched run (the extraction no longer matched the schematic), so neither fault could be caught.
 - Fix for input_loads_short_model: the patch shortens the loads in the layout script as well (`load_l` 2.14 um), and its build remakes the merged extraction; `signoff sim signoff/dasla.toml model --corner ff_hot` on a patched copy gave a fitted gain of 23.66 dB against the 32 dB row.
 - Not fixed for input_tail_units_dropped: the layout script draws the tail in five rows of 22 fingers, and 10, 20, 22 in one row, 30 and 40 fingers, a 0.42 um finger and a 5 um length each broke its routing (LVS of the patched copy failed). The fault stands in `signoff/pending` until the tail rows take any finger count.
+
+## Reference held in its zero-current state
+
+Released from its zero-current state (vpg held at VDD for the operating point, then let go with the supply steady), dasla_ref stayed off to the end of the run: in the startup bench at tt and 1.89 V and on all 20 draws at tt (`signoff sim signoff/dasla.toml startup --corner tt`, from_off_us 6 us, the whole run after the release), and in plain ngspice on dasla_ref alone after 20 us at tt, ss_hot and ff_hot at both supply ends and at ss_cold at 1.89 V, and on 8 of 8 draws at tt, ss_hot and ff_hot at 1.8 V. With vpg at VDD the start-up's pull-up MSL (pfet_01v8 0.42/8 um, gate on ground) sent its current through the sense device MSS into va, and R1A lifted va to 0.15 to 0.39 V. MSS, no stronger than MSL, then held sk at 0.83 to 1.57 V, above the inverter's threshold, so MSP never pulled vpg down. The ramps of 1 and 100 us started the reference through the ramp itself, and no bench started it from zero current.
