@@ -13,8 +13,8 @@ from dasla_meas import DataError, read_wrdata  # noqa: E402
 
 CELL = "dasla_ref"
 OPEN = "dasla_ref_open"
-MIRROR = re.compile(r"^(XMP[ABSTX]) (\S+) vpg (\S+) (.*)$", re.M)
-COPIES = 5                           # pfets on vpg: both core branches, vsw, taps and amplifier tail
+MIRROR = re.compile(r"^(XMP[ABSTX]|XMSL) (\S+) vpg (\S+) (.*)$", re.M)
+COPIES = 6                           # pfets on vpg: both core branches, vsw, taps, amplifier tail, start-up sense
 SWEEP = "dec 40 1e3 1e10"
 
 
@@ -22,9 +22,10 @@ def open_loop_cell(netlist):
     """dasla_ref with the mirror gates on a new port loopin, in place of vpg.
 
     vpg keeps the amplifier's output, the compensation capacitor and the
-    start-up pull. A dummy of each pfet, its gate on vpg and its drain on a
-    source, keeps the gates' load on vpg, and one more dummy of XMPA stands for
-    the copy in dasla_los, which hangs on the port vpg.
+    start-up pull. The start-up's sense copy XMSL moves with the mirror, since
+    it carries a copy of the mirror's current. A dummy of each pfet, its gate on
+    vpg and its drain on a source, keeps the gates' load on vpg, and one more
+    dummy of XMPA stands for the copy in dasla_los, which hangs on the port vpg.
     """
     text = model_fit.subckt_text(netlist, CELL)
     copies = MIRROR.findall(text)

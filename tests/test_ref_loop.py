@@ -15,7 +15,8 @@ NETLIST = f""".subckt dasla_bias vdd vss iref vbn
 XMPA x vpg y vdd sky130_fd_pr__pfet_01v8 L=1 W=8
 .ends
 .subckt dasla_ref vdd vss vsw tap_hi tap_lo vpg
-{MIRROR}XMLO vpg ad vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=3
+{MIRROR}XMSL sk vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1
+XMLO vpg ad vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=3
 XMSP vpg sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42
 .ends
 """
@@ -26,10 +27,12 @@ def test_open_loop_moves_only_the_mirror_gates():
     assert cell[0] == ".subckt dasla_ref_open vdd vss vsw tap_hi tap_lo vpg loopin"
     for index, name in enumerate("ABSTX", 1):
         assert cell[index] == f"XMP{name} d{name} loopin s{name} vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32"
-    assert cell[6].startswith("XMLO vpg ad vdd vdd")
-    assert cell[7].startswith("XMSP vpg sn vss vss")
+    assert cell[6] == "XMSL sk loopin vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1"
+    assert cell[7].startswith("XMLO vpg ad vdd vdd")
+    assert cell[8].startswith("XMSP vpg sn vss vss")
     dummies = [line for line in cell if line.endswith("_dummy dummy_drain vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32")]
     assert [line.split()[0] for line in dummies] == [f"XMP{name}_dummy" for name in "ABSTXL"]
+    assert "XMSL_dummy dummy_drain vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1" in cell
     assert "vdummy dummy_drain vss 0.8" in cell
     assert cell[-1] == ".ends"
 
@@ -39,5 +42,7 @@ def test_open_loop_fails_without_the_cell_or_a_mirror_copy():
         open_loop_cell(NETLIST.replace("dasla_ref", "dasla_other"))
     with pytest.raises(DataError):
         open_loop_cell(NETLIST.replace("XMPT dT vpg", "XMPT dT vsw"))
+    with pytest.raises(DataError):
+        open_loop_cell(NETLIST.replace("XMSL sk vpg", "XMSL sk vss"))
     with pytest.raises(DataError):
         open_loop_cell(NETLIST.replace("XMLO vpg ad", "XMPS extra vpg ss vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32\nXMLO vpg ad"))

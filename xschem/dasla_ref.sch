@@ -230,17 +230,18 @@ C {lab_pin.sym} 340 370 0 0 {name=l144 lab=es}
 C {lab_pin.sym} 300 400 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 340 430 0 0 {name=l146 lab=vss}
 T {sg = V_BE + V_GS} 360 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 100 0 0 {name=MSL L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 100 0 0 {name=MSL L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 670 70 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 670 130 0 0 {name=l148 lab=sk}
-C {lab_pin.sym} 630 100 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 630 100 0 1 {name=l149 lab=vpg}
 C {lab_pin.sym} 670 100 0 0 {name=l150 lab=vdd}
+T {1/64 lvt copy of the mirror: no loop current, no pull-up on sk} 690 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 250 0 0 {name=MSS L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 220 0 0 {name=l151 lab=sk}
 C {lab_pin.sym} 670 280 0 0 {name=l152 lab=va}
 C {lab_pin.sym} 630 250 0 1 {name=l153 lab=sg}
 C {lab_pin.sym} 670 250 0 0 {name=l154 lab=vss}
-T {0.42/8 against 4/1: sk falls while va is more than about 50 mV under V_BE of QS} 690 290 0 0 0.2 0.2 {}
+T {0.42/8 against 4/1: passes MSL's current into va, and turns off as va nears V_BE of QS} 690 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 100 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 70 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 970 130 0 0 {name=l156 lab=sn}
@@ -256,6 +257,7 @@ C {lab_pin.sym} 1270 220 0 0 {name=l163 lab=vpg}
 C {lab_pin.sym} 1270 280 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 1230 250 0 1 {name=l165 lab=sn}
 C {lab_pin.sym} 1270 250 0 0 {name=l166 lab=vss}
-T {pulls vpg down until va is near V_BE, then sees 0 V on its gate} 1290 290 0 0 0.2 0.2 {}
+T {pulls vpg down while MSS sinks all that MSL carries, then sees 0 V on its gate} 1290 290 0 0 0.2 0.2 {}
 T {Start-up: the pnps carry no current below about 0.68 V and va, vb then differ by under 1 mV, so the} 300 520 0 0 0.2 0.2 {}
-T {amplifier cannot start the loop. MSP pulls the mirror on until va passes the V_BE-derived level, and then is off.} 300 550 0 0 0.2 0.2 {}
+T {amplifier cannot start the loop. With no current in the mirror MSL is off and MSP pulls the mirror on, and MSS's current} 300 550 0 0 0.2 0.2 {}
+T {into va keeps va above vb until va nears the V_BE-derived level. Settled, MSP is off and MSS carries a few nA.} 300 580 0 0 0.2 0.2 {}
