@@ -269,8 +269,8 @@ Findings 32 to 41 were made on the landed swing loop and gm-tracking trim, from 
    * - 39
      - While the pnps are off, both inputs of the reference's amplifier sit on R1 and differ by under 1 mV up to about 0.68 V, so a start-up that lets go when the mirror merely conducts leaves the outcome to the amplifier's offset, and a bench without draws passes every time.
      - some dies have no V_sw and no trim step
-     - The start-up compares the 1x pnp's emitter (va) with V_BE of a small pnp plus a V_GS, and through an inverter pulls the mirror gates down until va has passed that level. Settled, the pull carries at most 3 pA and the sense device 4 to 31 nA into va.
-     - ref_startup row (5 corners, both supplies, ramps of 1 and 100 us with IREF after VDD: 1.47 us at most) and ref_startup_mismatch row (20 draws at ss_cold and ff_cold: 1.49 us at most); ref_operating_points row (exactly one DC solution at every corner and supply); ref_loop_stability row (76.8 degrees least)
+     - A 1/64 mirror copy feeds the sense device MSS, so MSP pulls vpg down whenever the loop carries no current, and MSS feeds va until va nears the V_BE-derived level.
+     - rows ref_startup, ref_start_from_off, their draw rows and ref_operating_points
 
 Review of loss of signal and the drawn driver
 ---------------------------------------------

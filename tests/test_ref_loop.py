@@ -15,7 +15,7 @@ NETLIST = f""".subckt dasla_bias vdd vss iref vbn
 XMPA x vpg y vdd sky130_fd_pr__pfet_01v8 L=1 W=8
 .ends
 .subckt dasla_ref vdd vss vsw tap_hi tap_lo vpg
-{MIRROR}XMSL sk vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1
+{MIRROR}XMSL sk vpg sx vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1
 XMLO vpg ad vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=3
 XMSP vpg sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42
 .ends
@@ -27,7 +27,7 @@ def test_open_loop_moves_only_the_mirror_gates():
     assert cell[0] == ".subckt dasla_ref_open vdd vss vsw tap_hi tap_lo vpg loopin"
     for index, name in enumerate("ABSTX", 1):
         assert cell[index] == f"XMP{name} d{name} loopin s{name} vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32"
-    assert cell[6] == "XMSL sk loopin vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1"
+    assert cell[6] == "XMSL sk loopin sx vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1"
     assert cell[7].startswith("XMLO vpg ad vdd vdd")
     assert cell[8].startswith("XMSP vpg sn vss vss")
     dummies = [line for line in cell if line.endswith("_dummy dummy_drain vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32")]

@@ -231,11 +231,11 @@ C {lab_pin.sym} 300 400 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 340 430 0 0 {name=l146 lab=vss}
 T {sg = V_BE + V_GS} 360 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 100 0 0 {name=MSL L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 670 70 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 670 70 0 0 {name=l147 lab=sx}
 C {lab_pin.sym} 670 130 0 0 {name=l148 lab=sk}
 C {lab_pin.sym} 630 100 0 1 {name=l149 lab=vpg}
 C {lab_pin.sym} 670 100 0 0 {name=l150 lab=vdd}
-T {1/64 lvt copy of the mirror: no loop current, no pull-up on sk} 690 140 0 0 0.2 0.2 {}
+T {1/64 of MPX on its degeneration: no loop current, no pull-up on sk} 690 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 250 0 0 {name=MSS L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 220 0 0 {name=l151 lab=sk}
 C {lab_pin.sym} 670 280 0 0 {name=l152 lab=va}

@@ -24,7 +24,7 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core), the output driver with the swing loop's replica (dasla_driver) and the input stage (dasla_input) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The trim DAC (dasla_dac) is drawn and checked on its own, but the chain still simulates its schematic (see "Drawn trim DAC"). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (16 min 45 s, 106.3 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold and ff_cold for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (16 min 45 s, 106.3 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold, ff_cold, tt and ff_hot for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of this tree, where the core, the driver and the input stage are their schematics, without the wire estimates that the drawn blocks' schematics have lost. The margins we hold before extraction are judged here.
 - **core** and **driver**: `signoff run signoff/dasla_core.toml` and `signoff run signoff/dasla_driver.toml` in the same CI run, each drawn block alone (DRC, LVS, extraction and its own AC row). The drawn input stage's and DAC's own figures are in their sections, from `signoff run signoff/dasla_input.toml` and `signoff/dasla_dac.toml` (extracted) and `signoff sim ... --schematic` (schematic).
 
@@ -33,28 +33,29 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | Small-signal gain | 32 dB min | 35.52 dB (ff_hot, 1.71 V, vicm 1.3 V) to 48.29 dB | 34.22 to 47.63 dB | 35 dB min on the schematic, missed by 0.78 dB (ff_hot) |
 | -3 dB bandwidth | 1.7 GHz min | 1.820 GHz (ss_hot, 1.71 V, vicm 1.1 V) to 2.872 GHz | 2.228 to 3.536 GHz | 1.8 GHz extracted, met |
 | Peaking of each Cherry-Hooper stage | 1 dB max | 0.00 dB | 0.00 dB | 0.5 dB max, met |
-| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 367.6 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.9 to 433.3 mVpp | 320 to 480 mVpp, met |
+| Output swing, 10 and 500 mVpp in | 300 to 500 mVpp | 367.6 (ff_hot, 1.71 V, 10 mVpp) to 431.2 mVpp (ss_hot, 1.89 V, 500 mVpp) | 353.9 to 433.2 mVpp | 320 to 480 mVpp, met |
 | Settled amplitude at the eye centre | | 367.3 to 390.7 mV | 353.4 to 389.4 mV | 320 to 480 mV, met |
-| Settled level by DC, 20 draws a corner, both supplies | | 355.4 (ff_cold, 1.71 V, draw 20) to 417.7 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
+| Settled level by DC, 20 draws a corner, both supplies | | 358.0 (ff_cold, 1.71 V, draw 11) to 409.6 mV (ss_hot, 1.89 V) | | 320 to 480 mV, met |
 | Settled level by DC without mismatch | | 378.0 (ff_cold, 1.71 V) to 388.2 mV (ss_hot, 1.89 V) | | 360 to 400 mV at both supplies, met |
 | Edge overshoot over the settled level | stretch, 12% max | 0.1 to 11.0% (ss_hot, 1.89 V, 500 mVpp) | 0.1 to 11.7% | met |
 | Least Vds - Vdsat over the 88 devices meant to be saturated | | 59.8 mV (a threshold device of the LOS rectifier, ss_cold, 1.71 V, vicm 1.3 V) | | 50 mV min, met |
 | Driver and replica stacks fully switched, least Vds - Vdsat | | 91.8 mV (ss_cold, 1.71 V) | | 50 mV min, met |
-| The same, 20 draws a corner, both supplies | | 83.3 mV (ss_cold, 1.71 V, draw 20) | | 50 mV min, met |
+| The same, 20 draws a corner, both supplies | | 74.6 mV (ss_cold, 1.71 V, draw 10) | | 50 mV min, met |
 | Swing loop phase margin | | 66.5 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | Trim DAC replica loop phase margin | | 71.3 degrees (ss_cold, 1.89 V) | | 60 degrees min, met |
-| Reference loop phase margin | | 78.8 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
+| Reference loop phase margin | | 78.9 degrees (ff_cold, 1.71 V) | | 60 degrees min, met |
 | DC solutions of the reference loop | | 1 at every corner and supply | | exactly 1, met |
-| Reference start-up, VDD at 90% to I_ref within 1%, ramps of 1 and 100 us | | 1.47 us (ss_cold, 1.71 V); 1.49 us at most over 40 draws | | 5 us max, met |
+| Reference start-up, VDD at 90% to I_ref within 1%, ramps of 100 ns, 1 us and 100 us | | 1.84 us (ss_cold, 1.71 V); 1.87 us at most over 40 draws at ss_cold and ff_cold | | 5 us max, met |
+| Reference start-up released from its zero-current state, supply steady | 5 us max | 1.85 us (ss_cold, 1.71 V); 1.35 us at most over 40 draws at tt and ff_hot | | 5 us max on the draws, met |
 | Deterministic jitter at 10 mVpp | 60 ps max | 0.79 ps (ss_cold) | 0.28 ps | |
 | Deterministic jitter at 10 mVpp with 1.0 mV at the pins | | 38.0 ps (ss_cold) | 31.0 ps | 60 ps max, met |
 | Bit errors after calibration, PRBS7 at 10 mVpp | 0 | 0 at every corner | | |
-| Untrimmed offset, sigma of 20 draws | stretch, no limit | 3.37 to 3.44 mV | | |
-| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.372 mV (ss_cold, draw 13) | | |
-| Trimmed offset read again at the other end of the temperature range | | 0.597 mV (ss_hot, draw 16), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
+| Untrimmed offset, sigma of 20 draws | stretch, no limit | 2.36 to 2.38 mV | | |
+| Trimmed offset, 20 draws a corner | 1.5 mV max | 0.453 mV (ff_hot, draw 7) | | |
+| Trimmed offset read again at the other end of the temperature range | | 0.698 mV (ff_cold, draw 11), none of 100 draws over 1.0 mV | | 1.0 mV max, met |
 | Input-referred trim step, change over -40 to 85 C | | -2.73 to +3.07% | | 3.5% max, met |
-| Input-referred trim step, change from 1.71 to 1.89 V | | +0.79 to +1.31% | | 3.5% max, met |
-| Final trim code, 20 draws a corner | 1 to 62 | 22 to 46 | | |
+| Input-referred trim step, change from 1.71 to 1.89 V | | +0.79 to +1.30% | | 3.5% max, met |
+| Final trim code, 20 draws a corner | 1 to 62 | 25 to 43 | | |
 | Calibration time | 2 us max | 1.39 us | | |
 | Supply power, tt | 30 mW max | 28.31 mW, 0.39 mW of it the loss-of-signal detector | | 29 mW max, met |
 | Input-referred noise to 2 GHz, tt | 400 uVrms max | 111 uVrms | | |
@@ -67,20 +68,20 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 | LOS assert level at the pins | | 4.54 (ss_cold) to 5.62 mVpp | | 3.5 to 7 mVpp, met |
 | LOS deassert level at the pins | | 6.96 to 8.41 mVpp (ff_cold) | | 9.5 mVpp max, met |
 | LOS hysteresis | | 2.91 (tt) to 3.98 dB | | 2 to 6 dB, met |
-| LOS levels over 20 draws at tt and ff_hot | | assert under 3 to over 8 mVpp, deassert 5.75 to over 11 mVpp, hysteresis 2.19 to 6.90 dB (ff_hot) | | the rows above on every draw, missed (`signoff/pending`) |
+| LOS levels over 20 draws at tt and ff_hot | | assert 3.24 to over 8 mVpp, deassert 5.94 to 10.16 mVpp, hysteresis 2.15 to 6.37 dB (ff_hot) | | the rows above on every draw, missed (`signoff/pending`) |
 | LOS assert and deassert time after a 10 dB step | | 46 ns (ss_hot) and 26 ns (ss_cold) at most | | 1 us max, met |
 | LOS edges after calibration, PRBS7 at 10 mVpp; 72 identical bits at tt | | 0 at every corner; 0 | | 0, met |
 | LOS valid after CAL_DONE, data arriving 298.7 ns after it | | 322.8 to 334.9 ns (ss_cold) | | |
 
-The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 11.2 to 12.4 mV sigma, and the least and greatest draws keep 33.9 and 74.1 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices; the reference's own 0.5% sigma on V_sw, about 1.9 mV, does not account for the whole difference, which was not run apart. The input-referred trim step now changes by +0.87 to +1.33% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -2.73 to +3.07% from one end of the temperature range to the other (-1.83 to +2.12% before the input stage was drawn). The residual read again at the other end of the temperature range is 0.597 mV at most.
+The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 9.9 to 10.8 mV sigma, and the least and greatest draws keep 38.0 and 70.4 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices. The input-referred trim step now changes by +0.79 to +1.30% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -2.73 to +3.07% from one end of the temperature range to the other (-1.83 to +2.12% before the input stage was drawn). The residual read again at the other end of the temperature range is 0.698 mV at most.
 
-Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.3 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 79.8 mV on every draw. Supply power is 28.31 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 3.37 to 3.44 mV sigma, against 2.33 to 2.38 mV before the input stage's extraction joined the chain (its draws fall on other devices, and what raised the spread was not run apart), and the trim range covers every draw with at least 16 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
+Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.4 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 74.6 mV on every draw. Supply power is 28.31 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.36 to 2.38 mV sigma, and the trim range covers every draw with at least 19 codes to spare. Since the reference's start-up sense copy became an lvt device, the same seeds put their draws on other devices than in the runs before (3.37 to 3.44 mV sigma there). `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
 
 The extracted core gives more gain than its schematic, 35.24 (ext) against 34.22 dB (sch) at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. The chain's benches simulate that netlist with each set of parallel fingers merged into one kit instance (`layout/merge_fingers.py`), which keeps each finger's width and so the same squares. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
 The input pair's source sits at 0.297 V at ss_cold (1.71 V, vicm 1.1 V, ext), 3 mV under the 0.3 V that the plan asks for, because its tail carries 3 mA. That tail still keeps 144 mV above its saturation voltage there (headroom bench, same run).
 
-The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (4 min 17 s between the first and last file of its run folders, 8 cores) on the present design: ac, prbs, the trim DAC, the reference's loop and its start-up at each process against the other resistor corner, and cal at the skewed processes. Every figure there is within the specification's limits, and every project row is met: the least gain is 34.36 dB (ss with low resistors, 85 C, 1.71 V), the greatest overshoot 9.2%, trim_drift 0.252 mV at most over the 8 calibrations of the skewed processes, the trim step's change with temperature 2.46% at most (ff with high resistors) and with supply 1.15%, and the reference starts in 1.58 us at most with one DC solution everywhere.
+The crossings outside CI are in `doc/crossings.md`, written by `make crossings` (2 min 57 s between the first and last file of its run folders, 8 cores) on the present design: ac, prbs, the trim DAC, the reference's loop and its start-up at each process against the other resistor corner, and cal at the skewed processes. Every figure there is within the specification's limits, and every project row is met: the least gain is 34.63 dB (ss with low resistors, 85 C, 1.71 V), the greatest overshoot 10.4%, trim_drift 0.418 mV at most over the 8 calibrations of the skewed processes, the trim step's change with temperature 3.42% at most (ff with high resistors, of the 3.5% allowed) and with supply 1.12%, and the reference starts in 1.69 us at most on the ramps and 1.66 us from its zero-current state, with one DC solution everywhere.
 
 ![Eye at the output after calibration, PRBS7 at 10 mVpp, tt, extracted core](doc/link_eye.png)
 
@@ -152,16 +153,16 @@ The amplifier is a symmetric OTA: a regular-threshold NMOS pair on rp and vsw wi
 
 | Figure | Bench | Least | Greatest | Design target |
 |---|---|---|---|---|
-| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 362.8 mV | 419.7 mV | 320 to 480 mV |
+| Settled level by DC, every draw | settled, 20 draws at 5 corners and 2 supplies | 358.0 mV | 409.6 mV | 320 to 480 mV |
 | Settled level by DC, no mismatch | settled, 5 corners and 2 supplies | 377.4 mV | 388.1 mV | 360 to 400 mV |
-| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes | 83.1 mV | | 50 mV min |
-| The same on every draw | settled, 20 draws at 5 corners and 2 supplies | 72.3 mV | | 50 mV min |
-| Driver tail less replica tail, Vds, fully switched | settled, 20 draws a corner and supply | 2.4 to 2.6 mV sigma | 7.7 mV | |
+| Least Vds - Vdsat, driver and replica tails and cascodes, fully switched | settled, 5 corners, 2 supplies, 2 common modes | 91.8 mV | | 50 mV min |
+| The same on every draw | settled, 20 draws at 5 corners and 2 supplies | 74.6 mV | | 50 mV min |
+| Driver tail less replica tail, Vds, fully switched | settled, 20 draws a corner and supply | 3.2 to 3.4 mV sigma | 8.2 mV | |
 | Least Vds - Vdsat, driver tail and cascode, balanced | headroom, 5 corners, 2 supplies, 2 common modes | 73.1 mV | | 50 mV min |
 | Loop phase margin | swing_loop, 5 corners, 2 supplies | 67.3 degrees | 72.3 degrees | 60 degrees min |
 | Loop unity-gain frequency | swing_loop | 12.3 MHz | 21.9 MHz | |
 
-All figures in the table are from the ext run. The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vsw and the amplifier pulls vtail up. The startup bench ramps VDD with IREF arriving after it and shows vtail at the end of each ramp within 0.12 mV of its DC operating point at every corner, supply and draw (see "Reference").
+All figures in the table are from the ext run. The loop is not self-biased: its amplifier's tail comes from vbn, and with vtail low the replica carries no current, so rp sits above vsw and the amplifier pulls vtail up. The startup bench ramps VDD with IREF arriving after it and shows vtail at the end of each ramp within 0.24 mV of its DC operating point at every corner, supply and draw (see "Reference").
 
 The swing_loop bench (`benches/swing_loop.py`) copies dasla_swing from the simulated netlist, moves the gate of the amplifier's replica-side input (XMIR) from rp to a new port, and closes the loop for DC through 1 kH while 1 F carries the AC drive onto that gate. The driver and its replica hang on vtail and vcas, the driver fully switched from fixed CH2 levels. The settled bench (`benches/settled.sp`) takes two DC points of the whole chain at +100 and -100 mV at the pins, each the operating point that opens a transient as in the DC null search, and prints their difference, the least headroom of the stack and the difference of the two tails' Vds.
 
@@ -171,27 +172,29 @@ dasla_ref is a Banba bandgap on sky130_fd_pr__pnp_05v5_W3p40L3p40 at 1:8 (eight 
 
 | Port | Use | Level (ref_loop and startup benches, ext run) |
 |---|---|---|
-| vsw | swing loop reference, VDD - V_sw | V_sw 188.1 to 192.6 mV over corners and supplies, 186.0 to 192.6 mV over the draws |
-| tap_hi, tap_lo | trim DAC's replica pair | 70.3 to 73.0 mV apart, tap_lo about 1.09 V from ground |
+| vsw | swing loop reference, VDD - V_sw | V_sw 188.1 to 192.6 mV over corners and supplies, 186.0 to 192.8 mV over the draws |
+| tap_hi, tap_lo | trim DAC's replica pair | 70.3 to 73.6 mV apart, tap_lo about 1.09 V from ground |
 
 The amplifier is an nfet_01v8_lvt pair (80/8 um) with pfet_01v8_lvt loads on a 64/8 um tail, and its output is the mirror gate vpg with a 30 x 30 um MIM capacitor to VDD. The five pfet copies (64/4 um) and the vsw sink carry 0.3 V of res_high_po degeneration, so their match is set by the resistors. The taps stand on ground, so their level is flat too and the replica pair in dasla_dac sees the same common mode at both supply ends. The block draws about 40 uA, 0.07 mW at tt.
 
-While the pnps are off, va and vb both sit on R1 and differ by under 1 mV, so the amplifier alone cannot tell which way to go. The start-up therefore watches the 1x pnp's emitter: MSS compares va with V_BE of a small pnp (QS) plus a V_GS, and while va is lower, an inverter turns on MSP, which pulls vpg down and so turns the mirror on. Once va is within about 50 mV of that level, MSP sees 0 V on its gate. Settled, MSP carries at most 3 pA and the sense device 4 to 31 nA into va, about 0.5% of I_ref at most.
+While the pnps are off, va and vb both sit on R1 and differ by under 1 mV, so the amplifier alone cannot tell which way to go, and with no current in the mirror its own tail is off as well. The start-up therefore watches both the mirror's current and the 1x pnp's emitter. The sense device MSS has its gate at V_BE of a small pnp (QS) plus a V_GS and its source on va, and its drain sk is pulled up by MSL, a 1/64 copy of the amplifier tail's mirror device MPX on MPX's own degeneration. With no current in the mirror MSL carries none, MSS holds sk at va, and an inverter turns on MSP, which pulls vpg down and so turns the mirror on. Once MSL carries more than MSS can sink, MSP lets go, and MSS passes MSL's current into va. That keeps va above vb, so the amplifier goes on turning the mirror on, until va nears the V_BE-derived level and MSS turns off. The degeneration bounds MSL's current as it bounds every other copy. Settled, MSP carries at most 5 pA and MSS 3 to 31 nA into va, about 0.5% of I_ref at most.
 
-The ref_loop bench (`benches/ref_loop.py`) opens the loop at the mirror gates in a copy of dasla_ref taken from the simulated netlist, with a dummy of each pfet on vpg, for the loop gain; then it sweeps the mirror gates from 0 to VDD in 2 mV steps and counts the points where the amplifier returns the swept voltage, which are the DC solutions of the closed loop with the start-up in place. The startup bench (`benches/startup.sp`) ramps VDD from 0 in 1 us and in 100 us over dasla_bias, dasla_ref, dasla_swing, the driver and dasla_dac, with IREF arriving 0.5 us after VDD, and reads I_ref from the drop on the 1x branch's degeneration resistor. A reference still more than 1% off at the end of the run is given the whole time after VDD at 90%, which fails the row.
+The ref_loop bench (`benches/ref_loop.py`) opens the loop at the mirror gates in a copy of dasla_ref taken from the simulated netlist, with a dummy of each pfet on vpg, for the loop gain; then it sweeps the mirror gates from 0 to VDD in 2 mV steps and counts the points where the amplifier returns the swept voltage, which are the DC solutions of the closed loop with the start-up in place. The startup bench (`benches/startup.sp`) ramps VDD from 0 in 100 ns, 1 us and 100 us over dasla_bias, dasla_ref, dasla_swing, the driver and dasla_dac, with IREF arriving 0.5 us after VDD, and reads I_ref from the drop on the 1x branch's degeneration resistor. It also releases the reference from its zero-current state. With VDD and IREF steady, a switch holds vpg at VDD for the operating point, where I_ref is under 0.2% of its DC value, and opens at 100 ns. A reference still more than 1% off at the end of a run is given the whole time after VDD at 90%, or after the release, which fails the row.
 
 | Figure | Bench | Result | Target |
 |---|---|---|---|
-| Loop phase margin | ref_loop, 5 corners, 2 supplies | 76.8 to 79.8 degrees, unity gain 0.19 to 0.34 MHz | 60 degrees min |
+| Loop phase margin | ref_loop, 5 corners, 2 supplies | 78.9 to 81.4 degrees, unity gain 0.16 to 0.29 MHz | 60 degrees min |
 | DC solutions of the loop | ref_loop, 5 corners, 2 supplies | 1 | 1 |
-| Start-up, VDD at 90% to I_ref within 1% | startup, 5 corners, 2 supplies | 0.85 to 1.47 us | 5 us max |
-| The same, 20 draws at ss_cold and at ff_cold | startup | 1.05 to 1.49 us | 5 us max |
-| Swing loop and trim replica at the end of each ramp | startup, every run | vtail within 0.12 mV, the DAC's vbt within 0.7 mV of the DC operating point | |
-| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.79 to +1.31% | 3.5% max |
+| Start-up, VDD at 90% to I_ref within 1%, ramps of 100 ns, 1 us and 100 us | startup, 5 corners, 2 supplies | 1.03 to 1.84 us | 5 us max |
+| The same, 20 draws at ss_cold and at ff_cold | startup | 1.45 to 1.87 us | 5 us max |
+| Release from the zero-current state to I_ref within 1%, supply steady | startup, 5 corners, 2 supplies | 1.01 to 1.85 us | 5 us max |
+| The same, 20 draws at tt and at ff_hot | startup | 1.14 to 1.35 us | 5 us max |
+| Swing loop and trim replica at the end of each ramp | startup, every run | vtail within 0.24 mV, the DAC's vbt within 0.6 mV of the DC operating point | |
+| Trim step change from 1.71 to 1.89 V | dac, 5 corners | +0.79 to +1.30% | 3.5% max |
 | Trim step change over -40 to 85 C | dac, 5 corners | -2.73 to +3.07% | 3.5% max |
 | V_sw mismatch, sigma | 30 instances in one plain ngspice run at tt, with 32/8 um copies | 0.50% | |
 
-The figures are from the ext run but the last. On the 100 us ramp I_ref is within 1% before VDD reaches 90%, so the 1 us ramp sets the row. The V_sw mismatch is 1.5% at 3 sigma, above the 1% we aimed for. Most of it is the pair's offset, which moves V_sw by about 0.9% a millivolt through the PTAT half of I_ref. That run was made with mirror copies of 32/8 um, the same gate area as the present 64/4 um, and was not repeated (failure notes, "Tap copy of the reference at the edge of triode at ff_hot").
+The figures are from the ext run but the last. On the 100 us ramp I_ref is within 1% before VDD reaches 90%, and the 100 ns ramp takes longest at every corner and supply. The V_sw mismatch is 1.5% at 3 sigma, above the 1% we aimed for. Most of it is the pair's offset, which moves V_sw by about 0.9% a millivolt through the PTAT half of I_ref. That run was made with mirror copies of 32/8 um, the same gate area as the present 64/4 um, and was not repeated (failure notes, "Tap copy of the reference at the edge of triode at ff_hot").
 
 ## Capacitance of the gain path
 
@@ -326,7 +329,7 @@ The datasheet's pin table, electrical interface, supply power, timing and curves
 
 Every new row is a stretch row without limits. The figures are in the datasheet (run pins, `make datasheet-pins`): output common mode 1.61 to 1.70 V, output impedance 160 to 239 ohm, edges 35 to 66 ps at 10 mVpp and 21 to 32 ps at 500 mVpp, input resistance 80 to 118 ohm and capacitance 238 to 254 fF between the pins, IREF at 1.06 to 1.16 V with 2.2 to 3.2 kohm incremental resistance, logic thresholds 0.75 to 0.82 V. The CAL_DONE cells are weak: 33 to 89 uA out at 0.2 V below VDD.
 
-`make timing` draws `doc/timing.png` from the startup bench (every corner and supply end) and the link bench at tt, both of which now write their traces, and puts the waits after power-up into `doc/runs/timing`. The reference and both loops settle within 1.88 us of VDD at 90% (ss_cold, 1.71 V) with IREF applied 0.5 us after the ramp. `make curve-swing` and `make curve-temperature` draw the swing against input amplitude (1 to 500 mVpp, 29 prbs runs of about 50 s) and the gain and bandwidth from -40 to 85 C at tt. `make clock-stop-check`, part of `make test`, stops CLK after CAL_DONE in a d_cosim run of the logic and checks that no output moves.
+`make timing` draws `doc/timing.png` from the startup bench (every corner and supply end) and the link bench at tt, both of which now write their traces, and puts the waits after power-up into `doc/runs/timing`. The reference and both loops settle within 1.91 us of VDD at 90% on the 1 us ramp (ss_cold, 1.71 V) with IREF applied 0.5 us after the ramp. `make curve-swing` and `make curve-temperature` draw the swing against input amplitude (1 to 500 mVpp, 29 prbs runs of about 50 s) and the gain and bandwidth from -40 to 85 C at tt. `make clock-stop-check`, part of `make test`, stops CLK after CAL_DONE in a d_cosim run of the logic and checks that no output moves.
 
 ## CI
 
@@ -441,21 +444,21 @@ The cal bench's second reading and the offset jitter row, from the ext run (20 d
 
 | Corner | Moves to | Residual, 20 draws | Residual at the other end | Final codes | Jitter, 10 mVpp with 1.0 mV offset |
 |---|---|---|---|---|---|
-| tt | 85 C | 0.016 to 0.314 mV | 0.009 to 0.346 mV | 24 to 40 | 30.6 ps |
-| ss_cold | 85 C | 0.011 to 0.359 mV | 0.005 to 0.433 mV | 24 to 40 | 36.3 ps |
-| ss_hot | -40 C | 0.011 to 0.355 mV | 0.016 to 0.369 mV | 24 to 40 | 36.1 ps |
-| ff_cold | 85 C | 0.034 to 0.415 mV | 0.034 to 0.574 mV | 24 to 40 | 25.1 ps |
-| ff_hot | -40 C | 0.010 to 0.364 mV | 0.027 to 0.464 mV | 25 to 40 | 28.6 ps |
+| tt | 85 C | 0.004 to 0.372 mV | 0.018 to 0.371 mV | 26 to 43 | 31.9 ps |
+| ss_cold | 85 C | 0.016 to 0.354 mV | 0.029 to 0.567 mV | 25 to 43 | 38.0 ps |
+| ss_hot | -40 C | 0.007 to 0.417 mV | 0.023 to 0.614 mV | 26 to 43 | 37.7 ps |
+| ff_cold | 85 C | 0.002 to 0.381 mV | 0.007 to 0.698 mV | 25 to 43 | 26.0 ps |
+| ff_hot | -40 C | 0.000 to 0.453 mV | 0.015 to 0.626 mV | 26 to 42 | 29.9 ps |
 
 No draw misses trim_drift. With res_generic_po loads (an earlier tree), 8 of 100 draws did (1.394 mV at most, ff_hot draw 2), although the trim step moved by at most 1.4%. The kit draws a transistor's mismatch only as a threshold shift, which moves a pair's offset by the same voltage at every temperature, and a resistor's as a change of its value. A load mismatch dR/R makes an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so the loads' share of the offset grew by about a third from -40 to 85 C. Rerunning copies of dc_offset runs with the mismatch of one group of devices taken out showed that the first-stage loads of CH1 and the input stage's loads gave nearly all of the drift (failure notes, "Load resistor mismatch behind the offset's drift"). Those loads, and the rest of the Cherry-Hooper loads, are now res_high_po 5.73 um wide, whose pair mismatch is 0.56% for the 525 ohm loads against 2.0% before and 0.23% for the input stage's four parallel loads against 1.07%. Over 40 draws at ff_hot, the drift of the offset at code 32 from -40 to 85 C fell from 0.472 to 0.227 mV sigma (1.512 to 0.555 mV at worst), and the untrimmed offset from 3.71 to 3.09 mV sigma.
 
-Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, so each draw number names a different set of devices than in earlier runs.
+Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, and so did making the reference's start-up sense copy an lvt device, so each draw number names a different set of devices than in earlier runs.
 
 ## Loss of signal
 
 dasla_los (`spice/dasla_los.sp`, notes in `doc/los.md`) sits in the SPICE top on midp and midn of dasla_core, between the two Cherry-Hooper stages, takes vpg from dasla_ref and CAL_SHORT from the logic, and drives the top's LOS port, high when the signal is lost. A 4/0.15 um lvt pair buffers mid, a 1 pF and 600 kohm coupling (600 ns) removes the TIA's offset and the trimmed residual, and four matched devices on one tail compare the coupled signal with a DC threshold. The threshold is a step from a copy of the reference's current driven through replicas of the input pair and of CH1's transconductor at their current per square, so it follows gm and I R as the gain from the pins to mid does; LOS selects four units of the step (assert) or six (deassert) through transmission gates. A 22 ns filter, a current comparator and a transimpedance inverter give a CMOS output. While CAL_SHORT is high LOS is forced high and the coupled nodes are held at their bias, because every code step of the search moves mid like a signal.
 
-Spread budget at the pins, written beside the devices in the netlist: the replica leaves about +/-0.7 dB of tracking over the corners, and detector and replica mismatch were budgeted at +/-0.8 dB at 3 sigma. The corners meet it: the los bench (clean-clone CI, core, driver and input stage extracted) gives assert levels of 4.54 to 5.62 mVpp, deassert levels of 6.96 to 8.41 mVpp and 2.91 to 3.98 dB of hysteresis, while the gain from the pins to mid spans 6.1 dB; LOS follows a 10 dB step within 46 ns, and the detector draws 0.39 mW at tt. The mismatch does not: by the hand budget in the netlist it is about 13% of the threshold at 1 sigma, three times the budget, from the two replica pairs and the rectifier, and 20 draws at tt give assert levels of 3.34 to 6.97 mVpp (0.84 mVpp sigma), and at ff_hot from under 3 to over 8 mVpp. The three draw rows stay in `signoff/pending` with three recorded designs (failure notes, "Loss-of-signal detector: mismatch spread over its budget"); closing them needs the detector's own offset trimmed.
+Spread budget at the pins, written beside the devices in the netlist: the replica leaves about +/-0.7 dB of tracking over the corners, and detector and replica mismatch were budgeted at +/-0.8 dB at 3 sigma. The corners meet it: the los bench (clean-clone CI, core, driver and input stage extracted) gives assert levels of 4.54 to 5.62 mVpp, deassert levels of 6.96 to 8.41 mVpp and 2.91 to 3.98 dB of hysteresis, while the gain from the pins to mid spans 6.1 dB; LOS follows a 10 dB step within 46 ns, and the detector draws 0.39 mW at tt. The mismatch does not: by the hand budget in the netlist it is about 13% of the threshold at 1 sigma, three times the budget, from the two replica pairs and the rectifier, and 20 draws at tt give assert levels of 3.66 to 6.36 mVpp (0.73 mVpp sigma), and at ff_hot from 3.24 to over 8 mVpp. The three draw rows stay in `signoff/pending` with three recorded designs (failure notes, "Loss-of-signal detector: mismatch spread over its budget"); closing them needs the detector's own offset trimmed.
 
 In place, the tap adds 4.6 fF to each side of mid (section "Capacitance of the gain path"). In the link bench LOS is high throughout calibration, falls 24 to 36 ns after the data arrives, 323 to 335 ns after CAL_DONE, and makes no edge after it at any corner; 72 identical bits each way at 10 mVpp leave it low at tt (los_cid). Before the first search LOS is not valid, since reset moves the code and so mid; the datasheet's timing diagram shows it.
 

@@ -8,27 +8,27 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | gain_db | bw_ghz | ch1_peaking_db | ch2_peaking_db | pair_source_v | Outside a limit |
 |---|---|---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 vicm=1.1 | 39.621 | 2.6086 | 1e-05 | 1e-05 | 0.2871 | none |
-| ss_lowres_cold | vdd=1.71 vicm=1.3 | 39.709 | 2.7728 | 1e-05 | 1e-05 | 0.45815 | none |
-| ss_lowres_cold | vdd=1.89 vicm=1.1 | 40.39 | 2.6353 | 1e-05 | 1e-05 | 0.29259 | none |
-| ss_lowres_cold | vdd=1.89 vicm=1.3 | 40.486 | 2.8201 | 0 | 1e-05 | 0.46405 | none |
-| ss_lowres_hot | vdd=1.71 vicm=1.1 | 34.358 | 2.4289 | 1e-05 | 1e-05 | 0.31149 | none |
-| ss_lowres_hot | vdd=1.71 vicm=1.3 | 34.467 | 2.5349 | 1e-05 | 1e-05 | 0.48067 | none |
-| ss_lowres_hot | vdd=1.89 vicm=1.1 | 35.131 | 2.4577 | 1e-05 | 1e-05 | 0.3169 | none |
-| ss_lowres_hot | vdd=1.89 vicm=1.3 | 35.258 | 2.5737 | 1e-05 | 1e-05 | 0.48661 | none |
-| ff_highres_cold | vdd=1.71 vicm=1.1 | 47.291 | 2.2584 | 1e-05 | 1e-05 | 0.3893 | none |
-| ff_highres_cold | vdd=1.71 vicm=1.3 | 47.289 | 2.3113 | 1e-05 | 2e-05 | 0.56296 | none |
-| ff_highres_cold | vdd=1.89 vicm=1.1 | 48.037 | 2.291 | 1e-05 | 2e-05 | 0.39779 | none |
-| ff_highres_cold | vdd=1.89 vicm=1.3 | 48.056 | 2.3472 | 1e-05 | 2e-05 | 0.57204 | none |
-| ff_highres_hot | vdd=1.71 vicm=1.1 | 42.128 | 2.0638 | 2e-05 | 2e-05 | 0.41612 | none |
-| ff_highres_hot | vdd=1.71 vicm=1.3 | 42.087 | 2.1096 | 2e-05 | 2e-05 | 0.58925 | none |
-| ff_highres_hot | vdd=1.89 vicm=1.1 | 42.85 | 2.0939 | 2e-05 | 2e-05 | 0.42486 | none |
-| ff_highres_hot | vdd=1.89 vicm=1.3 | 42.853 | 2.1414 | 2e-05 | 2e-05 | 0.59875 | none |
+| ss_lowres_cold | vdd=1.71 vicm=1.1 | 39.937 | 2.4562 | 1e-05 | 1e-05 | 0.28776 | none |
+| ss_lowres_cold | vdd=1.71 vicm=1.3 | 40.026 | 2.6394 | 1e-05 | 2e-05 | 0.45891 | none |
+| ss_lowres_cold | vdd=1.89 vicm=1.1 | 40.709 | 2.4733 | 1e-05 | 1e-05 | 0.29326 | none |
+| ss_lowres_cold | vdd=1.89 vicm=1.3 | 40.808 | 2.6797 | 1e-05 | 1e-05 | 0.46484 | none |
+| ss_lowres_hot | vdd=1.71 vicm=1.1 | 34.626 | 2.2896 | 2e-05 | 1e-05 | 0.31209 | none |
+| ss_lowres_hot | vdd=1.71 vicm=1.3 | 34.736 | 2.4087 | 1e-05 | 1e-05 | 0.4815 | none |
+| ss_lowres_hot | vdd=1.89 vicm=1.1 | 35.401 | 2.3117 | 2e-05 | 1e-05 | 0.31753 | none |
+| ss_lowres_hot | vdd=1.89 vicm=1.3 | 35.529 | 2.4418 | 1e-05 | 2e-05 | 0.48746 | none |
+| ff_highres_cold | vdd=1.71 vicm=1.1 | 47.779 | 2.1509 | 2e-05 | 2e-05 | 0.38992 | none |
+| ff_highres_cold | vdd=1.71 vicm=1.3 | 47.77 | 2.2091 | 1e-05 | 2e-05 | 0.56352 | none |
+| ff_highres_cold | vdd=1.89 vicm=1.1 | 48.528 | 2.1801 | 2e-05 | 1e-05 | 0.39843 | none |
+| ff_highres_cold | vdd=1.89 vicm=1.3 | 48.541 | 2.242 | 2e-05 | 2e-05 | 0.57263 | none |
+| ff_highres_hot | vdd=1.71 vicm=1.1 | 42.526 | 1.9625 | 2e-05 | 2e-05 | 0.41699 | none |
+| ff_highres_hot | vdd=1.71 vicm=1.3 | 42.475 | 2.0134 | 2e-05 | 2e-05 | 0.59005 | none |
+| ff_highres_hot | vdd=1.89 vicm=1.1 | 43.254 | 1.9892 | 3e-05 | 2e-05 | 0.42578 | none |
+| ff_highres_hot | vdd=1.89 vicm=1.3 | 43.25 | 2.0421 | 2e-05 | 2e-05 | 0.59961 | none |
 
-- row gain, met on the schematic: 34.3584 dB (at least 32) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 34.358 to 48.056
-- row bandwidth, met on the schematic: 2.06379 GHz (at least 1.7) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 2.0638 to 2.8201
-- row ch1_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 0 to 2e-05
-- row ch2_stability, met on the schematic: 2e-05 dB (at most 1) at ff_highres_cold vdd=1.71 vicm=1.3; 16 values from 1e-05 to 2e-05
+- row gain, met on the schematic: 34.6258 dB (at least 32) at ss_lowres_hot vdd=1.71 vicm=1.1; 16 values from 34.626 to 48.541
+- row bandwidth, met on the schematic: 1.96246 GHz (at least 1.7) at ff_highres_hot vdd=1.71 vicm=1.1; 16 values from 1.9625 to 2.6797
+- row ch1_stability, met on the schematic: 3e-05 dB (at most 1) at ff_highres_hot vdd=1.89 vicm=1.1; 16 values from 1e-05 to 3e-05
+- row ch2_stability, met on the schematic: 2e-05 dB (at most 1) at ss_lowres_cold vdd=1.71 vicm=1.3; 16 values from 1e-05 to 2e-05
 
 ## prbs
 
@@ -36,37 +36,37 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | vin_pins_mvpp | swing_mvpp | settled_mvpp | dj_pp_ps | Outside a limit |
 |---|---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 vinpp=0.01 | 10 | 395.41 | 383.75 | 0.195 | none |
-| ss_lowres_cold | vdd=1.71 vinpp=0.5 | 500 | 417.62 | 383.81 | 1.238 | none |
-| ss_lowres_cold | vdd=1.89 vinpp=0.01 | 10 | 399.41 | 384.94 | 0.214 | none |
-| ss_lowres_cold | vdd=1.89 vinpp=0.5 | 500 | 419.2 | 384.82 | 0.698 | none |
-| ss_lowres_hot | vdd=1.71 vinpp=0.01 | 10 | 360.18 | 359.62 | 0.243 | none |
-| ss_lowres_hot | vdd=1.71 vinpp=0.5 | 500 | 423.47 | 387.69 | 1.091 | none |
-| ss_lowres_hot | vdd=1.89 vinpp=0.01 | 10 | 370.15 | 369.84 | 0.223 | none |
-| ss_lowres_hot | vdd=1.89 vinpp=0.5 | 500 | 424.13 | 388.64 | 0.749 | none |
-| ff_highres_cold | vdd=1.71 vinpp=0.01 | 10 | 410.14 | 378.04 | 0.414 | none |
-| ff_highres_cold | vdd=1.71 vinpp=0.5 | 500 | 409.82 | 377.12 | 2.071 | none |
-| ff_highres_cold | vdd=1.89 vinpp=0.01 | 10 | 412.28 | 379.35 | 0.455 | none |
-| ff_highres_cold | vdd=1.89 vinpp=0.5 | 500 | 411.15 | 378.6 | 1.195 | none |
-| ff_highres_hot | vdd=1.71 vinpp=0.01 | 10 | 405.46 | 384.38 | 0.289 | none |
-| ff_highres_hot | vdd=1.71 vinpp=0.5 | 500 | 415.12 | 382.98 | 1.876 | none |
-| ff_highres_hot | vdd=1.89 vinpp=0.01 | 10 | 409.12 | 385.81 | 0.29 | none |
-| ff_highres_hot | vdd=1.89 vinpp=0.5 | 500 | 416.83 | 384.26 | 1.701 | none |
-| ss_lowres_cold | vinpp=0.01 | 10 | 395.41 | 383.75 | 0.195 | none |
-| ss_lowres_hot | vinpp=0.01 | 10 | 360.18 | 359.62 | 0.243 | none |
-| ff_highres_cold | vinpp=0.01 | 10 | 410.14 | 378.04 | 0.414 | none |
-| ff_highres_hot | vinpp=0.01 | 10 | 405.46 | 384.38 | 0.289 | none |
-| ss_lowres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 393.87 | 383.04 | 28.752 | none |
-| ss_lowres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 352.6 | 351.57 | 29.634 | none |
-| ff_highres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 408.87 | 377.99 | 31.704 | none |
-| ff_highres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 404.07 | 384.15 | 34.598 | none |
+| ss_lowres_cold | vdd=1.71 vinpp=0.01 | 10 | 397.82 | 384.04 | 0.293 | none |
+| ss_lowres_cold | vdd=1.71 vinpp=0.5 | 500 | 421.16 | 383.97 | 1.377 | none |
+| ss_lowres_cold | vdd=1.89 vinpp=0.01 | 10 | 402.15 | 385.18 | 0.32 | none |
+| ss_lowres_cold | vdd=1.89 vinpp=0.5 | 500 | 422.8 | 384.95 | 0.708 | none |
+| ss_lowres_hot | vdd=1.71 vinpp=0.01 | 10 | 363.03 | 362.41 | 0.321 | none |
+| ss_lowres_hot | vdd=1.71 vinpp=0.5 | 500 | 427.13 | 387.83 | 1.103 | none |
+| ss_lowres_hot | vdd=1.89 vinpp=0.01 | 10 | 372.3 | 371.93 | 0.298 | none |
+| ss_lowres_hot | vdd=1.89 vinpp=0.5 | 500 | 428.66 | 388.74 | 0.823 | none |
+| ff_highres_cold | vdd=1.71 vinpp=0.01 | 10 | 416.93 | 378.85 | 0.598 | none |
+| ff_highres_cold | vdd=1.71 vinpp=0.5 | 500 | 414.94 | 377.96 | 2.237 | none |
+| ff_highres_cold | vdd=1.89 vinpp=0.01 | 10 | 419.51 | 380.07 | 0.654 | none |
+| ff_highres_cold | vdd=1.89 vinpp=0.5 | 500 | 417.11 | 379.37 | 1.235 | none |
+| ff_highres_hot | vdd=1.71 vinpp=0.01 | 10 | 411.16 | 385.51 | 0.448 | none |
+| ff_highres_hot | vdd=1.71 vinpp=0.5 | 500 | 420.01 | 383.76 | 1.875 | none |
+| ff_highres_hot | vdd=1.89 vinpp=0.01 | 10 | 415.43 | 386.85 | 0.453 | none |
+| ff_highres_hot | vdd=1.89 vinpp=0.5 | 500 | 422 | 384.95 | 1.787 | none |
+| ss_lowres_cold | vinpp=0.01 | 10 | 397.82 | 384.04 | 0.293 | none |
+| ss_lowres_hot | vinpp=0.01 | 10 | 363.03 | 362.41 | 0.321 | none |
+| ff_highres_cold | vinpp=0.01 | 10 | 416.93 | 378.85 | 0.598 | none |
+| ff_highres_hot | vinpp=0.01 | 10 | 411.16 | 385.51 | 0.448 | none |
+| ss_lowres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 396.35 | 383.44 | 30.247 | none |
+| ss_lowres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 356.02 | 354.5 | 30.978 | none |
+| ff_highres_cold | vinpp=0.01 vos_pins=0.001 | 10 | 415.53 | 378.84 | 32.876 | none |
+| ff_highres_hot | vinpp=0.01 vos_pins=0.001 | 10 | 409.65 | 385.32 | 36.125 | none |
 
-- row swing, met on the schematic: 360.181 mV (at least 300, at most 500) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 360.18 to 424.13
-- row jitter, met on the schematic: 0.414 ps (at most 60) at ff_highres_cold vinpp=0.01; 4 values from 0.195 to 0.414
-- row jitter_offset, met on the schematic: 34.598 ps (at most 60) at ff_highres_hot vinpp=0.01 vos_pins=0.001; 4 values from 28.752 to 34.598
-- row swing_margin, met on the schematic: 360.181 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 360.18 to 424.13
-- row settled_margin, met on the schematic: 359.618 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 359.62 to 388.64
-- row overshoot, met on the schematic: 9.23 % (at most 12) at ss_lowres_hot vdd=1.71 vinpp=0.5; 16 values from 0.086 to 9.23
+- row swing, met on the schematic: 363.026 mV (at least 300, at most 500) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 363.03 to 428.66
+- row jitter, met on the schematic: 0.598 ps (at most 60) at ff_highres_cold vinpp=0.01; 4 values from 0.293 to 0.598
+- row jitter_offset, met on the schematic: 36.125 ps (at most 60) at ff_highres_hot vinpp=0.01 vos_pins=0.001; 4 values from 30.247 to 36.125
+- row swing_margin, met on the schematic: 363.026 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 363.03 to 428.66
+- row settled_margin, met on the schematic: 362.407 mV (at least 320, at most 480) at ss_lowres_hot vdd=1.71 vinpp=0.01; 16 values from 362.41 to 388.74
+- row overshoot, met on the schematic: 10.378 % (at most 12) at ff_highres_cold vdd=1.89 vinpp=0.01; 16 values from 0.099 to 10.378
 
 ## cal
 
@@ -74,15 +74,15 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | offset_mv | final_code | residual_mv | cal_time_us | Outside a limit |
 |---|---|---|---|---|---|---|
-| sf_cold |  | -4.3072..-3.3124 | 26..27 | 0.094579..0.16056 | 1.3904..1.3904 | none |
-| sf_hot |  | -4.4144..-3.3192 | 26..27 | 0.12084..0.21115 | 1.3904 | none |
-| fs_cold |  | -4.3378..-3.3572 | 26..27 | 0.049714..0.17344 | 1.3904..1.3904 | none |
-| fs_hot |  | -4.4573..-3.3645 | 26..27 | 0.043325..0.25179 | 1.3904 | none |
+| sf_cold |  | -0.57725..-0.31114 | 31 | 0.042794..0.37577 | 1.3904..1.3904 | none |
+| sf_hot |  | -0.3914..-0.27788 | 31 | 0.29978..0.36217 | 1.3904 | none |
+| fs_cold |  | -0.5628..-0.31873 | 31 | 0.10148..0.41846 | 1.3904 | none |
+| fs_hot |  | -0.39488..-0.29449 | 31 | 0.34323..0.38685 | 1.3904 | none |
 
-- row offset_trimmed, met on the schematic: 0.251794 mV (at most 1.5) at fs_hot sample 1; 8 values from 0.043325 to 0.25179
-- row trim_code, met on the schematic: 26 (at least 1, at most 62) at sf_cold sample 1; 8 values from 26 to 27
-- row cal_time, met on the schematic: 1.3904 us (at most 2) at sf_cold sample 1; 8 values from 1.3904 to 1.3904
-- row trim_drift, met on the schematic: 0.251794 mV (at most 1) at fs_cold sample 1; 8 values from 0.043325 to 0.25179
+- row offset_trimmed, met on the schematic: 0.418457 mV (at most 1.5) at fs_cold sample 2; 8 values from 0.042794 to 0.41846
+- row trim_code, met on the schematic: 31 (at least 1, at most 62) at sf_cold sample 1; 8 values from 31 to 31
+- row cal_time, met on the schematic: 1.3904 us (at most 2) at sf_cold sample 2; 8 values from 1.3904 to 1.3904
+- row trim_drift, met on the schematic: 0.418457 mV (at most 1) at fs_hot sample 2; 8 values from 0.042794 to 0.41846
 
 ## dac
 
@@ -90,14 +90,14 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | trim_step_mv | trim_step_supply_pct | trim_step_drift_pct | cal_shift_lsb | Outside a limit |
 |---|---|---|---|---|---|---|
-| ss_lowres_cold |  | 0.6466 | 0.98439 | 1.6095 | 0.49911 | none |
-| ss_lowres_hot |  | 0.64291 | 1.1308 | -1.2874 | 0.49907 | none |
-| ff_highres_cold |  | 0.64908 | 0.81746 | 2.4615 | 0.49981 | none |
-| ff_highres_hot |  | 0.67169 | 1.1484 | -2.0838 | 0.49976 | none |
+| ss_lowres_cold |  | 0.63536 | 0.90767 | 1.6753 | 0.49911 | none |
+| ss_lowres_hot |  | 0.63201 | 1.0837 | -1.3675 | 0.49907 | none |
+| ff_highres_cold |  | 0.61948 | 0.78259 | 3.4234 | 0.49981 | none |
+| ff_highres_hot |  | 0.64694 | 1.1177 | -2.9878 | 0.49977 | none |
 
-- row cal_half_lsb, met on the schematic: 0.499073 LSB (at least 0.4, at most 0.6) at ss_lowres_hot; 4 values from 0.49907 to 0.49981
-- row trim_step_drift, met on the schematic: 2.46148 % (at least -3.5, at most 3.5) at ff_highres_cold; 4 values from -2.0838 to 2.4615
-- row trim_step_supply, met on the schematic: 1.14844 % (at least -3.5, at most 3.5) at ff_highres_hot; 4 values from 0.81746 to 1.1484
+- row cal_half_lsb, met on the schematic: 0.499071 LSB (at least 0.4, at most 0.6) at ss_lowres_hot; 4 values from 0.49907 to 0.49981
+- row trim_step_drift, met on the schematic: 3.42336 % (at least -3.5, at most 3.5) at ff_highres_cold; 4 values from -2.9878 to 3.4234
+- row trim_step_supply, met on the schematic: 1.11773 % (at least -3.5, at most 3.5) at ff_highres_hot; 4 values from 0.78259 to 1.1177
 
 ## ref_loop
 
@@ -105,16 +105,16 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | vsw_mv | ref_pm_deg | ref_operating_points | Outside a limit |
 |---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 | 190.84 | 76.117 | 1 | none |
-| ss_lowres_cold | vdd=1.89 | 191.33 | 76.679 | 1 | none |
-| ss_lowres_hot | vdd=1.71 | 192.31 | 79.174 | 1 | none |
-| ss_lowres_hot | vdd=1.89 | 192.77 | 79.25 | 1 | none |
-| ff_highres_cold | vdd=1.71 | 187.89 | 77.53 | 1 | none |
-| ff_highres_cold | vdd=1.89 | 188.65 | 77.526 | 1 | none |
-| ff_highres_hot | vdd=1.71 | 190.39 | 80.096 | 1 | none |
-| ff_highres_hot | vdd=1.89 | 191.04 | 80.077 | 1 | none |
+| ss_lowres_cold | vdd=1.71 | 190.83 | 78.247 | 1 | none |
+| ss_lowres_cold | vdd=1.89 | 191.32 | 78.732 | 1 | none |
+| ss_lowres_hot | vdd=1.71 | 192.31 | 80.883 | 1 | none |
+| ss_lowres_hot | vdd=1.89 | 192.76 | 80.947 | 1 | none |
+| ff_highres_cold | vdd=1.71 | 187.88 | 79.402 | 1 | none |
+| ff_highres_cold | vdd=1.89 | 188.63 | 79.412 | 1 | none |
+| ff_highres_hot | vdd=1.71 | 190.38 | 81.652 | 1 | none |
+| ff_highres_hot | vdd=1.89 | 191.02 | 81.639 | 1 | none |
 
-- row ref_loop_stability, met on the schematic: 76.1167 deg (at least 60) at ss_lowres_cold vdd=1.71; 8 values from 76.117 to 80.096
+- row ref_loop_stability, met on the schematic: 78.2466 deg (at least 60) at ss_lowres_cold vdd=1.71; 8 values from 78.247 to 81.652
 - row ref_operating_points, met on the schematic: 1 (at least 1, at most 1) at ss_lowres_cold vdd=1.71; 8 values from 1 to 1
 
 ## startup
@@ -123,13 +123,14 @@ Written by `make crossings` (benches/crossings.py) from `signoff sim` runs of th
 
 | Corner | Conditions | startup_us | vsw_dc_mv | taps_dc_mv | Outside a limit |
 |---|---|---|---|---|---|
-| ss_lowres_cold | vdd=1.71 | 1.5827 | 190.84 | 71.395 | none |
-| ss_lowres_cold | vdd=1.89 | 0.96784 | 191.33 | 71.523 | none |
-| ss_lowres_hot | vdd=1.71 | 0.99344 | 192.31 | 71.68 | none |
-| ss_lowres_hot | vdd=1.89 | 1.1315 | 192.77 | 71.909 | none |
-| ff_highres_cold | vdd=1.71 | 1.3421 | 187.89 | 71.808 | none |
-| ff_highres_cold | vdd=1.89 | 1.2321 | 188.65 | 72.066 | none |
-| ff_highres_hot | vdd=1.71 | 1.1331 | 190.39 | 72.475 | none |
-| ff_highres_hot | vdd=1.89 | 0.99201 | 191.04 | 72.827 | none |
+| ss_lowres_cold | vdd=1.71 | 1.6914 | 190.83 | 71.394 | none |
+| ss_lowres_cold | vdd=1.89 | 1.4511 | 191.32 | 71.52 | none |
+| ss_lowres_hot | vdd=1.71 | 1.3818 | 192.31 | 71.678 | none |
+| ss_lowres_hot | vdd=1.89 | 1.2942 | 192.76 | 71.905 | none |
+| ff_highres_cold | vdd=1.71 | 1.3842 | 187.88 | 71.805 | none |
+| ff_highres_cold | vdd=1.89 | 1.3648 | 188.63 | 72.058 | none |
+| ff_highres_hot | vdd=1.71 | 1.304 | 190.38 | 72.47 | none |
+| ff_highres_hot | vdd=1.89 | 1.2041 | 191.02 | 72.818 | none |
 
-- row ref_startup, met on the schematic: 1.58273 us (at most 5) at ss_lowres_cold vdd=1.71; 8 values from 0.96784 to 1.5827
+- row ref_start_from_off, met on the schematic: 1.66438 us (at most 5) at ss_lowres_cold vdd=1.71; 8 values from 1.1555 to 1.6644
+- row ref_startup, met on the schematic: 1.69141 us (at most 5) at ss_lowres_cold vdd=1.71; 8 values from 1.2041 to 1.6914

@@ -65,8 +65,8 @@ Each figure is the value at the corner's own supply and common mode, with the co
 | Differential output impedance, 1 MHz | ohm | 195.5 | 214.1 | 239.2 | 160.3 | 176.6 | extracted |
 | Output rise time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 43.09 | 36.88 | 52.97 | 37.71 | 67.54 | extracted |
 | Output fall time, 20 to 80%, 50 fF a side, 10 mVpp in | ps | 43.2 | 36.99 | 53.09 | 37.8 | 67.63 | extracted |
-| Output rise time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 26.73 | 30.06 | 33.64 | 22.19 | 24.75 | extracted |
-| Output fall time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 27.15 | 30.59 | 34.16 | 22.47 | 25.12 | extracted |
+| Output rise time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 26.72 | 30.06 | 33.64 | 22.19 | 24.75 | extracted |
+| Output fall time, 20 to 80%, 50 fF a side, 500 mVpp in | ps | 27.15 | 30.58 | 34.16 | 22.47 | 25.12 | extracted |
 | Differential input resistance, 1 MHz | ohm | 96.94 | 105.8 | 118.2 | 79.76 | 89.1 | extracted |
 | The same while CAL_SHORT is high | ohm | 96.94 | 105.8 | 118.2 | 79.76 | 89.1 | extracted |
 | Differential input capacitance, INP to INN, 1.25 GHz | fF | 284.5 | 274.7 | 294.3 | 289.8 | 280.7 | extracted |
@@ -120,16 +120,17 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 |---|---|---|---|---|---|---|---|---|
 | Differential small-signal gain, whole chain | 32 min | 35.52 | 42.16 | 48.29 | dB | met | extracted | transistors, core extracted |
 | -3 dB bandwidth, whole chain | 1.7 min | 1.82 | 2.258 | 2.871 | GHz | met | extracted | transistors, core extracted |
-| First Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 1.5e-05 | 2e-05 | dB | met | extracted | transistors, core extracted |
+| First Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 2e-05 | 2e-05 | dB | met | extracted | transistors, core extracted |
 | Second Cherry-Hooper stage, closed-loop peaking of its own transfer | 1 max | 1e-05 | 2e-05 | 2e-05 | dB | met | extracted | transistors, core extracted |
 | Differential output swing, inputs of 10 and 500 mVpp | 300 to 500 | 367.6 | 418.6 | 431.2 | mV | met | extracted | transistors, core extracted |
 | Peak-to-peak deterministic jitter at 10 mVpp, trim at mid-code | 60 max | 0.232 | 0.352 | 0.786 | ps | met | extracted | transistors, core extracted |
 | Bit errors after start-up calibration, PRBS7 at 10 mVpp, typical | 0 max | 0 | 0 | 0 |  | met | extracted | transistors, core extracted |
 | Bit errors after start-up calibration, PRBS7 at 10 mVpp | 0 max | 0 | 0 | 0 |  | met | extracted | transistors, core extracted |
-| Input-referred offset before trim, sigma of 20 draws | no limit | 3.368 | 3.379 | 3.437 | mV | measured | extracted | transistors, core extracted |
-| Input-referred offset after calibration, every draw | 1.5 max | 0.003563 | 0.1269 | 0.3719 | mV | met | extracted | transistors, core extracted |
-| Final trim code, never an end code | 1 to 62 | 22 | 34 | 46 |  | met | extracted | transistors, core extracted |
+| Input-referred offset before trim, sigma of 20 draws | no limit | 2.359 | 2.36 | 2.383 | mV | measured | extracted | transistors, core extracted |
+| Input-referred offset after calibration, every draw | 1.5 max | 2.055e-05 | 0.2197 | 0.4534 | mV | met | extracted | transistors, core extracted |
+| Final trim code, never an end code | 1 to 62 | 25 | 32 | 43 |  | met | extracted | transistors, core extracted |
 | Calibration done after enable | 2 max | 1.39 | 1.39 | 1.39 | us | met | extracted | transistors, core extracted |
+| Start-up time of the reference released from its zero-current state, supply steady | 5 max | 1.006 | 1.359 | 1.845 | us | met | extracted | transistors, core extracted |
 | Supply power, idle data path, typical | 30 max | 28.31 | 28.31 | 28.31 | mW | met | extracted | transistors, core extracted |
 | Output noise to 2 GHz over midband gain, estimated from .noise | 400 max | 111.3 | 111.3 | 111.3 | uV | met (stretch) | extracted | transistors, core extracted |
 | Model -3 dB bandwidth against the transistors, magnitude of the error | 10 max | 1.363 | 1.363 | 1.729 | % | met | extracted | model |
@@ -140,21 +141,22 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | Worst setup slack, slow and fast corners, 5% derate | 0 min | 27.04 | 27.04 | 27.04 | ns | met | flow | routed logic (OpenROAD) |
 | Worst hold slack, slow and fast corners, 5% derate | 0 min | 0.164 | 0.164 | 0.164 | ns | met | flow | routed logic (OpenROAD) |
 | Output step of the calibration unit at code 32, in LSB, sign included | 0.4 to 0.6 | 0.4991 | 0.4996 | 0.4998 | LSB | met | extracted | transistors, core extracted |
-| Input-referred trim step, change from one end of the temperature range to the other | -3.5 to 3.5 | -2.731 | 0.5248 | 3.07 | % | met | extracted | transistors, core extracted |
-| Input-referred trim step, change from 1.71 to 1.89 V | -3.5 to 3.5 | 0.7946 | 0.964 | 1.309 | % | met | extracted | transistors, core extracted |
+| Input-referred trim step, change from one end of the temperature range to the other | -3.5 to 3.5 | -2.73 | 0.5245 | 3.069 | % | met | extracted | transistors, core extracted |
+| Input-referred trim step, change from 1.71 to 1.89 V | -3.5 to 3.5 | 0.7901 | 0.9597 | 1.304 | % | met | extracted | transistors, core extracted |
 | Phase margin of the trim DAC's gm-replica loop | 60 min | 71.28 | 75.55 | 79.9 | deg | met | extracted | transistors, core extracted |
-| Input-referred offset after calibration, read again at the other end of the temperature range | 1 max | 0.004707 | 0.1495 | 0.5969 | mV | met | extracted | transistors, core extracted |
+| Input-referred offset after calibration, read again at the other end of the temperature range | 1 max | 0.006819 | 0.1985 | 0.698 | mV | met | extracted | transistors, core extracted |
 | Peak-to-peak deterministic jitter at 10 mVpp with 1.0 mV of DC offset at the pins | 60 max | 26.02 | 31.92 | 38.01 | ps | met | extracted | transistors, core extracted |
 | Differential output swing inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 367.6 | 418.6 | 431.2 | mV | met | extracted | transistors, core extracted |
-| Settled eye-centre amplitude inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 367.3 | 385 | 390.7 | mV | met | extracted | transistors, core extracted |
-| Least Vds - Vdsat over the current sources and cascodes that must be saturated | 50 min | 59.78 | 120.7 | 130.6 | mV | met | extracted | transistors, core extracted |
-| Settled differential output of the fully switched driver, DC, every draw | 320 to 480 | 355.4 | 386.6 | 417.7 | mV | met | extracted | transistors, core extracted |
+| Settled eye-centre amplitude inside the design window, inputs of 10 and 500 mVpp | 320 to 480 | 367.2 | 385 | 390.7 | mV | met | extracted | transistors, core extracted |
+| Least Vds - Vdsat over the current sources and cascodes that must be saturated | 50 min | 59.78 | 120.7 | 130.7 | mV | met | extracted | transistors, core extracted |
+| Settled differential output of the fully switched driver, DC, every draw | 320 to 480 | 358 | 384.3 | 409.6 | mV | met | extracted | transistors, core extracted |
 | Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched | 50 min | 91.82 | 133.3 | 168.7 | mV | met | extracted | transistors, core extracted |
-| Phase margin of the reference's amplifier loop | 60 min | 78.84 | 80.3 | 81.4 | deg | met | extracted | transistors, core extracted |
+| Phase margin of the reference's amplifier loop | 60 min | 78.87 | 80.33 | 81.43 | deg | met | extracted | transistors, core extracted |
 | DC solutions of the reference loop over the whole gate range | 1 to 1 | 1 | 1 | 1 |  | met | extracted | transistors, core extracted |
-| Start-up time of the reference from VDD at 90%, ramps of 1 and 100 us | 5 max | 0.8494 | 1.255 | 1.47 | us | met | extracted | transistors, core extracted |
-| Start-up time of the reference from VDD at 90%, every draw | 5 max | 1.045 |  | 1.487 | us | met | extracted | transistors, core extracted |
-| Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched, every draw | 50 min | 83.3 | 133.1 | 185.4 | mV | met | extracted | transistors, core extracted |
+| Start-up time of the reference from VDD at 90%, ramps of 100 ns, 1 us and 100 us | 5 max | 1.033 | 1.387 | 1.841 | us | met | extracted | transistors, core extracted |
+| Start-up time of the reference from VDD at 90%, every draw | 5 max | 1.449 |  | 1.874 | us | met | extracted | transistors, core extracted |
+| Start-up time of the reference released from its zero-current state, every draw | 5 max | 1.141 | 1.339 | 1.348 | us | met | extracted | transistors, core extracted |
+| Least Vds over Vdsat of the driver and replica tails and cascodes, fully switched, every draw | 50 min | 74.56 | 129.4 | 175.2 | mV | met | extracted | transistors, core extracted |
 | LOS assert level at the pins, signal falling | 3.5 to 7 | 4.538 | 4.975 | 5.624 | mV | met | los | detector at mid, gain to mid with the core extracted |
 | LOS deassert level at the pins, signal rising | 9.5 max | 6.955 | 6.955 | 8.408 | mV | met | los | detector at mid, gain to mid with the core extracted |
 | LOS hysteresis, 20 log of deassert over assert level | 2 to 6 | 2.911 | 2.911 | 3.984 | dB | met | los | detector at mid, gain to mid with the core extracted |
@@ -173,7 +175,7 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | Effective capacitance of each side of x3, the core output | no limit | 99.08 |  | 99.08 | fF | measured | extracted | transistors, core extracted |
 | Effective capacitance of each side of the driver output, the CDR load included | no limit | 222 |  | 222 | fF | measured | extracted | transistors, core extracted |
 | Phase margin of the swing replica loop | 60 min | 66.45 | 69.18 | 71.62 | deg | met | extracted | transistors, core extracted |
-| Edge overshoot of the limited output, swing over settled amplitude less one | 12 max | 0.04 | 8.724 | 10.97 | % | met (stretch) | extracted | transistors, core extracted |
+| Edge overshoot of the limited output, swing over settled amplitude less one | 12 max | 0.04 | 8.725 | 10.97 | % | met (stretch) | extracted | transistors, core extracted |
 | Small-signal gain of the fitted model, from the block benches | 32 min | 35.54 | 42.2 | 47.41 | dB | met | extracted | model |
 | -3 dB bandwidth of the core alone, 200 ohm source, 85 fF load per side | 2.5 min | 2.851 | 3.386 | 4.084 | GHz | met | core | extraction (core alone) |
 | Area of the drawn core | no limit | 9624 |  | 9624 | um2 | measured | core | layout |
@@ -186,15 +188,15 @@ The gain core is drawn and extracted. The other leaf blocks are simulated from t
 |---|---|---|---|---|---|
 | Small-signal gain | dB | 34.22 | 35.52 | 47.63 | 48.29 |
 | -3 dB bandwidth | GHz | 2.228 | 1.82 | 3.536 | 2.871 |
-| Output swing | mVpp | 353.9 | 367.6 | 433.3 | 431.2 |
+| Output swing | mVpp | 353.9 | 367.6 | 433.2 | 431.2 |
 
 ## Offset, calibration, power and area
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | Area of the drawn core | 9624 um2 | core | layout |
-| Untrimmed input-referred offset, sigma of 20 draws a corner | 3.368 to 3.437 mV | extracted | transistors, core extracted |
-| Residual offset after calibration, 100 draws (20 a corner) | mean magnitude 0.1625 mV, largest 0.3719 mV | extracted | transistors with the logic, core extracted |
+| Untrimmed input-referred offset, sigma of 20 draws a corner | 2.359 to 2.383 mV | extracted | transistors, core extracted |
+| Residual offset after calibration, 100 draws (20 a corner) | mean magnitude 0.1964 mV, largest 0.4534 mV | extracted | transistors with the logic, core extracted |
 | Residual offset after calibration, 200 draws at tt | mean magnitude 0.1652 mV, largest 0.3276 mV, 0 over 1.5 mV, 0 on an end code | model_spread | model with the logic |
 | Calibration time after enable | 1.39 us | extracted | transistors with the logic, core extracted |
 | Supply power, tt | 28.31 mW | extracted | transistors, core extracted |
@@ -208,11 +210,13 @@ The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red l
 
 | Event | Time | Run |
 |---|---|---|
-| VDD at 90% to I_ref within 1% of its final value, longest of 10 runs | 1.47 us | timing |
-| VDD at 90% to vtail and the trim DAC's vbt within 1 mV | 1.88 us | timing |
-| VDD at 90% to all of them settled, with IREF applied 0.5 us after the ramp | 1.88 us | timing |
-| IREF at 100 uA to all of them settled | 1.09 us | timing |
+| VDD at 90% to I_ref within 1% of its final value, longest of 10 runs | 1.76 us | timing |
+| VDD at 90% to vtail and the trim DAC's vbt within 1 mV | 1.91 us | timing |
+| VDD at 90% to all of them settled, with IREF applied 0.5 us after the ramp | 1.91 us | timing |
+| IREF at 100 uA to all of them settled | 1.12 us | timing |
 | CAL_EN rising to CAL_DONE rising, 10 MHz CLK | 1.39 us | extracted |
+
+The same wait covers faster and slower supplies. The startup bench also ramps VDD in 100 ns and in 100 us, and releases the reference from its zero-current state with the supply steady, at every corner and both supply ends. The 100 ns ramp takes longest, at most 1.84 us from VDD at 90% to I_ref within 1% (ss_cold, 1.71 V), and the release takes at most 1.85 us (run extracted, the start-up rows above).
 
 The logic has no power-on reset, so the sequence is:
 

@@ -424,4 +424,6 @@ Both planted faults of the input stage patched its schematic, and once the chain
 ## Reference held in its zero-current state
 
 Released from its zero-current state (vpg held at VDD for the operating point, then let go with the supply steady), dasla_ref stayed off to the end of the run: in the startup bench at tt and 1.89 V and on all 20 draws at tt (`signoff sim signoff/dasla.toml startup --corner tt`, from_off_us 6 us, the whole run after the release), and in plain ngspice on dasla_ref alone after 20 us at tt, ss_hot and ff_hot at both supply ends and at ss_cold at 1.89 V, and on 8 of 8 draws at tt, ss_hot and ff_hot at 1.8 V. With vpg at VDD the start-up's pull-up MSL (pfet_01v8 0.42/8 um, gate on ground) sent its current through the sense device MSS into va, and R1A lifted va to 0.20 to 0.39 V. MSS, no stronger than MSL, then held sk at 0.83 to 1.57 V, above the inverter's threshold, so MSP never pulled vpg down. The ramps of 1 and 100 us started the reference through the ramp itself, and no bench started it from zero current.
-- Fix: MSL is a 1/64 copy of the mirror (pfet_01v8_lvt, W 1 um, L 4 um, gate on vpg), so the pull-up on sk is the loop's own current. With no current in the mirror MSL is off, MSS holds sk at va and MSP pulls vpg down, whatever va is. Once the mirror conducts, MSS passes MSL's current into va and keeps va above vb until va nears the V_BE-derived level. `signoff sim signoff/dasla.toml startup ref_loop` then gives from_off_us 0.91 to 1.45 us over the corners and both supply ends and 0.90 to 1.36 us over 20 draws at tt and ff_hot, 1.01 to 1.52 us on the 100 ns ramp, one DC solution and 78.9 to 81.4 degrees. In plain ngspice on dasla_ref alone, with +10 mV or -10 mV in series with the pair's vb input, the reference still started from off at every corner and both supply ends.
+- First fix: MSL as a 1/64 pfet_01v8_lvt copy of the mirror (W 1 um, L 4 um, gate on vpg) with its source on VDD. It started dasla_ref alone from off at every corner, supply end and draw, but in `make datasheet-runs` gmin and source stepping failed in 99 of 100 cal runs and in the model bench's chain at ss_cold, and 7 cal runs (ss_cold and ss_hot) stopped on the latch check of the DC search. With its source on VDD the copy's current has no bound as vpg falls. With the source on MPX's degeneration, every one of the failing decks converged by gmin stepping (plain ngspice on copies of the run folders). A pfet_01v8 copy, which would have kept the mismatch draws of the runs before, was too weak at ff_cold at W 1 um, L 4 um, and at W 8 um, L 0.5 um it gave a second operating point at about half of I_ref on 7 of 20 draws at ff_cold, 1.71 V, through MSS's current into va (plain ngspice on dasla_ref alone).
+- Fix: MSL is a 1/64 copy of MPX, the amplifier tail's mirror device, on MPX's own degeneration (pfet_01v8_lvt, W 1 um, L 4 um, gate on vpg, source on sx). With no current in the mirror MSL is off, MSS holds sk at va and MSP pulls vpg down, whatever va is. Once the mirror conducts, MSS passes MSL's current into va and keeps va above vb until va nears the V_BE-derived level. `make datasheet-runs` then gives from_off_us 1.01 to 1.85 us over the corners and supply ends and 1.14 to 1.35 us over 20 draws at tt and ff_hot, 1.03 to 1.84 us on the ramps, one DC solution and 78.9 to 81.4 degrees, and gmin stepping failed only in the 5 dac runs, each time followed by a stepping that completed. In plain ngspice on dasla_ref alone, with +10 mV or -10 mV in series with the pair's vb input, the reference still started from off at every corner and both supply ends.
+- The lvt device moves the seeded mismatch draws onto other devices, so every draw figure of the chain changed (untrimmed offset 2.36 to 2.38 mV sigma against 3.37 to 3.44 mV).

@@ -29,7 +29,7 @@ Five corners, core and driver extracted, the other leaves as schematics (`signof
 
 The levels span 4.68 to 5.80 mVpp while the gain to mid spans 6.1 dB, so the replica tracks the gain to within about -0.5 dB and +1.3 dB of tt. The search steps are 0.27 dB.
 
-Mismatch, 20 draws at each of the two corners that the draw rows hold (`signoff sim signoff/dasla.toml los --corner tt,ff_hot` and `--corner ff_hot`, the same draws, before the input stage was drawn; with its extraction in the chain the clean-clone CI gives the same spread at tt and 6 assert and 3 deassert misses at ff_hot):
+Mismatch, 20 draws at each of the two corners that the draw rows hold (`signoff sim signoff/dasla.toml los --corner tt,ff_hot` and `--corner ff_hot`, the same draws, before the input stage was drawn; with its extraction in the chain the clean-clone CI gave the same spread at tt and 6 assert and 3 deassert misses at ff_hot; with the reference's lvt start-up copy the draws fall on other devices again, and `make datasheet-los` gives assert 3.66 to 6.36 mVpp and deassert 5.94 to 8.15 mVpp at tt, 3.24 to over 8 and 6.74 to 10.16 mVpp at ff_hot, with 6 assert and 3 deassert misses there):
 
 | Corner, 20 draws | Assert | Deassert | Hysteresis |
 |---|---|---|---|

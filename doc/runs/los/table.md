@@ -5,10 +5,10 @@
 | LOS assert level at the pins, signal falling | at least 3.5, at most 7 | 4.5376 | mV | ss_cold | 4.5376 | 5.6235 | met on the schematic |
 | LOS deassert level at the pins, signal rising | at most 9.5 | 8.408 | mV | ff_cold | 6.9554 | 8.408 | met on the schematic |
 | LOS hysteresis, 20 log of deassert over assert level | at least 2, at most 6 | 2.9112 | dB | tt | 2.9112 | 3.9844 | met on the schematic |
-| LOS assert time after a 10 dB step down | at most 1 | 0.046188 | us | ss_hot | 0.034109 | 0.046188 | met on the schematic |
-| LOS deassert time after a 10 dB step up | at most 1 | 0.026082 | us | ss_cold | 0.015844 | 0.026082 | met on the schematic |
-| LOS assert level at the pins, every draw | at least 3.5, at most 7 | 8 | mV | ff_hot sample 11 | 3 | 8 | missed on the schematic |
-| LOS deassert level at the pins, every draw | at most 9.5 | 11 | mV | ff_hot sample 11 | 5.7537 | 11 | missed on the schematic |
+| LOS assert time after a 10 dB step down | at most 1 | 0.046192 | us | ss_hot | 0.03411 | 0.046192 | met on the schematic |
+| LOS deassert time after a 10 dB step up | at most 1 | 0.026082 | us | ss_cold | 0.015835 | 0.026082 | met on the schematic |
+| LOS assert level at the pins, every draw | at least 3.5, at most 7 | 8 | mV | ff_hot sample 18 | 3.2389 | 8 | missed on the schematic |
+| LOS deassert level at the pins, every draw | at most 9.5 | 10.164 | mV | ff_hot sample 18 | 5.9385 | 10.164 | missed on the schematic |
 | LOS hysteresis, every draw | at least 2, at most 6 |  | dB |  |  |  | not measured |
 | Supply power of the loss-of-signal detector, idle | at most 0.5 | 0.38892 | mW | tt | 0.38892 | 0.38892 | met on the schematic |
 | LOS high throughout calibration, 1 if so | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
