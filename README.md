@@ -75,7 +75,7 @@ The whole chain is transistors at every corner of the specification (tt, ss_cold
 
 The replica-bias loop holds the settled level at twice V_sw, and V_sw is a copy of the bandgap reference's current in a resistor of the same kind as its own, so the level no longer follows VDD: 383.9 mV at 1.71 V and 385.1 mV at 1.89 V by DC at tt, 378.0 to 388.2 mV over the corners and both supplies without mismatch, where the VDD ratio gave 360 and 398 mV at tt. Over 20 draws a corner it spreads by 9.9 to 10.8 mV sigma, and the least and greatest draws keep 38.0 and 70.4 mV inside the design window. The VDD-ratio design gave 9.6 mV sigma at ss_cold, 1.71 V, on draws that fell on other devices. The input-referred trim step now changes by +0.79 to +1.30% from 1.71 to 1.89 V, against +11.6 to +12.4% with the taps on a VDD string, and by -2.73 to +3.07% from one end of the temperature range to the other (-1.83 to +2.12% before the input stage was drawn). The residual read again at the other end of the temperature range is 0.698 mV at most.
 
-Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.4 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 74.6 mV on every draw. Supply power is 28.31 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.36 to 2.38 mV sigma, and the trim range covers every draw with at least 19 codes to spare. Since the reference's start-up sense copy became an lvt device, the same seeds put their draws on other devices than in the runs before (3.37 to 3.44 mV sigma there). `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
+Every device meant to be saturated, 88 of them with the reference's and the loss-of-signal detector's, keeps at least 59.8 mV over its saturation voltage (a threshold device of the detector's rectifier at ss_cold, 1.71 V, vicm 1.3 V; the trim DAC's loop amplifier tail, least before the detector was listed, keeps 62.2 mV); listing them all found three devices out of saturation, which are mended (failure notes, "Trim DAC loop amplifier tail in triode", "Reference amplifier tail out of saturation at ss_hot" and "Tap copy of the reference at the edge of triode at ff_hot"). The driver and the swing replica take their cascode gate from one line, so their tails differ by 3.2 to 3.4 mV sigma in Vds over the settled bench's draws, and both stacks keep at least 74.6 mV on every draw. Supply power is 28.31 mW at tt, of which the reference takes about 0.07 mW and the loss-of-signal detector 0.39 mW. The untrimmed offset is 2.36 to 2.38 mV sigma, and the trim range covers every draw with at least 19 codes to spare. `signoff/pending` holds the 'tool:' row for the drawn driver's resistor bodies (see "Drawn output driver") and the three draw rows of the loss-of-signal detector (see "Loss of signal").
 
 The extracted core gives more gain than its schematic, 35.24 (ext) against 34.22 dB (sch) at ff_hot, 1.71 V, vicm 1.3 V. Magic writes no nrd or nrs, so the kit's models give each extracted finger their default of 0.14/W squares of source and drain diffusion, where the xschem symbols write 0.29/W, and the extraction lists every finger as a device of its own. The chain's benches simulate that netlist with each set of parallel fingers merged into one kit instance (`layout/merge_fingers.py`), which keeps each finger's width and so the same squares. A copy of the schematic's ac run at that point with each Cherry-Hooper finger split out gave +0.17 dB, and with nrd and nrs at 0.14/W as well it gave the extracted figure to 0.01 dB (plain ngspice on copies of the `signoff sim signoff/dasla.toml ac --corner ff_hot` run decks of the tree before the reference, 33.93 and 34.81 dB).
 
@@ -452,7 +452,7 @@ The cal bench's second reading and the offset jitter row, from the ext run (20 d
 
 No draw misses trim_drift. With res_generic_po loads (an earlier tree), 8 of 100 draws did (1.394 mV at most, ff_hot draw 2), although the trim step moved by at most 1.4%. The kit draws a transistor's mismatch only as a threshold shift, which moves a pair's offset by the same voltage at every temperature, and a resistor's as a change of its value. A load mismatch dR/R makes an offset of (dR/R)(I/gm), and I/gm grows with temperature at a fixed tail current, so the loads' share of the offset grew by about a third from -40 to 85 C. Rerunning copies of dc_offset runs with the mismatch of one group of devices taken out showed that the first-stage loads of CH1 and the input stage's loads gave nearly all of the drift (failure notes, "Load resistor mismatch behind the offset's drift"). Those loads, and the rest of the Cherry-Hooper loads, are now res_high_po 5.73 um wide, whose pair mismatch is 0.56% for the 525 ohm loads against 2.0% before and 0.23% for the input stage's four parallel loads against 1.07%. Over 40 draws at ff_hot, the drift of the offset at code 32 from -40 to 85 C fell from 0.472 to 0.227 mV sigma (1.512 to 0.555 mV at worst), and the untrimmed offset from 3.71 to 3.09 mV sigma.
 
-Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, and so did making the reference's start-up sense copy an lvt device, so each draw number names a different set of devices than in earlier runs.
+Adding the mismatch instances of the DAC's replica, the swing cell and the reference changed the order of the mismatch draws, so each draw number names a different set of devices than in earlier runs.
 
 ## Loss of signal
 
