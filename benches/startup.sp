@@ -76,18 +76,9 @@ foreach ramp 100n 1u 100u
   let stop = $ramp + 6e-6
   let step = max($ramp * 2e-3, 2e-9)
   tran $&step $&stop
-  let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
-  meas tran t90 when v(vdd) = $level rise=1
-  let last = length(time) - 1
-  let iref_end_pct = (deviation[last]) * 100
-
-  * A reference still more than 1% off at the end of the run is given the whole
-  * time after VDD at 90%, which no row accepts.
-  let startup = (time[last] - t90) * 1e6
-  if deviation[last] lt 0.01
-    meas tran tsettle when deviation = 0.01 cross=last
-    let startup = (tsettle - t90) * 1e6
-  end
+  meas tran settle_from when v(vdd) = $level rise=1
+  source $ROOT/benches/control/settle_time.ngs
+  let startup = settle_us
   let pull_gate_end = v(xref.sn)[last]
   let vtail_end = v(vtail)[last]
   let vbt_end = v(xdac.vbt)[last]
@@ -104,27 +95,18 @@ foreach ramp 100n 1u 100u
 end
 
 * RELEASE FROM THE ZERO-CURRENT STATE
-* The same rule as for the ramps: a reference still more than 1% off at the end
-* is given the whole time after the release.
 alterparam steady = 1
 alterparam held = 1
 reset
 tran 2n 6.1u
-let released = 100n
-let deviation = abs((v(vdd) - v(xref.sa)) / $drop_dc - 1)
-let last = length(time) - 1
+let settle_from = 100n
+source $ROOT/benches/control/settle_time.ngs
 let held_pct = deviation[0] * 100
-let from_off = (time[last] - released) * 1e6
-if deviation[last] lt 0.01
-  meas tran toff when deviation = 0.01 cross=last
-  let from_off = (toff - released) * 1e6
-end
-let iref_end_pct = deviation[last] * 100
 let pull_gate_end = v(xref.sn)[last]
 echo "held_iref_error_pct = $&held_pct"
 echo "from_off_iref_error_pct = $&iref_end_pct"
 echo "pull_gate_from_off_v = $&pull_gate_end"
-let const.from_off_us = from_off
+let const.from_off_us = settle_us
 
 * FIGURES
 setplot const

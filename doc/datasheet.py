@@ -391,6 +391,13 @@ def timing_table(runs):
         f"| VDD at 90% to all of them settled, with IREF applied 0.5 us after the ramp | {after_vdd:.2f} us | timing |",
         f"| IREF at 100 uA to all of them settled | {after_iref:.2f} us | timing |",
     ]
+    for row, event in (("ref_startup", "VDD at 90% to I_ref within 1%, longest of the 100 ns, 1 us and 100 us ramps"),
+                       ("ref_start_from_off", "Release from the zero-current state to I_ref within 1%, supply steady")):
+        found = runs["extracted"].get(row)
+        if not found:
+            fail(f"row {row} has no value in doc/runs/extracted/values.csv")
+        where, value = max(found, key=lambda item: item[1])
+        lines.append(f"| {event}, every corner and supply end | {value:.2f} us ({where}) | extracted |")
     if cal_time:
         lines.append(f"| CAL_EN rising to CAL_DONE rising, 10 MHz CLK | {range_text(cal_time)} us | extracted |")
     return "\n".join(lines)

@@ -83,7 +83,7 @@ The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red l
 
 {timing}
 
-The same wait covers faster and slower supplies. The startup bench also ramps VDD in 100 ns and in 100 us, and releases the reference from its zero-current state with the supply steady, at every corner and both supply ends. The 100 ns ramp takes longest, at most 1.84 us from VDD at 90% to I_ref within 1% (ss_cold, 1.71 V), and the release takes at most 1.85 us (run extracted, the start-up rows above).
+The same wait covers faster and slower supplies. The startup bench also ramps VDD in 100 ns and in 100 us, and releases the reference from its zero-current state with the supply steady, at every corner and both supply ends. The two start-up rows of the table above from the extracted run give the longest of them.
 
 The logic has no power-on reset, so the sequence is:
 

@@ -162,8 +162,8 @@ Min and max are taken over every corner, supply and common-mode point and mismat
 | LOS hysteresis, 20 log of deassert over assert level | 2 to 6 | 2.911 | 2.911 | 3.984 | dB | met | los | detector at mid, gain to mid with the core extracted |
 | LOS assert time after a 10 dB step down | 1 max | 0.03411 | 0.0357 | 0.04619 | us | met | los | detector at mid, gain to mid with the core extracted |
 | LOS deassert time after a 10 dB step up | 1 max | 0.01584 | 0.01943 | 0.02608 | us | met | los | detector at mid, gain to mid with the core extracted |
-| LOS assert level at the pins, every draw | 3.5 to 7 | 3 | 5.289 | 8 | mV | missed | los | detector at mid, gain to mid with the core extracted |
-| LOS deassert level at the pins, every draw | 9.5 max | 5.754 | 7.409 | 11 | mV | missed | los | detector at mid, gain to mid with the core extracted |
+| LOS assert level at the pins, every draw | 3.5 to 7 | 3.239 | 5.209 | 8 | mV | missed | los | detector at mid, gain to mid with the core extracted |
+| LOS deassert level at the pins, every draw | 9.5 max | 5.938 | 7.409 | 10.16 | mV | missed | los | detector at mid, gain to mid with the core extracted |
 | LOS hysteresis, every draw | 2 to 6 | | | | dB | not measured | los | detector at mid, gain to mid with the core extracted |
 | Supply power of the loss-of-signal detector, idle | 0.5 max | 0.3889 | 0.3889 | 0.3889 | mW | met | los | detector at mid, gain to mid with the core extracted |
 | LOS high throughout calibration, 1 if so | 1 min | 1 | 1 | 1 |  | met | los | transistors, core extracted |
@@ -214,9 +214,11 @@ The left column is the startup bench's 1 us ramp at tt and 1.71 V, and the red l
 | VDD at 90% to vtail and the trim DAC's vbt within 1 mV | 1.91 us | timing |
 | VDD at 90% to all of them settled, with IREF applied 0.5 us after the ramp | 1.91 us | timing |
 | IREF at 100 uA to all of them settled | 1.12 us | timing |
+| VDD at 90% to I_ref within 1%, longest of the 100 ns, 1 us and 100 us ramps, every corner and supply end | 1.84 us (ss_cold vdd=1.71) | extracted |
+| Release from the zero-current state to I_ref within 1%, supply steady, every corner and supply end | 1.85 us (ss_cold vdd=1.71) | extracted |
 | CAL_EN rising to CAL_DONE rising, 10 MHz CLK | 1.39 us | extracted |
 
-The same wait covers faster and slower supplies. The startup bench also ramps VDD in 100 ns and in 100 us, and releases the reference from its zero-current state with the supply steady, at every corner and both supply ends. The 100 ns ramp takes longest, at most 1.84 us from VDD at 90% to I_ref within 1% (ss_cold, 1.71 V), and the release takes at most 1.85 us (run extracted, the start-up rows above).
+The same wait covers faster and slower supplies. The startup bench also ramps VDD in 100 ns and in 100 us, and releases the reference from its zero-current state with the supply steady, at every corner and both supply ends. The two start-up rows of the table above from the extracted run give the longest of them.
 
 The logic has no power-on reset, so the sequence is:
 
