@@ -310,7 +310,7 @@ Findings 27, 28, 37, 38 and 40 bear on the loss-of-signal detector, the capacita
      - The new parts would take CI past 200 CPU minutes.
      - CI past its budget
      - dc_offset searches by dc sweeps out of ngspice's HSPICE mode, each point starting from the one before (a third of its CPU); the driver's tails are drawn with 8 um fingers; the chain simulates the drawn blocks' extraction with parallel fingers merged into single kit instances (515 fingers to 30 instances).
-     - ``.ci/run`` prints its CPU time: 97.3 CPU minutes and 15 min 8 s on 8 cores, with the runs and CPU per bench in the README
+     - ``.ci/run`` prints its CPU time: 111.2 CPU minutes and 17 min 0 s on 8 cores, with the runs and CPU per bench in the README
 
 Drawn input stage and trim DAC
 ------------------------------

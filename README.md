@@ -24,7 +24,7 @@ DASLA is a 2.5 Gb/s limiting amplifier IP in SKY130 (sky130A, 1.71 to 1.89 V, -4
 
 The whole chain is transistors at every corner of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends and both ends of the common-mode range where a row has `at` points. The gain core (dasla_core), the output driver with the swing loop's replica (dasla_driver) and the input stage (dasla_input) are drawn, and every whole-chain bench simulates their extraction (capacitance only). The trim DAC (dasla_dac) is drawn and checked on its own, but the chain still simulates its schematic (see "Drawn trim DAC"). The other leaf blocks are xschem schematics with estimated wire loads, and the calibration logic runs as RTL through d_cosim with the kit's standard cells as its output buffers. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and the run behind it. Three runs made the figures below:
 
-- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (15 min 8 s, 97.3 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold, ff_cold, tt and ff_hot for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
+- **ext**: `signoff run signoff/dasla.toml` in `.ci/run` on a clean clone of this tree (17 min 0 s, 111.2 CPU minutes), every bench at every corner and `at` point, 20 mismatch draws a corner for cal, dc_offset and settled, at ss_cold, ff_cold, tt and ff_hot for startup and at tt and ff_hot for los. The loss-of-signal detector is in the top of every chain bench. `make datasheet-runs` repeats the same benches with the same seeds.
 - **sch**: `signoff sim signoff/dasla.toml ac prbs --schematic` in `make datasheet-runs` of this tree, where the core, the driver and the input stage are their schematics, without the wire estimates that the drawn blocks' schematics have lost. The margins we hold before extraction are judged here.
 - **core** and **driver**: `signoff run signoff/dasla_core.toml` and `signoff run signoff/dasla_driver.toml` in the same CI run, each drawn block alone (DRC, LVS, extraction and its own AC row). The drawn input stage's and DAC's own figures are in their sections, from `signoff run signoff/dasla_input.toml` and `signoff/dasla_dac.toml` (extracted) and `signoff sim ... --schematic` (schematic).
 
@@ -333,32 +333,32 @@ Every new row is a stretch row without limits. The figures are in the datasheet 
 
 ## CI
 
-`.ci/run` builds the netlists, the layout, the merged extraction and the logic, runs `make test`, then `signoff run` on every configuration in `signoff/` (the chain and each drawn block), prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 15 min 8 s and 97.3 CPU minutes on this machine's 8 cores, with no other job running. `dasla` ends in SIGNOFF OPEN, whose only failures are the three draw rows of the loss-of-signal detector and the input stage's tail fault in `signoff/pending`, and the four drawn blocks in SIGNOFF PASS. At that rate a machine of 2 cores would take a little under an hour.
+`.ci/run` builds the netlists, the layout, the merged extraction and the logic, runs `make test`, then `signoff run` on every configuration in `signoff/` (the chain and each drawn block), prints `signoff/pending`, its own time and the CPU time of every process it waited for. On a clean clone of this tree it took 17 min 0 s and 111.2 CPU minutes on this machine's 8 cores, with no other job running. `dasla` ends in SIGNOFF OPEN, whose only failures are the three draw rows of the loss-of-signal detector and the input stage's tail fault in `signoff/pending`, and the four drawn blocks in SIGNOFF PASS. At that rate a machine of 2 cores would take a little under an hour.
 
 The chain simulates each drawn block's extraction with its parallel fingers merged into one kit instance (`make merged`, `layout/merge_fingers.py`): 408 core fingers become 17 instances and 107 driver fingers 13, with m and mult set to the finger count and each finger's width kept, so the kit's mismatch scales with the whole area as it did per finger. Netgen matches the merged netlist to the schematic, and the ac bench at tt and ff_hot gave the same figures to five digits as the unmerged netlist. A cal run at tt fell from about 47 to 16 CPU-s and a prbs run from about 86 to 19 CPU-s. Merging also changes which device each mismatch draw falls on, so the draws of this run are not those of the runs before it.
 
-The runs below are those of that CI run. The time column is the sum over each bench's run folders of the time from the start of the command to its last file, scaled by 0.959 so that the whole table adds up to the measured CPU time less 2.1 minutes for `make test` (its CPU time on a separate clean clone of an earlier tree). Runs that share the 8 cores with more than 8 others take longer than their CPU time, so the column is an estimate per bench and exact only in total.
+The runs below are those of that CI run. The time column is the sum over each bench's run folders of the time from the start of the command to its last file, scaled by 0.973 so that the whole table adds up to the measured CPU time less 2.1 minutes for `make test` (its CPU time on a separate clean clone of an earlier tree). Runs that share the 8 cores with more than 8 others take longer than their CPU time, so the column is an estimate per bench and exact only in total.
 
 | Bench | Runs | Wall per run | CPU time |
 |---|---|---|---|
-| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 14.0 s | 22.4 min |
-| startup | 90 (10 at the corners, 20 draws at each of ss_cold, ff_cold, tt and ff_hot), each with three ramps and a release from zero current | 8.7 s | 12.5 min |
-| los | 45 (5 corners, 20 draws at tt and ff_hot; a chain run and 10 block runs each, 11 at the corners) | 15.3 s | 11.0 min |
-| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 20.7 s | 9.9 min |
-| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 1.8 s | 6.5 min |
-| dc_offset | 100 (20 draws, 5 corners) | 3.2 s | 5.1 min |
-| ref_loop | 10 | 16.1 s | 2.6 min |
-| logic, flow | 1 each | 81 and 65 s | 2.3 min |
-| link | 5 | 27.0 s | 2.2 min |
-| model, model_eye | 5 and 1 | 17 and 56 s | 2.2 min |
-| power, ac, headroom | 11, 20, 20 | 1.6 to 3.7 s | 1.7 min |
-| dac | 5 | 16.4 s | 1.3 min |
-| pins, logic_pins | 5 each | 9.1 and 3.1 s | 1.0 min |
-| los_cid, dac_loop, swing_loop, noise, node_caps | 1, 10, 10, 1, 1 | 0.6 to 13 s | 0.5 min |
-| faults | the calibration-step row (5 runs), the two model rows (5 each), the logic bench (1) and the LOS hysteresis row (5); the input stage's tail fault runs none (`signoff/pending`) | | 13.3 min |
-| dasla_core, dasla_driver, dasla_input and dasla_dac configurations | DRC, LVS, extraction, 3 block runs each, and their planted LVS faults | | 0.9 min |
+| cal | 100 (20 draws, 5 corners, each with a second DC search at the other temperature) | 15.3 s | 24.9 min |
+| startup | 90 (10 at the corners, 20 draws at each of ss_cold, ff_cold, tt and ff_hot), each with three ramps and a release from zero current | 9.6 s | 14.0 min |
+| los | 45 (5 corners, 20 draws at tt and ff_hot; a chain run and 10 block runs each, 11 at the corners) | 18.0 s | 13.1 min |
+| prbs | 30 (20 swing points, 5 jitter points, 5 jitter points with offset) | 26.9 s | 13.1 min |
+| settled | 220 (20 draws at 5 corners and 2 supplies, and 20 headroom points) | 2.1 s | 7.4 min |
+| dc_offset | 100 (20 draws, 5 corners) | 4.2 s | 6.8 min |
+| ref_loop | 10 | 18.3 s | 3.0 min |
+| link | 5 | 35.5 s | 2.9 min |
+| logic, flow | 1 each | 88 and 75 s | 2.6 min |
+| model, model_eye | 5 and 1 | 19 and 62 s | 2.6 min |
+| power, ac, headroom | 11, 20, 20 | 1.9 to 4.4 s | 2.1 min |
+| dac | 5 | 20.7 s | 1.7 min |
+| pins, logic_pins | 5 each | 10.8 and 4.3 s | 1.2 min |
+| los_cid, dac_loop, swing_loop, noise, node_caps | 1, 10, 10, 1, 1 | 0.7 to 16 s | 0.6 min |
+| faults | the calibration-step row (5 runs), the two model rows (5 each), the logic bench (1) and the LOS hysteresis row (5); the input stage's tail fault runs none (`signoff/pending`) | | 12.4 min |
+| dasla_core, dasla_driver, dasla_input and dasla_dac configurations | DRC, LVS, extraction, 3 block runs each, and their planted LVS faults | | 0.8 min |
 
-The loss-of-signal work costs about 15 CPU minutes of it, within the 20 budgeted: the los bench (11.0), its planted fault (3.7), los_cid (0.2) and the longer link run (about 0.6). The los bench leaves its timing run out on mismatch draws, where no row reads it, which took it from 17.8 CPU minutes in an earlier CI run.
+The loss-of-signal work costs about 17 CPU minutes of it, within the 20 budgeted: the los bench (13.1), its planted fault (3.2), los_cid (0.3) and the longer link run (about 0.6). The los bench leaves its timing run out on mismatch draws, where no row reads it, which took it from 17.8 CPU minutes in an earlier CI run.
 
 ## Sign-off
 
